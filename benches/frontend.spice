@@ -1,0 +1,88 @@
+* ------------------------------------------------------------------------------
+* frontend.spice             bench fixture around the khucap top
+* ------------------------------------------------------------------------------
+* The including deck supplies node vdd, .param csx (sensor), and the control
+* nets st_en_d, st_up_d, st_dn_d, tsel0_d, tsel1_d, ten_d.
+
+* conversion timing
+.param tper    = {1/fs}
+.param tedge   = 2n
+.param t_ph1   = {0.0025*tper}
+.param t_ph1x  = {0.4800*tper}
+.param t_ph1ex = {0.4750*tper}
+.param t_ph2   = {0.5000*tper}
+.param t_ph2x  = {0.9900*tper}
+.param t_stb   = {0.9000*tper}
+.param t_stbx  = {0.9500*tper}
+.param t_adc   = {0.9750*tper}
+.csparam tper  = {tper}
+.csparam t_ph2 = {t_ph2}
+.csparam t_adc = {t_adc}
+.csparam vrst  = {vrst}
+.csparam vexc  = {vexc}
+.csparam vdd   = {vdd}
+
+* supply ratio, so clocks and levels ramp with the supply
+bramp ramp 0 v = v(vdd)/{vdd}
+
+* unit clocks, 2 ns edges, 50% points at the phase times
+vu_clk  u_clk  0 pulse(0 1 0                   {tedge} {tedge} {0.5*tper-tedge}       {tper})
+vu_ph1  u_ph1  0 pulse(0 1 {t_ph1-tedge/2}     {tedge} {tedge} {t_ph1x-t_ph1-tedge}   {tper})
+vu_ph1e u_ph1e 0 pulse(0 1 {t_ph1-tedge/2}     {tedge} {tedge} {t_ph1ex-t_ph1-tedge}  {tper})
+vu_ph2  u_ph2  0 pulse(0 1 {t_ph2-tedge/2}     {tedge} {tedge} {t_ph2x-t_ph2-tedge}   {tper})
+vu_stb  u_stb  0 pulse(0 1 {t_stb-tedge/2}     {tedge} {tedge} {t_stbx-t_stb-tedge}   {tper})
+
+* clock drivers, 1.8 V CMOS through 100 ohm
+bclk    clk_s    0 v = v(vdd)*v(u_clk)
+bph1    ph1_s    0 v = v(vdd)*v(u_ph1)
+bph1e   ph1e_s   0 v = v(vdd)*v(u_ph1e)
+bph2    ph2_s    0 v = v(vdd)*v(u_ph2)
+bstb    strobe_s 0 v = v(vdd)*v(u_stb)
+rclk    clk_s    clk    100
+rph1    ph1_s    ph1    100
+rph1e   ph1e_s   ph1e   100
+rph2    ph2_s    ph2    100
+rstb    strobe_s strobe 100
+
+* reference levels, 200 ohm with 10 pF at the pin
+bvcm    vcm_s  0 v = {vcm}*min(v(ramp), 1)
+bvrst   vrst_s 0 v = {vrst}*min(v(ramp), 1)
+bvexc   vexc_s 0 v = {vexc}*min(v(ramp), 1)
+bvthl   vthl_s 0 v = {vthl}*min(v(ramp), 1)
+bvthh   vthh_s 0 v = {vthh}*min(v(ramp), 1)
+rvcm    vcm_s  vcm  200
+rvrst   vrst_s vrst 200
+rvexc   vexc_s vexc 200
+rvthl   vthl_s vthl 200
+rvthh   vthh_s vthh 200
+cvcm    vcm  0 10p
+cvrst   vrst 0 10p
+cvexc   vexc 0 10p
+cvthl   vthl 0 10p
+cvthh   vthh 0 10p
+
+* bias reference, sourced from vdd
+biref   vdd iref i = {iref}*min(max(v(ramp), 0), 1)
+
+* control inputs, standard-cell output resistance
+rst_en  st_en_d st_en 1k
+rst_up  st_up_d st_up 1k
+rst_dn  st_dn_d st_dn 1k
+rtsel0  tsel0_d tsel0 1k
+rtsel1  tsel1_d tsel1 1k
+rten    ten_d   ten   1k
+
+* sensor, 0.5 pF to ground on each plate
+csens   exc sns {csx}
+cexc    exc 0 0.5p
+csns    sns 0 0.5p
+
+* loads: ADC, tester pin, logic inputs
+cadc    vout   0 {cadc}
+catest  atest  0 20p
+ratest  atest  0 100meg
+chi     cmp_hi 0 5f
+clo     cmp_lo 0 5f
+
+xdut vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
++ st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
