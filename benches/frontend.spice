@@ -2,7 +2,9 @@
 * frontend.spice             bench fixture around the khucap top
 * ------------------------------------------------------------------------------
 * The including deck supplies node vdd, .param csx (sensor), and the control
-* nets st_en_d, st_up_d, st_dn_d, tsel0_d, tsel1_d, ten_d.
+* nets st_en_d, st_up_d, st_dn_d, tsel0_d, tsel1_d, ten_d, and places the
+* front end itself. A clock whose hold parameter is 0 or 1 stays at that level,
+* for .op, .ac and .noise.
 
 * conversion timing
 .param tper    = {1/fs}
@@ -32,12 +34,18 @@ vu_ph1e u_ph1e 0 pulse(0 1 {t_ph1-tedge/2}     {tedge} {tedge} {t_ph1ex-t_ph1-te
 vu_ph2  u_ph2  0 pulse(0 1 {t_ph2-tedge/2}     {tedge} {tedge} {t_ph2x-t_ph2-tedge}   {tper})
 vu_stb  u_stb  0 pulse(0 1 {t_stb-tedge/2}     {tedge} {tedge} {t_stbx-t_stb-tedge}   {tper})
 
+* clock hold levels, -1 runs the clock
+.param hold_ph1  = -1
+.param hold_ph1e = -1
+.param hold_ph2  = -1
+.param hold_stb  = -1
+
 * clock drivers, 1.8 V CMOS through 100 ohm
 bclk    clk_s    0 v = v(vdd)*v(u_clk)
-bph1    ph1_s    0 v = v(vdd)*v(u_ph1)
-bph1e   ph1e_s   0 v = v(vdd)*v(u_ph1e)
-bph2    ph2_s    0 v = v(vdd)*v(u_ph2)
-bstb    strobe_s 0 v = v(vdd)*v(u_stb)
+bph1    ph1_s    0 v = v(vdd)*(hold_ph1  < 0 ? v(u_ph1)  : hold_ph1)
+bph1e   ph1e_s   0 v = v(vdd)*(hold_ph1e < 0 ? v(u_ph1e) : hold_ph1e)
+bph2    ph2_s    0 v = v(vdd)*(hold_ph2  < 0 ? v(u_ph2)  : hold_ph2)
+bstb    strobe_s 0 v = v(vdd)*(hold_stb  < 0 ? v(u_stb)  : hold_stb)
 rclk    clk_s    clk    100
 rph1    ph1_s    ph1    100
 rph1e   ph1e_s   ph1e   100
@@ -84,5 +92,3 @@ ratest  atest  0 100meg
 chi     cmp_hi 0 5f
 clo     cmp_lo 0 5f
 
-xdut vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
-+ st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap

@@ -1,0 +1,80 @@
+# ==============================================================================
+# Makefile                   khucap build, main run and tests
+# ==============================================================================
+
+BUILD   ?= build
+CELLS   := ota bias switches strongarm testmux
+NETLIST := $(CELLS:%=$(BUILD)/%.spice)
+VVP     := $(BUILD)/rtl/khucap_ctrl.vvp
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
+CS      ?=
+RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
+
+.PHONY: all netlists rtl venv run test clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Netlists from xschem
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLIST)
+
+# xschem wants a writable ~/.xschem, so each run gets its own home
+$(BUILD)/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(BUILD)
+	@home=$$(mktemp -d) && mkdir -p $$home/.xschem && \
+	  HOME=$$home xschem -n -s -q -x --tcl 'set undo_type memory' \
+	    --rcfile xschem/xschemrc -o $(BUILD) $< > $(BUILD)/$*.xschem.log 2>&1; \
+	  status=$$?; rm -rf $$home; \
+	  if [ $$status -ne 0 ] || [ ! -s $@ ]; then cat $(BUILD)/$*.xschem.log; rm -f $@; exit 1; fi
+
+# ------------------------------------------------------------------------------
+# Self-test logic
+# ------------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): rtl/khucap_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Python for tests and plots
+# ------------------------------------------------------------------------------
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Main run: transfer sweep at typical
+# ------------------------------------------------------------------------------
+
+# The sensor value is checked before anything is built.
+run:
+	@python3 benches/transfer.py check "$(CS)"
+	@$(MAKE) --no-print-directory all venv
+ifeq ($(strip $(CS)),)
+	signoff sim signoff/khucap.toml linearity --corner tt
+	$(PYTHON) benches/transfer.py plot $(RUNDIR)/transfer.txt doc/transfer_tt.png
+else
+	signoff sim signoff/khucap.toml linearity --corner tt --at cs=$(strip $(CS))p
+endif
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all venv
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/khucap.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,87 @@
+linearity: transfer sweep over the sensor range
+* ------------------------------------------------------------------------------
+* linearity.spice            transfer sweep, Cs 1 to 5 pF
+* ------------------------------------------------------------------------------
+
+vsup    vdd     0 {vdd}
+.param  csx = 3p
+.param  cs  = 0
+.csparam cs_one = {cs}
+
+* normal conversion, self-test and mux off
+vst_en  st_en_d 0 0
+vst_up  st_up_d 0 0
+vst_dn  st_dn_d 0 0
+vtsel0  tsel0_d 0 0
+vtsel1  tsel1_d 0 0
+vten    ten_d   0 0
+
+.include spice/window.spice
+.include spice/khucap.spice
+.include benches/frontend.spice
+
+* front end
+xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
++       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
+
+.control
+save vout
+* Cs 1 to 5 pF in 0.5 pF steps, or the one value given as cs
+let npts = 9
+if cs_one > 0
+  let npts = 1
+end
+let cs_v = vector(npts)*0.5p + 1p
+if cs_one > 0
+  let cs_v = cs_one
+end
+let vo_v = vector(npts)
+let ta   = t_adc
+let tstop = t_adc + 50n
+
+* one conversion a sensor value
+let k = 0
+while k < npts
+  if npts = 1
+    let csnow = cs_one
+  else
+    let csnow = cs_v[k]
+  end
+  alterparam csx = $&csnow
+  reset
+  tran 5n $&tstop 0 5n
+  meas tran vsample find v(vout) at=$&ta
+  if npts = 1
+    let const.vo_v = vsample
+  else
+    let const.vo_v[k] = vsample
+  end
+  let k = k + 1
+end
+setplot const
+print cs_v vo_v > transfer.txt
+if npts = 1
+  echo "vout_v = $&vo_v"
+  quit
+end
+
+* best-fit line
+let n     = length(vo_v)
+let mx    = mean(cs_v)
+let my    = mean(vo_v)
+let slope = mean((cs_v - mx)*(vo_v - my)) / mean((cs_v - mx)*(cs_v - mx))
+let fit   = my + slope*(cs_v - mx)
+let ideal = vrst + vexc*(cs_v - 3p)/4p
+
+let inl_pct        = 100*vecmax(abs(vo_v - fit))/vexc
+let gain_error_pct = 100*(slope/(vexc/4p) - 1)
+let conv_error_mv  = 1000*vecmax(abs(vo_v - ideal))
+let span_v         = vo_v[n-1] - vo_v[0]
+
+print cs_v vo_v fit ideal
+echo "inl_pct = $&inl_pct"
+echo "gain_error_pct = $&gain_error_pct"
+echo "conv_error_mv = $&conv_error_mv"
+echo "span_v = $&span_v"
+.endc
+.end

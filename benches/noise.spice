@@ -1,0 +1,101 @@
+noise: input-referred noise per sample, estimate from .noise and kT/C
+* ------------------------------------------------------------------------------
+* noise.spice                noise per sample, referred to the sensor
+* ------------------------------------------------------------------------------
+
+vsup    vdd     0 dc {vdd} ac 1
+.param  cs  = 5p
+.param  csx = {cs}
+.param  rhold = 1e15
+.csparam cs   = {cs}
+
+* normal conversion, self-test and mux off
+vst_en  st_en_d 0 0
+vst_up  st_up_d 0 0
+vst_dn  st_dn_d 0 0
+vtsel0  tsel0_d 0 0
+vtsel1  tsel1_d 0 0
+vten    ten_d   0 0
+
+.include spice/window.spice
+.include spice/khucap.spice
+.include benches/frontend.spice
+
+* front end
+xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
++       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
+
+* simulation temperature, read back for kT
+btemp   tcelsius 0 v = temper
+
+* DC hold for the transfer-phase .noise, open (rhold 1e15) in the conversions
+vlevel  level   0 {vrst + vexc*(csx - 3p)/4p}
+lhold_s sns     hold_s 1e12
+rhold_s hold_s  vcm    {rhold}
+lhold_o vout    hold_o 1e12
+rhold_o hold_o  level  {rhold}
+
+.control
+save vout tcelsius
+let ta    = t_adc
+let tstop = t_adc + 50n
+let c_hi  = cs
+let c_lo  = cs - 1p
+let v_hi  = 0
+let v_lo  = 0
+let t_c   = 0
+let vn_reset    = 0
+let vn_transfer = 0
+
+* gain from two conversions
+tran 5n $&tstop 0 5n
+meas tran v_hi find v(vout) at=$&ta
+meas tran t_c  find v(tcelsius) at=$&ta
+let const.v_hi = v_hi
+let const.t_c  = t_c
+alterparam csx = $&c_lo
+reset
+tran 5n $&tstop 0 5n
+meas tran v_lo find v(vout) at=$&ta
+let const.v_lo = v_lo
+
+* reset phase, noise held on Cf when ph1e opens
+alterparam csx = $&c_hi
+alterparam hold_ph1 = 1
+alterparam hold_ph1e = 1
+alterparam hold_ph2 = 0
+alterparam hold_stb = 0
+reset
+noise v(vout, sns) vsup dec 20 1 1g
+let const.vn_reset = onoise_total
+
+* transfer phase, switches conducting, loop held at DC only
+alterparam hold_ph1 = 0
+alterparam hold_ph1e = 0
+alterparam hold_ph2 = 1
+alterparam rhold = 1
+reset
+noise v(vout) vsup dec 20 1 1g
+let const.vn_transfer = onoise_total
+
+* plate kT/C, capacitors scaled by the measured gain
+setplot const
+let gain     = (v_hi - v_lo)/(c_hi - c_lo)
+let boltz    = 1.380649e-23
+let cscale   = (vexc/gain)/4p
+let c_plates = c_hi + 5p*cscale
+let q_plates = sqrt(boltz*(t_c + 273.15)*c_plates)/vexc
+
+let ff_transfer = 1e15*vn_transfer/gain
+let ff_reset    = 1e15*vn_reset/gain
+let ff_plates   = 1e15*q_plates
+let noise_ff    = sqrt(ff_transfer^2 + ff_reset^2 + ff_plates^2)
+let gain_mv_ff  = gain*1e-12
+
+echo "gain_mv_per_ff = $&gain_mv_ff"
+echo "noise_transfer_ff = $&ff_transfer"
+echo "noise_reset_ff = $&ff_reset"
+echo "noise_plates_ff = $&ff_plates"
+echo "noise_ff = $&noise_ff"
+.endc
+.end
