@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CS      ?=
 RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
 
-.PHONY: all netlists rtl venv run test clean
+.PHONY: all netlists schematics rtl venv run test clean
 
 all: netlists rtl
 
@@ -29,6 +29,15 @@ $(BUILD)/%.spice: xschem/%.sch xschem/xschemrc
 	    --rcfile xschem/xschemrc -o $(BUILD) $< > $(BUILD)/$*.xschem.log 2>&1; \
 	  status=$$?; rm -rf $$home; \
 	  if [ $$status -ne 0 ] || [ ! -s $@ ]; then cat $(BUILD)/$*.xschem.log; rm -f $@; exit 1; fi
+
+# ------------------------------------------------------------------------------
+# Schematics typed out by their generators
+# ------------------------------------------------------------------------------
+
+schematics:
+	python3 -B xschem/gen/ota_bias.py xschem
+	python3 -B xschem/gen/switches.py xschem
+	python3 -B xschem/gen/testmux.py xschem
 
 # ------------------------------------------------------------------------------
 # Self-test logic

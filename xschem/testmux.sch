@@ -7,6 +7,7 @@ E {}
 T {------------------------------------------------------------------------------
 testmux.sch                analog test multiplexer to atest
 ------------------------------------------------------------------------------} -600 -900 0 0 0.3 0.3 {font=monospace}
+T {Typed out by xschem/gen/testmux.py. Edit the generator, not this file.} -600 -810 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -660 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -620 0 0 {name=p3 lab=vout}
