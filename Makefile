@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CS      ?=
 RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
 
-.PHONY: all netlists schematics rtl venv run test clean
+.PHONY: all netlists schematics rtl venv run convergence test clean
 
 all: netlists rtl
 
@@ -74,6 +74,24 @@ ifeq ($(strip $(CS)),)
 else
 	signoff sim signoff/khucap.toml linearity --corner tt --at cs=$(strip $(CS))p
 endif
+
+# ------------------------------------------------------------------------------
+# Solver convergence: settling and nonlinearity at reltol 1e-6
+# ------------------------------------------------------------------------------
+
+TIGHT := $(BUILD)/reltol6.toml
+
+convergence: all venv
+	sed 's/reltol=1e-5/reltol=1e-6/' signoff/khucap.toml > $(TIGHT)
+	grep -q 'reltol=1e-6' $(TIGHT)
+	for bench in linearity settling; do \
+	  signoff sim signoff/khucap.toml $$bench > $(BUILD)/convergence_$$bench.log 2>&1 & \
+	  signoff sim $(TIGHT) $$bench > $(BUILD)/convergence_tight_$$bench.log 2>&1 & \
+	done; wait
+	$(PYTHON) benches/convergence.py $(BUILD)/signoff/khucap.sim.linearity/spec/values.csv \
+	  $(BUILD)/signoff/reltol6.sim.linearity/spec/values.csv
+	$(PYTHON) benches/convergence.py $(BUILD)/signoff/khucap.sim.settling/spec/values.csv \
+	  $(BUILD)/signoff/reltol6.sim.settling/spec/values.csv
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

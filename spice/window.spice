@@ -4,12 +4,12 @@
 
 .subckt window vdd vss vout vthh vthl strobe st_en cmp_hi cmp_lo
 
-* strobe gate, NAND then inverter
-xmg1 strobe_n strobe vdd   vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmg2 strobe_n st_en  vdd   vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* strobe gate, NAND then inverter, PMOS at L 0.25 for leakage at ff_hot
+xmg1 strobe_n strobe vdd   vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg2 strobe_n st_en  vdd   vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmg3 strobe_n strobe stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmg4 stack    st_en  vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmg5 clk_g    strobe_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmg5 clk_g    strobe_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmg6 clk_g    strobe_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load

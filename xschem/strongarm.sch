@@ -102,19 +102,19 @@ C {lab_pin.sym} -280 620 0 0 {name=l74 lab=vss}
 T {tail switch, small to limit clock feedthrough} -260 570 0 0 0.2 0.2 {}
 
 T {output buffers} 480 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M12 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 480 -300 0 0 {name=l122 lab=set_n}
 C {lab_pin.sym} 520 -270 0 0 {name=l123 lab=set}
 C {lab_pin.sym} 520 -300 0 0 {name=l124 lab=vdd}
-T {buffer, equal load on both sides in every state} 540 -350 0 0 0.2 0.2 {}
+T {buffer, equal load on both sides in every state, L 0.25 for hot leakage} 540 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M14 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 0 {name=l141 lab=set}
 C {lab_pin.sym} 480 -100 0 0 {name=l142 lab=set_n}
 C {lab_pin.sym} 520 -70 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 520 -100 0 0 {name=l144 lab=vss}
 T {buffer} 540 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M13 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 680 -300 0 0 {name=l132 lab=reset_n}
 C {lab_pin.sym} 720 -270 0 0 {name=l133 lab=reset}
@@ -126,24 +126,24 @@ C {lab_pin.sym} 680 -100 0 0 {name=l152 lab=reset_n}
 C {lab_pin.sym} 720 -70 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 720 -100 0 0 {name=l154 lab=vss}
 T {as M14} 740 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M24 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 880 -300 0 0 {name=l242 lab=set}
 C {lab_pin.sym} 920 -270 0 0 {name=l243 lab=set_b}
 C {lab_pin.sym} 920 -300 0 0 {name=l244 lab=vdd}
-T {logic} 940 -350 0 0 0.2 0.2 {}
+T {logic, L 0.25 for hot leakage} 940 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=M25 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 0 {name=l251 lab=set_b}
 C {lab_pin.sym} 880 -100 0 0 {name=l252 lab=set}
 C {lab_pin.sym} 920 -70 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 920 -100 0 0 {name=l254 lab=vss}
 T {logic} 940 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M26 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M26 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 1080 -300 0 0 {name=l262 lab=reset}
 C {lab_pin.sym} 1120 -270 0 0 {name=l263 lab=reset_b}
 C {lab_pin.sym} 1120 -300 0 0 {name=l264 lab=vdd}
-T {logic} 1140 -350 0 0 0.2 0.2 {}
+T {logic, L 0.25 for hot leakage} 1140 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=M27 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 0 {name=l271 lab=reset_b}
 C {lab_pin.sym} 1080 -100 0 0 {name=l272 lab=reset}
@@ -152,18 +152,18 @@ C {lab_pin.sym} 1120 -100 0 0 {name=l274 lab=vss}
 T {logic} 1140 -150 0 0 0.2 0.2 {}
 
 T {set-reset latch} 1300 -440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M16 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 0 {name=l161 lab=vdd}
 C {lab_pin.sym} 1280 -300 0 0 {name=l162 lab=set_b}
 C {lab_pin.sym} 1320 -270 0 0 {name=l163 lab=q}
 C {lab_pin.sym} 1320 -300 0 0 {name=l164 lab=vdd}
-T {logic} 1340 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {logic, L 0.25 for hot leakage} 1340 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M17 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 1480 -300 0 0 {name=l172 lab=q_n}
 C {lab_pin.sym} 1520 -270 0 0 {name=l173 lab=q}
 C {lab_pin.sym} 1520 -300 0 0 {name=l174 lab=vdd}
-T {logic} 1540 -350 0 0 0.2 0.2 {}
+T {logic, L 0.25 for hot leakage} 1540 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 0 {name=l181 lab=q}
 C {lab_pin.sym} 1380 -100 0 0 {name=l182 lab=set_b}
@@ -176,24 +176,24 @@ C {lab_pin.sym} 1380 100 0 0 {name=l192 lab=q_n}
 C {lab_pin.sym} 1420 130 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 1420 100 0 0 {name=l194 lab=vss}
 T {logic} 1440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M20 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 1680 -300 0 0 {name=l202 lab=reset_b}
 C {lab_pin.sym} 1720 -270 0 0 {name=l203 lab=q_n}
 C {lab_pin.sym} 1720 -300 0 0 {name=l204 lab=vdd}
-T {logic} 1740 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {logic, L 0.25 for hot leakage} 1740 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=M21 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 1880 -300 0 0 {name=l212 lab=q}
 C {lab_pin.sym} 1920 -270 0 0 {name=l213 lab=q_n}
 C {lab_pin.sym} 1920 -300 0 0 {name=l214 lab=vdd}
-T {logic} 1940 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {logic, L 0.25 for hot leakage} 1940 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -300 0 0 {name=M28 W=1 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 2080 -300 0 0 {name=l282 lab=en}
 C {lab_pin.sym} 2120 -270 0 0 {name=l283 lab=q_n}
 C {lab_pin.sym} 2120 -300 0 0 {name=l284 lab=vdd}
-T {holds q_n high, so q low, while en is low} 2140 -350 0 0 0.2 0.2 {}
+T {holds q_n high, so q low, while en is low, L 0.25} 2140 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 0 {name=l291 lab=q_n}
 C {lab_pin.sym} 1780 -100 0 0 {name=l292 lab=reset_b}

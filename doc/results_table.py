@@ -1,0 +1,130 @@
+# ------------------------------------------------------------------------------
+# results_table.py           README results table from a signoff run
+# ------------------------------------------------------------------------------
+
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def load_rows(config):
+    """Return the [[spec]] rows of a configuration and the files it includes."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = list(data.get("spec", []))
+    if "include" in data:
+        rows = load_rows(data["include"]) + rows
+    return rows
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}"
+    if "max" in row:
+        return f"at most {row['max']}"
+    if "min" in row:
+        return f"at least {row['min']}"
+    return "reported"
+
+
+def worst(row, values):
+    """Worst of several values against the row's bound; the largest magnitude for a report."""
+    if not values:
+        raise ValueError(f"{row['name']}: no values")
+    if "min" in row and "max" in row:
+        centre = 0.5 * (row["min"] + row["max"])
+        return max(values, key=lambda v: abs(v - centre))
+    if "min" in row:
+        return min(values)
+    if "max" in row:
+        return max(values)
+    return max(values, key=abs)
+
+
+def read_values(path):
+    """Return {row: {corner: [values]}} from values.csv; mismatch runs go under 'samples'."""
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: no row, where and value columns")
+        for line in reader:
+            where = line["where"].replace(",", " ").split()
+            if not where or where[0] not in CORNERS:
+                raise ValueError(f"{path}: unknown corner in {line['where']!r}")
+            key = "samples" if ("sample" in where or "3sigma" in where) else where[0]
+            table.setdefault(line["row"], {}).setdefault(key, []).append(float(line["value"]))
+    return table
+
+
+def read_pending(path):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0])
+    return keys
+
+
+def within(row, value):
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
+def status(row, item, pending, worst_value):
+    if row.get("stretch"):
+        if "min" not in row and "max" not in row:
+            return "reported"
+        if worst_value is None:
+            return "stretch, not measured"
+        return "stretch, " + ("met" if within(row, worst_value) else "missed")
+    if f"khucap:spec:{row['name']}" in pending:
+        return "pending"
+    if item is None:
+        return "not run"
+    return "met" if item["status"] == "pass" else "FAILED"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def table(config, report, values, pending):
+    rows = load_rows(config)
+    items = {item["name"]: item for item in json.loads(Path(report).read_text())["checks"]["spec"]["items"]}
+    figures = read_values(values)
+    keys = read_pending(pending)
+
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Bench |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        per_corner = figures.get(row["name"], {})
+        if "samples" in row:
+            cells = ["", "", ""]
+            every = per_corner.get("samples", [])
+            label = row.get("statistic", "every sample")
+            worst_value = worst(row, every) if every else None
+            worst_text = f"{number(worst_value)} ({label}, {row['samples']} samples at tt)" if every else ""
+        else:
+            cells = [number(worst(row, per_corner[c])) if c in per_corner else "" for c in CORNERS]
+            every = [v for c in CORNERS for v in per_corner.get(c, [])]
+            worst_value = worst(row, every) if every else None
+            worst_text = number(worst_value) if every else ""
+        bench = row["figure"].split(".")[0]
+        state = status(row, items.get(row["name"]), keys, worst_value)
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {worst_text} | {state} | {bench} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: results_table.py CONFIG REPORT.json VALUES.csv PENDING", file=sys.stderr)
+        return 2
+    print(table(*argv))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

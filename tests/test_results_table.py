@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# test_results_table.py      README results table
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import results_table
+
+
+@pytest.mark.parametrize("values", [[3.0, 5.0], [5.0, 3.0]])
+def test_worst_of_a_max_row(values):
+    assert results_table.worst({"name": "a", "max": 9}, values) == 5.0
+
+
+@pytest.mark.parametrize("values", [[3.0, 5.0], [5.0, 3.0]])
+def test_worst_of_a_min_row(values):
+    assert results_table.worst({"name": "a", "min": 1}, values) == 3.0
+
+
+@pytest.mark.parametrize("values", [[-1.5, 1.0], [1.0, -1.5]])
+def test_worst_of_a_window_row(values):
+    assert results_table.worst({"name": "a", "min": -2, "max": 2}, values) == -1.5
+
+
+@pytest.mark.parametrize("values", [[-66.0, 79.0], [79.0, -66.0], [-80.0, 79.0]])
+def test_worst_of_a_report(values):
+    assert results_table.worst({"name": "a"}, values) == max(values, key=abs)
+
+
+def test_worst_needs_values():
+    with pytest.raises(ValueError):
+        results_table.worst({"name": "a", "max": 1}, [])
+
+
+def test_read_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "settling,tt cs=1p,0.25,us,schematic\n"
+                    "settling,tt cs=5p,0.33,us,schematic\n"
+                    "settling,ss_cold cs=5p,0.31,us,schematic\n"
+                    'offset_mismatch,"tt, 3sigma of 20 samples",40.8,mV,schematic\n')
+    table = results_table.read_values(path)
+    assert table["settling"] == {"tt": [0.25, 0.33], "ss_cold": [0.31]}
+    assert table["offset_mismatch"] == {"samples": [40.8]}
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nsettling,nowhere,1\n",
+                                  "row,where,value\nsettling,tt,abc\n", "a,b\n"])
+def test_read_values_garbled(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        results_table.read_values(path)
