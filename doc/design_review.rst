@@ -13,7 +13,7 @@ ordinary operation, of limits and mode changes, and of the budgets through the p
 by hand (DR-1 to DR-9). The second worked two further cases through the plan and
 the specification (R2-1, R2-2). Each finding was then simulated in the built
 circuit. The figures below come from ``signoff run signoff/khucap.toml`` on the
-schematic, in the CI run on a clean clone of commit 64fe1f7, unless a row names
+schematic, in the CI run on a clean clone of commit 20a63b8, unless a row names
 another run.
 
 The findings, their fixes and their coverage are given in the following table.
@@ -41,7 +41,7 @@ The findings, their fixes and their coverage are given in the following table.
      - Set-reset latches idle at mid-rail outside self-test.
      - Blocks supply_current
      - Latches held reset and StrongARMs in precharge while ``st_en`` is low.
-     - ``power``: ``cmp_hi`` and ``cmp_lo`` at most 0.18 mV at every corner, supply 11.64 uA at tt.
+     - ``power``: ``cmp_hi`` and ``cmp_lo`` at most 13 uV at every corner, supply 11.64 uA at tt.
    * - DR-4
      - Reset runs the OTA open loop into the vrst path, Gm R near 1.5 at ss_cold.
      - Costs margin

@@ -70,7 +70,7 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
 come from `signoff run signoff/khucap.toml` in the CI run on a clean clone of
-commit 64fe1f7, on the schematic netlists with estimated wire loads (no layout is
+commit 20a63b8, on the schematic netlists with estimated wire loads (no layout is
 extracted yet). A pending row is listed in `signoff/pending` with its reason, a
 stretch row gates nothing, and a blank cell is a corner that the row does not
 cover or a part that is not built yet. Mismatch rows use 10 or 20 fixed-seed
@@ -79,8 +79,8 @@ samples at tt.
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Bench |
 |---|---|---|---|---|---|---|---|---|
 | nonlinearity | at most 0.1 | % of 0.8 V | 0.01034 | 0.007768 | 0.01561 | 0.01561 | met | linearity |
-| settling | at most 2.0 | us | 0.3296 | 0.3119 | 0.3473 | 0.3473 | met | settling |
-| slew | at least 2.0 | V/us | 13.85 | 3.522 | 16.55 | 3.522 | met | settling |
+| settling | at most 2.0 | us | 0.3296 | 0.312 | 0.3473 | 0.3473 | met | settling |
+| slew | at least 2.0 | V/us | 13.85 | 3.523 | 16.55 | 3.523 | met | settling |
 | phase_margin | at least 55 | deg | 65.45 | 66.45 | 65.76 | 65.45 | met | loop |
 | noise | at most 1.0 | fF rms | 2.24 | 2.403 | 2.07 | 2.403 | pending | noise |
 | supply_current | at most 20 | uA | 11.64 |  |  | 11.64 | met | power |
@@ -107,8 +107,8 @@ samples at tt.
 | noise_stretch | at most 0.7 | fF rms | 2.24 | 2.403 | 2.07 | 2.403 | stretch, missed | noise |
 | testmux_read | at most 1.0 | mV | 0.0675 | 0.1432 | 0.0492 | 0.1432 | met | testmux |
 | testmux_off | at most 10 | mV | 9.744e-06 | 6.41e-06 | 0.0004262 | 0.0004262 | met | testmux |
-| comparator_idle_hi | at most 0.1 | V | 1.024e-05 | 8.424e-06 | 1.261e-05 | 1.261e-05 | met | power |
-| comparator_idle_lo | at most 0.1 | V | 1.024e-05 | 8.424e-06 | 1.261e-05 | 1.261e-05 | met | power |
+| comparator_idle_hi | at most 0.1 | V | 1.025e-05 | 8.418e-06 | 1.261e-05 | 1.261e-05 | met | power |
+| comparator_idle_lo | at most 0.1 | V | 1.025e-05 | 8.418e-06 | 1.261e-05 | 1.261e-05 | met | power |
 | ota_x_headroom | at least 0.2 | V | 0.6579 | 0.4377 | 0.8914 | 0.4377 | met | ota_dc |
 | ota_y_headroom | at least 0.15 | V | 0.2397 | 0.2223 | 0.2633 | 0.2223 | met | ota_dc |
 | ota_gm | at least 200 | uS | 236.7 | 236.8 | 224.8 | 224.8 | met | ota_dc |
@@ -154,4 +154,4 @@ reltol 1e-6 and prints how far settling and nonlinearity move.
 
 `.ci/run` installs its system packages, builds the Python environment, and calls
 `make test` with a home folder of its own. On 8 cores a clean clone of commit
-64fe1f7 took 408 s, against a budget of 30 minutes.
+20a63b8 took 273 s, against a budget of 30 minutes.
