@@ -15,44 +15,34 @@ vsup    vdd     0 {vdd}
 
 .control
 save vout
-* Cs 1 to 5 pF in 0.5 pF steps, or the one value given as cs
-let npts = 9
-if cs_one > 0
-  let npts = 1
-end
-let cs_v = vector(npts)*0.5p + 1p
-if cs_one > 0
-  let cs_v = cs_one
-end
-let vo_v = vector(npts)
-let ta   = t_adc
+let ta    = t_adc
 let tstop = t_adc + 50n
 
-* one conversion a sensor value
+* one conversion at the value given as cs, for make run CS=...
+if cs_one > 0
+  alterparam csx = $&cs_one
+  reset
+  tran 5n $&tstop 0 5n
+  meas tran vsample find v(vout) at=$&ta
+  echo "vout_v = $&vsample"
+  quit
+end
+
+* one conversion a sensor value, Cs 1 to 5 pF in 0.5 pF steps
+let cs_v = vector(9)*0.5p + 1p
+let vo_v = vector(9)
 let k = 0
-while k < npts
-  if npts = 1
-    let csnow = cs_one
-  else
-    let csnow = cs_v[k]
-  end
+while k < 9
+  let csnow = cs_v[k]
   alterparam csx = $&csnow
   reset
   tran 5n $&tstop 0 5n
   meas tran vsample find v(vout) at=$&ta
-  if npts = 1
-    let const.vo_v = vsample
-  else
-    let const.vo_v[k] = vsample
-  end
+  let const.vo_v[k] = vsample
   let k = k + 1
 end
 setplot const
 print cs_v vo_v > transfer.txt
-if npts = 1
-  echo "vout_v = $&vo_v"
-  quit
-end
 
 * best-fit line
 let n     = length(vo_v)

@@ -45,7 +45,7 @@ The findings, their fixes and their coverage are given in the following table.
    * - DR-4
      - Reset runs the OTA open loop into the vrst path, Gm R near 1.5 at ss_cold.
      - Costs margin
-     - Wide ``nfet_01v8_lvt`` beside the reset gate, 313 ohm at ss_cold, so Gm (Ron + 200 ohm) is 0.12.
+     - Wide ``nfet_01v8_lvt`` beside the reset gate, 313 ohm at ss_cold in a DC block run of the switch network, so Gm (Ron + 200 ohm) is 0.12 with the ``ota_dc`` Gm.
      - ``offset``: -0.30 mV at tt. ``selftest``: 0 pF step at 0.8997 V (tt), 10 of 10 mismatch samples pass. ``noise``: reset term 0.16 fF. The offset spread is 40 mV at 3 sigma (``offset``, 20 samples), so the 0 pF step keeps only about 10 mV of the window at 3 sigma.
    * - DR-5
      - Noise budget without the topology's excess noise, the reset-phase term and the corner's gain.

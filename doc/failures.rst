@@ -6,7 +6,9 @@ khucap design failures
 ======================
 
 Each note gives what failed, its cause and its fix, in the order met. Attempts at
-a limit that is still missed are numbered under that limit.
+a limit that is still missed are numbered under that limit. The figures of notes 1
+to 11 come from the block testbenches run on each leaf while it was sized, which
+are not committed. Note 12 names the bench that made each of its figures.
 
 1 Switch decode leakage at ff_hot
 ---------------------------------
