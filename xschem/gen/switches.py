@@ -5,7 +5,7 @@
 
 import sys
 
-from schgen import Schematic, aoi21, inverter, nand2, output_folder
+from schgen import Schematic, aoi21, inverter, nand2, nand3, nor2, output_folder
 
 folder = output_folder(sys.argv)
 sch = Schematic("switches.sch", "switch network, plate decode and capacitors",
@@ -27,7 +27,7 @@ RESET_NMOS_W = 2
 RESET_PMOS_W = 20
 SENSE_W = 0.64
 PLATE = {                     # hi nmos lvt W, hi pmos lvt W, lo nmos W
-    "exc": (10, 4, 4),
+    "exc": (10, 4, 12),        # lo as fast as Cb's high side, so the plates step together
     "cb":  (10, 4, 4),
     "ctp": (3, 1, 1),
     "ctn": (3, 1, 1),
@@ -52,14 +52,13 @@ inverter(sch, "st_dn_inv", "st_dn", "st_dn_n", x0 + 2400, y0)
 # Plate decode
 # ------------------------------------------------------------------------------
 
-# high side nand2, low side aoi21, each with an inverter
+y1 = 500
+
+# Sensor and baseline plates: high side nand2, low side aoi21, each with an inverter.
 DECODE = {
     "exc": (("ph1", "st_en_n"), ("ph2", "ph1", "st_en")),
     "cb":  (("ph2", "st_en_n"), ("ph1", "ph2", "st_en")),
-    "ctp": (("ph1", "st_up"),   ("ph2", "ph1", "st_up_n")),
-    "ctn": (("ph2", "st_dn"),   ("ph1", "ph2", "st_dn_n")),
 }
-y1 = 500
 sch.title("plate decode", x0, y1 - 120)
 for i, (plate, (hi_in, lo_in)) in enumerate(DECODE.items()):
     x = x0 + i * 1700
@@ -69,6 +68,21 @@ for i, (plate, (hi_in, lo_in)) in enumerate(DECODE.items()):
     inverter(sch, f"{plate}_hi_inv", f"{plate}_hi_n", f"{plate}_hi", x, y1 + 500)
     aoi21(sch, f"{plate}_lo_aoi", *lo_in, f"{plate}_lo_n", x + 800, y1)
     inverter(sch, f"{plate}_lo_inv", f"{plate}_lo_n", f"{plate}_lo", x + 800, y1 + 640)
+
+# Test plates: both switches open outside self-test, so the plates float and
+# sample no kT/C.
+TEST_DECODE = {
+    "ctp": (("ph1", "st_up", "st_en"), ("ph2", "ph1", "st_up_n")),
+    "ctn": (("ph2", "st_dn", "st_en"), ("ph1", "ph2", "st_dn_n")),
+}
+for i, (plate, (hi_in, lo_in)) in enumerate(TEST_DECODE.items()):
+    x = x0 + (i + 2) * 1700
+    sch.text(f"{plate}_hi = {hi_in[0]} & {hi_in[1]} & {hi_in[2]}", x - 40, y1 - 80)
+    sch.text(f"{plate}_lo = st_en & ({lo_in[0]} | {lo_in[1]} & {lo_in[2]})", x + 760, y1 - 80)
+    nand3(sch, f"{plate}_hi_nand", *hi_in, f"{plate}_hi_n", x, y1)
+    inverter(sch, f"{plate}_hi_inv", f"{plate}_hi_n", f"{plate}_hi", x, y1 + 640)
+    aoi21(sch, f"{plate}_lo_aoi", *lo_in, f"{plate}_lo_any_n", x + 800, y1)
+    nor2(sch, f"{plate}_lo_nor", f"{plate}_lo_any_n", "st_en_n", f"{plate}_lo", x + 800, y1 + 640)
 
 # ------------------------------------------------------------------------------
 # Reset switches
@@ -134,7 +148,8 @@ loads = [
 ]
 gate_nets = ["ph1_n", "ph1_buf", "ph1e_n", "ph1e_buf", "st_en_n", "st_up_n", "st_dn_n"]
 for plate in PLATE:
-    gate_nets += [f"{plate}_hi_n", f"{plate}_hi", f"{plate}_lo_n", f"{plate}_lo"]
+    lo_n = f"{plate}_lo_n" if plate in DECODE else f"{plate}_lo_any_n"
+    gate_nets += [f"{plate}_hi_n", f"{plate}_hi", lo_n, f"{plate}_lo"]
 loads += [(f"Cw_{net}", net, "2f", "wire load") for net in gate_nets]
 for i, (name, net, value, note) in enumerate(loads):
     sch.wire_load(name, net, value, x0 + (i % 8) * 400, y5 + (i // 8) * 160, note)
