@@ -116,3 +116,18 @@ current, and a PMOS mirror ratioed 2/4 against 6/4 um gave 1:1.7 instead of 1:3
 (Vt 36 mV higher at the wider width). About 21% less noise power is still needed
 at ss_cold. More input current would take the supply past 20 uA, and more load
 capacitance needs a stronger large-signal pull path to keep the slew row.
+
+13 Sense node jumped the wrong way at the transfer edge
+--------------------------------------------------------
+
+At the ``ph2`` edge the Cb plate rose before the sensor plate fell, so with
+Cs = 5 pF at ss_cold ``sns`` first rose by 99 mV and ``vout`` by 66 mV before the
+real step (``settling`` bench). The 4 um pull-down of the sensor plate had about
+three times the time constant of Cb's transmission gate. A late copy of ``ph2``
+(about 1 ns) on Cb's high side was tried first and overshot the other way: the
+sensor plate then fell alone, and ``sns`` fell by 491 mV at 5 pF and by 247 mV
+at 1 pF before Cb followed. The fix keeps both plates on ``ph2`` and widens the
+sensor plate's pull-down to 12 um, so both plates step together. The wrong-way
+excursion is now 9 mV at ss_cold and 21 mV at tt and ff_hot with 5 pF, and 43 to
+59 mV with 1 pF, where the net step is upward (``settling`` bench, schematic, on
+commit 300200e).
