@@ -60,6 +60,20 @@ def read_values(path):
     return table
 
 
+def read_netlists(path):
+    """Return {row: sorted netlist kinds} from values.csv (schematic, extracted)."""
+    kinds = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or "netlist" not in reader.fieldnames:
+            raise ValueError(f"{path}: no netlist column")
+        for line in reader:
+            if not line["netlist"]:
+                raise ValueError(f"{path}: row {line['row']} names no netlist")
+            kinds.setdefault(line["row"], set()).add(line["netlist"])
+    return {row: sorted(names) for row, names in kinds.items()}
+
+
 def read_pending(path):
     keys = set()
     for line in Path(path).read_text().splitlines():
@@ -72,14 +86,14 @@ def within(row, value):
     return row.get("min", value) <= value <= row.get("max", value)
 
 
-def status(row, item, pending, worst_value):
+def status(row, item, pending, worst_value, config_name="khucap"):
     if row.get("stretch"):
         if "min" not in row and "max" not in row:
             return "reported"
         if worst_value is None:
             return "stretch, not measured"
         return "stretch, " + ("met" if within(row, worst_value) else "missed")
-    if f"khucap:spec:{row['name']}" in pending:
+    if f"{config_name}:spec:{row['name']}" in pending:
         return "pending"
     if item is None:
         return "not run"
@@ -94,10 +108,12 @@ def table(config, report, values, pending):
     rows = load_rows(config)
     items = {item["name"]: item for item in json.loads(Path(report).read_text())["checks"]["spec"]["items"]}
     figures = read_values(values)
+    netlists = read_netlists(values)
     keys = read_pending(pending)
+    config_name = Path(config).stem
 
-    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Bench |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         per_corner = figures.get(row["name"], {})
         if "samples" in row:
@@ -112,9 +128,10 @@ def table(config, report, values, pending):
             worst_value = worst(row, every) if every else None
             worst_text = number(worst_value) if every else ""
         bench = row["figure"].split(".")[0]
-        state = status(row, items.get(row["name"]), keys, worst_value)
+        state = status(row, items.get(row["name"]), keys, worst_value, config_name)
+        netlist = ", ".join(netlists.get(row["name"], []))
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {worst_text} | {state} | {bench} |")
+                     + f" | {worst_text} | {state} | {netlist} | {bench} |")
     return "\n".join(lines)
 
 

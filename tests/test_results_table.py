@@ -57,3 +57,26 @@ def test_read_values_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         results_table.read_values(path)
+
+
+def test_read_netlists(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "slew,tt cs=1p,9.1,V/us,extracted\n"
+                    "slew,tt cs=5p,8.2,V/us,schematic\n"
+                    "noise,tt cs=5p,0.9,fF rms,schematic\n")
+    assert results_table.read_netlists(path) == {"slew": ["extracted", "schematic"], "noise": ["schematic"]}
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nslew,tt,1\n", "row,where,value,unit,netlist\nslew,tt,1,V,\n"])
+def test_read_netlists_garbled(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        results_table.read_netlists(path)
+
+
+def test_status_uses_the_configuration_name():
+    row = {"name": "phase_margin", "min": 55}
+    assert results_table.status(row, {"status": "fail"}, {"core:spec:phase_margin"}, 50, "core") == "pending"
+    assert results_table.status(row, {"status": "fail"}, {"core:spec:phase_margin"}, 50, "khucap") == "FAILED"
