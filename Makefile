@@ -10,10 +10,13 @@ VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 CS      ?=
 RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
+LAYOUT  := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics rtl venv run convergence test clean
+.PHONY: all netlists schematics layout rtl venv run convergence test clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # ------------------------------------------------------------------------------
 # Netlists from xschem
@@ -38,6 +41,21 @@ schematics:
 	python3 -B xschem/gen/ota_bias.py xschem
 	python3 -B xschem/gen/switches.py xschem
 	python3 -B xschem/gen/testmux.py xschem
+
+# ------------------------------------------------------------------------------
+# Layout of the OTA and bias, GDS and .mag in build/layout
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT)/ota.gds
+
+# The script writes both cells, so bias.gds comes with ota.gds.
+$(LAYOUT)/ota.gds: layout/core.tcl
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	@LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null \
+	    > $(BUILD)/layout.log 2>&1; \
+	  status=$$?; \
+	  if [ $$status -ne 0 ] || [ ! -s $@ ] || [ ! -s $(LAYOUT)/bias.gds ]; then \
+	    cat $(BUILD)/layout.log; rm -f $@; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Self-test logic
@@ -97,11 +115,15 @@ convergence: all venv
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Every configuration is run, and the target fails if any of them did.
 test: all venv
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/khucap.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	  for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; signoff run $$config || status=1; \
+	  done; \
+	  echo "signoff/pending:"; cat signoff/pending; \
+	  exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -116,3 +116,22 @@ current, and a PMOS mirror ratioed 2/4 against 6/4 um gave 1:1.7 instead of 1:3
 (Vt 36 mV higher at the wider width). About 21% less noise power is still needed
 at ss_cold. More input current would take the supply past 20 uA, and more load
 capacitance needs a stronger large-signal pull path to keep the slew row.
+
+13 Phase margin lost to the drawn wiring
+----------------------------------------
+
+On the extracted OTA and bias the ``core_loop`` bench gave 44.6 deg at tt with
+Cs = 1 pF against 58.1 deg on their schematics without wire loads, and the row
+asks for 55 deg. Magic extracted 20 to 32 fF on each FVF node, against the 3 fF
+that the wire-load estimate assumed, and 9.2 fF between ``g3`` and ``g4``, whose
+metal3 spines and metal2 tracks ran side by side. Removing the extracted
+capacitance of one net pair at a time from the netlist showed that ``g3`` and
+``g4`` cost most of the margin, then ``fa`` and ``fb``, then ``s1`` and ``s2``.
+Every wire here costs about 0.085 fF/um, almost all of it fringe, so only shorter
+wires help. The layout now keeps the two halves of the OTA on opposite sides of
+the spine block, puts the tracks of those nets next to their devices, stacks the
+rows so that each of those nets crosses at most one other row, and ties each
+diode's drain to its gate contact on metal1. That brought the coupling between
+``g3`` and ``g4`` below 0.5 fF and the margin to 49.7 deg at tt (49.7 to
+50.6 deg over the corners), still 5 deg short. About half of what remains on
+``g3`` is in the devices' own contacts and gate poly.

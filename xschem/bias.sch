@@ -21,8 +21,6 @@ T {reference unit 5 of 5, long for matching} -90 690 0 0 0.2 0.2 {}
 T {pb branch unit 1 of 3} -90 890 0 0 0.2 0.2 {}
 T {pb branch unit 2 of 3} -90 1090 0 0 0.2 0.2 {}
 T {pb branch unit 3 of 3} -90 1290 0 0 0.2 0.2 {}
-T {wire load
-------------------------------} 300 -880 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=iref}
@@ -116,13 +114,3 @@ N -280 1330 -280 1360 {}
 C {lab_pin.sym} -280 1360 0 1 {name=l43 lab=vss}
 N -280 1300 -150 1300 {}
 C {lab_pin.sym} -150 1300 0 1 {name=l44 lab=vss}
-C {capa.sym} 340 -700 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-N 340 -730 340 -760 {}
-C {lab_pin.sym} 340 -760 0 1 {name=l45 lab=nb}
-N 340 -670 340 -640 {}
-C {lab_pin.sym} 340 -640 0 1 {name=l46 lab=vss}
-C {capa.sym} 540 -700 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-N 540 -730 540 -760 {}
-C {lab_pin.sym} 540 -760 0 1 {name=l47 lab=pb}
-N 540 -670 540 -640 {}
-C {lab_pin.sym} 540 -640 0 1 {name=l48 lab=vss}

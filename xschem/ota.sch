@@ -44,8 +44,6 @@ T {pull-up unit 1 of 2} 1830 -310 0 0 0.2 0.2 {}
 T {pull-up unit 2 of 2} 1830 -110 0 0 0.2 0.2 {}
 T {pull-down unit 1 of 2} 1830 90 0 0 0.2 0.2 {}
 T {pull-down unit 2 of 2} 1830 290 0 0 0.2 0.2 {}
-T {wire load
-------------------------------} 2220 -880 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=inp}
@@ -277,68 +275,3 @@ N 1640 330 1640 360 {}
 C {lab_pin.sym} 1640 360 0 1 {name=l111 lab=vss}
 N 1640 300 1770 300 {}
 C {lab_pin.sym} 1770 300 0 1 {name=l112 lab=vss}
-C {capa.sym} 2260 -700 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -730 2260 -760 {}
-C {lab_pin.sym} 2260 -760 0 1 {name=l113 lab=xa}
-N 2260 -670 2260 -640 {}
-C {lab_pin.sym} 2260 -640 0 1 {name=l114 lab=vss}
-C {capa.sym} 2460 -700 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -730 2460 -760 {}
-C {lab_pin.sym} 2460 -760 0 1 {name=l115 lab=xb}
-N 2460 -670 2460 -640 {}
-C {lab_pin.sym} 2460 -640 0 1 {name=l116 lab=vss}
-C {capa.sym} 2260 -500 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -530 2260 -560 {}
-C {lab_pin.sym} 2260 -560 0 1 {name=l117 lab=fa}
-N 2260 -470 2260 -440 {}
-C {lab_pin.sym} 2260 -440 0 1 {name=l118 lab=vss}
-C {capa.sym} 2460 -500 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -530 2460 -560 {}
-C {lab_pin.sym} 2460 -560 0 1 {name=l119 lab=fb}
-N 2460 -470 2460 -440 {}
-C {lab_pin.sym} 2460 -440 0 1 {name=l120 lab=vss}
-C {capa.sym} 2260 -300 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -330 2260 -360 {}
-C {lab_pin.sym} 2260 -360 0 1 {name=l121 lab=g3}
-N 2260 -270 2260 -240 {}
-C {lab_pin.sym} 2260 -240 0 1 {name=l122 lab=vss}
-C {capa.sym} 2460 -300 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -330 2460 -360 {}
-C {lab_pin.sym} 2460 -360 0 1 {name=l123 lab=g4}
-N 2460 -270 2460 -240 {}
-C {lab_pin.sym} 2460 -240 0 1 {name=l124 lab=vss}
-C {capa.sym} 2260 -100 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -130 2260 -160 {}
-C {lab_pin.sym} 2260 -160 0 1 {name=l125 lab=ya}
-N 2260 -70 2260 -40 {}
-C {lab_pin.sym} 2260 -40 0 1 {name=l126 lab=vss}
-C {capa.sym} 2460 -100 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -130 2460 -160 {}
-C {lab_pin.sym} 2460 -160 0 1 {name=l127 lab=yb}
-N 2460 -70 2460 -40 {}
-C {lab_pin.sym} 2460 -40 0 1 {name=l128 lab=vss}
-C {capa.sym} 2260 100 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 70 2260 40 {}
-C {lab_pin.sym} 2260 40 0 1 {name=l129 lab=ha}
-N 2260 130 2260 160 {}
-C {lab_pin.sym} 2260 160 0 1 {name=l130 lab=vss}
-C {capa.sym} 2460 100 0 0 {name=Cw10 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 70 2460 40 {}
-C {lab_pin.sym} 2460 40 0 1 {name=l131 lab=hb}
-N 2460 130 2460 160 {}
-C {lab_pin.sym} 2460 160 0 1 {name=l132 lab=vss}
-C {capa.sym} 2260 300 0 0 {name=Cw11 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 270 2260 240 {}
-C {lab_pin.sym} 2260 240 0 1 {name=l133 lab=s1}
-N 2260 330 2260 360 {}
-C {lab_pin.sym} 2260 360 0 1 {name=l134 lab=vss}
-C {capa.sym} 2460 300 0 0 {name=Cw12 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 270 2460 240 {}
-C {lab_pin.sym} 2460 240 0 1 {name=l135 lab=s2}
-N 2460 330 2460 360 {}
-C {lab_pin.sym} 2460 360 0 1 {name=l136 lab=vss}
-C {capa.sym} 2260 500 0 0 {name=Cw13 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 470 2260 440 {}
-C {lab_pin.sym} 2260 440 0 1 {name=l137 lab=nd}
-N 2260 530 2260 560 {}
-C {lab_pin.sym} 2260 560 0 1 {name=l138 lab=vss}

@@ -83,9 +83,6 @@ OTA_SECTIONS = [
     ]),
 ]
 
-OTA_WIRES = [(net, "3f") for net in
-             ("xa", "xb", "fa", "fb", "g3", "g4", "ya", "yb", "ha", "hb", "s1", "s2", "nd")]
-
 # ------------------------------------------------------------------------------
 # Bias
 # ------------------------------------------------------------------------------
@@ -111,25 +108,23 @@ BIAS_SECTIONS = [
     ]),
 ]
 
-BIAS_WIRES = [("nb", "5f"), ("pb", "5f")]
-
 CELLS = [
-    ("ota", "complementary FVF class-AB OTA", OTA_PINS, OTA_SECTIONS, OTA_WIRES),
-    ("bias", "gate lines from the reference current", BIAS_PINS, BIAS_SECTIONS, BIAS_WIRES),
+    ("ota", "complementary FVF class-AB OTA", OTA_PINS, OTA_SECTIONS),
+    ("bias", "gate lines from the reference current", BIAS_PINS, BIAS_SECTIONS),
 ]
 
 # ------------------------------------------------------------------------------
 # Writer
 # ------------------------------------------------------------------------------
 
-# Each section is one column of devices, the wire loads are the last column.
+# Each section is one column of devices.
 COLUMN_X = -300
 COLUMN_PITCH = 640
 ROW_Y = -700
 ROW_PITCH = 200
 
 
-def schematic(file_name, description, pins, sections, wires):
+def schematic(file_name, description, pins, sections):
     header = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     texts = [
         f"T {{{RULE}\n{file_name:<27s}{description}\n{RULE}}} -600 -1000 0 0 0.4 0.4 {{}}",
@@ -170,19 +165,6 @@ def schematic(file_name, description, pins, sections, wires):
             label(x + 150, y, bulk, True)
             texts.append(f"T {{{reason}}} {x + 210} {y - 10} 0 0 0.2 0.2 {{}}")
 
-    # wire loads, two a row
-    x0 = COLUMN_X + COLUMN_PITCH * len(sections)
-    texts.append(f"T {{wire load\n{'-' * 30}}} {x0 - 40} -880 0 0 0.3 0.3 {{}}")
-    for i, (net, value) in enumerate(wires):
-        x = x0 + 200 * (i % 2)
-        y = ROW_Y + ROW_PITCH * (i // 2)
-        instances.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=Cw{i + 1} m=1 value={value} "
-                         f"footprint=1206 device=\"wire load\"}}")
-        wire(x, y - 30, x, y - 60)
-        label(x, y - 60, net, True)
-        wire(x, y + 30, x, y + 60)
-        label(x, y + 60, "vss", True)
-
     return "\n".join(header + texts + instances) + "\n"
 
 
@@ -190,8 +172,8 @@ def main(argv):
     if len(argv) != 2:
         sys.exit(f"usage: {argv[0]} OUTDIR")
     os.makedirs(argv[1], exist_ok=True)
-    for cell, description, pins, sections, wires in CELLS:
-        text = schematic(f"{cell}.sch", description, pins, sections, wires)
+    for cell, description, pins, sections in CELLS:
+        text = schematic(f"{cell}.sch", description, pins, sections)
         with open(os.path.join(argv[1], f"{cell}.sch"), "w") as f:
             f.write(text)
 

@@ -1,0 +1,451 @@
+# ==============================================================================
+# core.tcl                   layout of the ota and bias cells
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Devices: name, model, W and L in um, units, drain, gate, source
+# ------------------------------------------------------------------------------
+
+# A device of n units is drawn as n single-finger devices of W/n in parallel.
+set devices {
+    Ma   pfet_01v8_lvt   20    1     2   fa    inp   xa
+    Mb   pfet_01v8_lvt   20    1     2   fb    inn   xb
+    M1   pfet_01v8_lvt   20    1     2   g3    inp   xb
+    M2   pfet_01v8_lvt   20    1     2   g4    inn   xa
+    Msa  pfet_01v8_hvt   1     1     1   xa    fa    vdd
+    Msb  pfet_01v8_hvt   1     1     1   xb    fb    vdd
+    Mka  nfet_01v8       1     12    1   fa    nb    vss
+    Mkb  nfet_01v8       1     12    1   fb    nb    vss
+    M3   nfet_01v8       0.42  3     1   g3    g3    vss
+    M4   nfet_01v8       0.42  3     1   g4    g4    vss
+    M19  nfet_01v8_lvt   4     0.5   2   ha    g3    ya
+    M20  nfet_01v8_lvt   4     0.5   2   hb    g4    yb
+    Mta  nfet_01v8       2     1     2   ya    ha    vss
+    Mtb  nfet_01v8       2     1     2   yb    hb    vss
+    Mqa  pfet_01v8       2     4     1   ha    pb    vdd
+    Mqb  pfet_01v8       2     4     1   hb    pb    vdd
+    M5   nfet_01v8_lvt   4     0.5   2   s1    g3    yb
+    M6   nfet_01v8_lvt   4     0.5   2   s2    g4    ya
+    M7   nfet_01v8       0.42  3     1   s1    g3    vss
+    M8   nfet_01v8       0.42  3     1   s2    g4    vss
+    P1   pfet_01v8       8     2     1   s1    s1    vdd
+    P2   pfet_01v8       8     2     1   s2    s2    vdd
+    Pm   pfet_01v8       8     2     1   nd    s1    vdd
+    Nd   nfet_01v8       1.5   3     1   nd    nd    vss
+    Mu1  pfet_01v8       8     2     1   out   s2    vdd
+    Mu2  pfet_01v8       8     2     1   out   s2    vdd
+    Md1  nfet_01v8       1.5   3     1   out   nd    vss
+    Md2  nfet_01v8       1.5   3     1   out   nd    vss
+    Mp   pfet_01v8       2     4     1   pb    pb    vdd
+    Mq   pfet_01v8       2     4     1   nb    pb    vdd
+    Mnb  nfet_01v8       1     12    1   nb    nb    vss
+    Mr1  nfet_01v8       1     4     1   iref  iref  vss
+    Mr2  nfet_01v8       1     4     1   iref  iref  vss
+    Mr3  nfet_01v8       1     4     1   iref  iref  vss
+    Mr4  nfet_01v8       1     4     1   iref  iref  vss
+    Mr5  nfet_01v8       1     4     1   iref  iref  vss
+    Mn1  nfet_01v8       1     4     1   pb    iref  vss
+    Mn2  nfet_01v8       1     4     1   pb    iref  vss
+    Mn3  nfet_01v8       1     4     1   pb    iref  vss
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+# Each cell gives its ports, its nets in the order of their metal3 spines from
+# left to right, its nets in the order of their tracks from the devices out,
+# and its rows from the bottom. A row is the side its drain and source tracks
+# take (up or down) and its guard-ringed groups. D is a dummy of its group's
+# size, with every terminal on the well tie. The two halves of the OTA are kept
+# apart, and the nets that set the loop's second poles get the shortest straps.
+set cells {
+    ota {vdd vss inp inn out nb pb} {
+        xa ya ha s1 fa g3 vss inp nb nd out pb inn vdd g4 fb s2 hb yb xb
+    } {
+        g3 vss vdd g4 fa fb s1 nd s2 ha hb ya yb xa xb out inp inn nb pb
+    } {
+        down {{D Pm P1 Mu1 P2 Mu2 D}}
+        down {{D Md1 Nd Md2 D}}
+        down {{D M7 M3 M4 M8 D}}
+        down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
+        down {{D Ma M1 M2 Mb Mb M2 M1 Ma D}}
+        down {{D Mqa Mqb D} {D Msa Msb D}}
+        down {{D Mka Mkb D}}
+    }
+    bias {vdd vss iref nb pb} {
+        iref vss nb vdd pb
+    } {
+        iref pb nb vss vdd
+    } {
+        up   {{D Mr1 Mn1 Mr2 Mn2 Mr3 Mr4 Mn3 Mr5 D}}
+        up   {{D Mnb D}}
+        up   {{D Mp Mq D}}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Drawing rules, um
+# ------------------------------------------------------------------------------
+
+set finger_space 1.25   ;# unit pitch less L, keeps the implants of units apart
+set ring_space   0.5    ;# device to guard ring contact edge
+set group_space  1.0    ;# guard ring to guard ring
+set row_space    0.6    ;# last track of a row to the first of the next
+set track_pitch  0.6
+set track_width  0.3
+set track_space  0.5    ;# guard ring to first track
+set strap_width  0.26
+set spine_pitch  1.0
+set spine_width  0.4
+
+# Single-finger geometry of the kit's generator with the gate contact below:
+# source and drain contacts at L/2 + 0.145 from the gate centre, diffusion
+# centre above the cell origin, gate contact below the diffusion.
+set diff_offset  {n 0.155 p 0.18}
+set gate_drop    {n 0.275 p 0.32}
+set cell_below   0.505
+set cell_above   0.31
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {type x y size} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc polarity {model} {
+    return [string index $model 0]
+}
+
+proc rail {model} {
+    return [expr {[polarity $model] eq "n" ? "vss" : "vdd"}]
+}
+
+proc device_cell {model w l} {
+    global drawn
+    set name [string map {. p} [format %s_w%g_l%g $model $w $l]]
+    if {![info exists drawn($name)]} {
+        load $name
+        box values 0 0 0 0
+        set p [sky130::sky130_fd_pr__${model}_defaults]
+        foreach {key value} [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1] {
+            dict set p $key $value
+        }
+        sky130::sky130_fd_pr__${model}_draw $p
+        save $name
+        set drawn($name) 1
+    }
+    return $name
+}
+
+proc guard_ring {model cx cy gw gh} {
+    set p [dict merge $sky130::ruleset {viagl 100}]
+    if {[polarity $model] eq "n"} {
+        dict set p plus_diff_type psd
+        dict set p plus_contact_type psc
+        dict set p sub_type psub
+    } else {
+        dict set p plus_diff_type nsd
+        dict set p plus_contact_type nsc
+        dict set p sub_type nwell
+    }
+    box values [um $cx] [um $cy] [um $cx] [um $cy]
+    sky130::guard_ring $gw $gh $p
+}
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+proc draw_cell {cell ports order near rows} {
+    global devices finger_space ring_space group_space row_space track_pitch \
+        track_width track_space strap_width spine_pitch spine_width \
+        diff_offset gate_drop cell_below cell_above
+
+    # device table
+    foreach {name model w l units drain gate source} $devices {
+        set dev($name) [list $model [expr {double($w) / $units}] $l $drain $gate $source]
+        set count($name) $units
+    }
+
+    # units of every group, checked against the table
+    set plan {}
+    foreach {side row} $rows {
+        set row_groups {}
+        foreach pattern $row {
+            set model ""
+            foreach name $pattern {
+                if {$name eq "D"} continue
+                lassign $dev($name) m w l
+                if {$model eq ""} {
+                    lassign [list $m $w $l] model unit_w unit_l
+                } elseif {$m ne $model || $w != $unit_w || $l != $unit_l} {
+                    error "$cell: $name differs from its group"
+                }
+                incr placed($name)
+            }
+            set rail [rail $model]
+            set units {}
+            foreach name $pattern {
+                if {$name eq "D"} {
+                    lappend units [list $rail $rail $rail]
+                } else {
+                    lappend units [lrange $dev($name) 3 5]
+                }
+            }
+            lappend row_groups [list $model $unit_w $unit_l $units]
+        }
+        lappend plan $side $row_groups
+    }
+    foreach name [array names placed] {
+        if {$placed($name) != $count($name)} {
+            error "$cell: $name placed $placed($name) times, has $count($name) units"
+        }
+    }
+
+    # device cells first, then the cell itself in one piece
+    foreach {side row_groups} $plan {
+        foreach group $row_groups {
+            lassign $group model w l
+            device_cell $model $w $l
+        }
+    }
+    load $cell
+
+    set base 0.0
+    set tracks {}
+    set wells {}
+    set half_width 0.0
+    foreach {side row_groups} $plan {
+
+        # Each row is laid out upwards from y = 0 and then placed at base,
+        # mirrored when its drain and source tracks go down.
+        set shapes {}
+        set terminals [dict create]
+
+        # nets below (gates) and above (drains, sources) the row, nearest first
+        set gate_nets {}
+        set side_nets {}
+        set pmos 0
+        foreach group $row_groups {
+            lassign $group model w l units
+            lappend side_nets [rail $model]
+            if {[polarity $model] eq "p"} {set pmos 1}
+            foreach unit $units {
+                lassign $unit drain gate source
+                if {$drain ne $gate} {lappend side_nets $drain}
+                lappend side_nets $source
+                lappend gate_nets $gate
+            }
+        }
+        foreach net [concat $gate_nets $side_nets] {
+            if {$net ni $order || $net ni $near} {error "$cell: net $net is not in the plan"}
+        }
+        set by_plan [list apply {{near a b} {
+            expr {[lsearch $near $a] - [lsearch $near $b]}
+        }} $near]
+        set gate_nets [lreverse [lsort -unique -command $by_plan $gate_nets]]
+        set side_nets [lsort -unique -command $by_plan $side_nets]
+
+        # gate tracks
+        set track_y [dict create]
+        set y 0.4
+        foreach net $gate_nets {
+            dict set track_y g,$net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set ring_bottom [expr {$y - $track_pitch + $track_width / 2 + $track_space + 0.085}]
+        set diff_bottom [expr {$ring_bottom + 0.085 + $ring_space + $cell_below}]
+
+        # row width
+        set widths {}
+        foreach group $row_groups {
+            lassign $group model w l units
+            lappend widths [expr {[llength $units] * ($l + $finger_space) + 2 * $ring_space + 0.17}]
+        }
+        set row_width [expr {[tcl::mathop::+ {*}$widths] + $group_space * ([llength $widths] - 1)}]
+        if {$row_width / 2.0 > $half_width} {set half_width [expr {$row_width / 2.0}]}
+        set x [expr {-$row_width / 2.0}]
+
+        # groups: guard ring, units, terminals
+        set ring_top $ring_bottom
+        foreach group $row_groups gw $widths {
+            lassign $group model w l units
+            set kind [polarity $model]
+            set pitch [expr {$l + $finger_space}]
+            set diff_top [expr {$diff_bottom + $w}]
+            set top [expr {$diff_top + $cell_above + $ring_space + 0.085}]
+            set middle [expr {($top + $ring_bottom) / 2.0}]
+            if {$top > $ring_top} {set ring_top $top}
+            lappend shapes [list ring $model [expr {$x + $gw / 2.0}] $middle \
+                [expr {$gw - 0.17}] [expr {$top - $ring_bottom}]]
+            dict lappend terminals [rail $model] [list [expr {$x + 0.085}] $middle]
+
+            set cname [device_cell $model $w $l]
+            set origin [expr {$diff_bottom + $w / 2.0 - [dict get $diff_offset $kind]}]
+            set pad [expr {$diff_bottom - [dict get $gate_drop $kind]}]
+            set side_x [expr {$l / 2.0 + 0.145}]
+            set cx [expr {$x + 0.085 + $ring_space + $pitch / 2.0}]
+            foreach unit $units {
+                lassign $unit drain gate source
+                lappend shapes [list device $cname $cx $origin]
+
+                # A diode's drain is tied to its gate contact beside it on
+                # metal1, so its net needs no track on the drain side.
+                set dx [expr {$cx - $side_x}]
+                if {$drain eq $gate && $drain ne [rail $model]} {
+                    set hw [expr {$strap_width / 2.0}]
+                    lappend shapes [list rect m1 [expr {$dx - $hw}] [expr {$pad - 0.115}] \
+                        [expr {$dx + $hw}] [expr {$diff_bottom + 0.1}]]
+                    lappend shapes [list rect m1 [expr {$dx - $hw}] [expr {$pad - 0.115}] \
+                        $cx [expr {$pad + 0.115}]]
+                } else {
+                    dict lappend terminals $drain [list $dx $diff_top]
+                }
+                dict lappend terminals $source [list [expr {$cx + $side_x}] $diff_top]
+                dict lappend terminals g,$gate [list $cx $pad]
+                set cx [expr {$cx + $pitch}]
+            }
+            set x [expr {$x + $gw + $group_space}]
+        }
+
+        # drain and source tracks
+        set y [expr {$ring_top + 0.085 + $track_space + $track_width / 2}]
+        foreach net $side_nets {
+            dict set track_y $net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set height [expr {$y - $track_pitch + $track_width / 2}]
+
+        # straps from every terminal to its track
+        set row_tracks {}
+        dict for {key ty} $track_y {
+            set xs {}
+            set hw [expr {$strap_width / 2.0}]
+            foreach point [dict get $terminals $key] {
+                lassign $point px py
+                if {[string match g,* $key]} {
+                    lappend shapes [list rect m1 [expr {$px - $hw}] [expr {$ty - 0.18}] [expr {$px + $hw}] $py]
+                } else {
+                    lappend shapes [list rect m1 [expr {$px - $hw}] [expr {$py - 0.1}] [expr {$px + $hw}] [expr {$ty + 0.18}]]
+                }
+                lappend shapes [list via via1 $px $ty 0.26]
+                lappend xs $px
+            }
+            set net [string range $key [expr {[string match g,* $key] ? 2 : 0}] end]
+            lappend row_tracks [list $net $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+
+        # place the row
+        set flip [expr {$side eq "down"}]
+        set map [list apply {{base height flip y} {
+            expr {$flip ? $base + $height - $y : $base + $y}
+        }} $base $height $flip]
+        foreach shape $shapes {
+            switch [lindex $shape 0] {
+                ring {
+                    lassign $shape - model cx cy gw gh
+                    guard_ring $model $cx [{*}$map $cy] $gw $gh
+                }
+                device {
+                    lassign $shape - cname cx cy
+                    box values 0 0 0 0
+                    getcell $cname {*}[expr {$flip ? "v" : ""}] child 0 0 parent [um $cx] [um [{*}$map $cy]]
+                }
+                rect {
+                    lassign $shape - layer x1 y1 x2 y2
+                    set y1 [{*}$map $y1]
+                    set y2 [{*}$map $y2]
+                    rect $layer $x1 [tcl::mathfunc::min $y1 $y2] $x2 [tcl::mathfunc::max $y1 $y2]
+                }
+                via {
+                    lassign $shape - type vx vy size
+                    via $type $vx [{*}$map $vy] $size
+                }
+            }
+        }
+        foreach track $row_tracks {
+            lassign $track net ty x1 x2
+            lappend tracks [list $net [{*}$map $ty] $x1 $x2]
+        }
+        if {$pmos} {
+            lappend wells [list [expr {$base - $row_space / 2}] [expr {$base + $height + $row_space / 2}]]
+        }
+        set base [expr {$base + $height + $row_space}]
+    }
+
+    # spines on metal3, in plan order, for every net with more than one track
+    # and every port
+    foreach track $tracks {
+        lappend net_tracks([lindex $track 0]) $track
+    }
+    set spined {}
+    foreach net $order {
+        if {![info exists net_tracks($net)]} continue
+        if {[llength $net_tracks($net)] > 1 || $net in $ports} {lappend spined $net}
+    }
+    foreach net $spined i [lsearch -all $spined *] {
+        set spine($net) [expr {($i - ([llength $spined] - 1) / 2.0) * $spine_pitch}]
+    }
+
+    # tracks, each reaching its spine
+    foreach track $tracks {
+        lassign $track net ty x1 x2
+        if {[info exists spine($net)]} {
+            set x1 [tcl::mathfunc::min $x1 $spine($net)]
+            set x2 [tcl::mathfunc::max $x2 $spine($net)]
+            via via2 $spine($net) $ty 0.28
+        }
+        rect m2 [expr {$x1 - 0.3}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.3}] [expr {$ty + $track_width / 2}]
+    }
+    foreach net $spined {
+        set ys {}
+        foreach track $net_tracks($net) {lappend ys [lindex $track 1]}
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        set hw [expr {$spine_width / 2.0}]
+        rect m3 [expr {$spine($net) - $hw}] $y1 [expr {$spine($net) + $hw}] $y2
+        if {$net in $ports} {
+            set ly [expr {$y1 + 0.1}]
+            box values [um $spine($net)] [um $ly] [um $spine($net)] [um $ly]
+            label $net c metal3
+        }
+    }
+
+    # one n-well over the PMOS rows
+    foreach well $wells {
+        lassign $well y1 y2
+        rect nwell [expr {-$half_width - 0.5}] $y1 [expr {$half_width + 0.5}] $y2
+    }
+
+    # the kit's guard ring leaves a fixed bounding box behind
+    property FIXED_BBOX ""
+    save $cell
+    gds write $cell
+}
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+# The cells and their device cells go to LAYOUT_DIR, build/layout by default.
+set folder build/layout
+if {[info exists env(LAYOUT_DIR)]} {set folder $env(LAYOUT_DIR)}
+file mkdir $folder
+cd $folder
+foreach {cell ports order near rows} $cells {
+    draw_cell $cell $ports $order $near $rows
+}
+quit -noprompt
