@@ -14,7 +14,7 @@ LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics layout rtl venv run convergence test clean
+.PHONY: all netlists schematics layout layout-png rtl venv run convergence test clean
 
 all: netlists layout rtl
 
@@ -56,6 +56,11 @@ $(LAYOUT)/ota.gds: layout/core.tcl
 	  status=$$?; \
 	  if [ $$status -ne 0 ] || [ ! -s $@ ] || [ ! -s $(LAYOUT)/bias.gds ]; then \
 	    cat $(BUILD)/layout.log; rm -f $@; exit 1; fi
+
+# PNG of both cells for the documents; PYTHON_EXE is a Python with KLayout.
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py $(LAYOUT)/ota.gds $(LAYOUT)/bias.gds doc/core_layout.png \
+	  "Drawn by layout/core.tcl at commit $$(git rev-parse --short HEAD), rendered by layout/render.py"
 
 # ------------------------------------------------------------------------------
 # Self-test logic

@@ -44,9 +44,14 @@ rctn    ctn     0     1e12
 csens   sns     0     {cs}
 csns    sns     0     0.5p
 
-* ADC and output loads
+* ADC load
 cadc    vout    0     {cadc}
-cvload  vout    0     {cload}
+
+* MIM load at vout, drawn here as one kit MIM of the same area so that it
+* follows the MIM corners, with the load units' bottom plates at 20 fF/pF
+.param  cload_side = {max(sqrt(cload/2f) - 0.15, 0.15)}
+xcload  0 vout sky130_fd_pr__cap_mim_m3_1 W={cload_side} L={cload_side} MF=1
+cloadbp vout    0     {20f*cload/1p}
 
 * Tian probe, voltage run (alt = 0) and current run (alt = 1)
 vprobe  ota_out vout dc 0 ac {1-alt}

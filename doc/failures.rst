@@ -135,3 +135,12 @@ diode's drain to its gate contact on metal1. That brought the coupling between
 ``g3`` and ``g4`` below 0.5 fF and the margin to 49.7 deg at tt (49.7 to
 50.6 deg over the corners), still 5 deg short. About half of what remains on
 ``g3`` is in the devices' own contacts and gate poly.
+
+14 Resistor implant lost in the second GDS
+------------------------------------------
+
+With the ``res_high_po`` degeneration drawn, LVS of ``bias`` found
+``res_generic_po`` devices where ``ota`` matched, although both cells placed
+the same resistor cell. Both cells are written by one Magic session, and the
+second GDS held that cell without its ``urpm`` implant (86/20). Each cell now
+draws device cells of its own, named after it, and both cells match.

@@ -69,7 +69,7 @@ set cells {
         down {{D Md1 Nd Md2 D}}
         down {{D M7 M3 M4 M8 D}}
         down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
-        down {{D Ma M1 M2 Mb Mb M2 M1 Ma D}}
+        down {{D Ma Mb M1 M2 M2 M1 Mb Ma D}}
         down {{D Mqa Mqb D} {D Msa Msb D}}
         down {{D Mka Mkb D}}
     }
@@ -107,6 +107,20 @@ set gate_drop    {n 0.275 p 0.32}
 set cell_below   0.505
 set cell_above   0.31
 
+# The kit's res_high_po_0p35 piece: implant 1.27 um wide, ends 2.28 um past
+# the body, end contacts centred 1.0 um past it. Pieces abut at their implant.
+set res_pitch    1.27
+set res_end      2.28
+set res_head     1.0
+
+proc pitch {model l pieces} {
+    global finger_space res_pitch
+    if {[polarity $model] eq "r"} {
+        return [expr {$pieces * $res_pitch}]
+    }
+    return [expr {$l + $finger_space}]
+}
+
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
@@ -125,22 +139,30 @@ proc via {type x y size} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# n, p, or r for a resistor
 proc polarity {model} {
     return [string index $model 0]
 }
 
 proc rail {model} {
-    return [expr {[polarity $model] eq "n" ? "vss" : "vdd"}]
+    return [expr {[polarity $model] eq "p" ? "vdd" : "vss"}]
 }
 
-proc device_cell {model w l} {
+# Every cell gets device cells of its own: Magic left the implant out of a
+# resistor cell that it wrote a second time, into the second cell's GDS.
+proc device_cell {cell model w l} {
     global drawn
-    set name [string map {. p} [format %s_w%g_l%g $model $w $l]]
+    set name [string map {. p} [format %s_%s_w%g_l%g $cell $model $w $l]]
     if {![info exists drawn($name)]} {
         load $name
         box values 0 0 0 0
         set p [sky130::sky130_fd_pr__${model}_defaults]
-        foreach {key value} [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1] {
+        if {[polarity $model] eq "r"} {
+            set keys [list l $l guard 0]
+        } else {
+            set keys [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
+        }
+        foreach {key value} $keys {
             dict set p $key $value
         }
         sky130::sky130_fd_pr__${model}_draw $p
@@ -152,7 +174,7 @@ proc device_cell {model w l} {
 
 proc guard_ring {model cx cy gw gh} {
     set p [dict merge $sky130::ruleset {viagl 100}]
-    if {[polarity $model] eq "n"} {
+    if {[rail $model] eq "vss"} {
         dict set p plus_diff_type psd
         dict set p plus_contact_type psc
         dict set p sub_type psub
@@ -172,12 +194,18 @@ proc guard_ring {model cx cy gw gh} {
 proc draw_cell {cell ports order near rows} {
     global devices finger_space ring_space group_space row_space track_pitch \
         track_width track_space strap_width spine_pitch spine_width \
-        diff_offset gate_drop cell_below cell_above
+        diff_offset gate_drop cell_below cell_above res_pitch res_end res_head
 
-    # device table
+    # device table: model, unit W and L, pieces, terminals
     foreach {name model w l units drain gate source} $devices {
-        set dev($name) [list $model [expr {double($w) / $units}] $l $drain $gate $source]
-        set count($name) $units
+        if {[polarity $model] eq "r"} {
+            if {$units % 2} {error "$name: a resistor needs an even number of pieces"}
+            set dev($name) [list $model $w [expr {double($l) / $units}] $units $drain $gate $source]
+            set count($name) 1
+        } else {
+            set dev($name) [list $model [expr {double($w) / $units}] $l 1 $drain $gate $source]
+            set count($name) $units
+        }
     }
 
     # units of every group, checked against the table
@@ -188,10 +216,10 @@ proc draw_cell {cell ports order near rows} {
             set model ""
             foreach name $pattern {
                 if {$name eq "D"} continue
-                lassign $dev($name) m w l
+                lassign $dev($name) m w l n
                 if {$model eq ""} {
-                    lassign [list $m $w $l] model unit_w unit_l
-                } elseif {$m ne $model || $w != $unit_w || $l != $unit_l} {
+                    lassign [list $m $w $l $n] model unit_w unit_l pieces
+                } elseif {$m ne $model || $w != $unit_w || $l != $unit_l || $n != $pieces} {
                     error "$cell: $name differs from its group"
                 }
                 incr placed($name)
@@ -202,10 +230,10 @@ proc draw_cell {cell ports order near rows} {
                 if {$name eq "D"} {
                     lappend units [list $rail $rail $rail]
                 } else {
-                    lappend units [lrange $dev($name) 3 5]
+                    lappend units [lrange $dev($name) 4 6]
                 }
             }
-            lappend row_groups [list $model $unit_w $unit_l $units]
+            lappend row_groups [list $model $unit_w $unit_l $pieces $units]
         }
         lappend plan $side $row_groups
     }
@@ -219,7 +247,7 @@ proc draw_cell {cell ports order near rows} {
     foreach {side row_groups} $plan {
         foreach group $row_groups {
             lassign $group model w l
-            device_cell $model $w $l
+            device_cell $cell $model $w $l
         }
     }
     load $cell
@@ -240,18 +268,24 @@ proc draw_cell {cell ports order near rows} {
         set side_nets {}
         set pmos 0
         foreach group $row_groups {
-            lassign $group model w l units
+            lassign $group model w l pieces units
             lappend side_nets [rail $model]
             if {[polarity $model] eq "p"} {set pmos 1}
             foreach unit $units {
                 lassign $unit drain gate source
+                if {[polarity $model] eq "r"} {
+                    lappend side_nets $drain $gate
+                    continue
+                }
                 if {$drain ne $gate} {lappend side_nets $drain}
                 lappend side_nets $source
                 lappend gate_nets $gate
             }
         }
+
+        # nets left out of the plan go after those in it
         foreach net [concat $gate_nets $side_nets] {
-            if {$net ni $order || $net ni $near} {error "$cell: net $net is not in the plan"}
+            if {$net ni $near} {lappend near $net}
         }
         set by_plan [list apply {{near a b} {
             expr {[lsearch $near $a] - [lsearch $near $b]}
@@ -272,8 +306,8 @@ proc draw_cell {cell ports order near rows} {
         # row width
         set widths {}
         foreach group $row_groups {
-            lassign $group model w l units
-            lappend widths [expr {[llength $units] * ($l + $finger_space) + 2 * $ring_space + 0.17}]
+            lassign $group model w l pieces units
+            lappend widths [expr {[llength $units] * [pitch $model $l $pieces] + 2 * $ring_space + 0.17}]
         }
         set row_width [expr {[tcl::mathop::+ {*}$widths] + $group_space * ([llength $widths] - 1)}]
         if {$row_width / 2.0 > $half_width} {set half_width [expr {$row_width / 2.0}]}
@@ -282,10 +316,15 @@ proc draw_cell {cell ports order near rows} {
         # groups: guard ring, units, terminals
         set ring_top $ring_bottom
         foreach group $row_groups gw $widths {
-            lassign $group model w l units
+            lassign $group model w l pieces units
             set kind [polarity $model]
-            set pitch [expr {$l + $finger_space}]
-            set diff_top [expr {$diff_bottom + $w}]
+            set pitch [pitch $model $l $pieces]
+            if {$kind eq "r"} {
+                set half [expr {$l / 2.0 + $res_end}]
+                set diff_top [expr {$diff_bottom - $cell_below + 2 * $half - $cell_above}]
+            } else {
+                set diff_top [expr {$diff_bottom + $w}]
+            }
             set top [expr {$diff_top + $cell_above + $ring_space + 0.085}]
             set middle [expr {($top + $ring_bottom) / 2.0}]
             if {$top > $ring_top} {set ring_top $top}
@@ -293,11 +332,37 @@ proc draw_cell {cell ports order near rows} {
                 [expr {$gw - 0.17}] [expr {$top - $ring_bottom}]]
             dict lappend terminals [rail $model] [list [expr {$x + 0.085}] $middle]
 
-            set cname [device_cell $model $w $l]
+            set cname [device_cell $cell $model $w $l]
+            set cx [expr {$x + 0.085 + $ring_space + $pitch / 2.0}]
+
+            # resistor pieces side by side, joined at alternate ends, with
+            # both ends of the resistor at the top
+            if {$kind eq "r"} {
+                set middle [expr {$diff_bottom - $cell_below + $half}]
+                set head [expr {$l / 2.0 + $res_head}]
+                foreach unit $units {
+                    lassign $unit first last
+                    set px [expr {$cx - ($pieces - 1) * $res_pitch / 2.0}]
+                    for {set k 0} {$k < $pieces} {incr k} {
+                        lappend shapes [list device $cname $px $middle]
+                        if {$k < $pieces - 1} {
+                            set jy [expr {$k % 2 ? $middle + $head : $middle - $head}]
+                            lappend shapes [list rect m1 [expr {$px - 0.13}] [expr {$jy - 0.15}] \
+                                [expr {$px + $res_pitch + 0.13}] [expr {$jy + 0.15}]]
+                        }
+                        if {$k == 0} {dict lappend terminals $first [list $px [expr {$middle + $head}]]}
+                        if {$k == $pieces - 1} {dict lappend terminals $last [list $px [expr {$middle + $head}]]}
+                        set px [expr {$px + $res_pitch}]
+                    }
+                    set cx [expr {$cx + $pitch}]
+                }
+                set x [expr {$x + $gw + $group_space}]
+                continue
+            }
+
             set origin [expr {$diff_bottom + $w / 2.0 - [dict get $diff_offset $kind]}]
             set pad [expr {$diff_bottom - [dict get $gate_drop $kind]}]
             set side_x [expr {$l / 2.0 + 0.145}]
-            set cx [expr {$x + 0.085 + $ring_space + $pitch / 2.0}]
             foreach unit $units {
                 lassign $unit drain gate source
                 lappend shapes [list device $cname $cx $origin]
@@ -392,6 +457,11 @@ proc draw_cell {cell ports order near rows} {
         lappend net_tracks([lindex $track 0]) $track
     }
     set spined {}
+    foreach net [array names net_tracks] {
+        if {([llength $net_tracks($net)] > 1 || $net in $ports) && $net ni $order} {
+            error "$cell: net $net needs a spine and is not in the plan"
+        }
+    }
     foreach net $order {
         if {![info exists net_tracks($net)]} continue
         if {[llength $net_tracks($net)] > 1 || $net in $ports} {lappend spined $net}
