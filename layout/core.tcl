@@ -6,7 +6,9 @@
 # Devices: name, model, W and L in um, units, drain, gate, source
 # ------------------------------------------------------------------------------
 
-# A device of n units is drawn as n single-finger devices of W/n in parallel.
+# A transistor of n units is drawn as n single-finger devices of W/n in
+# parallel, a resistor of n units as n pieces of L/n in series, and a
+# resistor's drain and gate columns hold its two ends.
 set devices {
     Ma   pfet_01v8_lvt   20    1     2   fa    inp   xa
     Mb   pfet_01v8_lvt   20    1     2   fb    inn   xb
@@ -201,10 +203,8 @@ proc draw_cell {cell ports order near rows} {
         if {[polarity $model] eq "r"} {
             if {$units % 2} {error "$name: a resistor needs an even number of pieces"}
             set dev($name) [list $model $w [expr {double($l) / $units}] $units $drain $gate $source]
-            set count($name) 1
         } else {
             set dev($name) [list $model [expr {double($w) / $units}] $l 1 $drain $gate $source]
-            set count($name) $units
         }
     }
 
@@ -222,7 +222,6 @@ proc draw_cell {cell ports order near rows} {
                 } elseif {$m ne $model || $w != $unit_w || $l != $unit_l || $n != $pieces} {
                     error "$cell: $name differs from its group"
                 }
-                incr placed($name)
             }
             set rail [rail $model]
             set units {}
@@ -236,11 +235,6 @@ proc draw_cell {cell ports order near rows} {
             lappend row_groups [list $model $unit_w $unit_l $pieces $units]
         }
         lappend plan $side $row_groups
-    }
-    foreach name [array names placed] {
-        if {$placed($name) != $count($name)} {
-            error "$cell: $name placed $placed($name) times, has $count($name) units"
-        }
     }
 
     # device cells first, then the cell itself in one piece
@@ -515,6 +509,22 @@ set folder build/layout
 if {[info exists env(LAYOUT_DIR)]} {set folder $env(LAYOUT_DIR)}
 file mkdir $folder
 cd $folder
+
+# every unit of the table placed exactly once, before anything is drawn
+foreach {cell ports order near rows} $cells {
+    foreach {side row} $rows {
+        foreach name [concat {*}$row] {
+            if {$name ne "D"} {incr placed($name)}
+        }
+    }
+}
+foreach {name model w l units drain gate source} $devices {
+    set want [expr {[polarity $model] eq "r" ? 1 : $units}]
+    if {![info exists placed($name)] || $placed($name) != $want} {
+        error "$name is placed [expr {[info exists placed($name)] ? $placed($name) : 0}] times, not $want"
+    }
+}
+
 foreach {cell ports order near rows} $cells {
     draw_cell $cell $ports $order $near $rows
 }
