@@ -30,11 +30,13 @@ let x_headroom_v  = vdd - v(xota.xa)
 let f_vsd_v       = v(xota.xa) - v(xota.fa)
 let y_headroom_v  = v(xota.ya)
 let h_vds_v       = v(xota.ha) - v(xota.ya)
+let m1_vsd_v      = v(xota.xb) - v(xota.g3)
 echo "iq_ua = $&iq_ua"
 echo "x_headroom_v = $&x_headroom_v"
 echo "follower_vsd_v = $&f_vsd_v"
 echo "y_headroom_v = $&y_headroom_v"
 echo "nfollower_vds_v = $&h_vds_v"
+echo "m1_vsd_v = $&m1_vsd_v"
 
 * output current against Vid from -60 to 60 mV, out at vrst
 dc vinn 0.66 0.54 -0.001

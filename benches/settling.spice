@@ -6,6 +6,10 @@ settling: full-scale transfer step, settling and slew
 vsup    vdd     0 {vdd}
 .param  cs  = 5p
 .param  csx = {cs}
+.param  cxl = 0
+
+* bench load at vout, for the load sweep only (0 in sign-off)
+cxload  vout    0      {cxl}
 
 .include spice/window.spice
 .include spice/khucap.spice

@@ -10,17 +10,24 @@ bias.sch                   gate lines from the reference current
 T {Typed out by xschem/gen/ota_bias.py. Edit the generator, not this file.} -600 -915 0 0 0.25 0.25 {}
 T {reference mirror
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
-T {pb diode, same size as the OTA sources} -90 -710 0 0 0.2 0.2 {}
-T {copy of the OTA sources} -90 -510 0 0 0.2 0.2 {}
-T {nb diode, same size as the OTA sinks} -90 -310 0 0 0.2 0.2 {}
-T {reference unit 1 of 5, long for matching} -90 -110 0 0 0.2 0.2 {}
-T {reference unit 2 of 5, long for matching} -90 90 0 0 0.2 0.2 {}
-T {reference unit 3 of 5, long for matching} -90 290 0 0 0.2 0.2 {}
-T {reference unit 4 of 5, long for matching} -90 490 0 0 0.2 0.2 {}
-T {reference unit 5 of 5, long for matching} -90 690 0 0 0.2 0.2 {}
-T {pb branch unit 1 of 3} -90 890 0 0 0.2 0.2 {}
-T {pb branch unit 2 of 3} -90 1090 0 0 0.2 0.2 {}
-T {pb branch unit 3 of 3} -90 1290 0 0 0.2 0.2 {}
+T {iref diode, as the OTA sink units, unit 1 of 2} -90 -710 0 0 0.2 0.2 {}
+T {iref diode, as the OTA sink units, unit 2 of 2} -90 -510 0 0 0.2 0.2 {}
+T {pb branch, iref / 2, unit 1 of 1} -90 -310 0 0 0.2 0.2 {}
+T {pb diode unit 1 of 2, as the OTA sources, Itn = Ipb / 2} -90 -110 0 0 0.2 0.2 {}
+T {pb diode unit 2 of 2, as the OTA sources, Itn = Ipb / 2} -90 90 0 0 0.2 0.2 {}
+T {iref diode degeneration, unit 1 of 6} -90 290 0 0 0.2 0.2 {}
+T {iref diode degeneration, unit 2 of 6} -90 490 0 0 0.2 0.2 {}
+T {iref diode degeneration, unit 3 of 6} -90 690 0 0 0.2 0.2 {}
+T {iref diode degeneration, unit 4 of 6} -90 890 0 0 0.2 0.2 {}
+T {iref diode degeneration, unit 5 of 6, parallel pair} -90 1090 0 0 0.2 0.2 {}
+T {iref diode degeneration, unit 6 of 6, parallel pair} -90 1290 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 1 of 6} -90 1490 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 2 of 6} -90 1690 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 3 of 6} -90 1890 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 4 of 6} -90 2090 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 5 of 6, parallel pair} -90 2290 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 6 of 6, parallel pair} -90 2490 0 0 0.2 0.2 {}
+T {nb line from the iref diode, no DC current, filters its noise} -90 2690 0 0 0.2 0.2 {}
 T {wire load
 ------------------------------} 300 -880 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
@@ -28,101 +35,146 @@ C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=iref}
 C {opin.sym} -560 -620 0 0 {name=p4 lab=nb}
 C {opin.sym} -560 -560 0 0 {name=p5 lab=pb}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -700 0 0 {name=Mp W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -700 0 0 {name=l1 lab=pb}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -700 0 0 {name=Mnb1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -700 0 0 {name=l1 lab=iref}
 N -280 -730 -280 -760 {}
-C {lab_pin.sym} -280 -760 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} -280 -760 0 1 {name=l2 lab=iref}
 N -280 -670 -280 -640 {}
-C {lab_pin.sym} -280 -640 0 1 {name=l3 lab=pb}
+C {lab_pin.sym} -280 -640 0 1 {name=l3 lab=rnb}
 N -280 -700 -150 -700 {}
-C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -500 0 0 {name=Mq W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -500 0 0 {name=l5 lab=pb}
+C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -500 0 0 {name=Mnb2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -500 0 0 {name=l5 lab=iref}
 N -280 -530 -280 -560 {}
-C {lab_pin.sym} -280 -560 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} -280 -560 0 1 {name=l6 lab=iref}
 N -280 -470 -280 -440 {}
-C {lab_pin.sym} -280 -440 0 1 {name=l7 lab=nb}
+C {lab_pin.sym} -280 -440 0 1 {name=l7 lab=rnb}
 N -280 -500 -150 -500 {}
-C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=Mnb W=1 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -300 0 0 {name=l9 lab=nb}
+C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=Mn1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -300 0 0 {name=l9 lab=iref}
 N -280 -330 -280 -360 {}
-C {lab_pin.sym} -280 -360 0 1 {name=l10 lab=nb}
+C {lab_pin.sym} -280 -360 0 1 {name=l10 lab=pb}
 N -280 -270 -280 -240 {}
-C {lab_pin.sym} -280 -240 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -280 -240 0 1 {name=l11 lab=rn}
 N -280 -300 -150 -300 {}
 C {lab_pin.sym} -150 -300 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=Mr1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 -100 0 0 {name=l13 lab=iref}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=Mp1 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -100 0 0 {name=l13 lab=pb}
 N -280 -130 -280 -160 {}
-C {lab_pin.sym} -280 -160 0 1 {name=l14 lab=iref}
+C {lab_pin.sym} -280 -160 0 1 {name=l14 lab=vdd}
 N -280 -70 -280 -40 {}
-C {lab_pin.sym} -280 -40 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} -280 -40 0 1 {name=l15 lab=pb}
 N -280 -100 -150 -100 {}
-C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=Mr2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 100 0 0 {name=l17 lab=iref}
+C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -300 100 0 0 {name=Mp2 W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 100 0 0 {name=l17 lab=pb}
 N -280 70 -280 40 {}
-C {lab_pin.sym} -280 40 0 1 {name=l18 lab=iref}
+C {lab_pin.sym} -280 40 0 1 {name=l18 lab=vdd}
 N -280 130 -280 160 {}
-C {lab_pin.sym} -280 160 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} -280 160 0 1 {name=l19 lab=pb}
 N -280 100 -150 100 {}
-C {lab_pin.sym} -150 100 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=Mr3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 300 0 0 {name=l21 lab=iref}
-N -280 270 -280 240 {}
-C {lab_pin.sym} -280 240 0 1 {name=l22 lab=iref}
-N -280 330 -280 360 {}
-C {lab_pin.sym} -280 360 0 1 {name=l23 lab=vss}
-N -280 300 -150 300 {}
-C {lab_pin.sym} -150 300 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 500 0 0 {name=Mr4 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 500 0 0 {name=l25 lab=iref}
-N -280 470 -280 440 {}
-C {lab_pin.sym} -280 440 0 1 {name=l26 lab=iref}
-N -280 530 -280 560 {}
-C {lab_pin.sym} -280 560 0 1 {name=l27 lab=vss}
-N -280 500 -150 500 {}
-C {lab_pin.sym} -150 500 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 700 0 0 {name=Mr5 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 700 0 0 {name=l29 lab=iref}
-N -280 670 -280 640 {}
-C {lab_pin.sym} -280 640 0 1 {name=l30 lab=iref}
-N -280 730 -280 760 {}
-C {lab_pin.sym} -280 760 0 1 {name=l31 lab=vss}
-N -280 700 -150 700 {}
-C {lab_pin.sym} -150 700 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 900 0 0 {name=Mn1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 900 0 0 {name=l33 lab=iref}
-N -280 870 -280 840 {}
-C {lab_pin.sym} -280 840 0 1 {name=l34 lab=pb}
-N -280 930 -280 960 {}
-C {lab_pin.sym} -280 960 0 1 {name=l35 lab=vss}
-N -280 900 -150 900 {}
-C {lab_pin.sym} -150 900 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1100 0 0 {name=Mn2 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 1100 0 0 {name=l37 lab=iref}
-N -280 1070 -280 1040 {}
-C {lab_pin.sym} -280 1040 0 1 {name=l38 lab=pb}
-N -280 1130 -280 1160 {}
-C {lab_pin.sym} -280 1160 0 1 {name=l39 lab=vss}
-N -280 1100 -150 1100 {}
-C {lab_pin.sym} -150 1100 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1300 0 0 {name=Mn3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 1300 0 0 {name=l41 lab=iref}
-N -280 1270 -280 1240 {}
-C {lab_pin.sym} -280 1240 0 1 {name=l42 lab=pb}
-N -280 1330 -280 1360 {}
-C {lab_pin.sym} -280 1360 0 1 {name=l43 lab=vss}
-N -280 1300 -150 1300 {}
-C {lab_pin.sym} -150 1300 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} -150 100 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -300 300 0 0 {name=Rnb_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 270 -300 240 {}
+C {lab_pin.sym} -300 240 0 1 {name=l21 lab=rnb}
+N -300 330 -300 360 {}
+C {lab_pin.sym} -300 360 0 1 {name=l22 lab=rnb_1}
+C {lab_pin.sym} -320 300 0 0 {name=l23 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 500 0 0 {name=Rnb_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 470 -300 440 {}
+C {lab_pin.sym} -300 440 0 1 {name=l24 lab=rnb_1}
+N -300 530 -300 560 {}
+C {lab_pin.sym} -300 560 0 1 {name=l25 lab=rnb_2}
+C {lab_pin.sym} -320 500 0 0 {name=l26 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 700 0 0 {name=Rnb_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 670 -300 640 {}
+C {lab_pin.sym} -300 640 0 1 {name=l27 lab=rnb_2}
+N -300 730 -300 760 {}
+C {lab_pin.sym} -300 760 0 1 {name=l28 lab=rnb_3}
+C {lab_pin.sym} -320 700 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 900 0 0 {name=Rnb_4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 870 -300 840 {}
+C {lab_pin.sym} -300 840 0 1 {name=l30 lab=rnb_3}
+N -300 930 -300 960 {}
+C {lab_pin.sym} -300 960 0 1 {name=l31 lab=rnb_4}
+C {lab_pin.sym} -320 900 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 1100 0 0 {name=Rnb_5 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 1070 -300 1040 {}
+C {lab_pin.sym} -300 1040 0 1 {name=l33 lab=rnb_4}
+N -300 1130 -300 1160 {}
+C {lab_pin.sym} -300 1160 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} -320 1100 0 0 {name=l35 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 1300 0 0 {name=Rnb_6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 1270 -300 1240 {}
+C {lab_pin.sym} -300 1240 0 1 {name=l36 lab=rnb_4}
+N -300 1330 -300 1360 {}
+C {lab_pin.sym} -300 1360 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} -320 1300 0 0 {name=l38 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 1500 0 0 {name=Rn_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 1470 -300 1440 {}
+C {lab_pin.sym} -300 1440 0 1 {name=l39 lab=rn}
+N -300 1530 -300 1560 {}
+C {lab_pin.sym} -300 1560 0 1 {name=l40 lab=rn_1}
+C {lab_pin.sym} -320 1500 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 1700 0 0 {name=Rn_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 1670 -300 1640 {}
+C {lab_pin.sym} -300 1640 0 1 {name=l42 lab=rn_1}
+N -300 1730 -300 1760 {}
+C {lab_pin.sym} -300 1760 0 1 {name=l43 lab=rn_2}
+C {lab_pin.sym} -320 1700 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 1900 0 0 {name=Rn_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 1870 -300 1840 {}
+C {lab_pin.sym} -300 1840 0 1 {name=l45 lab=rn_2}
+N -300 1930 -300 1960 {}
+C {lab_pin.sym} -300 1960 0 1 {name=l46 lab=rn_3}
+C {lab_pin.sym} -320 1900 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 2100 0 0 {name=Rn_4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 2070 -300 2040 {}
+C {lab_pin.sym} -300 2040 0 1 {name=l48 lab=rn_3}
+N -300 2130 -300 2160 {}
+C {lab_pin.sym} -300 2160 0 1 {name=l49 lab=rn_4}
+C {lab_pin.sym} -320 2100 0 0 {name=l50 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 2300 0 0 {name=Rn_5 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 2270 -300 2240 {}
+C {lab_pin.sym} -300 2240 0 1 {name=l51 lab=rn_4}
+N -300 2330 -300 2360 {}
+C {lab_pin.sym} -300 2360 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} -320 2300 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 2500 0 0 {name=Rn_6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 2470 -300 2440 {}
+C {lab_pin.sym} -300 2440 0 1 {name=l54 lab=rn_4}
+N -300 2530 -300 2560 {}
+C {lab_pin.sym} -300 2560 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} -320 2500 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -300 2700 0 0 {name=Rf W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N -300 2670 -300 2640 {}
+C {lab_pin.sym} -300 2640 0 1 {name=l57 lab=iref}
+N -300 2730 -300 2760 {}
+C {lab_pin.sym} -300 2760 0 1 {name=l58 lab=nb}
+C {lab_pin.sym} -320 2700 0 0 {name=l59 lab=vss}
 C {capa.sym} 340 -700 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
 N 340 -730 340 -760 {}
-C {lab_pin.sym} 340 -760 0 1 {name=l45 lab=nb}
+C {lab_pin.sym} 340 -760 0 1 {name=l60 lab=iref}
 N 340 -670 340 -640 {}
-C {lab_pin.sym} 340 -640 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 340 -640 0 1 {name=l61 lab=vss}
 C {capa.sym} 540 -700 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
 N 540 -730 540 -760 {}
-C {lab_pin.sym} 540 -760 0 1 {name=l47 lab=pb}
+C {lab_pin.sym} 540 -760 0 1 {name=l62 lab=nb}
 N 540 -670 540 -640 {}
-C {lab_pin.sym} 540 -640 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 540 -640 0 1 {name=l63 lab=vss}
+C {capa.sym} 340 -500 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
+N 340 -530 340 -560 {}
+C {lab_pin.sym} 340 -560 0 1 {name=l64 lab=pb}
+N 340 -470 340 -440 {}
+C {lab_pin.sym} 340 -440 0 1 {name=l65 lab=vss}
+C {capa.sym} 540 -500 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
+N 540 -530 540 -560 {}
+C {lab_pin.sym} 540 -560 0 1 {name=l66 lab=rnb}
+N 540 -470 540 -440 {}
+C {lab_pin.sym} 540 -440 0 1 {name=l67 lab=vss}
+C {capa.sym} 340 -300 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
+N 340 -330 340 -360 {}
+C {lab_pin.sym} 340 -360 0 1 {name=l68 lab=rn}
+N 340 -270 340 -240 {}
+C {lab_pin.sym} 340 -240 0 1 {name=l69 lab=vss}

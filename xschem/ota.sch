@@ -10,42 +10,64 @@ ota.sch                    complementary FVF class-AB OTA
 T {Typed out by xschem/gen/ota_bias.py. Edit the generator, not this file.} -600 -915 0 0 0.25 0.25 {}
 T {PMOS FVF input stage
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
-T {follower, weak inversion, gm/Id 18} -90 -710 0 0 0.2 0.2 {}
-T {follower, weak inversion, gm/Id 18} -90 -510 0 0 0.2 0.2 {}
-T {input, weak inversion, gm/Id 18} -90 -310 0 0 0.2 0.2 {}
-T {input, weak inversion, gm/Id 18} -90 -110 0 0 0.2 0.2 {}
+T {follower, weak inversion} -90 -710 0 0 0.2 0.2 {}
+T {follower, weak inversion} -90 -510 0 0 0.2 0.2 {}
+T {input, weak inversion} -90 -310 0 0 0.2 0.2 {}
+T {input, weak inversion} -90 -110 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 90 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 290 0 0 0.2 0.2 {}
-T {sink Itp, long for flicker and matching} -90 490 0 0 0.2 0.2 {}
-T {sink Itp, long for flicker and matching} -90 690 0 0 0.2 0.2 {}
-T {NMOS FVF intermediate stage
+T {FVF sinks, Itp
 ------------------------------} 300 -880 0 0 0.3 0.3 {}
-T {diode, strong inversion, sets gm5/gm3 and Ya} 550 -710 0 0 0.2 0.2 {}
-T {diode, strong inversion, sets gm5/gm3 and Ya} 550 -510 0 0 0.2 0.2 {}
-T {follower, weak inversion, gm/Id 24} 550 -310 0 0 0.2 0.2 {}
-T {follower, weak inversion, gm/Id 24} 550 -110 0 0 0.2 0.2 {}
-T {shunt, wide for low Vdsat at Ya} 550 90 0 0 0.2 0.2 {}
-T {shunt, wide for low Vdsat at Ya} 550 290 0 0 0.2 0.2 {}
-T {source Itn, long for noise} 550 490 0 0 0.2 0.2 {}
-T {source Itn, long for noise} 550 690 0 0 0.2 0.2 {}
-T {summing branches
+T {sink Itp, unit 1 of 3} 550 -710 0 0 0.2 0.2 {}
+T {sink Itp, unit 2 of 3} 550 -510 0 0 0.2 0.2 {}
+T {sink Itp, unit 3 of 3} 550 -310 0 0 0.2 0.2 {}
+T {sink Itp, unit 1 of 3} 550 -110 0 0 0.2 0.2 {}
+T {sink Itp, unit 2 of 3} 550 90 0 0 0.2 0.2 {}
+T {sink Itp, unit 3 of 3} 550 290 0 0 0.2 0.2 {}
+T {sink degeneration, unit 1 of 3} 550 490 0 0 0.2 0.2 {}
+T {sink degeneration, unit 2 of 3} 550 690 0 0 0.2 0.2 {}
+T {sink degeneration, unit 3 of 3} 550 890 0 0 0.2 0.2 {}
+T {sink degeneration, unit 1 of 3} 550 1090 0 0 0.2 0.2 {}
+T {sink degeneration, unit 2 of 3} 550 1290 0 0 0.2 0.2 {}
+T {sink degeneration, unit 3 of 3} 550 1490 0 0 0.2 0.2 {}
+T {NMOS FVF intermediate stage
 ------------------------------} 940 -880 0 0 0.3 0.3 {}
-T {matched to M20} 1190 -710 0 0 0.2 0.2 {}
-T {matched to M19} 1190 -510 0 0 0.2 0.2 {}
-T {1:1 mirror of M3} 1190 -310 0 0 0.2 0.2 {}
-T {1:1 mirror of M4} 1190 -110 0 0 0.2 0.2 {}
-T {summing load, L 2 for output resistance} 1190 90 0 0 0.2 0.2 {}
-T {summing load, L 2 for output resistance} 1190 290 0 0 0.2 0.2 {}
-T {push-pull output, K = 2
+T {diode, degenerated for noise} 1190 -710 0 0 0.2 0.2 {}
+T {diode, degenerated for noise} 1190 -510 0 0 0.2 0.2 {}
+T {follower, weak inversion} 1190 -310 0 0 0.2 0.2 {}
+T {follower, weak inversion} 1190 -110 0 0 0.2 0.2 {}
+T {shunt, wide for low Vdsat at Ya} 1190 90 0 0 0.2 0.2 {}
+T {shunt, wide for low Vdsat at Ya} 1190 290 0 0 0.2 0.2 {}
+T {source Itn, long for noise} 1190 490 0 0 0.2 0.2 {}
+T {source Itn, long for noise} 1190 690 0 0 0.2 0.2 {}
+T {M3 degeneration, unit 1 of 3} 1190 890 0 0 0.2 0.2 {}
+T {M3 degeneration, unit 2 of 3} 1190 1090 0 0 0.2 0.2 {}
+T {M3 degeneration, unit 3 of 3} 1190 1290 0 0 0.2 0.2 {}
+T {M4 degeneration, unit 1 of 3} 1190 1490 0 0 0.2 0.2 {}
+T {M4 degeneration, unit 2 of 3} 1190 1690 0 0 0.2 0.2 {}
+T {M4 degeneration, unit 3 of 3} 1190 1890 0 0 0.2 0.2 {}
+T {summing branches
 ------------------------------} 1580 -880 0 0 0.3 0.3 {}
-T {1:1 copy of P1} 1830 -710 0 0 0.2 0.2 {}
-T {pull-down diode, narrow and long for ro} 1830 -510 0 0 0.2 0.2 {}
-T {pull-up unit 1 of 2} 1830 -310 0 0 0.2 0.2 {}
-T {pull-up unit 2 of 2} 1830 -110 0 0 0.2 0.2 {}
-T {pull-down unit 1 of 2} 1830 90 0 0 0.2 0.2 {}
-T {pull-down unit 2 of 2} 1830 290 0 0 0.2 0.2 {}
-T {wire load
+T {matched to M20} 1830 -710 0 0 0.2 0.2 {}
+T {matched to M19} 1830 -510 0 0 0.2 0.2 {}
+T {1:1 mirror of M3} 1830 -310 0 0 0.2 0.2 {}
+T {1:1 mirror of M4} 1830 -110 0 0 0.2 0.2 {}
+T {summing load, L 2 for output resistance} 1830 90 0 0 0.2 0.2 {}
+T {summing load, L 2 for output resistance} 1830 290 0 0 0.2 0.2 {}
+T {M7 degeneration, as M3, unit 1 of 3} 1830 490 0 0 0.2 0.2 {}
+T {M7 degeneration, as M3, unit 2 of 3} 1830 690 0 0 0.2 0.2 {}
+T {M7 degeneration, as M3, unit 3 of 3} 1830 890 0 0 0.2 0.2 {}
+T {M8 degeneration, as M4, unit 1 of 3} 1830 1090 0 0 0.2 0.2 {}
+T {M8 degeneration, as M4, unit 2 of 3} 1830 1290 0 0 0.2 0.2 {}
+T {M8 degeneration, as M4, unit 3 of 3} 1830 1490 0 0 0.2 0.2 {}
+T {push-pull output, K = 1
 ------------------------------} 2220 -880 0 0 0.3 0.3 {}
+T {1:1 copy of P1} 2470 -710 0 0 0.2 0.2 {}
+T {pull-down diode, not degenerated for the falling slew} 2470 -510 0 0 0.2 0.2 {}
+T {pull-up, 1:1 copy of P2} 2470 -310 0 0 0.2 0.2 {}
+T {pull-down, 1:1 copy of Nd} 2470 -110 0 0 0.2 0.2 {}
+T {wire load
+------------------------------} 2860 -880 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=inp}
@@ -85,7 +107,7 @@ N -280 -70 -280 -40 {}
 C {lab_pin.sym} -280 -40 0 1 {name=l15 lab=g4}
 N -280 -100 -150 -100 {}
 C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=Msa W=1 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=Msa W=4 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -320 100 0 0 {name=l17 lab=fa}
 N -280 70 -280 40 {}
 C {lab_pin.sym} -280 40 0 1 {name=l18 lab=vdd}
@@ -93,7 +115,7 @@ N -280 130 -280 160 {}
 C {lab_pin.sym} -280 160 0 1 {name=l19 lab=xa}
 N -280 100 -150 100 {}
 C {lab_pin.sym} -150 100 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 300 0 0 {name=Msb W=1 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 300 0 0 {name=Msb W=4 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -320 300 0 0 {name=l21 lab=fb}
 N -280 270 -280 240 {}
 C {lab_pin.sym} -280 240 0 1 {name=l22 lab=vdd}
@@ -101,244 +123,398 @@ N -280 330 -280 360 {}
 C {lab_pin.sym} -280 360 0 1 {name=l23 lab=xb}
 N -280 300 -150 300 {}
 C {lab_pin.sym} -150 300 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -300 500 0 0 {name=Mka W=1 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 500 0 0 {name=l25 lab=nb}
-N -280 470 -280 440 {}
-C {lab_pin.sym} -280 440 0 1 {name=l26 lab=fa}
-N -280 530 -280 560 {}
-C {lab_pin.sym} -280 560 0 1 {name=l27 lab=vss}
-N -280 500 -150 500 {}
-C {lab_pin.sym} -150 500 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 700 0 0 {name=Mkb W=1 L=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -320 700 0 0 {name=l29 lab=nb}
-N -280 670 -280 640 {}
-C {lab_pin.sym} -280 640 0 1 {name=l30 lab=fb}
-N -280 730 -280 760 {}
-C {lab_pin.sym} -280 760 0 1 {name=l31 lab=vss}
-N -280 700 -150 700 {}
-C {lab_pin.sym} -150 700 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -700 0 0 {name=M3 W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -700 0 0 {name=l33 lab=g3}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -700 0 0 {name=Mka1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -700 0 0 {name=l25 lab=nb}
 N 360 -730 360 -760 {}
-C {lab_pin.sym} 360 -760 0 1 {name=l34 lab=g3}
+C {lab_pin.sym} 360 -760 0 1 {name=l26 lab=fa}
 N 360 -670 360 -640 {}
-C {lab_pin.sym} 360 -640 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 360 -640 0 1 {name=l27 lab=ka}
 N 360 -700 490 -700 {}
-C {lab_pin.sym} 490 -700 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -500 0 0 {name=M4 W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -500 0 0 {name=l37 lab=g4}
+C {lab_pin.sym} 490 -700 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -500 0 0 {name=Mka2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -500 0 0 {name=l29 lab=nb}
 N 360 -530 360 -560 {}
-C {lab_pin.sym} 360 -560 0 1 {name=l38 lab=g4}
+C {lab_pin.sym} 360 -560 0 1 {name=l30 lab=fa}
 N 360 -470 360 -440 {}
-C {lab_pin.sym} 360 -440 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 360 -440 0 1 {name=l31 lab=ka}
 N 360 -500 490 -500 {}
-C {lab_pin.sym} 490 -500 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -300 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -300 0 0 {name=l41 lab=g3}
+C {lab_pin.sym} 490 -500 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -300 0 0 {name=Mka3 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -300 0 0 {name=l33 lab=nb}
 N 360 -330 360 -360 {}
-C {lab_pin.sym} 360 -360 0 1 {name=l42 lab=ha}
+C {lab_pin.sym} 360 -360 0 1 {name=l34 lab=fa}
 N 360 -270 360 -240 {}
-C {lab_pin.sym} 360 -240 0 1 {name=l43 lab=ya}
+C {lab_pin.sym} 360 -240 0 1 {name=l35 lab=ka}
 N 360 -300 490 -300 {}
-C {lab_pin.sym} 490 -300 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -100 0 0 {name=M20 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -100 0 0 {name=l45 lab=g4}
+C {lab_pin.sym} 490 -300 0 1 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -100 0 0 {name=Mkb1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -100 0 0 {name=l37 lab=nb}
 N 360 -130 360 -160 {}
-C {lab_pin.sym} 360 -160 0 1 {name=l46 lab=hb}
+C {lab_pin.sym} 360 -160 0 1 {name=l38 lab=fb}
 N 360 -70 360 -40 {}
-C {lab_pin.sym} 360 -40 0 1 {name=l47 lab=yb}
+C {lab_pin.sym} 360 -40 0 1 {name=l39 lab=kb}
 N 360 -100 490 -100 {}
-C {lab_pin.sym} 490 -100 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=Mta W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 100 0 0 {name=l49 lab=ha}
+C {lab_pin.sym} 490 -100 0 1 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=Mkb2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 100 0 0 {name=l41 lab=nb}
 N 360 70 360 40 {}
-C {lab_pin.sym} 360 40 0 1 {name=l50 lab=ya}
+C {lab_pin.sym} 360 40 0 1 {name=l42 lab=fb}
 N 360 130 360 160 {}
-C {lab_pin.sym} 360 160 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 360 160 0 1 {name=l43 lab=kb}
 N 360 100 490 100 {}
-C {lab_pin.sym} 490 100 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 300 0 0 {name=Mtb W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 300 0 0 {name=l53 lab=hb}
+C {lab_pin.sym} 490 100 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 300 0 0 {name=Mkb3 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 300 0 0 {name=l45 lab=nb}
 N 360 270 360 240 {}
-C {lab_pin.sym} 360 240 0 1 {name=l54 lab=yb}
+C {lab_pin.sym} 360 240 0 1 {name=l46 lab=fb}
 N 360 330 360 360 {}
-C {lab_pin.sym} 360 360 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 360 360 0 1 {name=l47 lab=kb}
 N 360 300 490 300 {}
-C {lab_pin.sym} 490 300 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 340 500 0 0 {name=Mqa W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 500 0 0 {name=l57 lab=pb}
-N 360 470 360 440 {}
-C {lab_pin.sym} 360 440 0 1 {name=l58 lab=vdd}
-N 360 530 360 560 {}
-C {lab_pin.sym} 360 560 0 1 {name=l59 lab=ha}
-N 360 500 490 500 {}
-C {lab_pin.sym} 490 500 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 340 700 0 0 {name=Mqb W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 700 0 0 {name=l61 lab=pb}
-N 360 670 360 640 {}
-C {lab_pin.sym} 360 640 0 1 {name=l62 lab=vdd}
-N 360 730 360 760 {}
-C {lab_pin.sym} 360 760 0 1 {name=l63 lab=hb}
-N 360 700 490 700 {}
-C {lab_pin.sym} 490 700 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -700 0 0 {name=M5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 -700 0 0 {name=l65 lab=g3}
+C {lab_pin.sym} 490 300 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 500 0 0 {name=Rka_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 340 470 340 440 {}
+C {lab_pin.sym} 340 440 0 1 {name=l49 lab=ka}
+N 340 530 340 560 {}
+C {lab_pin.sym} 340 560 0 1 {name=l50 lab=ka_1}
+C {lab_pin.sym} 320 500 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 700 0 0 {name=Rka_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 340 670 340 640 {}
+C {lab_pin.sym} 340 640 0 1 {name=l52 lab=ka_1}
+N 340 730 340 760 {}
+C {lab_pin.sym} 340 760 0 1 {name=l53 lab=ka_2}
+C {lab_pin.sym} 320 700 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 900 0 0 {name=Rka_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 340 870 340 840 {}
+C {lab_pin.sym} 340 840 0 1 {name=l55 lab=ka_2}
+N 340 930 340 960 {}
+C {lab_pin.sym} 340 960 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 320 900 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 1100 0 0 {name=Rkb_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 340 1070 340 1040 {}
+C {lab_pin.sym} 340 1040 0 1 {name=l58 lab=kb}
+N 340 1130 340 1160 {}
+C {lab_pin.sym} 340 1160 0 1 {name=l59 lab=kb_1}
+C {lab_pin.sym} 320 1100 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 1300 0 0 {name=Rkb_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 340 1270 340 1240 {}
+C {lab_pin.sym} 340 1240 0 1 {name=l61 lab=kb_1}
+N 340 1330 340 1360 {}
+C {lab_pin.sym} 340 1360 0 1 {name=l62 lab=kb_2}
+C {lab_pin.sym} 320 1300 0 0 {name=l63 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 1500 0 0 {name=Rkb_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 340 1470 340 1440 {}
+C {lab_pin.sym} 340 1440 0 1 {name=l64 lab=kb_2}
+N 340 1530 340 1560 {}
+C {lab_pin.sym} 340 1560 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 320 1500 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -700 0 0 {name=M3 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -700 0 0 {name=l67 lab=g3}
 N 1000 -730 1000 -760 {}
-C {lab_pin.sym} 1000 -760 0 1 {name=l66 lab=s1}
+C {lab_pin.sym} 1000 -760 0 1 {name=l68 lab=g3}
 N 1000 -670 1000 -640 {}
-C {lab_pin.sym} 1000 -640 0 1 {name=l67 lab=yb}
+C {lab_pin.sym} 1000 -640 0 1 {name=l69 lab=r3}
 N 1000 -700 1130 -700 {}
-C {lab_pin.sym} 1130 -700 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -500 0 0 {name=M6 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 -500 0 0 {name=l69 lab=g4}
+C {lab_pin.sym} 1130 -700 0 1 {name=l70 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -500 0 0 {name=M4 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -500 0 0 {name=l71 lab=g4}
 N 1000 -530 1000 -560 {}
-C {lab_pin.sym} 1000 -560 0 1 {name=l70 lab=s2}
+C {lab_pin.sym} 1000 -560 0 1 {name=l72 lab=g4}
 N 1000 -470 1000 -440 {}
-C {lab_pin.sym} 1000 -440 0 1 {name=l71 lab=ya}
+C {lab_pin.sym} 1000 -440 0 1 {name=l73 lab=r4}
 N 1000 -500 1130 -500 {}
-C {lab_pin.sym} 1130 -500 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -300 0 0 {name=M7 W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 -300 0 0 {name=l73 lab=g3}
+C {lab_pin.sym} 1130 -500 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -300 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 -300 0 0 {name=l75 lab=g3}
 N 1000 -330 1000 -360 {}
-C {lab_pin.sym} 1000 -360 0 1 {name=l74 lab=s1}
+C {lab_pin.sym} 1000 -360 0 1 {name=l76 lab=ha}
 N 1000 -270 1000 -240 {}
-C {lab_pin.sym} 1000 -240 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1000 -240 0 1 {name=l77 lab=ya}
 N 1000 -300 1130 -300 {}
-C {lab_pin.sym} 1130 -300 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=M8 W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 -100 0 0 {name=l77 lab=g4}
+C {lab_pin.sym} 1130 -300 0 1 {name=l78 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -100 0 0 {name=M20 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 -100 0 0 {name=l79 lab=g4}
 N 1000 -130 1000 -160 {}
-C {lab_pin.sym} 1000 -160 0 1 {name=l78 lab=s2}
+C {lab_pin.sym} 1000 -160 0 1 {name=l80 lab=hb}
 N 1000 -70 1000 -40 {}
-C {lab_pin.sym} 1000 -40 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1000 -40 0 1 {name=l81 lab=yb}
 N 1000 -100 1130 -100 {}
-C {lab_pin.sym} 1130 -100 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 100 0 0 {name=P1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 100 0 0 {name=l81 lab=s1}
+C {lab_pin.sym} 1130 -100 0 1 {name=l82 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=Mta W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 100 0 0 {name=l83 lab=ha}
 N 1000 70 1000 40 {}
-C {lab_pin.sym} 1000 40 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 1000 40 0 1 {name=l84 lab=ya}
 N 1000 130 1000 160 {}
-C {lab_pin.sym} 1000 160 0 1 {name=l83 lab=s1}
+C {lab_pin.sym} 1000 160 0 1 {name=l85 lab=vss}
 N 1000 100 1130 100 {}
-C {lab_pin.sym} 1130 100 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 980 300 0 0 {name=P2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 300 0 0 {name=l85 lab=s2}
+C {lab_pin.sym} 1130 100 0 1 {name=l86 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=Mtb W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 300 0 0 {name=l87 lab=hb}
 N 1000 270 1000 240 {}
-C {lab_pin.sym} 1000 240 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 1000 240 0 1 {name=l88 lab=yb}
 N 1000 330 1000 360 {}
-C {lab_pin.sym} 1000 360 0 1 {name=l87 lab=s2}
+C {lab_pin.sym} 1000 360 0 1 {name=l89 lab=vss}
 N 1000 300 1130 300 {}
-C {lab_pin.sym} 1130 300 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 -700 0 0 {name=Pm W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 -700 0 0 {name=l89 lab=s1}
+C {lab_pin.sym} 1130 300 0 1 {name=l90 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 500 0 0 {name=Mqa W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 500 0 0 {name=l91 lab=pb}
+N 1000 470 1000 440 {}
+C {lab_pin.sym} 1000 440 0 1 {name=l92 lab=vdd}
+N 1000 530 1000 560 {}
+C {lab_pin.sym} 1000 560 0 1 {name=l93 lab=ha}
+N 1000 500 1130 500 {}
+C {lab_pin.sym} 1130 500 0 1 {name=l94 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 980 700 0 0 {name=Mqb W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 700 0 0 {name=l95 lab=pb}
+N 1000 670 1000 640 {}
+C {lab_pin.sym} 1000 640 0 1 {name=l96 lab=vdd}
+N 1000 730 1000 760 {}
+C {lab_pin.sym} 1000 760 0 1 {name=l97 lab=hb}
+N 1000 700 1130 700 {}
+C {lab_pin.sym} 1130 700 0 1 {name=l98 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 980 900 0 0 {name=R3_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 870 980 840 {}
+C {lab_pin.sym} 980 840 0 1 {name=l99 lab=r3}
+N 980 930 980 960 {}
+C {lab_pin.sym} 980 960 0 1 {name=l100 lab=r3_1}
+C {lab_pin.sym} 960 900 0 0 {name=l101 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1100 0 0 {name=R3_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 1070 980 1040 {}
+C {lab_pin.sym} 980 1040 0 1 {name=l102 lab=r3_1}
+N 980 1130 980 1160 {}
+C {lab_pin.sym} 980 1160 0 1 {name=l103 lab=r3_2}
+C {lab_pin.sym} 960 1100 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1300 0 0 {name=R3_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 1270 980 1240 {}
+C {lab_pin.sym} 980 1240 0 1 {name=l105 lab=r3_2}
+N 980 1330 980 1360 {}
+C {lab_pin.sym} 980 1360 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 960 1300 0 0 {name=l107 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1500 0 0 {name=R4_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 1470 980 1440 {}
+C {lab_pin.sym} 980 1440 0 1 {name=l108 lab=r4}
+N 980 1530 980 1560 {}
+C {lab_pin.sym} 980 1560 0 1 {name=l109 lab=r4_1}
+C {lab_pin.sym} 960 1500 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1700 0 0 {name=R4_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 1670 980 1640 {}
+C {lab_pin.sym} 980 1640 0 1 {name=l111 lab=r4_1}
+N 980 1730 980 1760 {}
+C {lab_pin.sym} 980 1760 0 1 {name=l112 lab=r4_2}
+C {lab_pin.sym} 960 1700 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1900 0 0 {name=R4_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 1870 980 1840 {}
+C {lab_pin.sym} 980 1840 0 1 {name=l114 lab=r4_2}
+N 980 1930 980 1960 {}
+C {lab_pin.sym} 980 1960 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 960 1900 0 0 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -700 0 0 {name=M5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -700 0 0 {name=l117 lab=g3}
 N 1640 -730 1640 -760 {}
-C {lab_pin.sym} 1640 -760 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 1640 -760 0 1 {name=l118 lab=s1}
 N 1640 -670 1640 -640 {}
-C {lab_pin.sym} 1640 -640 0 1 {name=l91 lab=nd}
+C {lab_pin.sym} 1640 -640 0 1 {name=l119 lab=yb}
 N 1640 -700 1770 -700 {}
-C {lab_pin.sym} 1770 -700 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 -500 0 0 {name=Nd W=1.5 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 -500 0 0 {name=l93 lab=nd}
+C {lab_pin.sym} 1770 -700 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -500 0 0 {name=M6 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -500 0 0 {name=l121 lab=g4}
 N 1640 -530 1640 -560 {}
-C {lab_pin.sym} 1640 -560 0 1 {name=l94 lab=nd}
+C {lab_pin.sym} 1640 -560 0 1 {name=l122 lab=s2}
 N 1640 -470 1640 -440 {}
-C {lab_pin.sym} 1640 -440 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1640 -440 0 1 {name=l123 lab=ya}
 N 1640 -500 1770 -500 {}
-C {lab_pin.sym} 1770 -500 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 -300 0 0 {name=Mu1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 -300 0 0 {name=l97 lab=s2}
+C {lab_pin.sym} 1770 -500 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -300 0 0 {name=M7 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -300 0 0 {name=l125 lab=g3}
 N 1640 -330 1640 -360 {}
-C {lab_pin.sym} 1640 -360 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 1640 -360 0 1 {name=l126 lab=s1}
 N 1640 -270 1640 -240 {}
-C {lab_pin.sym} 1640 -240 0 1 {name=l99 lab=out}
+C {lab_pin.sym} 1640 -240 0 1 {name=l127 lab=r7}
 N 1640 -300 1770 -300 {}
-C {lab_pin.sym} 1770 -300 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 -100 0 0 {name=Mu2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 -100 0 0 {name=l101 lab=s2}
+C {lab_pin.sym} 1770 -300 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -100 0 0 {name=M8 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -100 0 0 {name=l129 lab=g4}
 N 1640 -130 1640 -160 {}
-C {lab_pin.sym} 1640 -160 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 1640 -160 0 1 {name=l130 lab=s2}
 N 1640 -70 1640 -40 {}
-C {lab_pin.sym} 1640 -40 0 1 {name=l103 lab=out}
+C {lab_pin.sym} 1640 -40 0 1 {name=l131 lab=r8}
 N 1640 -100 1770 -100 {}
-C {lab_pin.sym} 1770 -100 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 100 0 0 {name=Md1 W=1.5 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 100 0 0 {name=l105 lab=nd}
+C {lab_pin.sym} 1770 -100 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 100 0 0 {name=P1 W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 100 0 0 {name=l133 lab=s1}
 N 1640 70 1640 40 {}
-C {lab_pin.sym} 1640 40 0 1 {name=l106 lab=out}
+C {lab_pin.sym} 1640 40 0 1 {name=l134 lab=vdd}
 N 1640 130 1640 160 {}
-C {lab_pin.sym} 1640 160 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1640 160 0 1 {name=l135 lab=s1}
 N 1640 100 1770 100 {}
-C {lab_pin.sym} 1770 100 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 300 0 0 {name=Md2 W=1.5 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 300 0 0 {name=l109 lab=nd}
+C {lab_pin.sym} 1770 100 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=P2 W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 300 0 0 {name=l137 lab=s2}
 N 1640 270 1640 240 {}
-C {lab_pin.sym} 1640 240 0 1 {name=l110 lab=out}
+C {lab_pin.sym} 1640 240 0 1 {name=l138 lab=vdd}
 N 1640 330 1640 360 {}
-C {lab_pin.sym} 1640 360 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1640 360 0 1 {name=l139 lab=s2}
 N 1640 300 1770 300 {}
-C {lab_pin.sym} 1770 300 0 1 {name=l112 lab=vss}
-C {capa.sym} 2260 -700 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -730 2260 -760 {}
-C {lab_pin.sym} 2260 -760 0 1 {name=l113 lab=xa}
-N 2260 -670 2260 -640 {}
-C {lab_pin.sym} 2260 -640 0 1 {name=l114 lab=vss}
-C {capa.sym} 2460 -700 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -730 2460 -760 {}
-C {lab_pin.sym} 2460 -760 0 1 {name=l115 lab=xb}
-N 2460 -670 2460 -640 {}
-C {lab_pin.sym} 2460 -640 0 1 {name=l116 lab=vss}
-C {capa.sym} 2260 -500 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -530 2260 -560 {}
-C {lab_pin.sym} 2260 -560 0 1 {name=l117 lab=fa}
-N 2260 -470 2260 -440 {}
-C {lab_pin.sym} 2260 -440 0 1 {name=l118 lab=vss}
-C {capa.sym} 2460 -500 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -530 2460 -560 {}
-C {lab_pin.sym} 2460 -560 0 1 {name=l119 lab=fb}
-N 2460 -470 2460 -440 {}
-C {lab_pin.sym} 2460 -440 0 1 {name=l120 lab=vss}
-C {capa.sym} 2260 -300 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -330 2260 -360 {}
-C {lab_pin.sym} 2260 -360 0 1 {name=l121 lab=g3}
-N 2260 -270 2260 -240 {}
-C {lab_pin.sym} 2260 -240 0 1 {name=l122 lab=vss}
-C {capa.sym} 2460 -300 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -330 2460 -360 {}
-C {lab_pin.sym} 2460 -360 0 1 {name=l123 lab=g4}
-N 2460 -270 2460 -240 {}
-C {lab_pin.sym} 2460 -240 0 1 {name=l124 lab=vss}
-C {capa.sym} 2260 -100 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 -130 2260 -160 {}
-C {lab_pin.sym} 2260 -160 0 1 {name=l125 lab=ya}
-N 2260 -70 2260 -40 {}
-C {lab_pin.sym} 2260 -40 0 1 {name=l126 lab=vss}
-C {capa.sym} 2460 -100 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 -130 2460 -160 {}
-C {lab_pin.sym} 2460 -160 0 1 {name=l127 lab=yb}
-N 2460 -70 2460 -40 {}
-C {lab_pin.sym} 2460 -40 0 1 {name=l128 lab=vss}
-C {capa.sym} 2260 100 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 70 2260 40 {}
-C {lab_pin.sym} 2260 40 0 1 {name=l129 lab=ha}
-N 2260 130 2260 160 {}
-C {lab_pin.sym} 2260 160 0 1 {name=l130 lab=vss}
-C {capa.sym} 2460 100 0 0 {name=Cw10 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 70 2460 40 {}
-C {lab_pin.sym} 2460 40 0 1 {name=l131 lab=hb}
-N 2460 130 2460 160 {}
-C {lab_pin.sym} 2460 160 0 1 {name=l132 lab=vss}
-C {capa.sym} 2260 300 0 0 {name=Cw11 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 270 2260 240 {}
-C {lab_pin.sym} 2260 240 0 1 {name=l133 lab=s1}
-N 2260 330 2260 360 {}
-C {lab_pin.sym} 2260 360 0 1 {name=l134 lab=vss}
-C {capa.sym} 2460 300 0 0 {name=Cw12 m=1 value=3f footprint=1206 device="wire load"}
-N 2460 270 2460 240 {}
-C {lab_pin.sym} 2460 240 0 1 {name=l135 lab=s2}
-N 2460 330 2460 360 {}
-C {lab_pin.sym} 2460 360 0 1 {name=l136 lab=vss}
-C {capa.sym} 2260 500 0 0 {name=Cw13 m=1 value=3f footprint=1206 device="wire load"}
-N 2260 470 2260 440 {}
-C {lab_pin.sym} 2260 440 0 1 {name=l137 lab=nd}
-N 2260 530 2260 560 {}
-C {lab_pin.sym} 2260 560 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 1770 300 0 1 {name=l140 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1620 500 0 0 {name=R7_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 470 1620 440 {}
+C {lab_pin.sym} 1620 440 0 1 {name=l141 lab=r7}
+N 1620 530 1620 560 {}
+C {lab_pin.sym} 1620 560 0 1 {name=l142 lab=r7_1}
+C {lab_pin.sym} 1600 500 0 0 {name=l143 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 700 0 0 {name=R7_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 670 1620 640 {}
+C {lab_pin.sym} 1620 640 0 1 {name=l144 lab=r7_1}
+N 1620 730 1620 760 {}
+C {lab_pin.sym} 1620 760 0 1 {name=l145 lab=r7_2}
+C {lab_pin.sym} 1600 700 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 900 0 0 {name=R7_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 870 1620 840 {}
+C {lab_pin.sym} 1620 840 0 1 {name=l147 lab=r7_2}
+N 1620 930 1620 960 {}
+C {lab_pin.sym} 1620 960 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 1600 900 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1100 0 0 {name=R8_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 1070 1620 1040 {}
+C {lab_pin.sym} 1620 1040 0 1 {name=l150 lab=r8}
+N 1620 1130 1620 1160 {}
+C {lab_pin.sym} 1620 1160 0 1 {name=l151 lab=r8_1}
+C {lab_pin.sym} 1600 1100 0 0 {name=l152 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1300 0 0 {name=R8_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 1270 1620 1240 {}
+C {lab_pin.sym} 1620 1240 0 1 {name=l153 lab=r8_1}
+N 1620 1330 1620 1360 {}
+C {lab_pin.sym} 1620 1360 0 1 {name=l154 lab=r8_2}
+C {lab_pin.sym} 1600 1300 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1500 0 0 {name=R8_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 1470 1620 1440 {}
+C {lab_pin.sym} 1620 1440 0 1 {name=l156 lab=r8_2}
+N 1620 1530 1620 1560 {}
+C {lab_pin.sym} 1620 1560 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 1600 1500 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -700 0 0 {name=Pm W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -700 0 0 {name=l159 lab=s1}
+N 2280 -730 2280 -760 {}
+C {lab_pin.sym} 2280 -760 0 1 {name=l160 lab=vdd}
+N 2280 -670 2280 -640 {}
+C {lab_pin.sym} 2280 -640 0 1 {name=l161 lab=nd}
+N 2280 -700 2410 -700 {}
+C {lab_pin.sym} 2410 -700 0 1 {name=l162 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -500 0 0 {name=Nd W=6 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -500 0 0 {name=l163 lab=nd}
+N 2280 -530 2280 -560 {}
+C {lab_pin.sym} 2280 -560 0 1 {name=l164 lab=nd}
+N 2280 -470 2280 -440 {}
+C {lab_pin.sym} 2280 -440 0 1 {name=l165 lab=vss}
+N 2280 -500 2410 -500 {}
+C {lab_pin.sym} 2410 -500 0 1 {name=l166 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -300 0 0 {name=Mu1 W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -300 0 0 {name=l167 lab=s2}
+N 2280 -330 2280 -360 {}
+C {lab_pin.sym} 2280 -360 0 1 {name=l168 lab=vdd}
+N 2280 -270 2280 -240 {}
+C {lab_pin.sym} 2280 -240 0 1 {name=l169 lab=out}
+N 2280 -300 2410 -300 {}
+C {lab_pin.sym} 2410 -300 0 1 {name=l170 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -100 0 0 {name=Md1 W=6 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -100 0 0 {name=l171 lab=nd}
+N 2280 -130 2280 -160 {}
+C {lab_pin.sym} 2280 -160 0 1 {name=l172 lab=out}
+N 2280 -70 2280 -40 {}
+C {lab_pin.sym} 2280 -40 0 1 {name=l173 lab=vss}
+N 2280 -100 2410 -100 {}
+C {lab_pin.sym} 2410 -100 0 1 {name=l174 lab=vss}
+C {capa.sym} 2900 -700 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 -730 2900 -760 {}
+C {lab_pin.sym} 2900 -760 0 1 {name=l175 lab=xa}
+N 2900 -670 2900 -640 {}
+C {lab_pin.sym} 2900 -640 0 1 {name=l176 lab=vss}
+C {capa.sym} 3100 -700 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 -730 3100 -760 {}
+C {lab_pin.sym} 3100 -760 0 1 {name=l177 lab=xb}
+N 3100 -670 3100 -640 {}
+C {lab_pin.sym} 3100 -640 0 1 {name=l178 lab=vss}
+C {capa.sym} 2900 -500 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 -530 2900 -560 {}
+C {lab_pin.sym} 2900 -560 0 1 {name=l179 lab=fa}
+N 2900 -470 2900 -440 {}
+C {lab_pin.sym} 2900 -440 0 1 {name=l180 lab=vss}
+C {capa.sym} 3100 -500 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 -530 3100 -560 {}
+C {lab_pin.sym} 3100 -560 0 1 {name=l181 lab=fb}
+N 3100 -470 3100 -440 {}
+C {lab_pin.sym} 3100 -440 0 1 {name=l182 lab=vss}
+C {capa.sym} 2900 -300 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 -330 2900 -360 {}
+C {lab_pin.sym} 2900 -360 0 1 {name=l183 lab=ka}
+N 2900 -270 2900 -240 {}
+C {lab_pin.sym} 2900 -240 0 1 {name=l184 lab=vss}
+C {capa.sym} 3100 -300 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 -330 3100 -360 {}
+C {lab_pin.sym} 3100 -360 0 1 {name=l185 lab=kb}
+N 3100 -270 3100 -240 {}
+C {lab_pin.sym} 3100 -240 0 1 {name=l186 lab=vss}
+C {capa.sym} 2900 -100 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 -130 2900 -160 {}
+C {lab_pin.sym} 2900 -160 0 1 {name=l187 lab=g3}
+N 2900 -70 2900 -40 {}
+C {lab_pin.sym} 2900 -40 0 1 {name=l188 lab=vss}
+C {capa.sym} 3100 -100 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 -130 3100 -160 {}
+C {lab_pin.sym} 3100 -160 0 1 {name=l189 lab=g4}
+N 3100 -70 3100 -40 {}
+C {lab_pin.sym} 3100 -40 0 1 {name=l190 lab=vss}
+C {capa.sym} 2900 100 0 0 {name=Cw9 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 70 2900 40 {}
+C {lab_pin.sym} 2900 40 0 1 {name=l191 lab=r3}
+N 2900 130 2900 160 {}
+C {lab_pin.sym} 2900 160 0 1 {name=l192 lab=vss}
+C {capa.sym} 3100 100 0 0 {name=Cw10 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 70 3100 40 {}
+C {lab_pin.sym} 3100 40 0 1 {name=l193 lab=r4}
+N 3100 130 3100 160 {}
+C {lab_pin.sym} 3100 160 0 1 {name=l194 lab=vss}
+C {capa.sym} 2900 300 0 0 {name=Cw11 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 270 2900 240 {}
+C {lab_pin.sym} 2900 240 0 1 {name=l195 lab=r7}
+N 2900 330 2900 360 {}
+C {lab_pin.sym} 2900 360 0 1 {name=l196 lab=vss}
+C {capa.sym} 3100 300 0 0 {name=Cw12 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 270 3100 240 {}
+C {lab_pin.sym} 3100 240 0 1 {name=l197 lab=r8}
+N 3100 330 3100 360 {}
+C {lab_pin.sym} 3100 360 0 1 {name=l198 lab=vss}
+C {capa.sym} 2900 500 0 0 {name=Cw13 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 470 2900 440 {}
+C {lab_pin.sym} 2900 440 0 1 {name=l199 lab=ya}
+N 2900 530 2900 560 {}
+C {lab_pin.sym} 2900 560 0 1 {name=l200 lab=vss}
+C {capa.sym} 3100 500 0 0 {name=Cw14 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 470 3100 440 {}
+C {lab_pin.sym} 3100 440 0 1 {name=l201 lab=yb}
+N 3100 530 3100 560 {}
+C {lab_pin.sym} 3100 560 0 1 {name=l202 lab=vss}
+C {capa.sym} 2900 700 0 0 {name=Cw15 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 670 2900 640 {}
+C {lab_pin.sym} 2900 640 0 1 {name=l203 lab=ha}
+N 2900 730 2900 760 {}
+C {lab_pin.sym} 2900 760 0 1 {name=l204 lab=vss}
+C {capa.sym} 3100 700 0 0 {name=Cw16 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 670 3100 640 {}
+C {lab_pin.sym} 3100 640 0 1 {name=l205 lab=hb}
+N 3100 730 3100 760 {}
+C {lab_pin.sym} 3100 760 0 1 {name=l206 lab=vss}
+C {capa.sym} 2900 900 0 0 {name=Cw17 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 870 2900 840 {}
+C {lab_pin.sym} 2900 840 0 1 {name=l207 lab=s1}
+N 2900 930 2900 960 {}
+C {lab_pin.sym} 2900 960 0 1 {name=l208 lab=vss}
+C {capa.sym} 3100 900 0 0 {name=Cw18 m=1 value=3f footprint=1206 device="wire load"}
+N 3100 870 3100 840 {}
+C {lab_pin.sym} 3100 840 0 1 {name=l209 lab=s2}
+N 3100 930 3100 960 {}
+C {lab_pin.sym} 3100 960 0 1 {name=l210 lab=vss}
+C {capa.sym} 2900 1100 0 0 {name=Cw19 m=1 value=3f footprint=1206 device="wire load"}
+N 2900 1070 2900 1040 {}
+C {lab_pin.sym} 2900 1040 0 1 {name=l211 lab=nd}
+N 2900 1130 2900 1160 {}
+C {lab_pin.sym} 2900 1160 0 1 {name=l212 lab=vss}

@@ -3,6 +3,7 @@
 # switches.py                types out switches.sch
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 
 from schgen import Schematic, aoi21, inverter, nand2, nand3, nor2, output_folder
@@ -128,14 +129,24 @@ for prefix, bottom, count in units:
         sch.mim(f"{prefix}{unit}", "sns", bottom, x, y4, f"{prefix} unit")
         x += 300
 
+# Load at vout: sets the closed-loop time constant (doc/load_sweep.rst). Top
+# plate on vss, bottom plate on vout with its parasitic in the wire load.
+# KHUCAP_LOAD_UNITS overrides the count for the load sweep only.
+LOAD_UNITS = int(os.environ.get("KHUCAP_LOAD_UNITS", "10"))
+y4l = y4 + 150
+for unit in range(1, LOAD_UNITS + 1):
+    sch.mim(f"Cl{unit}", "vss", "vout", x0 + (unit - 1) * 300, y4l, "load unit")
+
 # ------------------------------------------------------------------------------
 # Wire loads
 # ------------------------------------------------------------------------------
 
-y5 = 2700
+y5 = 2850
 sch.title("wire loads", x0, y5 - 120)
 loads = [
     ("Cw_vout_plate", "vout", "80f", "MIM bottom plate, wire load"),
+] + ([("Cw_load_plate", "vout", f"{20 * LOAD_UNITS}f", "load MIM bottom plates, wire load")]
+     if LOAD_UNITS else []) + [
     ("Cw_cb_plate", "cb", "60f", "MIM bottom plate, wire load"),
     ("Cw_ctp_plate", "ctp", "20f", "MIM bottom plate, wire load"),
     ("Cw_ctn_plate", "ctn", "20f", "MIM bottom plate, wire load"),
