@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CS      ?=
 RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
 
-.PHONY: all netlists schematics rtl venv run convergence test clean
+.PHONY: all netlists schematics rtl venv run convergence load_sweep test clean
 
 all: netlists rtl
 
@@ -92,6 +92,23 @@ convergence: all venv
 	  $(BUILD)/signoff/reltol6.sim.linearity/spec/values.csv
 	$(PYTHON) benches/convergence.py $(BUILD)/signoff/khucap.sim.settling/spec/values.csv \
 	  $(BUILD)/signoff/reltol6.sim.settling/spec/values.csv
+
+# ------------------------------------------------------------------------------
+# Load sweep: settling, slew and noise at ss_cold against a bench capacitor at
+# vout, with the MIM load taken out of switches (doc/load_sweep.rst)
+# ------------------------------------------------------------------------------
+
+LOADS ?= 0 4 8 10 12 14
+
+load_sweep: all
+	@tmp=$$(mktemp -d) && home=$$(mktemp -d) && mkdir -p $$home/.xschem && \
+	  KHUCAP_LOAD_UNITS=0 python3 -B xschem/gen/switches.py $$tmp && \
+	  HOME=$$home xschem -n -s -q -x --tcl 'set undo_type memory' \
+	    --rcfile xschem/xschemrc -o $(BUILD) $$tmp/switches.sch > $(BUILD)/switches.xschem.log 2>&1; \
+	  ! grep -q '^XCl' $(BUILD)/switches.spice && \
+	  python3 benches/load_sweep.py --corner ss_cold --temp -20 $(LOADS) > $(BUILD)/load_sweep.rst; \
+	  status=$$?; rm -rf $$tmp $$home; rm -f $(BUILD)/switches.spice; \
+	  $(MAKE) --no-print-directory netlists; cat $(BUILD)/load_sweep.rst; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -116,3 +116,86 @@ current, and a PMOS mirror ratioed 2/4 against 6/4 um gave 1:1.7 instead of 1:3
 (Vt 36 mV higher at the wider width). About 21% less noise power is still needed
 at ss_cold. More input current would take the supply past 20 uA, and more load
 capacitance needs a stronger large-signal pull path to keep the slew row.
+
+Attempt 2 (``OTA topology:`` commit, ``noise`` bench and every other bench run with
+``signoff sim`` at tt, ss_cold and ff_hot) kept the complementary FVF stages and
+changed:
+
+- output mirror K = 1, one pull-up ``Mu1`` and one pull-down ``Md1``; the summing
+  loads and the pull-up copies 12/1.5 um (a 8/2 um PMOS limited the rising edge to
+  29 uA at ss_cold, about half of what K = 2 gave); pull-down 6/3 um, not
+  degenerated, long enough for 60 dB (3/1 um gave 57.4 dB at ff_hot);
+- ``M3``, ``M4``, ``M7``, ``M8`` 2/1 um with three 51 kohm ``res_high_po`` units
+  (w 0.35, l 50) in series under each; FVF sinks of three 2/4 um units over three
+  resistor units; the iref diode of two units over four and a half resistor units,
+  so the sinks copy it at 1.5 : 1 with equal drops (0.23 V); nb taken from the iref
+  diode through one resistor unit that carries no DC current;
+- PMOS shunts 4/1 um (hvt) for the sinks' Vds at ss_cold;
+- Itn = 0.43 uA (pb diode of two units against one source unit): with Itn =
+  0.87 uA the current gain was 1.5 times higher for the same large-signal current,
+  and the same slew needed about 14 pF instead of 10 pF;
+- a load of ten 1 pF ``cap_mim_m3_1`` units at ``vout`` (the load sweep).
+
+Figures (noise at 85 C, Cs = 5 pF): noise 0.643 / 0.672 / 0.617 fF at tt /
+ss_cold / ff_hot, transfer 0.576 / 0.601 / 0.552 fF, of which below 100 kHz
+0.280 / 0.288 / 0.282 fF, reset 0.143 / 0.159 / 0.129 fF, plates 0.249 / 0.254 /
+0.243 fF, tau 205 / 209 / 210 ns, input density at 1 MHz 30.6 / 30.3 / 31.0
+nV/rtHz. Slew 5.50 and 4.93 V/us (1p, 5p) at tt, 4.24 and 3.20 at ss_cold, 5.92
+and 5.21 at ff_hot; settling 0.59 / 0.87, 0.51 / 0.87, 0.57 / 1.23 us; phase margin
+80.7 / 83.9, 80.3 / 83.3, 82.2 / 85.1 deg (1p / 5p); supply 15.66 uA at tt;
+OTA gain at least 61.5 / 61.0 / 60.5 dB; M1's Vsd 0.30 / 0.39 / 0.21 V; INL 0.011 /
+0.008 / 0.018 %; span 0.798 / 0.710 / 0.904 V; gain error -0.20 % and conversion
+error 1.3 mV at tt; self-test ok at every corner (0 pF step at 0.8998 V, mismatch
+sigma 6.4 to 6.7 mV at the output). It met the noise row with margin but missed
+``ota_gm`` at ff_hot: 195 uS against 200 uS (242 uS at tt), because Gm falls with
+the followers' current and Itn was halved. Not taken.
+
+Attempt 3 (``Final OTA and bias sizes:`` commit, every bench run with ``signoff
+sim`` at tt, ss_cold and ff_hot) changed two things against attempt 2:
+
+- the pb branch under ``Mn1`` has three resistor units instead of four and a half,
+  so Ipb is about 1.2 uA and Itn 0.59 uA instead of 0.43 uA: Gm at least 307 / 343 /
+  243 uS at tt / ss_cold / ff_hot, so ``ota_gm`` is met at ff_hot with 21 % margin;
+- the load sweep (``doc/load_sweep.rst``) was repeated on this OTA and the load
+  raised to eleven 1 pF MIM units, which at ss_cold (cap high) keep the rising edge
+  at 3.1 V/us.
+
+Figures (noise at 85 C, Cs = 5 pF; tt / ss_cold / ff_hot):
+
+- ``noise``: 0.668 / 0.701 / 0.636 fF; transfer 0.603 / 0.633 / 0.573 fF, below
+  100 kHz 0.274 / 0.282 / 0.276 fF, reset 0.144 / 0.162 / 0.130 fF, plates 0.249 /
+  0.254 / 0.243 fF; tau 172 / 173 / 178 ns; input density at 1 MHz 29.9 / 29.7 /
+  30.3 nV/rtHz;
+- ``settling``: slew 5.22 / 3.97 / 5.74 V/us falling (1p) and 4.72 / 3.10 / 4.99
+  V/us rising (5p); settling 0.50 / 0.44 / 0.44 us (1p) and 0.74 / 0.72 / 1.07 us
+  (5p);
+- ``loop``: phase margin 79.4 / 78.8 / 81.3 deg at 1p (crossover 1.45 / 1.50 / 1.24
+  MHz) and 83.0 / 82.2 / 84.4 deg at 5p;
+- ``ota_dc``: Iq 14.71 / 13.83 / 15.58 uA, x headroom 0.615 / 0.397 / 0.846 V, y
+  headroom 0.365 / 0.347 / 0.384 V, M1's Vsd 0.301 / 0.387 / 0.206 V, Gm at least
+  307 / 343 / 243 uS, gain at least 62.95 / 62.50 / 61.82 dB;
+- ``power``: 16.92 uA at tt (16.18 / 17.83 uA at ss_cold / ff_hot), comparator
+  outputs below 12 uV;
+- ``linearity``: INL 0.009 / 0.007 / 0.016 %, span 0.799 / 0.710 / 0.905 V; at tt
+  gain error -0.17 % and conversion error 1.07 mV;
+- ``startup`` 0.008 / 0.007 / 0.010 mV; ``testmux`` read error 0.068 / 0.166 /
+  0.049 mV, off 0.00001 / 0.00001 / 0.0004 mV.
+
+Every row is met at every corner, and noise is under the 0.81 fF target at every
+corner. Targets of the plan not met: the g3 and g4 poles sit at 14 to 18 MHz
+(phase of Gm at 2 MHz: 7.5 deg from g3, 4.8 deg more from s1 and s2, 4.3 deg from
+nd at tt), under the 20 MHz of DR-18, which the margins above absorb because the
+crossover is 1.5 MHz at most; the FVF sinks keep 0.095 V over Vdsat at ss_cold
+(target 0.1 V); M1 keeps 0.12 V at ff_hot; the time constant (172 to 178 ns at
+85 C) is above the 110 to 140 ns window, set by the slew sweep; the bias draws
+2.2 uA against its 1.5 uA line, inside the 18.3 uA total.
+
+Where the noise goes (per-device .noise of the transfer phase at ss, 85 C, share
+of output noise power): the four input PMOS 58 %, ``M3`` and ``M4`` 12 % (half of
+it flicker below 100 kHz), their resistors 8 %, the sink resistors 7 % and sink
+devices 3 %, ``Nd`` and ``Md1`` 5 %, all later stages together 4 %. Below 100 kHz
+``M3`` and ``M4`` are the largest part. A lower total would need more input
+current (density falls as 1/Itp; Itp 1.67 uA needs a 5 : 3 ratio and a 0.25 V
+drop in the sinks, which ss_cold does not leave), a larger ``M3`` (its gate area
+lowers the g3 pole further) or more load (the rising slew at ss_cold is at 3.1
+V/us).

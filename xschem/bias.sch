@@ -12,22 +12,19 @@ T {reference mirror
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
 T {iref diode, as the OTA sink units, unit 1 of 2} -90 -710 0 0 0.2 0.2 {}
 T {iref diode, as the OTA sink units, unit 2 of 2} -90 -510 0 0 0.2 0.2 {}
-T {pb branch, iref / 2, unit 1 of 1} -90 -310 0 0 0.2 0.2 {}
-T {pb diode unit 1 of 2, as the OTA sources, Itn = Ipb / 2} -90 -110 0 0 0.2 0.2 {}
-T {pb diode unit 2 of 2, as the OTA sources, Itn = Ipb / 2} -90 90 0 0 0.2 0.2 {}
+T {pb branch, sets Itn, unit 1 of 1} -90 -310 0 0 0.2 0.2 {}
+T {pb diode unit 1 of 2, as the OTA sources, Itn = Ipb / 2, Gm above 200 uS at ff_hot} -90 -110 0 0 0.2 0.2 {}
+T {pb diode unit 2 of 2, as the OTA sources, Itn = Ipb / 2, Gm above 200 uS at ff_hot} -90 90 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 1 of 6} -90 290 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 2 of 6} -90 490 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 3 of 6} -90 690 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 4 of 6} -90 890 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 5 of 6, parallel pair} -90 1090 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 6 of 6, parallel pair} -90 1290 0 0 0.2 0.2 {}
-T {pb branch degeneration, unit 1 of 6} -90 1490 0 0 0.2 0.2 {}
-T {pb branch degeneration, unit 2 of 6} -90 1690 0 0 0.2 0.2 {}
-T {pb branch degeneration, unit 3 of 6} -90 1890 0 0 0.2 0.2 {}
-T {pb branch degeneration, unit 4 of 6} -90 2090 0 0 0.2 0.2 {}
-T {pb branch degeneration, unit 5 of 6, parallel pair} -90 2290 0 0 0.2 0.2 {}
-T {pb branch degeneration, unit 6 of 6, parallel pair} -90 2490 0 0 0.2 0.2 {}
-T {nb line from the iref diode, no DC current, filters its noise} -90 2690 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 1 of 3} -90 1490 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 2 of 3} -90 1690 0 0 0.2 0.2 {}
+T {pb branch degeneration, unit 3 of 3} -90 1890 0 0 0.2 0.2 {}
+T {nb line from the iref diode, no DC current, filters its noise} -90 2090 0 0 0.2 0.2 {}
 T {wire load
 ------------------------------} 300 -880 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
@@ -127,54 +124,36 @@ C {sky130_fd_pr/res_high_po.sym} -300 1900 0 0 {name=Rn_3 W=0.35 L=50 model=res_
 N -300 1870 -300 1840 {}
 C {lab_pin.sym} -300 1840 0 1 {name=l45 lab=rn_2}
 N -300 1930 -300 1960 {}
-C {lab_pin.sym} -300 1960 0 1 {name=l46 lab=rn_3}
+C {lab_pin.sym} -300 1960 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} -320 1900 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 2100 0 0 {name=Rn_4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 2100 0 0 {name=Rf W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N -300 2070 -300 2040 {}
-C {lab_pin.sym} -300 2040 0 1 {name=l48 lab=rn_3}
+C {lab_pin.sym} -300 2040 0 1 {name=l48 lab=iref}
 N -300 2130 -300 2160 {}
-C {lab_pin.sym} -300 2160 0 1 {name=l49 lab=rn_4}
+C {lab_pin.sym} -300 2160 0 1 {name=l49 lab=nb}
 C {lab_pin.sym} -320 2100 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 2300 0 0 {name=Rn_5 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N -300 2270 -300 2240 {}
-C {lab_pin.sym} -300 2240 0 1 {name=l51 lab=rn_4}
-N -300 2330 -300 2360 {}
-C {lab_pin.sym} -300 2360 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} -320 2300 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 2500 0 0 {name=Rn_6 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N -300 2470 -300 2440 {}
-C {lab_pin.sym} -300 2440 0 1 {name=l54 lab=rn_4}
-N -300 2530 -300 2560 {}
-C {lab_pin.sym} -300 2560 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} -320 2500 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 2700 0 0 {name=Rf W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N -300 2670 -300 2640 {}
-C {lab_pin.sym} -300 2640 0 1 {name=l57 lab=iref}
-N -300 2730 -300 2760 {}
-C {lab_pin.sym} -300 2760 0 1 {name=l58 lab=nb}
-C {lab_pin.sym} -320 2700 0 0 {name=l59 lab=vss}
 C {capa.sym} 340 -700 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
 N 340 -730 340 -760 {}
-C {lab_pin.sym} 340 -760 0 1 {name=l60 lab=iref}
+C {lab_pin.sym} 340 -760 0 1 {name=l51 lab=iref}
 N 340 -670 340 -640 {}
-C {lab_pin.sym} 340 -640 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 340 -640 0 1 {name=l52 lab=vss}
 C {capa.sym} 540 -700 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
 N 540 -730 540 -760 {}
-C {lab_pin.sym} 540 -760 0 1 {name=l62 lab=nb}
+C {lab_pin.sym} 540 -760 0 1 {name=l53 lab=nb}
 N 540 -670 540 -640 {}
-C {lab_pin.sym} 540 -640 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 540 -640 0 1 {name=l54 lab=vss}
 C {capa.sym} 340 -500 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
 N 340 -530 340 -560 {}
-C {lab_pin.sym} 340 -560 0 1 {name=l64 lab=pb}
+C {lab_pin.sym} 340 -560 0 1 {name=l55 lab=pb}
 N 340 -470 340 -440 {}
-C {lab_pin.sym} 340 -440 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 340 -440 0 1 {name=l56 lab=vss}
 C {capa.sym} 540 -500 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
 N 540 -530 540 -560 {}
-C {lab_pin.sym} 540 -560 0 1 {name=l66 lab=rnb}
+C {lab_pin.sym} 540 -560 0 1 {name=l57 lab=rnb}
 N 540 -470 540 -440 {}
-C {lab_pin.sym} 540 -440 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 540 -440 0 1 {name=l58 lab=vss}
 C {capa.sym} 340 -300 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
 N 340 -330 340 -360 {}
-C {lab_pin.sym} 340 -360 0 1 {name=l68 lab=rn}
+C {lab_pin.sym} 340 -360 0 1 {name=l59 lab=rn}
 N 340 -270 340 -240 {}
-C {lab_pin.sym} 340 -240 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 340 -240 0 1 {name=l60 lab=vss}

@@ -22,19 +22,20 @@ RES = "res_high_po"
 
 INPUT     = (20,   1)       # Ma Mb M1 M2
 SHUNT_P   = (4,    1)       # Msa Msb
-SINK      = (2,    4)       # FVF sink units and the nb diode units
+SINK      = (2,    4)       # FVF sink units, iref diode units, pb branch unit
 DIODE     = (2,    1)       # M3 M4 M7 M8
 FOLLOWER  = (4,    0.5)     # M19 M20 M5 M6
 SHUNT_N   = (2,    1)       # Mta Mtb
 SOURCE    = (2,    4)       # PMOS sources on pb
-PULL_UP   = (16,   1.5)       # P1 P2 Pm Mu1
-PULL_DOWN = (6,    3)       # Nd Md1
+PULL_UP   = (16,   1.5)     # P1 P2 Pm Mu1, wide for the rising slew
+PULL_DOWN = (6,    3)       # Nd Md1, L 3 for 60 dB, not degenerated
 RUNIT     = (0.35, 50)      # res_high_po unit, about 51 kohm at tt
 
 SINK_UNITS = 3              # units in each FVF sink, Itp = 1.5 iref
-NB_UNITS = 2                # units in the nb diode, carries iref
+NB_UNITS = 2                # units in the iref diode, carries iref
 SINK_RES = 3                # resistor units in series under each sink
-NB_RES = 4                  # resistor units in series under the iref diode and pb branch, plus a parallel pair
+NB_RES = 4                  # resistor units in series under the iref diode, plus a parallel pair
+PB_RES = 3                  # resistor units in series under the pb branch, Ipb about 1.2 iref
 DIODE_RES = 3               # resistor units in series under M3 M4 M7 M8
 
 
@@ -128,10 +129,10 @@ BIAS_PINS = [
 BIAS_SECTIONS = [
     ("reference mirror",
         units("Mnb", NMOS, SINK, "iref", "iref", "rnb", NB_UNITS, "iref diode, as the OTA sink units")
-        + units("Mn", NMOS, SINK, "pb", "iref", "rn", 1, "pb branch, iref / 2")
-        + [(f"Mp{i}", PMOS, SOURCE, "pb", "pb", "vdd", "vdd", f"pb diode unit {i} of 2, as the OTA sources, Itn = Ipb / 2") for i in (1, 2)]
+        + units("Mn", NMOS, SINK, "pb", "iref", "rn", 1, "pb branch, sets Itn")
+        + [(f"Mp{i}", PMOS, SOURCE, "pb", "pb", "vdd", "vdd", f"pb diode unit {i} of 2, as the OTA sources, Itn = Ipb / 2, Gm above 200 uS at ff_hot") for i in (1, 2)]
         + chain("Rnb", "rnb", NB_RES, "iref diode degeneration", half=True)
-        + chain("Rn", "rn", NB_RES, "pb branch degeneration", half=True)
+        + chain("Rn", "rn", PB_RES, "pb branch degeneration")
         + [("Rf", RES, RUNIT, "iref", "nb", "vss", "nb line from the iref diode, no DC current, filters its noise")]),
 ]
 

@@ -132,7 +132,7 @@ for prefix, bottom, count in units:
 # Load at vout: sets the closed-loop time constant (doc/load_sweep.rst). Top
 # plate on vss, bottom plate on vout with its parasitic in the wire load.
 # KHUCAP_LOAD_UNITS overrides the count for the load sweep only.
-LOAD_UNITS = int(os.environ.get("KHUCAP_LOAD_UNITS", "10"))
+LOAD_UNITS = int(os.environ.get("KHUCAP_LOAD_UNITS", "11"))
 y4l = y4 + 150
 for unit in range(1, LOAD_UNITS + 1):
     sch.mim(f"Cl{unit}", "vss", "vout", x0 + (unit - 1) * 300, y4l, "load unit")
