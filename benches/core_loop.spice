@@ -5,7 +5,7 @@ core_loop: charge-amplifier loop of the drawn OTA and bias, Tian probe at the OT
 
 vsup    vdd     0 {vdd}
 .param  cs    = 1p
-.param  cload = 0
+.param  cload = 11p
 .param  alt   = 0
 
 * pins: reference levels as the bench fixture drives them, 1 uA reference
@@ -47,8 +47,9 @@ csns    sns     0     0.5p
 * ADC load
 cadc    vout    0     {cadc}
 
-* MIM load at vout, drawn here as one kit MIM of the same area so that it
-* follows the MIM corners, with the load units' bottom plates at 20 fF/pF
+* MIM load at vout, eleven 1 pF units in the switch network, taken here as
+* one kit MIM of the same area so that it follows the MIM corners, with the
+* units' bottom plates at 20 fF/pF
 .param  cload_side = {max(sqrt(cload/2f) - 0.15, 0.15)}
 xcload  0 vout sky130_fd_pr__cap_mim_m3_1 W={cload_side} L={cload_side} MF=1
 cloadbp vout    0     {20f*cload/1p}

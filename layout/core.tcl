@@ -10,45 +10,69 @@
 # parallel, a resistor of n units as n pieces of L/n in series, and a
 # resistor's drain and gate columns hold its two ends.
 set devices {
-    Ma   pfet_01v8_lvt   20    1     2   fa    inp   xa
-    Mb   pfet_01v8_lvt   20    1     2   fb    inn   xb
-    M1   pfet_01v8_lvt   20    1     2   g3    inp   xb
-    M2   pfet_01v8_lvt   20    1     2   g4    inn   xa
-    Msa  pfet_01v8_hvt   1     1     1   xa    fa    vdd
-    Msb  pfet_01v8_hvt   1     1     1   xb    fb    vdd
-    Mka  nfet_01v8       1     12    1   fa    nb    vss
-    Mkb  nfet_01v8       1     12    1   fb    nb    vss
-    M3   nfet_01v8       0.42  3     1   g3    g3    vss
-    M4   nfet_01v8       0.42  3     1   g4    g4    vss
-    M19  nfet_01v8_lvt   4     0.5   2   ha    g3    ya
-    M20  nfet_01v8_lvt   4     0.5   2   hb    g4    yb
-    Mta  nfet_01v8       2     1     2   ya    ha    vss
-    Mtb  nfet_01v8       2     1     2   yb    hb    vss
-    Mqa  pfet_01v8       2     4     1   ha    pb    vdd
-    Mqb  pfet_01v8       2     4     1   hb    pb    vdd
-    M5   nfet_01v8_lvt   4     0.5   2   s1    g3    yb
-    M6   nfet_01v8_lvt   4     0.5   2   s2    g4    ya
-    M7   nfet_01v8       0.42  3     1   s1    g3    vss
-    M8   nfet_01v8       0.42  3     1   s2    g4    vss
-    P1   pfet_01v8       8     2     1   s1    s1    vdd
-    P2   pfet_01v8       8     2     1   s2    s2    vdd
-    Pm   pfet_01v8       8     2     1   nd    s1    vdd
-    Nd   nfet_01v8       1.5   3     1   nd    nd    vss
-    Mu1  pfet_01v8       8     2     1   out   s2    vdd
-    Mu2  pfet_01v8       8     2     1   out   s2    vdd
-    Md1  nfet_01v8       1.5   3     1   out   nd    vss
-    Md2  nfet_01v8       1.5   3     1   out   nd    vss
-    Mp   pfet_01v8       2     4     1   pb    pb    vdd
-    Mq   pfet_01v8       2     4     1   nb    pb    vdd
-    Mnb  nfet_01v8       1     12    1   nb    nb    vss
-    Mr1  nfet_01v8       1     4     1   iref  iref  vss
-    Mr2  nfet_01v8       1     4     1   iref  iref  vss
-    Mr3  nfet_01v8       1     4     1   iref  iref  vss
-    Mr4  nfet_01v8       1     4     1   iref  iref  vss
-    Mr5  nfet_01v8       1     4     1   iref  iref  vss
-    Mn1  nfet_01v8       1     4     1   pb    iref  vss
-    Mn2  nfet_01v8       1     4     1   pb    iref  vss
-    Mn3  nfet_01v8       1     4     1   pb    iref  vss
+    Ma    pfet_01v8_lvt      20    1     2   fa    inp   xa
+    Mb    pfet_01v8_lvt      20    1     2   fb    inn   xb
+    M1    pfet_01v8_lvt      20    1     2   g3    inp   xb
+    M2    pfet_01v8_lvt      20    1     2   g4    inn   xa
+    Msa   pfet_01v8_hvt      4     1     2   xa    fa    vdd
+    Msb   pfet_01v8_hvt      4     1     2   xb    fb    vdd
+    Mka1  nfet_01v8          2     4     1   fa    nb    ka
+    Mka2  nfet_01v8          2     4     1   fa    nb    ka
+    Mka3  nfet_01v8          2     4     1   fa    nb    ka
+    Mkb1  nfet_01v8          2     4     1   fb    nb    kb
+    Mkb2  nfet_01v8          2     4     1   fb    nb    kb
+    Mkb3  nfet_01v8          2     4     1   fb    nb    kb
+    Rka_1 res_high_po_0p35   0.35  50    2   ka    ka_1  vss
+    Rka_2 res_high_po_0p35   0.35  50    2   ka_1  ka_2  vss
+    Rka_3 res_high_po_0p35   0.35  50    2   ka_2  vss   vss
+    Rkb_1 res_high_po_0p35   0.35  50    2   kb    kb_1  vss
+    Rkb_2 res_high_po_0p35   0.35  50    2   kb_1  kb_2  vss
+    Rkb_3 res_high_po_0p35   0.35  50    2   kb_2  vss   vss
+    M3    nfet_01v8          2     1     1   g3    g3    r3
+    M4    nfet_01v8          2     1     1   g4    g4    r4
+    M19   nfet_01v8_lvt      4     0.5   2   ha    g3    ya
+    M20   nfet_01v8_lvt      4     0.5   2   hb    g4    yb
+    Mta   nfet_01v8          2     1     2   ya    ha    vss
+    Mtb   nfet_01v8          2     1     2   yb    hb    vss
+    Mqa   pfet_01v8          2     4     1   ha    pb    vdd
+    Mqb   pfet_01v8          2     4     1   hb    pb    vdd
+    R3_1  res_high_po_0p35   0.35  50    2   r3    r3_1  vss
+    R3_2  res_high_po_0p35   0.35  50    2   r3_1  r3_2  vss
+    R3_3  res_high_po_0p35   0.35  50    2   r3_2  vss   vss
+    R4_1  res_high_po_0p35   0.35  50    2   r4    r4_1  vss
+    R4_2  res_high_po_0p35   0.35  50    2   r4_1  r4_2  vss
+    R4_3  res_high_po_0p35   0.35  50    2   r4_2  vss   vss
+    M5    nfet_01v8_lvt      4     0.5   2   s1    g3    yb
+    M6    nfet_01v8_lvt      4     0.5   2   s2    g4    ya
+    M7    nfet_01v8          2     1     1   s1    g3    r7
+    M8    nfet_01v8          2     1     1   s2    g4    r8
+    P1    pfet_01v8          16    1.5   2   s1    s1    vdd
+    P2    pfet_01v8          16    1.5   2   s2    s2    vdd
+    R7_1  res_high_po_0p35   0.35  50    2   r7    r7_1  vss
+    R7_2  res_high_po_0p35   0.35  50    2   r7_1  r7_2  vss
+    R7_3  res_high_po_0p35   0.35  50    2   r7_2  vss   vss
+    R8_1  res_high_po_0p35   0.35  50    2   r8    r8_1  vss
+    R8_2  res_high_po_0p35   0.35  50    2   r8_1  r8_2  vss
+    R8_3  res_high_po_0p35   0.35  50    2   r8_2  vss   vss
+    Pm    pfet_01v8          16    1.5   2   nd    s1    vdd
+    Nd    nfet_01v8          6     3     2   nd    nd    vss
+    Mu1   pfet_01v8          16    1.5   2   out   s2    vdd
+    Md1   nfet_01v8          6     3     2   out   nd    vss
+    Mnb1  nfet_01v8          2     4     1   iref  iref  rnb
+    Mnb2  nfet_01v8          2     4     1   iref  iref  rnb
+    Mn1   nfet_01v8          2     4     1   pb    iref  rn
+    Mp1   pfet_01v8          2     4     1   pb    pb    vdd
+    Mp2   pfet_01v8          2     4     1   pb    pb    vdd
+    Rnb_1 res_high_po_0p35   0.35  50    2   rnb   rnb_1 vss
+    Rnb_2 res_high_po_0p35   0.35  50    2   rnb_1 rnb_2 vss
+    Rnb_3 res_high_po_0p35   0.35  50    2   rnb_2 rnb_3 vss
+    Rnb_4 res_high_po_0p35   0.35  50    2   rnb_3 rnb_4 vss
+    Rnb_5 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
+    Rnb_6 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
+    Rn_1  res_high_po_0p35   0.35  50    2   rn    rn_1  vss
+    Rn_2  res_high_po_0p35   0.35  50    2   rn_1  rn_2  vss
+    Rn_3  res_high_po_0p35   0.35  50    2   rn_2  vss   vss
+    Rf    res_high_po_0p35   0.35  50    2   iref  nb    vss
 }
 
 # ------------------------------------------------------------------------------
@@ -63,26 +87,28 @@ set devices {
 # apart, and the nets that set the loop's second poles get the shortest straps.
 set cells {
     ota {vdd vss inp inn out nb pb} {
-        xa ya ha s1 fa g3 vss inp nb nd out pb inn vdd g4 fb s2 hb yb xb
+        xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb
     } {
-        g3 vss vdd g4 fa fb s1 nd s2 ha hb ya yb xa xb out inp inn nb pb
+        g3 vss vdd g4 fa fb s1 nd s2 ha hb r3 r4 r7 r8 ka kb ya yb xa xb out inp inn nb pb
     } {
-        down {{D Pm P1 Mu1 P2 Mu2 D}}
-        down {{D Md1 Nd Md2 D}}
+        up   {{D R7_1 R3_1 R4_1 R8_1 R7_2 R3_2 R4_2 R8_2 R7_3 R3_3 R4_3 R8_3 D}}
+        down {{D Pm P1 P1 Pm Mu1 P2 P2 Mu1 D}}
+        down {{D Md1 Nd Nd Md1 D}}
         down {{D M7 M3 M4 M8 D}}
         down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
         down {{D Ma Mb M1 M2 M2 M1 Mb Ma D}}
-        down {{D Mqa Mqb D} {D Msa Msb D}}
-        down {{D Mka Mkb D}}
+        down {{D Mqa Mqb D} {D Msa Msb Msb Msa D}}
+        down {{D Mka1 Mkb1 Mkb2 Mka2 Mka3 Mkb3 D}}
+        down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 D}}
     }
     bias {vdd vss iref nb pb} {
-        iref vss nb vdd pb
+        rnb rn iref vss nb vdd pb
     } {
-        iref pb nb vss vdd
+        iref pb nb rnb rn vss vdd
     } {
-        up   {{D Mr1 Mn1 Mr2 Mn2 Mr3 Mr4 Mn3 Mr5 D}}
-        up   {{D Mnb D}}
-        up   {{D Mp Mq D}}
+        up   {{D Rnb_1 Rn_1 Rnb_2 Rn_2 Rnb_3 Rn_3 Rnb_4 Rnb_5 Rnb_6 Rf D}}
+        down {{D Mnb1 Mn1 Mnb2 D}}
+        up   {{D Mp1 Mp2 D}}
     }
 }
 
