@@ -10,10 +10,13 @@ VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 CS      ?=
 RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
+LAYOUT  := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics rtl venv run convergence test clean
+.PHONY: all netlists schematics layout layout-png rtl venv run convergence load_sweep test clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # ------------------------------------------------------------------------------
 # Netlists from xschem
@@ -38,6 +41,26 @@ schematics:
 	python3 -B xschem/gen/ota_bias.py xschem
 	python3 -B xschem/gen/switches.py xschem
 	python3 -B xschem/gen/testmux.py xschem
+
+# ------------------------------------------------------------------------------
+# Layout of the OTA and bias, GDS and .mag in build/layout
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUT)/ota.gds
+
+# The script writes both cells, so bias.gds comes with ota.gds.
+$(LAYOUT)/ota.gds: layout/core.tcl
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	@LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null \
+	    > $(BUILD)/layout.log 2>&1; \
+	  status=$$?; \
+	  if [ $$status -ne 0 ] || [ ! -s $@ ] || [ ! -s $(LAYOUT)/bias.gds ]; then \
+	    cat $(BUILD)/layout.log; rm -f $@; exit 1; fi
+
+# PNG of both cells for the documents; PYTHON_EXE is a Python with KLayout.
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py $(LAYOUT)/ota.gds $(LAYOUT)/bias.gds doc/core_layout.png \
+	  "Drawn by layout/core.tcl at commit $$(git rev-parse --short HEAD), rendered by layout/render.py"
 
 # ------------------------------------------------------------------------------
 # Self-test logic
@@ -94,14 +117,35 @@ convergence: all venv
 	  $(BUILD)/signoff/reltol6.sim.settling/spec/values.csv
 
 # ------------------------------------------------------------------------------
+# Load sweep: settling, slew and noise at ss_cold against a bench capacitor at
+# vout, with the MIM load taken out of switches (doc/load_sweep.rst)
+# ------------------------------------------------------------------------------
+
+LOADS ?= 0 4 8 10 12 14
+
+load_sweep: all
+	@tmp=$$(mktemp -d) && home=$$(mktemp -d) && mkdir -p $$home/.xschem && \
+	  KHUCAP_LOAD_UNITS=0 python3 -B xschem/gen/switches.py $$tmp && \
+	  HOME=$$home xschem -n -s -q -x --tcl 'set undo_type memory' \
+	    --rcfile xschem/xschemrc -o $(BUILD) $$tmp/switches.sch > $(BUILD)/switches.xschem.log 2>&1; \
+	  ! grep -q '^XCl' $(BUILD)/switches.spice && \
+	  python3 benches/load_sweep.py --corner ss_cold --temp -20 $(LOADS) > $(BUILD)/load_sweep.rst; \
+	  status=$$?; rm -rf $$tmp $$home; rm -f $(BUILD)/switches.spice; \
+	  $(MAKE) --no-print-directory netlists; cat $(BUILD)/load_sweep.rst; exit $$status
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Every configuration is run, and the target fails if any of them did.
 test: all venv
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/khucap.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; \
+	  for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; signoff run $$config || status=1; \
+	  done; \
+	  echo "signoff/pending:"; cat signoff/pending; \
+	  exit $$status
 
 clean:
 	rm -rf $(BUILD)

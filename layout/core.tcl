@@ -1,0 +1,557 @@
+# ==============================================================================
+# core.tcl                   layout of the ota and bias cells
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Devices: name, model, W and L in um, units, drain, gate, source
+# ------------------------------------------------------------------------------
+
+# A transistor of n units is drawn as n single-finger devices of W/n in
+# parallel, a resistor of n units as n pieces of L/n in series, and a
+# resistor's drain and gate columns hold its two ends.
+set devices {
+    Ma    pfet_01v8_lvt      20    1     2   fa    inp   xa
+    Mb    pfet_01v8_lvt      20    1     2   fb    inn   xb
+    M1    pfet_01v8_lvt      20    1     2   g3    inp   xb
+    M2    pfet_01v8_lvt      20    1     2   g4    inn   xa
+    Msa   pfet_01v8_hvt      4     1     2   xa    fa    vdd
+    Msb   pfet_01v8_hvt      4     1     2   xb    fb    vdd
+    Mka1  nfet_01v8          2     4     1   fa    nb    ka
+    Mka2  nfet_01v8          2     4     1   fa    nb    ka
+    Mka3  nfet_01v8          2     4     1   fa    nb    ka
+    Mkb1  nfet_01v8          2     4     1   fb    nb    kb
+    Mkb2  nfet_01v8          2     4     1   fb    nb    kb
+    Mkb3  nfet_01v8          2     4     1   fb    nb    kb
+    Rka_1 res_high_po_0p35   0.35  50    2   ka    ka_1  vss
+    Rka_2 res_high_po_0p35   0.35  50    2   ka_1  ka_2  vss
+    Rka_3 res_high_po_0p35   0.35  50    2   ka_2  vss   vss
+    Rkb_1 res_high_po_0p35   0.35  50    2   kb    kb_1  vss
+    Rkb_2 res_high_po_0p35   0.35  50    2   kb_1  kb_2  vss
+    Rkb_3 res_high_po_0p35   0.35  50    2   kb_2  vss   vss
+    M3    nfet_01v8          2     1     1   g3    g3    r3
+    M4    nfet_01v8          2     1     1   g4    g4    r4
+    M19   nfet_01v8_lvt      4     0.5   2   ha    g3    ya
+    M20   nfet_01v8_lvt      4     0.5   2   hb    g4    yb
+    Mta   nfet_01v8          2     1     2   ya    ha    vss
+    Mtb   nfet_01v8          2     1     2   yb    hb    vss
+    Mqa   pfet_01v8          2     4     1   ha    pb    vdd
+    Mqb   pfet_01v8          2     4     1   hb    pb    vdd
+    R3_1  res_high_po_0p35   0.35  50    2   r3    r3_1  vss
+    R3_2  res_high_po_0p35   0.35  50    2   r3_1  r3_2  vss
+    R3_3  res_high_po_0p35   0.35  50    2   r3_2  vss   vss
+    R4_1  res_high_po_0p35   0.35  50    2   r4    r4_1  vss
+    R4_2  res_high_po_0p35   0.35  50    2   r4_1  r4_2  vss
+    R4_3  res_high_po_0p35   0.35  50    2   r4_2  vss   vss
+    M5    nfet_01v8_lvt      4     0.5   2   s1    g3    yb
+    M6    nfet_01v8_lvt      4     0.5   2   s2    g4    ya
+    M7    nfet_01v8          2     1     1   s1    g3    r7
+    M8    nfet_01v8          2     1     1   s2    g4    r8
+    P1    pfet_01v8          16    1.5   2   s1    s1    vdd
+    P2    pfet_01v8          16    1.5   2   s2    s2    vdd
+    R7_1  res_high_po_0p35   0.35  50    2   r7    r7_1  vss
+    R7_2  res_high_po_0p35   0.35  50    2   r7_1  r7_2  vss
+    R7_3  res_high_po_0p35   0.35  50    2   r7_2  vss   vss
+    R8_1  res_high_po_0p35   0.35  50    2   r8    r8_1  vss
+    R8_2  res_high_po_0p35   0.35  50    2   r8_1  r8_2  vss
+    R8_3  res_high_po_0p35   0.35  50    2   r8_2  vss   vss
+    Pm    pfet_01v8          16    1.5   2   nd    s1    vdd
+    Nd    nfet_01v8          6     3     2   nd    nd    vss
+    Mu1   pfet_01v8          16    1.5   2   out   s2    vdd
+    Md1   nfet_01v8          6     3     2   out   nd    vss
+    Mnb1  nfet_01v8          2     4     1   iref  iref  rnb
+    Mnb2  nfet_01v8          2     4     1   iref  iref  rnb
+    Mn1   nfet_01v8          2     4     1   pb    iref  rn
+    Mp1   pfet_01v8          2     4     1   pb    pb    vdd
+    Mp2   pfet_01v8          2     4     1   pb    pb    vdd
+    Rnb_1 res_high_po_0p35   0.35  50    2   rnb   rnb_1 vss
+    Rnb_2 res_high_po_0p35   0.35  50    2   rnb_1 rnb_2 vss
+    Rnb_3 res_high_po_0p35   0.35  50    2   rnb_2 rnb_3 vss
+    Rnb_4 res_high_po_0p35   0.35  50    2   rnb_3 rnb_4 vss
+    Rnb_5 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
+    Rnb_6 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
+    Rn_1  res_high_po_0p35   0.35  50    2   rn    rn_1  vss
+    Rn_2  res_high_po_0p35   0.35  50    2   rn_1  rn_2  vss
+    Rn_3  res_high_po_0p35   0.35  50    2   rn_2  vss   vss
+    Rf    res_high_po_0p35   0.35  50    2   iref  nb    vss
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+# Each cell gives its ports, its nets in the order of their metal3 spines from
+# left to right, its nets in the order of their tracks from the devices out,
+# and its rows from the bottom. A row is the side its drain and source tracks
+# take (up or down) and its guard-ringed groups. D is a dummy of its group's
+# size, with every terminal on the well tie. The two halves of the OTA are kept
+# apart, and the nets that set the loop's second poles get the shortest straps.
+set cells {
+    ota {vdd vss inp inn out nb pb} {
+        xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb
+    } {
+        g3 vss vdd g4 fa fb s1 nd s2 ha hb r3 r4 r7 r8 ka kb ya yb xa xb out inp inn nb pb
+    } {
+        up   {{D R7_1 R3_1 R4_1 R8_1 R7_2 R3_2 R4_2 R8_2 R7_3 R3_3 R4_3 R8_3 D}}
+        down {{D Pm P1 P1 Pm Mu1 P2 P2 Mu1 D}}
+        down {{D Md1 Nd Nd Md1 D}}
+        down {{D M7 M3 M4 M8 D}}
+        down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
+        down {{D Ma Mb M1 M2 M2 M1 Mb Ma D}}
+        down {{D Mqa Mqb D} {D Msa Msb Msb Msa D}}
+        down {{D Mka1 Mkb1 Mkb2 Mka2 Mka3 Mkb3 D}}
+        down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 D}}
+    }
+    bias {vdd vss iref nb pb} {
+        rnb rn iref vss nb vdd pb
+    } {
+        iref pb nb rnb rn vss vdd
+    } {
+        up   {{D Rnb_1 Rn_1 Rnb_2 Rn_2 Rnb_3 Rn_3 Rnb_4 Rnb_5 Rnb_6 Rf D}}
+        down {{D Mnb1 Mn1 Mnb2 D}}
+        up   {{D Mp1 Mp2 D}}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Drawing rules, um
+# ------------------------------------------------------------------------------
+
+set finger_space 1.25   ;# unit pitch less L, keeps the implants of units apart
+set ring_space   0.5    ;# device to guard ring contact edge
+set group_space  1.0    ;# guard ring to guard ring
+set row_space    0.6    ;# last track of a row to the first of the next
+set track_pitch  0.6
+set track_width  0.3
+set track_space  0.5    ;# guard ring to first track
+set strap_width  0.26
+set spine_pitch  1.0
+set spine_width  0.4
+
+# Single-finger geometry of the kit's generator with the gate contact below:
+# source and drain contacts at L/2 + 0.145 from the gate centre, diffusion
+# centre above the cell origin, gate contact below the diffusion.
+set diff_offset  {n 0.155 p 0.18}
+set gate_drop    {n 0.275 p 0.32}
+set cell_below   0.505
+set cell_above   0.31
+
+# The kit's res_high_po_0p35 piece: implant 1.27 um wide, ends 2.28 um past
+# the body, end contacts centred 1.0 um past it. Pieces abut at their implant.
+set res_pitch    1.27
+set res_end      2.28
+set res_head     1.0
+
+proc pitch {model l pieces} {
+    global finger_space res_pitch
+    if {[polarity $model] eq "r"} {
+        return [expr {$pieces * $res_pitch}]
+    }
+    return [expr {$l + $finger_space}]
+}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {type x y size} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# n, p, or r for a resistor
+proc polarity {model} {
+    return [string index $model 0]
+}
+
+proc rail {model} {
+    return [expr {[polarity $model] eq "p" ? "vdd" : "vss"}]
+}
+
+# Every cell gets device cells of its own: Magic left the implant out of a
+# resistor cell that it wrote a second time, into the second cell's GDS.
+proc device_cell {cell model w l} {
+    global drawn
+    set name [string map {. p} [format %s_%s_w%g_l%g $cell $model $w $l]]
+    if {![info exists drawn($name)]} {
+        load $name
+        box values 0 0 0 0
+        set p [sky130::sky130_fd_pr__${model}_defaults]
+        if {[polarity $model] eq "r"} {
+            set keys [list l $l guard 0]
+        } else {
+            set keys [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
+        }
+        foreach {key value} $keys {
+            dict set p $key $value
+        }
+        sky130::sky130_fd_pr__${model}_draw $p
+        save $name
+        set drawn($name) 1
+    }
+    return $name
+}
+
+proc guard_ring {model cx cy gw gh} {
+    set p [dict merge $sky130::ruleset {viagl 100}]
+    if {[rail $model] eq "vss"} {
+        dict set p plus_diff_type psd
+        dict set p plus_contact_type psc
+        dict set p sub_type psub
+    } else {
+        dict set p plus_diff_type nsd
+        dict set p plus_contact_type nsc
+        dict set p sub_type nwell
+    }
+    box values [um $cx] [um $cy] [um $cx] [um $cy]
+    sky130::guard_ring $gw $gh $p
+}
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+proc draw_cell {cell ports order near rows} {
+    global devices finger_space ring_space group_space row_space track_pitch \
+        track_width track_space strap_width spine_pitch spine_width \
+        diff_offset gate_drop cell_below cell_above res_pitch res_end res_head
+
+    # device table: model, unit W and L, pieces, terminals
+    foreach {name model w l units drain gate source} $devices {
+        if {[polarity $model] eq "r"} {
+            if {$units % 2} {error "$name: a resistor needs an even number of pieces"}
+            set dev($name) [list $model $w [expr {double($l) / $units}] $units $drain $gate $source]
+        } else {
+            set dev($name) [list $model [expr {double($w) / $units}] $l 1 $drain $gate $source]
+        }
+    }
+
+    # units of every group, checked against the table
+    set plan {}
+    foreach {side row} $rows {
+        set row_groups {}
+        foreach pattern $row {
+            set model ""
+            foreach name $pattern {
+                if {$name eq "D"} continue
+                lassign $dev($name) m w l n
+                if {$model eq ""} {
+                    lassign [list $m $w $l $n] model unit_w unit_l pieces
+                } elseif {$m ne $model || $w != $unit_w || $l != $unit_l || $n != $pieces} {
+                    error "$cell: $name differs from its group"
+                }
+            }
+            set rail [rail $model]
+            set units {}
+            foreach name $pattern {
+                if {$name eq "D"} {
+                    lappend units [list $rail $rail $rail]
+                } else {
+                    lappend units [lrange $dev($name) 4 6]
+                }
+            }
+            lappend row_groups [list $model $unit_w $unit_l $pieces $units]
+        }
+        lappend plan $side $row_groups
+    }
+
+    # device cells first, then the cell itself in one piece
+    foreach {side row_groups} $plan {
+        foreach group $row_groups {
+            lassign $group model w l
+            device_cell $cell $model $w $l
+        }
+    }
+    load $cell
+
+    set base 0.0
+    set tracks {}
+    set wells {}
+    set half_width 0.0
+    foreach {side row_groups} $plan {
+
+        # Each row is laid out upwards from y = 0 and then placed at base,
+        # mirrored when its drain and source tracks go down.
+        set shapes {}
+        set terminals [dict create]
+
+        # nets below (gates) and above (drains, sources) the row, nearest first
+        set gate_nets {}
+        set side_nets {}
+        set pmos 0
+        foreach group $row_groups {
+            lassign $group model w l pieces units
+            lappend side_nets [rail $model]
+            if {[polarity $model] eq "p"} {set pmos 1}
+            foreach unit $units {
+                lassign $unit drain gate source
+                if {[polarity $model] eq "r"} {
+                    lappend side_nets $drain $gate
+                    continue
+                }
+                if {$drain ne $gate} {lappend side_nets $drain}
+                lappend side_nets $source
+                lappend gate_nets $gate
+            }
+        }
+
+        # nets left out of the plan go after those in it
+        foreach net [concat $gate_nets $side_nets] {
+            if {$net ni $near} {lappend near $net}
+        }
+        set by_plan [list apply {{near a b} {
+            expr {[lsearch $near $a] - [lsearch $near $b]}
+        }} $near]
+        set gate_nets [lreverse [lsort -unique -command $by_plan $gate_nets]]
+        set side_nets [lsort -unique -command $by_plan $side_nets]
+
+        # gate tracks
+        set track_y [dict create]
+        set y 0.4
+        foreach net $gate_nets {
+            dict set track_y g,$net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set ring_bottom [expr {$y - $track_pitch + $track_width / 2 + $track_space + 0.085}]
+        set diff_bottom [expr {$ring_bottom + 0.085 + $ring_space + $cell_below}]
+
+        # row width
+        set widths {}
+        foreach group $row_groups {
+            lassign $group model w l pieces units
+            lappend widths [expr {[llength $units] * [pitch $model $l $pieces] + 2 * $ring_space + 0.17}]
+        }
+        set row_width [expr {[tcl::mathop::+ {*}$widths] + $group_space * ([llength $widths] - 1)}]
+        if {$row_width / 2.0 > $half_width} {set half_width [expr {$row_width / 2.0}]}
+        set x [expr {-$row_width / 2.0}]
+
+        # groups: guard ring, units, terminals
+        set ring_top $ring_bottom
+        foreach group $row_groups gw $widths {
+            lassign $group model w l pieces units
+            set kind [polarity $model]
+            set pitch [pitch $model $l $pieces]
+            if {$kind eq "r"} {
+                set half [expr {$l / 2.0 + $res_end}]
+                set diff_top [expr {$diff_bottom - $cell_below + 2 * $half - $cell_above}]
+            } else {
+                set diff_top [expr {$diff_bottom + $w}]
+            }
+            set top [expr {$diff_top + $cell_above + $ring_space + 0.085}]
+            set middle [expr {($top + $ring_bottom) / 2.0}]
+            if {$top > $ring_top} {set ring_top $top}
+            lappend shapes [list ring $model [expr {$x + $gw / 2.0}] $middle \
+                [expr {$gw - 0.17}] [expr {$top - $ring_bottom}]]
+            dict lappend terminals [rail $model] [list [expr {$x + 0.085}] $middle]
+
+            set cname [device_cell $cell $model $w $l]
+            set cx [expr {$x + 0.085 + $ring_space + $pitch / 2.0}]
+
+            # resistor pieces side by side, joined at alternate ends, with
+            # both ends of the resistor at the top
+            if {$kind eq "r"} {
+                set middle [expr {$diff_bottom - $cell_below + $half}]
+                set head [expr {$l / 2.0 + $res_head}]
+                foreach unit $units {
+                    lassign $unit first last
+                    set px [expr {$cx - ($pieces - 1) * $res_pitch / 2.0}]
+                    for {set k 0} {$k < $pieces} {incr k} {
+                        lappend shapes [list device $cname $px $middle]
+                        if {$k < $pieces - 1} {
+                            set jy [expr {$k % 2 ? $middle + $head : $middle - $head}]
+                            lappend shapes [list rect m1 [expr {$px - 0.13}] [expr {$jy - 0.15}] \
+                                [expr {$px + $res_pitch + 0.13}] [expr {$jy + 0.15}]]
+                        }
+                        if {$k == 0} {dict lappend terminals $first [list $px [expr {$middle + $head}]]}
+                        if {$k == $pieces - 1} {dict lappend terminals $last [list $px [expr {$middle + $head}]]}
+                        set px [expr {$px + $res_pitch}]
+                    }
+                    set cx [expr {$cx + $pitch}]
+                }
+                set x [expr {$x + $gw + $group_space}]
+                continue
+            }
+
+            set origin [expr {$diff_bottom + $w / 2.0 - [dict get $diff_offset $kind]}]
+            set pad [expr {$diff_bottom - [dict get $gate_drop $kind]}]
+            set side_x [expr {$l / 2.0 + 0.145}]
+            foreach unit $units {
+                lassign $unit drain gate source
+                lappend shapes [list device $cname $cx $origin]
+
+                # A diode's drain is tied to its gate contact beside it on
+                # metal1, so its net needs no track on the drain side.
+                set dx [expr {$cx - $side_x}]
+                if {$drain eq $gate && $drain ne [rail $model]} {
+                    set hw [expr {$strap_width / 2.0}]
+                    lappend shapes [list rect m1 [expr {$dx - $hw}] [expr {$pad - 0.115}] \
+                        [expr {$dx + $hw}] [expr {$diff_bottom + 0.1}]]
+                    lappend shapes [list rect m1 [expr {$dx - $hw}] [expr {$pad - 0.115}] \
+                        $cx [expr {$pad + 0.115}]]
+                } else {
+                    dict lappend terminals $drain [list $dx $diff_top]
+                }
+                dict lappend terminals $source [list [expr {$cx + $side_x}] $diff_top]
+                dict lappend terminals g,$gate [list $cx $pad]
+                set cx [expr {$cx + $pitch}]
+            }
+            set x [expr {$x + $gw + $group_space}]
+        }
+
+        # drain and source tracks
+        set y [expr {$ring_top + 0.085 + $track_space + $track_width / 2}]
+        foreach net $side_nets {
+            dict set track_y $net $y
+            set y [expr {$y + $track_pitch}]
+        }
+        set height [expr {$y - $track_pitch + $track_width / 2}]
+
+        # straps from every terminal to its track
+        set row_tracks {}
+        dict for {key ty} $track_y {
+            set xs {}
+            set hw [expr {$strap_width / 2.0}]
+            foreach point [dict get $terminals $key] {
+                lassign $point px py
+                if {[string match g,* $key]} {
+                    lappend shapes [list rect m1 [expr {$px - $hw}] [expr {$ty - 0.18}] [expr {$px + $hw}] $py]
+                } else {
+                    lappend shapes [list rect m1 [expr {$px - $hw}] [expr {$py - 0.1}] [expr {$px + $hw}] [expr {$ty + 0.18}]]
+                }
+                lappend shapes [list via via1 $px $ty 0.26]
+                lappend xs $px
+            }
+            set net [string range $key [expr {[string match g,* $key] ? 2 : 0}] end]
+            lappend row_tracks [list $net $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+
+        # place the row
+        set flip [expr {$side eq "down"}]
+        set map [list apply {{base height flip y} {
+            expr {$flip ? $base + $height - $y : $base + $y}
+        }} $base $height $flip]
+        foreach shape $shapes {
+            switch [lindex $shape 0] {
+                ring {
+                    lassign $shape - model cx cy gw gh
+                    guard_ring $model $cx [{*}$map $cy] $gw $gh
+                }
+                device {
+                    lassign $shape - cname cx cy
+                    box values 0 0 0 0
+                    getcell $cname {*}[expr {$flip ? "v" : ""}] child 0 0 parent [um $cx] [um [{*}$map $cy]]
+                }
+                rect {
+                    lassign $shape - layer x1 y1 x2 y2
+                    set y1 [{*}$map $y1]
+                    set y2 [{*}$map $y2]
+                    rect $layer $x1 [tcl::mathfunc::min $y1 $y2] $x2 [tcl::mathfunc::max $y1 $y2]
+                }
+                via {
+                    lassign $shape - type vx vy size
+                    via $type $vx [{*}$map $vy] $size
+                }
+            }
+        }
+        foreach track $row_tracks {
+            lassign $track net ty x1 x2
+            lappend tracks [list $net [{*}$map $ty] $x1 $x2]
+        }
+        if {$pmos} {
+            lappend wells [list [expr {$base - $row_space / 2}] [expr {$base + $height + $row_space / 2}]]
+        }
+        set base [expr {$base + $height + $row_space}]
+    }
+
+    # spines on metal3, in plan order, for every net with more than one track
+    # and every port
+    foreach track $tracks {
+        lappend net_tracks([lindex $track 0]) $track
+    }
+    set spined {}
+    foreach net [array names net_tracks] {
+        if {([llength $net_tracks($net)] > 1 || $net in $ports) && $net ni $order} {
+            error "$cell: net $net needs a spine and is not in the plan"
+        }
+    }
+    foreach net $order {
+        if {![info exists net_tracks($net)]} continue
+        if {[llength $net_tracks($net)] > 1 || $net in $ports} {lappend spined $net}
+    }
+    foreach net $spined i [lsearch -all $spined *] {
+        set spine($net) [expr {($i - ([llength $spined] - 1) / 2.0) * $spine_pitch}]
+    }
+
+    # tracks, each reaching its spine
+    foreach track $tracks {
+        lassign $track net ty x1 x2
+        if {[info exists spine($net)]} {
+            set x1 [tcl::mathfunc::min $x1 $spine($net)]
+            set x2 [tcl::mathfunc::max $x2 $spine($net)]
+            via via2 $spine($net) $ty 0.28
+        }
+        rect m2 [expr {$x1 - 0.3}] [expr {$ty - $track_width / 2}] [expr {$x2 + 0.3}] [expr {$ty + $track_width / 2}]
+    }
+    foreach net $spined {
+        set ys {}
+        foreach track $net_tracks($net) {lappend ys [lindex $track 1]}
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        set hw [expr {$spine_width / 2.0}]
+        rect m3 [expr {$spine($net) - $hw}] $y1 [expr {$spine($net) + $hw}] $y2
+        if {$net in $ports} {
+            set ly [expr {$y1 + 0.1}]
+            box values [um $spine($net)] [um $ly] [um $spine($net)] [um $ly]
+            label $net c metal3
+        }
+    }
+
+    # one n-well over the PMOS rows
+    foreach well $wells {
+        lassign $well y1 y2
+        rect nwell [expr {-$half_width - 0.5}] $y1 [expr {$half_width + 0.5}] $y2
+    }
+
+    # the kit's guard ring leaves a fixed bounding box behind
+    property FIXED_BBOX ""
+    save $cell
+    gds write $cell
+}
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+# The cells and their device cells go to LAYOUT_DIR, build/layout by default.
+set folder build/layout
+if {[info exists env(LAYOUT_DIR)]} {set folder $env(LAYOUT_DIR)}
+file mkdir $folder
+cd $folder
+
+# every unit of the table placed exactly once, before anything is drawn
+foreach {cell ports order near rows} $cells {
+    foreach {side row} $rows {
+        foreach name [concat {*}$row] {
+            if {$name ne "D"} {incr placed($name)}
+        }
+    }
+}
+foreach {name model w l units drain gate source} $devices {
+    set want [expr {[polarity $model] eq "r" ? 1 : $units}]
+    if {![info exists placed($name)] || $placed($name) != $want} {
+        error "$name is placed [expr {[info exists placed($name)] ? $placed($name) : 0}] times, not $want"
+    }
+}
+
+foreach {cell ports order near rows} $cells {
+    draw_cell $cell $ports $order $near $rows
+}
+quit -noprompt
