@@ -1,0 +1,72 @@
+modechange: first normal conversion after the self-test sequence
+* ------------------------------------------------------------------------------
+* modechange.spice           normal conversion after self-test
+* ------------------------------------------------------------------------------
+
+vsup    vdd     0 {vdd}
+.param  csx = 3p
+
+* mux off
+vtsel0  tsel0_d 0 0
+vtsel1  tsel1_d 0 0
+vten    ten_d   0 0
+
+.include spice/window.spice
+.include spice/khucap.spice
+.include benches/frontend.spice
+
+* front end
+xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
++       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
+
+* tester: reset released in the first period, start request in the third
+vrstn   rst_n    0 pwl(0 0 {0.25*tper} 0 {0.25*tper + 2n} {vdd})
+vstart  st_start 0 pwl(0 0 {2.5*tper} 0 {2.5*tper + 2n} {vdd} {3.5*tper} {vdd} {3.5*tper + 2n} 0)
+
+* sequencer, Icarus through d_cosim
+aadc    [clk rst_n st_start cmp_hi cmp_lo] [d_clk d_rst_n d_start d_hi d_lo] to_logic
+actl    [d_clk d_rst_n d_start d_hi d_lo]
++       [d_en d_up d_dn d_done d_pass d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] sequencer
+adac    [d_en d_up d_dn d_done d_pass d_r5 d_r4 d_r3 d_r2 d_r1 d_r0]
++       [st_en_d st_up_d st_dn_d done pass r5 r4 r3 r2 r1 r0] from_logic
+
+.model  to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model  from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model  sequencer  d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/khucap_ctrl.vvp"] delay=1e-12
+
+.control
+save vout st_en done pass xdut.xsw.ctp xdut.xsw.ctn
+let vhalf = vdd/2
+let t_1   = tper + t_adc
+let t_2   = 2*tper + t_adc
+let t_end = 6*tper
+let t_6   = t_end + t_adc
+let tstop = t_6 + 50n
+
+* Both conversions come from one run, because the co-simulation can't be
+* loaded again after a reset. Period 2 is the settled reference, periods 3 to 5
+* hold the self-test and period 6 is the first normal conversion after it.
+tran 5n $&tstop 0 5n
+meas tran t_done when v(done)=$&vhalf rise=1
+meas tran st_en_pre max v(st_en) from=0 to=$&t_2
+meas tran st_en_max max v(st_en) from=$&t_2 to=$&t_6
+meas tran v_pass find v(pass) at=$&t_6
+meas tran ctp_end find v(xdut.xsw.ctp) at=$&t_end
+meas tran ctn_end find v(xdut.xsw.ctn) at=$&t_end
+meas tran v_first find v(vout) at=$&t_1
+meas tran v_ready find v(vout) at=$&t_2
+meas tran v_after find v(vout) at=$&t_6
+
+* sequence as planned, reference already settled
+let sequence_ok  = (floor(t_done/tper) eq 6) * (st_en_pre lt vhalf) * (st_en_max gt vhalf) * (v_pass gt vhalf)
+let reference_drift_mv = 1000*abs(v_ready - v_first)
+let error_mv = 1000*abs(v_after - v_ready)
+echo "ctp_left_v = $&ctp_end"
+echo "ctn_left_v = $&ctn_end"
+echo "vout_settled_v = $&v_ready"
+echo "vout_after_selftest_v = $&v_after"
+echo "reference_drift_mv = $&reference_drift_mv"
+echo "sequence_ok = $&sequence_ok"
+echo "error_mv = $&error_mv"
+.endc
+.end
