@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 CS      ?=
 RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
 
-.PHONY: all netlists schematics rtl venv run convergence test clean
+.PHONY: all netlists schematics rtl venv run convergence mismatch crossings test clean
 
 all: netlists rtl
 
@@ -92,6 +92,52 @@ convergence: all venv
 	  $(BUILD)/signoff/reltol6.sim.linearity/spec/values.csv
 	$(PYTHON) benches/convergence.py $(BUILD)/signoff/khucap.sim.settling/spec/values.csv \
 	  $(BUILD)/signoff/reltol6.sim.settling/spec/values.csv
+
+# ------------------------------------------------------------------------------
+# Mismatch at tt and the two extreme corners
+# ------------------------------------------------------------------------------
+
+# commit of the run, marked when the tree differs from it
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ', with local changes')
+
+MISMATCH     := $(BUILD)/mismatch.toml
+MISMATCH_OUT := $(BUILD)/signoff/mismatch
+
+# The record is written whether or not the runs pass; it fails on missing figures.
+mismatch: all venv
+	cat signoff/khucap.toml benches/mismatch.toml > $(MISMATCH)
+	start=$$(date +%s); commit="$(COMMIT)"; \
+	  signoff sim -j 2 $(MISMATCH) offset comparator selftest --corner tt,ss_cold,ff_hot \
+	    --out $(MISMATCH_OUT) > $(BUILD)/mismatch.log 2>&1; \
+	  $(PYTHON) benches/mismatch.py $(MISMATCH) $(MISMATCH_OUT) $(BUILD)/mismatch.log \
+	    $$(( $$(date +%s) - start )) "$$commit" > doc/mismatch.rst
+
+# ------------------------------------------------------------------------------
+# Corner crossings
+# ------------------------------------------------------------------------------
+
+CROSSINGS     := $(BUILD)/crossings.toml
+CROSSINGS_OUT := $(BUILD)/signoff/crossings
+CROSS_CORNERS := ss_hot,ff_cold,ff_hot_low_vdd,ss_low_rc,ff_high_rc
+CROSS_BENCHES := ota_dc loop settling linearity comparator testmux power
+
+# Until ota_dc prints M1's Vsd itself, a copy with that one line added is run.
+crossings: all venv
+	mkdir -p $(BUILD)/crossings
+	if grep -q m1_vsd_v benches/ota_dc.spice; then \
+	  cp benches/ota_dc.spice $(BUILD)/crossings/ota_dc.spice; \
+	else \
+	  sed '/^echo "nfollower_vds_v/a let m1_vsd_v = v(xota.xb) - v(xota.g3)\necho "m1_vsd_v = $$\&m1_vsd_v"' \
+	    benches/ota_dc.spice > $(BUILD)/crossings/ota_dc.spice; \
+	fi
+	grep -q '^echo "m1_vsd_v' $(BUILD)/crossings/ota_dc.spice
+	sed 's|benches/ota_dc.spice|$(BUILD)/crossings/ota_dc.spice|' signoff/khucap.toml > $(CROSSINGS)
+	cat benches/crossings.toml >> $(CROSSINGS)
+	start=$$(date +%s); commit="$(COMMIT)"; \
+	  signoff sim -j 2 $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
+	    --out $(CROSSINGS_OUT) > $(BUILD)/crossings.log 2>&1; \
+	  $(PYTHON) benches/crossings.py $(CROSSINGS) $(BUILD)/crossings.log \
+	    $$(( $$(date +%s) - start )) "$$commit" $(CROSS_CORNERS) > doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
