@@ -107,10 +107,13 @@ MISMATCH_OUT := $(BUILD)/signoff/mismatch
 mismatch: all venv
 	cat signoff/khucap.toml benches/mismatch.toml > $(MISMATCH)
 	start=$$(date +%s); commit="$(COMMIT)"; \
-	  signoff sim -j 2 $(MISMATCH) offset comparator selftest --corner tt,ss_cold,ff_hot \
+	  signoff sim -j 2 $(MISMATCH) offset selftest --corner tt,ss_cold,ff_hot \
 	    --out $(MISMATCH_OUT) > $(BUILD)/mismatch.log 2>&1; \
-	  $(PYTHON) benches/mismatch.py $(MISMATCH) $(MISMATCH_OUT) $(BUILD)/mismatch.log \
-	    $$(( $$(date +%s) - start )) "$$commit" > doc/mismatch.rst
+	  signoff sim -j 2 $(MISMATCH) comparator --corner tt,ss_cold,ff_hot \
+	    --out $(MISMATCH_OUT)_comparator > $(BUILD)/mismatch_comparator.log 2>&1; \
+	  $(PYTHON) benches/mismatch.py $(MISMATCH) $$(( $$(date +%s) - start )) "$$commit" \
+	    $(MISMATCH_OUT) $(BUILD)/mismatch.log \
+	    $(MISMATCH_OUT)_comparator $(BUILD)/mismatch_comparator.log > doc/mismatch.rst
 
 # ------------------------------------------------------------------------------
 # Corner crossings

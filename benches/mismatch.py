@@ -65,25 +65,30 @@ def seed_text(numbers):
     return ", ".join(str(n) for n in numbers)
 
 
-def record(config, out, log_path, seconds, commit):
-    """Return (text, problems) of the mismatch record."""
+def record(config, runs, seconds, commit):
+    """Return (text, problems) of the mismatch record from [(out, log)] runs."""
     rows, corners = load_config(config)
     corner_names = [c["name"] for c in corners]
     sampled = [row for row in rows if "samples" in row]
     benches = {row["figure"].split(".")[0] for row in sampled}
     problems = []
 
-    values_path = Path(out, "spec", "values.csv")
-    if values_path.exists():
-        found = gather(read_values(values_path), sampled, corner_names)
-    else:
-        found = {}
-        problems.append(f"{values_path} was not written")
-    log_path = Path(log_path)
-    statuses, _ = read_log(log_path, benches) if log_path.exists() else ({}, {})
-    if not log_path.exists():
-        problems.append(f"{log_path} was not written")
-    seed_lists = seeds(out) if Path(out, "spec").exists() else {}
+    values = []
+    statuses = {}
+    seed_lists = {}
+    for out, log_path in runs:
+        values_path = Path(out, "spec", "values.csv")
+        if values_path.exists():
+            values += read_values(values_path)
+        else:
+            problems.append(f"{values_path} was not written")
+        if Path(log_path).exists():
+            statuses.update(read_log(log_path, benches)[0])
+        else:
+            problems.append(f"{log_path} was not written")
+        if Path(out, "spec").exists():
+            seed_lists.update(seeds(out))
+    found = gather(values, sampled, corner_names)
 
     def cell(name, corner):
         entry = found.get(name, {}).get(corner)
@@ -111,8 +116,9 @@ def record(config, out, log_path, seconds, commit):
         "-----",
         "",
         f"The figures were made by ``make mismatch`` on commit {commit}, which ran",
-        "``signoff sim -j 2 build/mismatch.toml offset comparator selftest --corner",
-        f"tt,ss_cold,ff_hot`` on the schematic netlists in {seconds} s of wall time.",
+        "``signoff sim -j 2 build/mismatch.toml BENCH --corner tt,ss_cold,ff_hot``",
+        "for offset and selftest, then for comparator, on the schematic netlists",
+        f"in {seconds} s of wall time.",
         "The configuration is ``signoff/khucap.toml`` with the rows of",
         "``benches/mismatch.toml`` appended. ``signoff sim`` runs the samples of a",
         "row at each corner named by ``--corner``, and sample k uses seed k at every",
@@ -215,10 +221,12 @@ def record(config, out, log_path, seconds, commit):
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: mismatch.py CONFIG OUT LOG SECONDS COMMIT", file=sys.stderr)
+    if len(argv) < 5 or len(argv) % 2 == 0:
+        print("usage: mismatch.py CONFIG SECONDS COMMIT OUT LOG [OUT LOG ...]", file=sys.stderr)
         return 2
-    text, problems = record(*argv)
+    config, seconds, commit = argv[:3]
+    runs = list(zip(argv[3::2], argv[4::2]))
+    text, problems = record(config, runs, seconds, commit)
     print(text, end="")
     for problem in problems:
         print(f"mismatch.py: {problem}", file=sys.stderr)

@@ -8,7 +8,7 @@ import re
 import tomllib
 from pathlib import Path
 
-ROW_LINE = re.compile(r"^row (\S+), (.+?) on the (schematic|layout): (.*)$")
+ROW_LINE = re.compile(r"^row (\S+), (.+?)(?: on the (?:schematic|layout))?: (.*)$")
 RUN_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
@@ -62,13 +62,15 @@ def read_log(path, benches):
     for line in Path(path).read_text().splitlines():
         match = ROW_LINE.match(line)
         if match:
-            statuses[match.group(1)] = (match.group(2), match.group(4))
+            statuses[match.group(1)] = (match.group(2), match.group(3))
             continue
         match = RUN_LINE.match(line)
         if not match or match.group(1) not in benches:
             continue
         bench, where, rest = match.groups()
         if "mismatch" in where.split():
+            if "failed" in rest:
+                statuses[f"{bench} {where}"] = ("run failed", rest)
             continue
         pairs = [FIGURE.match(part) for part in rest.split(", ")]
         if all(pairs):

@@ -43,7 +43,7 @@ def test_seed_text():
 
 
 def test_record_known_answer():
-    text, problems = mismatch.record(CASE / "config.toml", CASE, CASE / "mismatch.log", "60", "abc1234")
+    text, problems = mismatch.record(CASE / "config.toml", [(CASE, CASE / "mismatch.log")], "60", "abc1234")
     assert problems == []
     lines = text.splitlines()
     offset_at = lines.index("   * - offset_mismatch") if "   * - offset_mismatch" in lines else None
@@ -62,7 +62,7 @@ def test_record_missing_value(tmp_path):
     shutil.copytree(CASE, case)
     values = (case / "spec" / "values.csv").read_text().splitlines()
     (case / "spec" / "values.csv").write_text("\n".join(v for v in values if not v.startswith("comparator_lo_mismatch,\"tt")) + "\n")
-    text, problems = mismatch.record(case / "config.toml", case, case / "mismatch.log", "60", "abc1234")
+    text, problems = mismatch.record(case / "config.toml", [(case, case / "mismatch.log")], "60", "abc1234")
     assert "comparator_lo_mismatch at tt: no value" in problems
     assert "missing" in text
 
@@ -72,7 +72,7 @@ def test_record_garbled_values(tmp_path):
     shutil.copytree(CASE, case)
     (case / "spec" / "values.csv").write_text("row,where,value\noffset_mismatch,\"tt, 3sigma\",x\n")
     with pytest.raises(ValueError):
-        mismatch.record(case / "config.toml", case, case / "mismatch.log", "60", "abc1234")
+        mismatch.record(case / "config.toml", [(case, case / "mismatch.log")], "60", "abc1234")
 
 
 def test_record_unknown_corner(tmp_path):
@@ -81,9 +81,26 @@ def test_record_unknown_corner(tmp_path):
     with open(case / "spec" / "values.csv", "a") as handle:
         handle.write('offset_mismatch,"nowhere, 3sigma of 20 samples",1,mV,schematic\n')
     with pytest.raises(ValueError):
-        mismatch.record(case / "config.toml", case, case / "mismatch.log", "60", "abc1234")
+        mismatch.record(case / "config.toml", [(case, case / "mismatch.log")], "60", "abc1234")
 
 
 def test_main_fails_without_run(tmp_path, capsys):
-    assert mismatch.main([str(CASE / "config.toml"), str(tmp_path), str(tmp_path / "absent.log"), "1", "x"]) == 1
+    assert mismatch.main([str(CASE / "config.toml"), "1", "x", str(tmp_path), str(tmp_path / "absent.log")]) == 1
     assert "was not written" in capsys.readouterr().err
+
+
+def test_main_usage():
+    assert mismatch.main([str(CASE / "config.toml"), "1", "x", str(CASE)]) == 2
+
+
+def test_record_two_runs(tmp_path):
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    shutil.copytree(CASE, first)
+    shutil.copytree(CASE, second)
+    lines = (CASE / "spec" / "values.csv").read_text().splitlines()
+    (first / "spec" / "values.csv").write_text("\n".join(v for v in lines if not v.startswith("comparator")) + "\n")
+    (second / "spec" / "values.csv").write_text("\n".join(v for v in lines if v.startswith(("row,", "comparator"))) + "\n")
+    text, problems = mismatch.record(CASE / "config.toml", [(first, first / "mismatch.log"), (second, second / "mismatch.log")],
+                                     "60", "abc1234")
+    assert problems == []

@@ -70,3 +70,18 @@ def test_load_config_with_include(tmp_path, monkeypatch):
 def test_table():
     text = records.table(["A", "B"], [[1, "x"]])
     assert text.splitlines()[3:] == ["   * - A", "     - B", "   * - 1", "     - x"]
+
+
+def test_read_log_failed_samples(tmp_path):
+    path = tmp_path / "sim.log"
+    path.write_text("comparator tt mismatch: 3 of 10 runs failed: ngspice: exit code -15; see x\n"
+                    "offset tt mismatch: offset_mv=-24.2..20.2(sigma 11.3)\n")
+    statuses, runs = records.read_log(path, {"comparator", "offset"})
+    assert statuses == {"comparator tt mismatch": ("run failed", "3 of 10 runs failed: ngspice: exit code -15; see x")}
+    assert runs == {}
+
+
+def test_read_log_not_measured():
+    statuses, _ = records.read_log(CASES / "mismatch" / "mismatch.log", {"offset"})
+    assert statuses["comparator_spare"][0] == "not measured"
+    assert statuses["selftest_mismatch"] == ("met", "1 1 = pass (at least 1) at tt")
