@@ -100,7 +100,10 @@ def record(config, log_path, seconds, commit, crossing_names, blocks=BLOCKS):
         f"{','.join(crossing_names)} --samples 0`` on the schematic netlists in",
         f"{seconds} s of wall time. The configuration is ``signoff/khucap.toml`` with",
         "the corners of ``benches/crossings.toml`` appended, and its bench levels are",
-        "those of the locked corners. The crossings are listed below.",
+        "those of the locked corners. ``ota_dc`` runs from a copy in",
+        "``build/crossings/`` that adds m1_vsd_v (source less drain of M1, the",
+        "input device on ``inp``) where the bench does not print it. The crossings",
+        "are listed below.",
         "",
     ]
     corner_lines = []
@@ -123,7 +126,8 @@ def record(config, log_path, seconds, commit, crossing_names, blocks=BLOCKS):
     section = 0
     for block, bench in blocks:
         section += 1
-        text += [f"2.{section} {block}, ``{bench}``", "-" * len(f"2.{section} {block}, ``{bench}``"), ""]
+        title = f"2.{section} {block}, ``{bench}``"
+        text += [title, "~" * len(title), ""]
         cells = grid(runs, bench, crossing_names)
         if not cells:
             problems.append(f"{bench}: no run in the log")

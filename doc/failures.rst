@@ -116,3 +116,35 @@ current, and a PMOS mirror ratioed 2/4 against 6/4 um gave 1:1.7 instead of 1:3
 (Vt 36 mV higher at the wider width). About 21% less noise power is still needed
 at ss_cold. More input current would take the supply past 20 uA, and more load
 capacitance needs a stronger large-signal pull path to keep the slew row.
+
+14 First comparator decision after a long precharge
+---------------------------------------------------
+
+The first ``comparator`` bench strobed the window comparator every 400 ns with
+100 ns high during one transfer and ramped ``vout`` through both thresholds. In 6
+of the 8 runs that finished, the first strobe of the run left a latch high with
+``vout`` 24 mV below vthl and 124 mV below vthh, and 4 of these runs failed their
+search (ff_hot and samples 1, 2 and 5 at tt). At ff_hot with ``vout`` held at
+0.90 V, the first strobe left ``cmp_lo`` low, and every later strobe set it high.
+The first evaluation after the precharge of the reset phase did not resolve
+within 100 ns, while evaluations 300 ns apart did. The cause inside the StrongARM
+was not examined. The bench now makes one decision a conversion on the fixture's
+1 us strobe, as the self-test does, and finds each trip point by bisection
+(``signoff sim`` of ``comparator`` on commit 8eb8d1b). A strobe much shorter than
+1 us is not covered by any bench.
+
+15 OTA gain at the hot low-supply crossings
+-------------------------------------------
+
+The ota_gain row (60 dB or more over ``vout`` 0.45 to 1.45 V) is missed at three
+of the five crossings: 58.23 dB at ss_hot, 57.23 dB at ff_hot_low_vdd and
+59.81 dB at ss_low_rc (``ota_dc`` bench, ``make crossings`` on commit 8eb8d1b,
+recorded in khucap corner crossings, section 2.1). The gain at 0.9 V is still
+62.6 to 63.6 dB there, and the least gain over the range is 46% below it at
+both hot crossings with 1.71 V. The bench does not print where in the range the
+least gain falls. ss_low_rc equals ss_cold, where
+the row is already pending, because resistor and capacitor corners do not enter
+``ota_dc``. M1's source-drain voltage is 0.360 V at ss_hot and 0.279 V at
+ff_hot_low_vdd, the lowest of the crossings. The conversion rows still hold at
+these crossings (nonlinearity 0.027% at worst against 0.1%, span 0.710 to
+0.905 V). The OTA was not changed for this.
