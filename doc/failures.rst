@@ -148,3 +148,18 @@ the row is already pending, because resistor and capacitor corners do not enter
 ff_hot_low_vdd, the lowest of the crossings. The conversion rows still hold at
 these crossings (nonlinearity 0.027% at worst against 0.1%, span 0.710 to
 0.905 V). The OTA was not changed for this.
+
+16 Conversion after self-test at ff_hot
+---------------------------------------
+
+The mode_change row is missed at ff_hot. The first normal conversion after the
+self-test sequence lies 3.74 mV below the settled conversion before it, against
+0.2 mV, while tt and ss_cold give 0.047 and 0.015 mV (``modechange`` bench,
+``signoff sim`` on commit 8eb8d1b). The self-test ends with both test plates
+driven low, so they float from -0.6 mV. In a run of the same deck at ff_hot whose
+sequencer did not start, both plates floated at 0.699 V and moved by 0.3 mV a
+period. The likely cause is the leakage of each plate's switches toward that
+level at ff_hot, whose charge reaches ``Cf`` through the test capacitor during the
+transfer. It was not confirmed with a run of the switches alone, and the number
+of conversions until the error falls below 0.2 mV was not measured. The switch
+network was not changed.
