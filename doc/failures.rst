@@ -141,8 +141,9 @@ of the five crossings: 58.23 dB at ss_hot, 57.23 dB at ff_hot_low_vdd and
 59.81 dB at ss_low_rc (``ota_dc`` bench, ``make crossings`` on commit 8eb8d1b,
 recorded in khucap corner crossings, section 2.1). The gain at 0.9 V is still
 62.6 to 63.6 dB there, and the least gain over the range is 46% below it at
-both hot crossings with 1.71 V. The bench does not print where in the range the
-least gain falls. ss_low_rc equals ss_cold, where
+both hot crossings with 1.71 V. The crossing decks of ss_hot and ff_hot_low_vdd,
+run again with the gain printed over the range, put the least gain at the top,
+``vout`` = 1.45 V, and keep 60 dB or more up to 1.35 V. ss_low_rc equals ss_cold, where
 the row is already pending, because resistor and capacitor corners do not enter
 ``ota_dc``. M1's source-drain voltage is 0.360 V at ss_hot and 0.279 V at
 ff_hot_low_vdd, the lowest of the crossings. The conversion rows still hold at
