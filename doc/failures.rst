@@ -146,7 +146,7 @@ run again with the gain printed over the range, put the least gain at the top,
 ``vout`` = 1.45 V, and keep 60 dB or more up to 1.35 V. ss_low_rc equals ss_cold, where
 the row is already pending, because resistor and capacitor corners do not enter
 ``ota_dc``. M1's source-drain voltage is 0.360 V at ss_hot and 0.279 V at
-ff_hot_low_vdd, the lowest of the crossings. The conversion rows still hold at
+ff_hot_low_vdd, the least of the crossings (0.279 to 0.494 V). The conversion rows still hold at
 these crossings (nonlinearity 0.027% at worst against 0.1%, span 0.710 to
 0.905 V). The OTA was not changed for this.
 
