@@ -14,7 +14,8 @@ LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics layout layout-png rtl venv run convergence load_sweep test clean
+.PHONY: all netlists schematics layout layout-png rtl venv run convergence load_sweep mismatch \
+        crossings test clean
 
 all: netlists layout rtl
 
@@ -132,6 +133,48 @@ load_sweep: all
 	  python3 benches/load_sweep.py --corner ss_cold --temp -20 $(LOADS) > $(BUILD)/load_sweep.rst; \
 	  status=$$?; rm -rf $$tmp $$home; rm -f $(BUILD)/switches.spice; \
 	  $(MAKE) --no-print-directory netlists; cat $(BUILD)/load_sweep.rst; exit $$status
+
+# ------------------------------------------------------------------------------
+# Mismatch at tt and the two extreme corners
+# ------------------------------------------------------------------------------
+
+# commit of the run, marked when the tree differs from it
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ', with local changes')
+
+SIM_JOBS     ?= 2
+MISMATCH     := $(BUILD)/mismatch.toml
+MISMATCH_OUT := $(BUILD)/signoff/mismatch
+
+# The record is written whether or not the runs pass; it fails on missing figures.
+mismatch: all venv
+	cat signoff/khucap.toml benches/mismatch.toml > $(MISMATCH)
+	start=$$(date +%s); commit="$(COMMIT)"; \
+	  signoff sim -j $(SIM_JOBS) $(MISMATCH) offset selftest --corner tt,ss_cold,ff_hot \
+	    --out $(MISMATCH_OUT) > $(BUILD)/mismatch.log 2>&1; \
+	  signoff sim -j $(SIM_JOBS) $(MISMATCH) comparator --corner tt,ss_cold,ff_hot \
+	    --out $(MISMATCH_OUT)_comparator > $(BUILD)/mismatch_comparator.log 2>&1; \
+	  $(PYTHON) benches/mismatch.py $(MISMATCH) $$(( $$(date +%s) - start )) "$$commit" \
+	    $(MISMATCH_OUT) $(BUILD)/mismatch.log \
+	    $(MISMATCH_OUT)_comparator $(BUILD)/mismatch_comparator.log > doc/mismatch.rst
+
+# ------------------------------------------------------------------------------
+# Corner crossings
+# ------------------------------------------------------------------------------
+
+CROSSINGS     := $(BUILD)/crossings.toml
+CROSSINGS_OUT := $(BUILD)/signoff/crossings
+CROSS_CORNERS := ss_hot,ff_cold,ff_hot_low_vdd,ss_low_rc,ff_high_rc
+CROSS_BENCHES := ota_dc loop settling linearity comparator testmux power
+
+crossings: all venv
+	grep -q '^echo "m1_vsd_v' benches/ota_dc.spice
+	cp signoff/khucap.toml $(CROSSINGS)
+	cat benches/crossings.toml >> $(CROSSINGS)
+	start=$$(date +%s); commit="$(COMMIT)"; \
+	  signoff sim -j $(SIM_JOBS) $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
+	    --out $(CROSSINGS_OUT) > $(BUILD)/crossings.log 2>&1; \
+	  $(PYTHON) benches/crossings.py $(CROSSINGS) $(BUILD)/crossings.log \
+	    $$(( $$(date +%s) - start )) "$$commit" $(CROSS_CORNERS) > doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -245,3 +245,51 @@ With the ``res_high_po`` degeneration drawn, LVS of ``bias`` found
 the same resistor cell. Both cells are written by one Magic session, and the
 second GDS held that cell without its ``urpm`` implant (86/20). Each cell now
 draws device cells of its own, named after it, and both cells match.
+
+16 First comparator decision after a long precharge
+---------------------------------------------------
+
+The first ``comparator`` bench strobed the window comparator every 400 ns with
+100 ns high during one transfer and ramped ``vout`` through both thresholds. In 6
+of the 8 runs that finished, the first strobe of the run left a latch high with
+``vout`` 24 mV below vthl and 124 mV below vthh, and 4 of these runs failed their
+search (ff_hot and samples 1, 2 and 5 at tt). At ff_hot with ``vout`` held at
+0.90 V, the first strobe left ``cmp_lo`` low, and every later strobe set it high.
+The first evaluation after the precharge of the reset phase did not resolve
+within 100 ns, while evaluations 300 ns apart did. The cause inside the StrongARM
+was not examined. The bench now makes one decision a conversion on the fixture's
+1 us strobe, as the self-test does, and finds each trip point by bisection
+(``signoff sim`` of ``comparator`` on commit 8eb8d1b). A strobe much shorter than
+1 us is not covered by any bench.
+
+17 OTA gain at the hot low-supply crossings
+-------------------------------------------
+
+The ota_gain row (60 dB or more over ``vout`` 0.45 to 1.45 V) is missed at three
+of the five crossings: 58.23 dB at ss_hot, 57.23 dB at ff_hot_low_vdd and
+59.81 dB at ss_low_rc (``ota_dc`` bench, ``make crossings`` on commit 8eb8d1b,
+recorded in khucap corner crossings, section 2.1). The gain at 0.9 V is still
+62.6 to 63.6 dB there, and the least gain over the range is 46% below it at
+both hot crossings with 1.71 V. The crossing decks of ss_hot and ff_hot_low_vdd,
+run again with the gain printed over the range, put the least gain at the top,
+``vout`` = 1.45 V, and keep 60 dB or more up to 1.35 V. ss_low_rc equals ss_cold, where
+the row is already pending, because resistor and capacitor corners do not enter
+``ota_dc``. M1's source-drain voltage is 0.360 V at ss_hot and 0.279 V at
+ff_hot_low_vdd, the least of the crossings (0.279 to 0.494 V). The conversion rows still hold at
+these crossings (nonlinearity 0.027% at worst against 0.1%, span 0.710 to
+0.905 V). The OTA was not changed for this.
+
+18 Conversion after self-test at ff_hot
+---------------------------------------
+
+The mode_change row is missed at ff_hot. The first normal conversion after the
+self-test sequence lies 3.74 mV below the settled conversion before it, against
+0.2 mV, while tt and ss_cold give 0.047 and 0.015 mV (``modechange`` bench,
+``signoff sim`` on commit 8eb8d1b). The self-test ends with both test plates
+driven low, so they float from -0.6 mV. In a run of the same deck at ff_hot whose
+sequencer did not start, both plates floated at 0.699 V and moved by 0.3 mV a
+period. The likely cause is the leakage of each plate's switches toward that
+level at ff_hot, whose charge reaches ``Cf`` through the test capacitor during the
+transfer. It was not confirmed with a run of the switches alone, and the number
+of conversions until the error falls below 0.2 mV was not measured. The switch
+network was not changed.
