@@ -19,6 +19,10 @@ vten    ten_d   0 0
 xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
 +       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
 
+* Settled start: the operating point is taken with the sense node at vcm, as in
+* reset, so the floating test plates begin where their leakage holds them.
+.ic     v(sns) = {vcm}
+
 * tester: reset released in the first period, start request in the third
 vrstn   rst_n    0 pwl(0 0 {0.25*tper} 0 {0.25*tper + 2n} {vdd})
 vstart  st_start 0 pwl(0 0 {2.5*tper} 0 {2.5*tper + 2n} {vdd} {3.5*tper} {vdd} {3.5*tper + 2n} 0)

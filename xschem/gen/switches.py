@@ -109,8 +109,19 @@ sch.title("plate switches", x0, y3 - 120)
 for i, (plate, (high_nmos_w, high_pmos_w, low_w)) in enumerate(PLATE.items()):
     x = x0 + i * 1200
     reason = "plate RC below 10 ns" if plate in ("exc", "cb") else "1 pF plate"
-    sch.fet("nfet_01v8_lvt", f"M{plate}_hi_n", high_nmos_w, 0.15, plate, f"{plate}_hi", "vexc", "vss",
-            f"lvt for 0.8 V, {reason}", x, y3)
+    if plate in ("exc", "cb"):
+        sch.fet("nfet_01v8_lvt", f"M{plate}_hi_n", high_nmos_w, 0.15, plate, f"{plate}_hi", "vexc", "vss",
+                f"lvt for 0.8 V, {reason}", x, y3)
+    else:
+        # A floating test plate is left at vss by the self-test. Its high side is a
+        # T-switch whose middle node sits at vss when off, so no switch leaks from
+        # vexc into the plate and the plate stays where the self-test left it.
+        sch.fet("nfet_01v8_lvt", f"M{plate}_hi_n", high_nmos_w, 0.15, f"{plate}_mid", f"{plate}_hi", "vexc",
+                "vss", f"lvt for 0.8 V, {reason}", x, y3)
+        sch.fet("nfet_01v8_lvt", f"M{plate}_hi_t", high_nmos_w, 0.15, plate, f"{plate}_hi", f"{plate}_mid",
+                "vss", "T-switch, plate side", x + 600, y3)
+        sch.fet("nfet_01v8", f"M{plate}_hi_tie", 0.42, 0.15, f"{plate}_mid", f"{plate}_hi_n", "vss", "vss",
+                "middle node to vss when off", x + 600, y3 + 140)
     sch.fet("pfet_01v8_lvt", f"M{plate}_hi_p", high_pmos_w, 0.35, plate, f"{plate}_hi_n", "vexc", "vdd",
             "transmission gate, PMOS half", x, y3 + 140)
     sch.fet("nfet_01v8", f"M{plate}_lo", low_w, 0.15, plate, f"{plate}_lo", "vss", "vss",
@@ -156,6 +167,8 @@ loads = [
     ("Cw_cb", "cb", "3f", "wire load"),
     ("Cw_ctp", "ctp", "2f", "wire load"),
     ("Cw_ctn", "ctn", "2f", "wire load"),
+    ("Cw_ctp_mid", "ctp_mid", "1f", "wire load"),
+    ("Cw_ctn_mid", "ctn_mid", "1f", "wire load"),
 ]
 gate_nets = ["ph1_n", "ph1_buf", "ph1e_n", "ph1e_buf", "st_en_n", "st_up_n", "st_dn_n"]
 for plate in PLATE:
