@@ -180,6 +180,11 @@ Figures (noise at 85 C, Cs = 5 pF; tt / ss_cold / ff_hot):
   gain error -0.17 % and conversion error 1.07 mV;
 - ``startup`` 0.008 / 0.007 / 0.010 mV; ``testmux`` read error 0.068 / 0.166 /
   0.049 mV, off 0.00001 / 0.00001 / 0.0004 mV.
+- ``offset`` at tt: -0.28 mV; over 20 mismatch samples sigma 5.6 mV at the
+  output (-18.2 / +15.2 mV at 3 sigma), about 1.9 mV at the OTA input;
+- ``selftest``: ok, 4 cycles, 0 pF step at 0.8997 to 0.8998 V at tt, ss_cold and ff_hot, 10 of 10
+  mismatch samples pass with the 0 pF step's sigma 7.0 to 7.1 mV, so at 3 sigma it keeps
+  about 29 mV to each window edge (target 15 mV).
 
 Every row is met at every corner, and noise is under the 0.81 fF target at every
 corner. Targets of the plan not met: the g3 and g4 poles sit at 14 to 18 MHz
