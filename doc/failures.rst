@@ -287,14 +287,26 @@ these crossings (nonlinearity 0.027% at worst against 0.1%, span 0.710 to
 18 Conversion after self-test at ff_hot
 ---------------------------------------
 
-The mode_change row is missed at ff_hot. The first normal conversion after the
-self-test sequence lies 3.74 mV below the settled conversion before it, against
-0.2 mV, while tt and ss_cold give 0.047 and 0.015 mV (``modechange`` bench,
-``signoff sim`` on commit 8eb8d1b). The self-test ends with both test plates
-driven low, so they float from -0.6 mV. In a run of the same deck at ff_hot whose
-sequencer did not start, both plates floated at 0.699 V and moved by 0.3 mV a
-period. The likely cause is the leakage of each plate's switches toward that
-level at ff_hot, whose charge reaches ``Cf`` through the test capacitor during the
-transfer. It was not confirmed with a run of the switches alone, and the number
-of conversions until the error falls below 0.2 mV was not measured. The switch
-network was not changed.
+The mode_change row was missed at ff_hot. The first normal conversion after the
+self-test sequence lay 3.74 mV below the settled conversion before it, against
+0.2 mV, while tt and ss_cold gave 0.047 and 0.015 mV (``modechange`` bench,
+``signoff sim`` on commit 8eb8d1b). Two causes were found.
+
+The bench's reference was not settled. Its operating point left the sense node
+floating, and when ``ph1e`` first pulled it to ``vcm`` the floating test plates
+followed through their 1 pF and started near 0.5 V, from where they leaked down
+by about 0.5 mV a microsecond at ff_hot. The bench now takes its operating point
+with the sense node at ``vcm``, as in reset, so the plates start where their
+leakage holds them.
+
+The design did leak. The self-test leaves both plates at vss, while each plate's
+high-side lvt NMOS (3 um, 0.8 V across it when off) leaked about 0.4 nA at ff_hot
+and pulled the plate toward 0.2 to 0.7 V, and that current reached ``Cf`` through
+the test capacitor during the transfer. With the settled reference the old switch
+network still missed the row by 3.64 mV at ff_hot. A standard-Vt high side with an
+lvt low side was tried before the reference was mended (1.86 mV against the
+unsettled reference) and was not run again, since an isolated operating point
+still put its plates 20 to 40 mV above vss. The fix gives each test plate's high side a T-switch whose
+middle node is pulled to vss when off, so no switch has voltage across it at a
+plate left at vss. The row now gives 0.009 mV at tt, 0.015 mV at ss_cold and
+0.028 mV at ff_hot (``modechange`` bench, ``signoff sim``, commit 32d3bcf).
