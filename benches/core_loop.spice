@@ -5,7 +5,7 @@ core_loop: charge-amplifier loop of the drawn OTA and bias, Tian probe at the OT
 
 vsup    vdd     0 {vdd}
 .param  cs    = 1p
-.param  cload = 11p
+.param  cload = 10p
 .param  alt   = 0
 
 * pins: reference levels as the bench fixture drives them, 1 uA reference
@@ -30,15 +30,9 @@ xcb1    sns 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 xcb2    sns 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 xcb3    sns 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 
-* test capacitors outside self-test, plates floating on their bottom-plate parasitic
-xctp    sns ctp sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-xctn    sns ctn sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-cctp    ctp     0     20f
-cctn    ctn     0     20f
-
-* The open plate switches leak, and 1 Tohm stands in for that DC path.
-rctp    ctp     0     1e12
-rctn    ctn     0     1e12
+* test capacitors outside self-test, plates held low
+xctp    sns 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+xctn    sns 0 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
 
 * The drive plate is held low in transfer, so its own 0.5 pF is shorted.
 csens   sns     0     {cs}
@@ -47,7 +41,7 @@ csns    sns     0     0.5p
 * ADC load
 cadc    vout    0     {cadc}
 
-* MIM load at vout, eleven 1 pF units in the switch network, taken here as
+* MIM load at vout, ten 1 pF units in the switch network, taken here as
 * one kit MIM of the same area so that it follows the MIM corners, with the
 * units' bottom plates at 20 fF/pF
 .param  cload_side = {max(sqrt(cload/2f) - 0.15, 0.15)}

@@ -19,8 +19,8 @@ vten    ten_d   0 0
 xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
 +       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
 
-* Settled start: the operating point is taken with the sense node at vcm, as in
-* reset, so the floating test plates begin where their leakage holds them.
+* Settled start: the operating point is taken with the sense node at vcm, as at
+* the end of a reset, instead of with the sense switch open.
 .ic     v(sns) = {vcm}
 
 * tester: reset released in the first period, start request in the third

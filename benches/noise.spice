@@ -110,7 +110,7 @@ setplot const
 let gain     = (v_hi - v_lo)/(c_hi - c_lo)
 let boltz    = 1.380649e-23
 let cscale   = (vexc/gain)/4p
-let c_plates = c_hi + 3p*cscale
+let c_plates = c_hi + 5p*cscale
 let q_plates = sqrt(boltz*(t_c + 273.15)*c_plates)/vexc
 
 let ff_transfer = 1e15*vn_transfer/gain

@@ -187,7 +187,9 @@ Figures (noise at 85 C, Cs = 5 pF; tt / ss_cold / ff_hot):
   about 29 mV to each window edge (target 15 mV).
 
 Every row is met at every corner, and noise is under the 0.81 fF target at every
-corner. Targets of the plan not met: the g3 and g4 poles sit at 14 to 18 MHz
+corner. The test plates were later held at vss instead of floating and the load
+cut to ten units (note 18), which moved noise to 0.691 / 0.736 / 0.778 fF at
+ff_hot / tt / ss_cold. Targets of the plan not met: the g3 and g4 poles sit at 14 to 18 MHz
 (phase of Gm at 2 MHz: 7.5 deg from g3, 4.8 deg more from s1 and s2, 4.3 deg from
 nd at tt), under the 20 MHz of DR-18, which the margins above absorb because the
 crossover is 1.5 MHz at most; the FVF sinks keep 0.095 V over Vdsat at ss_cold
@@ -284,29 +286,37 @@ ff_hot_low_vdd, the least of the crossings (0.279 to 0.494 V). The conversion ro
 these crossings (nonlinearity 0.027% at worst against 0.1%, span 0.710 to
 0.905 V). The OTA was not changed for this.
 
-18 Conversion after self-test at ff_hot
----------------------------------------
+18 Floating test plates drifted at ff_hot
+----------------------------------------
 
-The mode_change row was missed at ff_hot. The first normal conversion after the
-self-test sequence lay 3.74 mV below the settled conversion before it, against
-0.2 mV, while tt and ss_cold gave 0.047 and 0.015 mV (``modechange`` bench,
-``signoff sim`` on commit 8eb8d1b). Two causes were found.
+With both switches of each test plate open outside self-test, the mode_change row
+was missed at ff_hot. The first normal conversion after the self-test sequence lay
+3.74 mV below the settled conversion before it, against 0.2 mV, while tt and
+ss_cold gave 0.047 and 0.015 mV (``modechange`` bench, ``signoff sim`` on commit
+8eb8d1b). The self-test leaves both plates at vss, and each plate's high-side lvt
+NMOS (3 um, 0.8 V across it when off) leaked about 0.4 nA at ff_hot toward
+``vexc``. That current reached ``Cf`` through the test capacitor during the
+transfer.
 
-The bench's reference was not settled. Its operating point left the sense node
-floating, and when ``ph1e`` first pulled it to ``vcm`` the floating test plates
-followed through their 1 pF and started near 0.5 V, from where they leaked down
-by about 0.5 mV a microsecond at ff_hot. The bench now takes its operating point
-with the sense node at ``vcm``, as in reset, so the plates start where their
-leakage holds them.
+A T-switch on the high side, with its middle node at vss when off, stopped that
+leak (commit 32d3bcf), but the full ``signoff run`` of that commit then missed the
+settling row at ff_hot by a wide margin (8.76 us at Cs = 1 pF, 8.45 us at 5 pF).
+When ``ph1e`` first pulls the sense node to ``vcm`` the floating plates follow it
+through their 1 pF to about 0.5 V, and from there they leaked back toward vss by
+about 0.5 mV a microsecond, so ``vout`` drifted through the whole transfer. The
+same happens after every power-up, and a floating plate has no level that is
+right both after power-up and after a self-test. The mode-change bench now takes its
+operating point with the sense node at ``vcm``, as in reset, so its reference
+conversion starts settled.
 
-The design did leak. The self-test leaves both plates at vss, while each plate's
-high-side lvt NMOS (3 um, 0.8 V across it when off) leaked about 0.4 nA at ff_hot
-and pulled the plate toward 0.2 to 0.7 V, and that current reached ``Cf`` through
-the test capacitor during the transfer. With the settled reference the old switch
-network still missed the row by 3.64 mV at ff_hot. A standard-Vt high side with an
-lvt low side was tried before the reference was mended (1.86 mV against the
-unsettled reference) and was not run again, since an isolated operating point
-still put its plates 20 to 40 mV above vss. The fix gives each test plate's high side a T-switch whose
-middle node is pulled to vss when off, so no switch has voltage across it at a
-plate left at vss. The row now gives 0.009 mV at tt, 0.015 mV at ss_cold and
-0.028 mV at ff_hot (``modechange`` bench, ``signoff sim``, commit 32d3bcf).
+The plates are now held at vss by their low-side switch through both phases
+outside self-test (``ct*_lo = st_en_n | ...``) and are never opened, so they
+neither drift nor sample the two kT/C charges of a plate that is reset and then
+opened. The ``noise`` bench again counts both test capacitors in its plate term.
+The 2 pF that the held plates add to the sense node lowered the slew of the 5 pF
+edge at ss_cold to 2.93 V/us with eleven load units, so the MIM load is now ten
+units. The figures of the change (``signoff sim``, schematic switch network and
+extracted core) are mode_change 0.0004 mV at ff_hot, noise 0.691 / 0.736 /
+0.778 fF at ff_hot / tt / ss_cold, slew 3.15 V/us and settling 0.62 us at
+ss_cold (Cs = 5 pF), and phase margin 77.6 deg or more. The high side keeps its
+plain transmission gate.

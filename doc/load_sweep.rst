@@ -49,5 +49,11 @@ sweep, so the undegenerated pull-down (6/3 um, no resistor) is kept.
 
 The time constant lies above the 110 to 140 ns window of the first plan at 85 C:
 the window's upper end was to come from this sweep, and the slew sets it here.
-Settling stays below 1 us at ss_cold. The figures of the design with its MIM load
-are in ``doc/failures.rst`` (note 12, attempt 3).
+Settling stays below 1 us at ss_cold.
+
+The sweep above was taken with the test plates floating in normal conversion.
+They are now held at vss, which adds 2 pF to the sense node and slows the 5 pF
+edge, so the load was cut to ten units: 3.15 V/us and 0.62 us at ss_cold, and
+noise 0.778 fF at ss, 85 C (``settling`` and ``noise`` benches, ``signoff sim``).
+The sweep has not been repeated with the plates held. The reasons and the other
+figures are in the design failures, notes 12 and 18.

@@ -151,14 +151,6 @@ def nand3(sch, name, a, b, c, y_out, x, y, note="static logic"):
     logic_nmos(sch, f"M{name}_nc", stack2, c, "vss", note, x, y + 420)
 
 
-def nor2(sch, name, a, b, y_out, x, y, note="static logic"):
-    stack = f"{y_out}_stack"
-    logic_pmos(sch, f"M{name}_pa", stack, a, "vdd", note, x, y)
-    logic_pmos(sch, f"M{name}_pb", y_out, b, stack, note, x, y + 140)
-    logic_nmos(sch, f"M{name}_na", y_out, a, "vss", note, x, y + 280)
-    logic_nmos(sch, f"M{name}_nb", y_out, b, "vss", note, x + 360, y + 280)
-
-
 # y_out = not (a or (b and c))
 def aoi21(sch, name, a, b, c, y_out, x, y, note="static logic"):
     pull, stack = f"{y_out}_pull", f"{y_out}_stack"

@@ -6,7 +6,7 @@
 import os
 import sys
 
-from schgen import Schematic, aoi21, inverter, nand2, nand3, nor2, output_folder
+from schgen import Schematic, aoi21, inverter, nand2, nand3, output_folder
 
 folder = output_folder(sys.argv)
 sch = Schematic("switches.sch", "switch network, plate decode and capacitors",
@@ -70,8 +70,9 @@ for i, (plate, (hi_in, lo_in)) in enumerate(DECODE.items()):
     aoi21(sch, f"{plate}_lo_aoi", *lo_in, f"{plate}_lo_n", x + 800, y1)
     inverter(sch, f"{plate}_lo_inv", f"{plate}_lo_n", f"{plate}_lo", x + 800, y1 + 640)
 
-# Test plates: both switches open outside self-test, so the plates float and
-# sample no kT/C.
+# Test plates: outside self-test the low side stays on through both phases, so
+# each plate is held at vss and never opened. A floating plate drifted with the
+# leakage of its off switches after power-up and after the self-test.
 TEST_DECODE = {
     "ctp": (("ph1", "st_up", "st_en"), ("ph2", "ph1", "st_up_n")),
     "ctn": (("ph2", "st_dn", "st_en"), ("ph1", "ph2", "st_dn_n")),
@@ -79,11 +80,11 @@ TEST_DECODE = {
 for i, (plate, (hi_in, lo_in)) in enumerate(TEST_DECODE.items()):
     x = x0 + (i + 2) * 1700
     sch.text(f"{plate}_hi = {hi_in[0]} & {hi_in[1]} & {hi_in[2]}", x - 40, y1 - 80)
-    sch.text(f"{plate}_lo = st_en & ({lo_in[0]} | {lo_in[1]} & {lo_in[2]})", x + 760, y1 - 80)
+    sch.text(f"{plate}_lo = st_en_n | {lo_in[0]} | {lo_in[1]} & {lo_in[2]}", x + 760, y1 - 80)
     nand3(sch, f"{plate}_hi_nand", *hi_in, f"{plate}_hi_n", x, y1)
     inverter(sch, f"{plate}_hi_inv", f"{plate}_hi_n", f"{plate}_hi", x, y1 + 640)
     aoi21(sch, f"{plate}_lo_aoi", *lo_in, f"{plate}_lo_any_n", x + 800, y1)
-    nor2(sch, f"{plate}_lo_nor", f"{plate}_lo_any_n", "st_en_n", f"{plate}_lo", x + 800, y1 + 640)
+    nand2(sch, f"{plate}_lo_nand", f"{plate}_lo_any_n", "st_en", f"{plate}_lo", x + 800, y1 + 640)
 
 # ------------------------------------------------------------------------------
 # Reset switches
@@ -109,19 +110,8 @@ sch.title("plate switches", x0, y3 - 120)
 for i, (plate, (high_nmos_w, high_pmos_w, low_w)) in enumerate(PLATE.items()):
     x = x0 + i * 1200
     reason = "plate RC below 10 ns" if plate in ("exc", "cb") else "1 pF plate"
-    if plate in ("exc", "cb"):
-        sch.fet("nfet_01v8_lvt", f"M{plate}_hi_n", high_nmos_w, 0.15, plate, f"{plate}_hi", "vexc", "vss",
-                f"lvt for 0.8 V, {reason}", x, y3)
-    else:
-        # A floating test plate is left at vss by the self-test. Its high side is a
-        # T-switch whose middle node sits at vss when off, so no switch leaks from
-        # vexc into the plate and the plate stays where the self-test left it.
-        sch.fet("nfet_01v8_lvt", f"M{plate}_hi_n", high_nmos_w, 0.15, f"{plate}_mid", f"{plate}_hi", "vexc",
-                "vss", f"lvt for 0.8 V, {reason}", x, y3)
-        sch.fet("nfet_01v8_lvt", f"M{plate}_hi_t", high_nmos_w, 0.15, plate, f"{plate}_hi", f"{plate}_mid",
-                "vss", "T-switch, plate side", x + 600, y3)
-        sch.fet("nfet_01v8", f"M{plate}_hi_tie", 0.42, 0.15, f"{plate}_mid", f"{plate}_hi_n", "vss", "vss",
-                "middle node to vss when off", x + 600, y3 + 140)
+    sch.fet("nfet_01v8_lvt", f"M{plate}_hi_n", high_nmos_w, 0.15, plate, f"{plate}_hi", "vexc", "vss",
+            f"lvt for 0.8 V, {reason}", x, y3)
     sch.fet("pfet_01v8_lvt", f"M{plate}_hi_p", high_pmos_w, 0.35, plate, f"{plate}_hi_n", "vexc", "vdd",
             "transmission gate, PMOS half", x, y3 + 140)
     sch.fet("nfet_01v8", f"M{plate}_lo", low_w, 0.15, plate, f"{plate}_lo", "vss", "vss",
@@ -143,7 +133,7 @@ for prefix, bottom, count in units:
 # Load at vout: sets the closed-loop time constant (doc/load_sweep.rst). Top
 # plate on vss, bottom plate on vout with its parasitic in the wire load.
 # KHUCAP_LOAD_UNITS overrides the count for the load sweep only.
-LOAD_UNITS = int(os.environ.get("KHUCAP_LOAD_UNITS", "11"))
+LOAD_UNITS = int(os.environ.get("KHUCAP_LOAD_UNITS", "10"))
 y4l = y4 + 150
 for unit in range(1, LOAD_UNITS + 1):
     sch.mim(f"Cl{unit}", "vss", "vout", x0 + (unit - 1) * 300, y4l, "load unit")
@@ -167,8 +157,6 @@ loads = [
     ("Cw_cb", "cb", "3f", "wire load"),
     ("Cw_ctp", "ctp", "2f", "wire load"),
     ("Cw_ctn", "ctn", "2f", "wire load"),
-    ("Cw_ctp_mid", "ctp_mid", "1f", "wire load"),
-    ("Cw_ctn_mid", "ctn_mid", "1f", "wire load"),
 ]
 gate_nets = ["ph1_n", "ph1_buf", "ph1e_n", "ph1e_buf", "st_en_n", "st_up_n", "st_dn_n"]
 for plate in PLATE:
