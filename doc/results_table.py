@@ -53,9 +53,12 @@ def read_values(path):
             raise ValueError(f"{path}: no row, where and value columns")
         for line in reader:
             where = line["where"].replace(",", " ").split()
-            if not where or where[0] not in CORNERS:
+            if line["where"].startswith("the bounding box of "):
+                key = "layout"
+            elif not where or where[0] not in CORNERS:
                 raise ValueError(f"{path}: unknown corner in {line['where']!r}")
-            key = "samples" if ("sample" in where or "3sigma" in where) else where[0]
+            else:
+                key = "samples" if ("sample" in where or "3sigma" in where) else where[0]
             table.setdefault(line["row"], {}).setdefault(key, []).append(float(line["value"]))
     return table
 
@@ -122,6 +125,10 @@ def table(config, report, values, pending):
             label = row.get("statistic", "every sample")
             worst_value = worst(row, every) if every else None
             worst_text = f"{number(worst_value)} ({label}, {row['samples']} samples at tt)" if every else ""
+        elif "layout" in per_corner:
+            cells = ["", "", ""]
+            worst_value = worst(row, per_corner["layout"])
+            worst_text = f"{number(worst_value)} (drawn cell)"
         else:
             cells = [number(worst(row, per_corner[c])) if c in per_corner else "" for c in CORNERS]
             every = [v for c in CORNERS for v in per_corner.get(c, [])]

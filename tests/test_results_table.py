@@ -80,3 +80,11 @@ def test_status_uses_the_configuration_name():
     row = {"name": "phase_margin", "min": 55}
     assert results_table.status(row, {"status": "fail"}, {"core:spec:phase_margin"}, 50, "core") == "pending"
     assert results_table.status(row, {"status": "fail"}, {"core:spec:phase_margin"}, 50, "khucap") == "FAILED"
+
+
+def test_read_values_of_a_drawn_cell(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "ota_area,the bounding box of ota,7185.8,um2,layout\n"
+                    "phase_margin,tt cs=1p,77.9,deg,layout\n")
+    assert results_table.read_values(path) == {"ota_area": {"layout": [7185.8]}, "phase_margin": {"tt": [77.9]}}

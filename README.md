@@ -12,7 +12,9 @@ complementary flipped voltage followers (FVF) moves the sensor's charge onto a
 
     vout = 0.9 V + 0.8 V x (Cs - 3 pF) / 4 pF
 
-into a 2 pF ADC load. A self-test steps two 1 pF test capacitors through -1, 0 and
+into a 2 pF ADC load. A 10 pF MIM load at `vout` sets the closed-loop time constant
+near 190 ns, which keeps the noise per sample under 0.8 fF while the FVF stages
+still slew the full-scale step at 3 V/us or more. A self-test steps two 1 pF test capacitors through -1, 0 and
 +1 pF, checks each level against the tester's 0.85 to 0.95 V window with two
 StrongARM latches and reports a pass flag, and an analog test mux brings internal
 nodes to a pin.
@@ -26,7 +28,7 @@ and the self-test sequencer.
    sensor Cs                    +-------------- Cf 4 pF ---------------+
  exc o---||---+ sns             |                                      |
               +-----------------+---|-\                                |
-  Cb 3 pF  ---+  (switches)         |  OTA >----------+------ vout ----+--> ADC (2 pF)
+  Cb 3 pF  ---+  (switches)         |  OTA >----------+------ vout ----+--> ADC (2 pF), load 10 pF
   Ct_p, Ct_n -+                 +---|+/    ^ nb, pb  |
                           vcm --+          |         +--> window: 2 x StrongARM --> cmp_hi, cmp_lo
                                          bias <-- iref 1 uA        ^ strobe & st_en       |
@@ -39,9 +41,9 @@ The cells and their views are listed below.
 
 | Cell         | View                   | Contents |
 |--------------|------------------------|----------|
-| `ota`        | xschem leaf            | complementary FVF OTA, K = 2 push-pull output |
-| `bias`       | xschem leaf            | gate lines `nb`, `pb` from the 1 uA reference |
-| `switches`   | xschem leaf            | transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n |
+| `ota`        | xschem leaf, drawn     | complementary FVF OTA, K = 1 push-pull output, degenerated NMOS diodes and sinks |
+| `bias`       | xschem leaf, drawn     | gate lines `nb`, `pb` from the 1 uA reference |
+| `switches`   | xschem leaf            | transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, the 10 pF load |
 | `strongarm`  | xschem leaf            | StrongARM latch with NAND set-reset latch held reset by `en` |
 | `testmux`    | xschem leaf            | 4:1 mux to `atest` with T-switch on `sns`, pull-down when off |
 | `window`     | SPICE                  | two `strongarm`, strobe gated by `st_en` |
