@@ -8,13 +8,20 @@ khucap design review
 1 Findings
 ----------
 
-The plan was reviewed twice before design. The first review worked cases of
-ordinary operation, of limits and mode changes, and of the budgets through the plan
-by hand (DR-1 to DR-9). The second worked two further cases through the plan and
-the specification (R2-1, R2-2). Each finding was then simulated in the built
-circuit. The figures below come from ``signoff run signoff/khucap.toml`` on the
-schematic, in the CI run on a clean clone of commit 20a63b8, unless a row names
-another run.
+The plan was reviewed before design, working cases of ordinary operation, of
+limits and mode changes, and of the budgets through it by hand (DR-1 to DR-9), and
+a second time on two further cases (R2-1, R2-2). After the first build missed the
+noise row, the revised noise plan was reviewed twice more by hand (DR-10 to DR-20).
+The built design then departed from the plan in one place, the test plates, which
+are held at vss outside self-test instead of floating, and that change was
+reviewed on its own by simulation (R4-1 to R4-3). Each finding was then simulated
+in the built circuit.
+
+Unless a row names another run, the figures below come from ``make test`` on
+commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
+``signoff/core.toml``. In those runs ``ota`` and ``bias`` are the extracted netlists
+of their drawn layouts, and the other cells are schematics with estimated wire
+loads.
 
 The findings, their fixes and their coverage are given in the following table.
 
@@ -30,58 +37,128 @@ The findings, their fixes and their coverage are given in the following table.
    * - DR-1
      - Slew at ss_cold with the first budget: 8 uA and Gm 120 uS gave 1.1 to 1.8 V/us on the 0.29 V step.
      - Blocks a binding row
-     - OTA sized on this case: Gm of 200 uS or more at every corner, K = 2 output mirror, 0.6 uA branches.
-     - ``settling`` at ss_cold, cs = 5p: 3.52 V/us against 2. ``ota_dc``: Gm 225 to 237 uS, output current +35.5 and -35.2 uA at +50 and -50 mV (tt).
+     - OTA sized on this case: Gm of 200 uS or more at every corner (project row ``ota_gm``).
+     - ``settling`` at ss_cold, cs = 5p: 3.15 V/us against 2. ``ota_dc``: Gm at least 241 to 345 uS, output current +66 and -68 uA at +50 and -50 mV (tt).
    * - DR-2
      - PMOS FVF node within 60 mV of vdd at ss_cold with ``pfet_01v8``.
      - Blocks binding rows
      - ``pfet_01v8_lvt`` input pair and followers, hvt shunts.
-     - ``ota_dc``: vdd less the FVF node 0.44 V at ss_cold, NMOS FVF node 0.22 V. The slow-cold crossing run is pending.
+     - ``ota_dc``: vdd less the FVF node 0.40 V at ss_cold, NMOS FVF node 0.35 V. The crossing runs (khucap corner crossings) include ss at -20 C with low RC.
    * - DR-3
      - Set-reset latches idle at mid-rail outside self-test.
      - Blocks supply_current
      - Latches held reset and StrongARMs in precharge while ``st_en`` is low.
-     - ``power``: ``cmp_hi`` and ``cmp_lo`` at most 13 uV at every corner, supply 11.64 uA at tt.
+     - ``power``: ``cmp_hi`` and ``cmp_lo`` at most 12 uV at every corner, supply 16.96 uA at tt.
    * - DR-4
      - Reset runs the OTA open loop into the vrst path, Gm R near 1.5 at ss_cold.
      - Costs margin
-     - Wide ``nfet_01v8_lvt`` beside the reset gate, 313 ohm at ss_cold in a DC block run of the switch network, so Gm (Ron + 200 ohm) is 0.12 with the ``ota_dc`` Gm.
-     - ``offset``: -0.30 mV at tt. ``selftest``: 0 pF step at 0.8997 V (tt), 10 of 10 mismatch samples pass. ``noise``: reset term 0.16 fF. The offset spread is 40 mV at 3 sigma (``offset``, 20 samples), so the 0 pF step keeps only about 10 mV of the window at 3 sigma.
+     - Wide ``nfet_01v8_lvt`` beside the reset gate, 313 ohm at ss_cold in a DC block run of the switch network.
+     - ``offset``: -0.35 mV at tt, 17.2 mV at 3 sigma over 20 samples. ``selftest``: 10 of 10 mismatch samples pass. The self-test margins at every corner are in the khucap mismatch record. ``noise``: reset term 0.13 to 0.16 fF.
    * - DR-5
      - Noise budget without the topology's excess noise, the reset-phase term and the corner's gain.
      - Can block noise
      - ``noise`` bench adds transfer .noise, reset .noise of v(vout, sns) and plate kT/C and divides by the gain of two conversions.
-     - ``noise``: 2.07 to 2.40 fF against 1.0, still open and pending. The excess factor is near 50, not 5 (design failures, note 12).
+     - ``noise``: 0.69 to 0.78 fF against 1.0 at 85 C (design failures, note 12).
    * - DR-6
      - Default reltol allows 1.3 mV of solver error against a 0.2 mV band.
      - False pass or fail
      - reltol 1e-5, vntol 1e-7, chgtol 1e-16, 5 ns maximum step.
-     - ``make convergence`` at reltol 1e-6 on commit 64fe1f7, every corner: settling moves at most 1.5%, nonlinearity at most 2.2e-6 points.
+     - ``make convergence`` at reltol 1e-6 on commit 64fe1f7, first build: settling moved at most 1.5%, nonlinearity at most 2.2e-6 points. Not run again on the resized OTA.
    * - DR-7
      - Sense-node channel of the test mux leaks into ``sns`` at ff_hot.
      - Costs margin
      - T-switch with its middle node at ``vcm`` when off.
-     - ``settling`` at ff_hot, cs = 5p, mux present and off: 0.347 us. The off channel leaks about 0.3 pA at ff_hot in a block run of the test mux.
+     - ``settling`` at ff_hot, cs = 5p, mux present and off: 1.06 us.
    * - DR-8
      - Phase margin at the raised Gm with slow internal poles.
      - Costs margin
-     - L near 0.5 um in the NMOS signal path, output mirrors no longer than 2 and 3 um.
-     - ``loop``: 65.4 to 74.1 deg, crossover 2.98 MHz at tt with cs = 1p.
+     - L of 0.5 um in the NMOS followers, short output mirrors.
+     - ``loop``: 77.6 to 83.4 deg, crossover 1.27 MHz at ss_cold with cs = 1p.
    * - DR-9
      - Reset inside a transfer spoils a conversion, and an open sensor passes self-test.
      - Cosmetic
      - Documented in the datasheet, and the tester also reads one conversion on ``atest``.
-     - Pending: the logic bench case and the datasheet come later. The ``atest`` reading is covered by R2-1.
+     - Pending: the logic bench case and the datasheet come later. The ``atest`` reading is covered by R2-1, the open sensor's output by ``recovery`` (0.301 V at every corner).
    * - R2-1
      - No bench enables the test mux, and a plain NMOS in its ``vout`` channel is nearly off at 0.9 V and ss_cold.
      - Costs a test escape
-     - ``nfet_01v8_lvt`` in the ``vout`` channel. The ``testmux`` bench reads every code into 20 pF with 100 Mohm at every corner, and the rows testmux_read and testmux_off keep it.
-     - ``testmux``: ``atest`` within 0.143 mV of its node (ss_cold), 0.4 uV when disabled.
+     - ``nfet_01v8_lvt`` in the ``vout`` channel. The ``testmux`` bench reads every code into 20 pF with 100 Mohm at every corner.
+     - ``testmux``: ``atest`` within 0.166 mV of its node (ss_cold), 0.4 uV when disabled.
    * - R2-2
      - The bias layout has no DRC or LVS check of its own.
      - Costs a test escape
-     - The drawn bias is judged in a configuration of kind analog, either its own or one cell holding both ``ota`` and ``bias``.
-     - Pending: layout comes later, and the rule stands in the pending entry for the bias layout.
+     - ``signoff/core.toml`` of kind analog lists both ``ota`` and ``bias``.
+     - ``signoff run signoff/core.toml``: DRC clean and LVS matched for both cells.
+   * - DR-10
+     - A test plate that is reset and then opened samples two kT/C charges, and its open switches leak.
+     - Costs noise margin
+     - The plan floated both test plates outside self-test. The built plates drifted with that leakage at ff_hot (design failures, note 18), so they are now held at vss through both phases and never opened (R4-1 to R4-3).
+     - ``modechange``: 0.0004 mV at ff_hot against 0.2. ``settling`` at ff_hot, cs = 5p: 1.06 us. ``noise``: the plate term counts Cs, Cb and both test capacitors (0.27 to 0.29 fF).
+   * - DR-11
+     - The density target left nothing for the loads.
+     - Blocks noise
+     - Itp 1.5 uA, K = 1, bias trimmed.
+     - ``noise``: input-referred density 29.6 to 30.1 nV/rtHz at 1 MHz. ``power``: 16.96 uA at tt.
+   * - DR-12
+     - The short end of the time-constant window broke the crossover ceiling.
+     - Costs phase and noise margin
+     - Window moved up, then set by the slew sweep.
+     - ``loop`` with cs = 1p: crossover 1.05 to 1.27 MHz. ``noise``: tau 183 to 190 ns at Cs = 5 pF and 85 C.
+   * - DR-13
+     - The slew at a longer time constant cannot be predicted by hand.
+     - Blocks slew
+     - Load chosen from a settling and slew sweep at ss_cold.
+     - The load sweep record (``make load_sweep``). ``settling``: 3.15 V/us at ss_cold (cs = 5p) and 4.01 V/us (cs = 1p).
+   * - DR-14
+     - Degenerating M3 and M4 lowers the g3 pole and M1's headroom.
+     - Blocks phase margin and headroom
+     - 153 kohm under 2/1 um diodes, sized with the loop and M1's Vsd.
+     - ``ota_dc``: M1's Vsd 0.20 V at ff_hot, 0.38 V at ss_cold. The crossing runs record it at ss, 85 C, 1.71 V. ``loop``: 77.6 deg or more.
+   * - DR-15
+     - The slew figure at ss_cold was the plate-drive glitch.
+     - False figure
+     - t20 is the last 20% crossing before t80, and the sensor plate's pull-down is widened so both plates step together (design failures, note 13).
+     - ``settling`` prints t20 and t80 (45 to 59 ns and 92 to 123 ns after the edge) and the wrong-way excursion of ``sns``: 0.7 mV at cs = 5p, 5.7 to 11.9 mV at cs = 1p.
+   * - DR-16
+     - The falling edge with added load needs an undegenerated pull-down.
+     - Blocks slew
+     - Output pull-down 6/3 um with no resistor.
+     - ``settling`` with cs = 1p: 4.01 V/us at ss_cold, 5.18 and 5.41 V/us at tt and ff_hot.
+   * - DR-17
+     - Part of the transfer noise does not fall with tau.
+     - Takes noise margin
+     - Degenerated NMOS diodes and sinks, ``noise`` prints the part below 100 kHz.
+     - ``noise``: 0.29 to 0.32 fF below 100 kHz, over the 0.30 fF line at ss_cold since the held test plates raised the noise gain. The total is met.
+   * - DR-18
+     - The crossover at Cs = 1 pF was understated.
+     - Costs phase margin
+     - Crossover ceiling 2.5 MHz, non-dominant poles at 20 MHz or more.
+     - ``loop`` and ``core_loop`` with cs = 1p: 77.6 and 77.1 deg at ss_cold, crossover 1.27 MHz. The g3 and g4 poles sit at 14 to 18 MHz, under the 20 MHz target, which the low crossover absorbs (design failures, note 12).
+   * - DR-19
+     - The load table was taken with the test plates driven.
+     - Costs margin and area
+     - Sweep repeated on the revised loop, load area reported.
+     - The load sweep record, taken with the plates floating. The load is ten 1 pF MIM units, about 4900 um2, against 7186 um2 of drawn OTA and 1774 um2 of bias.
+   * - DR-20
+     - The stretch claim at 140 ns did not hold.
+     - Cosmetic
+     - No stretch claim.
+     - ``noise``: stretch row printed, 0.69 to 0.78 fF against 0.7, met at ff_hot only.
+   * - R4-1
+     - With the plates held, the 5 pF rising edge is slowest at ss, 85 C, 1.71 V with high RC: 2.73 V/us, under the 3 V/us target and over the 2 V/us row.
+     - Costs margin
+     - None. Nine load units would give 2.96 V/us there and 0.798 fF of noise, so the ten units are kept and the figure is recorded.
+     - The crossing runs (khucap corner crossings), ``settling`` at ss_hot.
+   * - R4-2
+     - Holding the plates raises the noise gain, so the plate term (0.287 fF) and the part below 100 kHz (0.323 fF) exceed their budget lines of 0.25 and 0.30 fF.
+     - Costs margin
+     - None. The plate term now counts kT (Cs + Cb + 2 Ct), and a reset-phase .noise of the charge through the sense switch (0.318 fF held, 0.296 fF floating) showed that it covers the charge frozen when ``ph1e`` opens.
+     - ``noise``: 0.78 fF at ss_cold against 1.0.
+   * - R4-3
+     - The plan and DR-10 still describe floating plates.
+     - Cosmetic
+     - This table and the design failures, note 18, record the change.
+     - None needed.
 
 2 Checked and found sound
 -------------------------
@@ -94,3 +171,13 @@ of a zero-current state in the mirror-fed FVF loops, and the CI time. The built
 circuit agrees with the sign, levels and range: the self-test steps sample at
 0.700, 0.900 and 1.099 V at typical (``selftest`` bench) and the span is 0.71 to
 0.90 V over the corners (``linearity`` bench).
+
+The review of the held test plates also ran these cases and found them sound: the
+self-test steps at 0.700, 0.900 and 1.099 V with the new decode, the first normal
+conversion after the sequence (0.0004 mV at ff_hot) and after a sequence broken by
+``rst_n`` inside the -1 pF transfer (within 0.1 uV over the next three conversions
+at ff_hot), no instant at which a test plate's high and low switches are both on,
+the extra ``vexc`` leakage at ff_hot (about 0.9 nA a plate, 0.36 uV across the
+200 ohm source), the switch's own noise during the transfer (at most 0.010 fF for
+both plates), and the loop at ss, 85 C and at ff, -20 C with Cs = 1 pF (79.5 and
+77.1 deg).
