@@ -22,7 +22,8 @@ nodes to a pin.
 ## 1 Block diagram
 
 The front end is made of five transistor-level leaf cells, the window comparator
-and the self-test sequencer.
+and the self-test sequencer. The OTA and its bias are drawn by one Magic script,
+`layout/core.tcl` (plot in `doc/core_layout.png`).
 
 ```
    sensor Cs                    +-------------- Cf 4 pF ---------------+
@@ -71,86 +72,120 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
-come from `signoff run signoff/khucap.toml` in the CI run on a clean clone of
-commit 20a63b8, on the schematic netlists with estimated wire loads (no layout is
-extracted yet). A pending row is listed in `signoff/pending` with its reason, a
-stretch row gates nothing, and a blank cell is a corner that the row does not
-cover or a part that is not built yet. Mismatch rows use 10 or 20 fixed-seed
-samples at tt.
+come from `make test` on commit 57ab824, which ran `signoff run` on both
+configurations, and the tables are written by `doc/results_table.py` from that
+run's `report.json` and `values.csv`. In every run of `khucap.toml` the OTA and bias
+are the extracted netlists of their drawn layouts (`layout/core.tcl`), and the
+switch network, comparator and test mux are schematics with estimated wire loads.
+The netlist column says `schematic` for such a mix, `configured` where the bench
+holds only the extracted cells (`ota_dc`), and `layout` in the core configuration.
+A pending row is listed in `signoff/pending` with its reason, a stretch row gates
+nothing, and a blank cell is a corner that the row does not cover or a part that is
+not built yet. Mismatch rows use 10 or 20 fixed-seed samples at tt.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Bench |
-|---|---|---|---|---|---|---|---|---|
-| nonlinearity | at most 0.1 | % of 0.8 V | 0.01034 | 0.007768 | 0.01561 | 0.01561 | met | linearity |
-| settling | at most 2.0 | us | 0.3296 | 0.312 | 0.3473 | 0.3473 | met | settling |
-| slew | at least 2.0 | V/us | 13.85 | 3.523 | 16.55 | 3.523 | met | settling |
-| phase_margin | at least 55 | deg | 65.45 | 66.45 | 65.76 | 65.45 | met | loop |
-| noise | at most 1.0 | fF rms | 2.24 | 2.403 | 2.07 | 2.403 | pending | noise |
-| supply_current | at most 20 | uA | 11.64 |  |  | 11.64 | met | power |
-| selftest | at least 1 | 1 = pass | 1 | 1 | 1 | 1 | met | selftest |
-| selftest_cycles | at most 64 | clock cycles | 4 | 4 | 4 | 4 | met | selftest |
-| selftest_mismatch | at least 1 | 1 = pass |  |  |  | 1 (every sample, 10 samples at tt) | met | selftest |
-| gain_error | -2 to 2 | % | -0.226 |  |  | -0.226 | met | linearity |
-| conversion_tt | at most 16 | mV | 1.344 |  |  | 1.344 | met | linearity |
-| conversion | 0.64 to 0.96 | V | 0.7982 | 0.7099 | 0.9042 | 0.9042 | met | linearity |
-| startup | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | startup |
-| model_agreement | at most 4 | mV |  |  |  |  | pending | model |
-| logic_bench | at most 0 | count |  |  |  |  | pending | logic |
-| logic_reset | at most 0 | count |  |  |  |  | pending | logic |
-| flow_violations | at most 0 | count |  |  |  |  | pending | flow |
-| flow_setup_slow | at least 0 | ns |  |  |  |  | pending | flow |
-| flow_hold_slow | at least 0 | ns |  |  |  |  | pending | flow |
-| flow_setup_fast | at least 0 | ns |  |  |  |  | pending | flow |
-| flow_hold_fast | at least 0 | ns |  |  |  |  | pending | flow |
-| gain_error_corners | reported | % | -0.226 | -11.26 | 13.03 | 13.03 | reported | linearity |
-| offset | reported | mV | -0.3044 | -66.55 | 79.34 | 79.34 | reported | offset |
-| offset_mismatch | reported | mV |  |  |  | 40.82 (3sigma, 20 samples at tt) | reported | offset |
-| logic_area | reported | um2 |  |  |  |  | reported | flow |
-| ota_current_stretch | at most 6 | uA | 9.415 |  |  | 9.415 | stretch, missed | ota_dc |
-| noise_stretch | at most 0.7 | fF rms | 2.24 | 2.403 | 2.07 | 2.403 | stretch, missed | noise |
-| testmux_read | at most 1.0 | mV | 0.0675 | 0.1432 | 0.0492 | 0.1432 | met | testmux |
-| testmux_off | at most 10 | mV | 9.744e-06 | 6.41e-06 | 0.0004262 | 0.0004262 | met | testmux |
-| comparator_idle_hi | at most 0.1 | V | 1.025e-05 | 8.418e-06 | 1.261e-05 | 1.261e-05 | met | power |
-| comparator_idle_lo | at most 0.1 | V | 1.025e-05 | 8.418e-06 | 1.261e-05 | 1.261e-05 | met | power |
-| ota_x_headroom | at least 0.2 | V | 0.6579 | 0.4377 | 0.8914 | 0.4377 | met | ota_dc |
-| ota_y_headroom | at least 0.15 | V | 0.2397 | 0.2223 | 0.2633 | 0.2223 | met | ota_dc |
-| ota_gm | at least 200 | uS | 236.7 | 236.8 | 224.8 | 224.8 | met | ota_dc |
-| ota_gain | at least 60 | dB | 61.27 | 59.81 | 60.68 | 59.81 | pending | ota_dc |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| nonlinearity | at most 0.1 | % of 0.8 V | 0.009505 | 0.00663 | 0.0165 | 0.0165 | met | schematic | linearity |
+| settling | at most 2.0 | us | 0.6028 | 0.6246 | 1.062 | 1.062 | met | schematic | settling |
+| slew | at least 2.0 | V/us | 4.738 | 3.153 | 4.982 | 3.153 | met | schematic | settling |
+| phase_margin | at least 55 | deg | 78.2 | 77.56 | 80.46 | 77.56 | met | schematic | loop |
+| noise | at most 1.0 | fF rms | 0.7357 | 0.7777 | 0.6907 | 0.7777 | met | schematic | noise |
+| supply_current | at most 20 | uA | 16.96 |  |  | 16.96 | met | schematic | power |
+| selftest | at least 1 | 1 = pass | 1 | 1 | 1 | 1 | met | schematic | selftest |
+| selftest_cycles | at most 64 | clock cycles | 4 | 4 | 4 | 4 | met | schematic | selftest |
+| selftest_mismatch | at least 1 | 1 = pass |  |  |  | 1 (every sample, 10 samples at tt) | met | schematic | selftest |
+| gain_error | -2 to 2 | % | -0.1959 |  |  | -0.1959 | met | schematic | linearity |
+| conversion_tt | at most 16 | mV | 1.264 |  |  | 1.264 | met | schematic | linearity |
+| conversion | 0.64 to 0.96 | V | 0.7984 | 0.7102 | 0.9042 | 0.9042 | met | schematic | linearity |
+| startup | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | startup |
+| model_agreement | at most 4 | mV |  |  |  |  | pending |  | model |
+| logic_bench | at most 0 | count |  |  |  |  | pending |  | logic |
+| logic_reset | at most 0 | count |  |  |  |  | pending |  | logic |
+| flow_violations | at most 0 | count |  |  |  |  | pending |  | flow |
+| flow_setup_slow | at least 0 | ns |  |  |  |  | pending |  | flow |
+| flow_hold_slow | at least 0 | ns |  |  |  |  | pending |  | flow |
+| flow_setup_fast | at least 0 | ns |  |  |  |  | pending |  | flow |
+| flow_hold_fast | at least 0 | ns |  |  |  |  | pending |  | flow |
+| gain_error_corners | reported | % | -0.1959 | -11.22 | 13.02 | 13.02 | reported | schematic | linearity |
+| offset | reported | mV | -0.3548 | -66.6 | 79.19 | 79.19 | reported | schematic | offset |
+| offset_mismatch | reported | mV |  |  |  | -17.22 (3sigma, 20 samples at tt) | reported | schematic | offset |
+| logic_area | reported | um2 |  |  |  |  | reported |  | flow |
+| ota_current_stretch | at most 6 | uA | 14.75 |  |  | 14.75 | stretch, missed | configured | ota_dc |
+| noise_stretch | at most 0.7 | fF rms | 0.7357 | 0.7777 | 0.6907 | 0.7777 | stretch, missed | schematic | noise |
+| testmux_read | at most 1.0 | mV | 0.0674 | 0.1658 | 0.0492 | 0.1658 | met | schematic | testmux |
+| testmux_off | at most 10 | mV | 9.921e-06 | 6.41e-06 | 0.0004396 | 0.0004396 | met | schematic | testmux |
+| comparator_idle_hi | at most 0.1 | V | 9.965e-06 | 6.962e-06 | 1.179e-05 | 1.179e-05 | met | schematic | power |
+| comparator_idle_lo | at most 0.1 | V | 9.965e-06 | 6.962e-06 | 1.179e-05 | 1.179e-05 | met | schematic | power |
+| ota_x_headroom | at least 0.2 | V | 0.6141 | 0.3964 | 0.8455 | 0.3964 | met | configured | ota_dc |
+| ota_y_headroom | at least 0.15 | V | 0.3659 | 0.3463 | 0.387 | 0.3463 | met | configured | ota_dc |
+| ota_gm | at least 200 | uS | 308.5 | 345.3 | 241.4 | 241.4 | met | configured | ota_dc |
+| ota_gain | at least 60 | dB | 62.89 | 62.46 | 61.62 | 61.62 | met | configured | ota_dc |
+| mode_change | at most 0.2 | mV | 0 | 0 | 0.0004 | 0.0004 | met | schematic | modechange |
+| mode_change_sequence | at least 1 | 1 = as planned | 1 | 1 | 1 | 1 | met | schematic | modechange |
+| recovery | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | recovery |
+| recovery_open | reported | V | 0.3006 | 0.3006 | 0.3007 | 0.3007 | reported | schematic | recovery |
+| recovery_over | reported | V | 1.498 | 1.366 | 1.657 | 1.657 | reported | schematic | recovery |
+| comparator_offset_hi | reported | mV | 0.5011 | 0.501 | 1.502 | 1.502 | reported | schematic | comparator |
+| comparator_offset_lo | reported | mV | 0.5003 | 0.5012 | 0.5007 | 0.5012 | reported | schematic | comparator |
 
-The noise row is missed by more than a factor of 2, for the reason given in the
-design failures (note 12). The output offset at ss_cold and ff_hot is the MIM
-spread against a fixed sensor (-11% and +13% gain error), not an amplifier error.
-The transfer curve at typical is shown in `doc/transfer_tt.png`.
+The drawn core is judged on its own in `signoff/core.toml`, with DRC and LVS of
+both cells (both clean in that run) and the loop of the extracted pair with the
+transfer capacitors as bench elements.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| phase_margin | at least 55 | deg | 77.87 | 77.05 | 80.26 | 77.05 | met | layout | core_loop |
+| ota_area | reported | um2 |  |  |  | 7186 (drawn cell) | reported | layout | ota |
+| bias_area | reported | um2 |  |  |  | 1774 (drawn cell) | reported | layout | bias |
+
+The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
+(-11% and +13% gain error), not an amplifier error. The noise row is an estimate
+from .noise and kT/C, as the specification asks. Mismatch at the extreme corners
+and the corner crossings are recorded outside CI, in `doc/mismatch.rst` and
+`doc/crossings.rst`. The transfer curve at typical is shown in
+`doc/transfer_tt.png`.
 
 ## 3 Use
 
 The project needs `signoff`, the sign-off command installed on this machine, and
-its simulators: ngspice 45, xschem, Icarus Verilog 13, Yosys, and the sky130A PDK
-under `PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS
+its tools: ngspice 45, xschem, Icarus Verilog 13, Yosys, Magic, netgen, KLayout,
+and the sky130A PDK under `PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
-The two commands are given below.
+The main commands are given below.
 
 | Command             | Action |
 |---------------------|--------|
-| `make run`          | netlists, then the transfer sweep at typical through `signoff sim`, printing `vout` for each sensor value and writing `doc/transfer_tt.png` |
+| `make`              | netlists, the layout of the core into `build/layout`, the logic |
+| `make run`          | the transfer sweep at typical through `signoff sim`, printing `vout` for each sensor value and writing `doc/transfer_tt.png` |
 | `make run CS=2.5`   | one conversion with a 2.5 pF sensor (0.5 to 6 pF) |
-| `make test`         | pytest, `signoff run signoff/khucap.toml`, then `signoff/pending` |
+| `make test`         | pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 
-`make convergence` repeats the transfer sweep and the settling bench at
-reltol 1e-6 and prints how far settling and nonlinearity move.
+Longer runs are kept out of CI and record their results in `doc/`.
+
+| Command             | Action |
+|---------------------|--------|
+| `make mismatch`     | offset, comparator offsets and self-test over fixed-seed samples at tt, ss_cold and ff_hot, into `doc/mismatch.rst` |
+| `make crossings`    | each block's shortest bench at the five corner crossings, into `doc/crossings.rst` |
+| `make load_sweep`   | settling, slew and noise at ss_cold against a bench load at `vout` |
+| `make convergence`  | the transfer sweep and the settling bench at reltol 1e-6 |
+| `make layout-png`   | `doc/core_layout.png` from the drawn core |
+
+`SIM_JOBS` sets the cores of the mismatch and crossing runs (2 by default).
 
 ## 4 Files
 
 | Path        | Contents |
 |-------------|----------|
 | `xschem/`   | leaf schematics, `xschemrc`, and `gen/`, the scripts that type out four of them |
+| `layout/`   | `core.tcl`, the Magic script of the OTA and bias, and `render.py` for the plot |
 | `spice/`    | `khucap.spice`, `window.spice` |
 | `benches/`  | ngspice decks, the shared bench fixture, plot and comparison scripts |
 | `rtl/`      | `khucap_ctrl.sv` |
 | `tests/`    | pytest for the scripts; `cases/` and `faults/` |
-| `signoff/`  | `khucap.toml`, the locked limits copy, `pending` |
-| `doc/`      | `design_review.rst`, `failures.rst`, plots |
+| `signoff/`  | `khucap.toml`, `core.toml`, the locked limits copies, `pending` |
+| `doc/`      | `design_review.rst`, `failures.rst`, `load_sweep.rst`, `mismatch.rst`, `crossings.rst`, plots |
 
 ## 5 Continuous integration
 
