@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from records import load_config, read_log, table
+from records import limit_text, load_config, read_log, table
 
 # blocks in the order of the record, with their benches
 BLOCKS = [
@@ -19,16 +19,6 @@ BLOCKS = [
 ]
 NOT_PRINTED = "not printed"
 RUN_FAILED = "run failed"
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}"
-    if "max" in row:
-        return f"at most {row['max']}"
-    if "min" in row:
-        return f"at least {row['min']}"
-    return "reported"
 
 
 def split_where(where, corners):

@@ -13,6 +13,16 @@ RUN_LINE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
 
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}"
+    if "max" in row:
+        return f"at most {row['max']}"
+    if "min" in row:
+        return f"at least {row['min']}"
+    return "reported"
+
+
 def load_config(path):
     """Return (rows, corners) of a configuration, its includes first."""
     data = tomllib.loads(Path(path).read_text())

@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from records import limit_text
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
@@ -18,16 +20,6 @@ def load_rows(config):
     if "include" in data:
         rows = load_rows(data["include"]) + rows
     return rows
-
-
-def limit_text(row):
-    if "min" in row and "max" in row:
-        return f"{row['min']} to {row['max']}"
-    if "max" in row:
-        return f"at most {row['max']}"
-    if "min" in row:
-        return f"at least {row['min']}"
-    return "reported"
 
 
 def worst(row, values):

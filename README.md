@@ -73,7 +73,7 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
 come from `make test` on commit 57ab824, which ran `signoff run` on both
-configurations, and the tables are written by `doc/results_table.py` from that
+configurations, and the tables are written by `benches/results_table.py` from that
 run's `report.json` and `values.csv`. In every run of `khucap.toml` the OTA and bias
 are the extracted netlists of their drawn layouts (`layout/core.tcl`), and the
 switch network, comparator and test mux are schematics with estimated wire loads.
