@@ -269,22 +269,19 @@ was not examined. The bench now makes one decision a conversion on the fixture's
 (``signoff sim`` of ``comparator`` on commit 8eb8d1b). A strobe much shorter than
 1 us is not covered by any bench.
 
-17 OTA gain at the hot low-supply crossings
--------------------------------------------
+17 OTA gain at the hot low-supply crossing
+-----------------------------------------
 
-The ota_gain row (60 dB or more over ``vout`` 0.45 to 1.45 V) is missed at three
-of the five crossings: 58.23 dB at ss_hot, 57.23 dB at ff_hot_low_vdd and
-59.81 dB at ss_low_rc (``ota_dc`` bench, ``make crossings`` on commit 8eb8d1b,
-recorded in khucap corner crossings, section 2.1). The gain at 0.9 V is still
-62.6 to 63.6 dB there, and the least gain over the range is 46% below it at
-both hot crossings with 1.71 V. The crossing decks of ss_hot and ff_hot_low_vdd,
-run again with the gain printed over the range, put the least gain at the top,
-``vout`` = 1.45 V, and keep 60 dB or more up to 1.35 V. ss_low_rc equals ss_cold, where
-the row is already pending, because resistor and capacitor corners do not enter
-``ota_dc``. M1's source-drain voltage is 0.360 V at ss_hot and 0.279 V at
-ff_hot_low_vdd, the least of the crossings (0.279 to 0.494 V). The conversion rows still hold at
-these crossings (nonlinearity 0.027% at worst against 0.1%, span 0.710 to
-0.905 V). The OTA was not changed for this.
+The ota_gain row (60 dB or more over ``vout`` 0.45 to 1.45 V) is missed at one of
+the five crossings: 58.21 dB with ff devices at 85 C and 1.71 V (``ota_dc`` bench,
+``make crossings`` on commit 67395fd, recorded in khucap corner crossings). The
+gain at 0.9 V is 62.5 dB there, and the least gain over the range lies at the top
+of it, where the output pull-up loses its drain-source voltage at the low supply.
+The first build missed it at three crossings (58.23 dB at ss, 85 C, 1.71 V,
+57.23 dB at ff_hot_low_vdd and 59.81 dB at ss with low RC, commit 8eb8d1b). The
+resized OTA keeps 60.2 and 60.7 dB at the other two. The conversion rows still
+hold at that crossing (nonlinearity 0.027% against 0.1%), and the OTA was not
+changed for it. The miss stands in the pending list.
 
 18 Floating test plates drifted at ff_hot
 ----------------------------------------
