@@ -19,7 +19,8 @@ in the built circuit.
 
 Unless a row names another run, the figures below come from ``make test`` on
 commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
-``signoff/core.toml``. In those runs ``ota`` and ``bias`` are the extracted netlists
+``signoff/core.toml``, and the CI run on a clean clone of commit 3ccad99 wrote the
+same values. In those runs ``ota`` and ``bias`` are the extracted netlists
 of their drawn layouts, and the other cells are schematics with estimated wire
 loads.
 
@@ -53,7 +54,7 @@ The findings, their fixes and their coverage are given in the following table.
      - Reset runs the OTA open loop into the vrst path, Gm R near 1.5 at ss_cold.
      - Costs margin
      - Wide ``nfet_01v8_lvt`` beside the reset gate, 313 ohm at ss_cold in a DC block run of the switch network.
-     - ``offset``: -0.35 mV at tt, 17.2 mV at 3 sigma over 20 samples. ``selftest``: 10 of 10 mismatch samples pass. The self-test margins at every corner are in the khucap mismatch record. ``noise``: reset term 0.13 to 0.16 fF.
+     - ``offset``: -0.35 mV at tt, 17.2 mV at 3 sigma over 20 samples. ``selftest``: 10 of 10 mismatch samples pass. ``make mismatch`` on commit 67395fd: the zero step keeps 30.8 mV or more to each window edge at 3 sigma at every corner, and every sample passes. ``noise``: reset term 0.13 to 0.16 fF.
    * - DR-5
      - Noise budget without the topology's excess noise, the reset-phase term and the corner's gain.
      - Can block noise

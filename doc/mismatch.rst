@@ -12,10 +12,11 @@ figures come from fixed-seed samples at tt and at the two extreme corners.
 1 Run
 -----
 
-The figures were made on commit 9476b57 for offset and selftest and 8eb8d1b for comparator by ``signoff sim -j 2
+The figures were made on commit 67395fd by ``signoff sim
 build/mismatch.toml BENCH --corner tt,ss_cold,ff_hot``, run for offset and
 selftest and then for comparator as ``make mismatch`` runs it, on the
-schematic netlists in 1360 s (offset and selftest, from the times of the run folders) and 1786 s of wall time.
+extracted ``ota`` and ``bias`` and the schematics of the other cells, in
+3585 s of wall time.
 The configuration is ``signoff/khucap.toml`` with the rows of
 ``benches/mismatch.toml`` appended. ``signoff sim`` runs the samples of a
 row at each corner named by ``--corner``, and sample k uses seed k at every
@@ -75,21 +76,21 @@ mean, sigma and 3 sigma in mV are given below.
    * - offset_mismatch
      - tt
      - 20
-     - 0.6988
-     - 11.28
-     - 33.83
+     - -0.6022
+     - 5.539
+     - 16.62
    * - offset_mismatch
      - ss_cold
      - 20
-     - -65.62
-     - 11.16
-     - 33.48
+     - -66.92
+     - 5.521
+     - 16.56
    * - offset_mismatch
      - ff_hot
      - 20
-     - 80.6
-     - 11.82
-     - 35.47
+     - 79.07
+     - 5.817
+     - 17.45
 
 3 Comparator trip points
 ------------------------
@@ -115,39 +116,39 @@ given below.
    * - comparator_hi_mismatch
      - tt
      - 10
-     - 2.8
-     - 1.338
-     - 4.013
+     - 0.7013
+     - 1.687
+     - 5.061
    * - comparator_hi_mismatch
      - ss_cold
      - 10
-     - 2.301
-     - 1.55
-     - 4.649
+     - 0.6014
+     - 1.792
+     - 5.377
    * - comparator_hi_mismatch
      - ff_hot
      - 10
-     - 3.499
-     - 1.563
-     - 4.69
+     - 1.002
+     - 1.65
+     - 4.95
    * - comparator_lo_mismatch
      - tt
      - 10
-     - 2.601
-     - 2.079
-     - 6.238
+     - -0.2976
+     - 1.619
+     - 4.858
    * - comparator_lo_mismatch
      - ss_cold
      - 10
-     - 2.302
-     - 1.814
-     - 5.442
+     - -0.5983
+     - 1.524
+     - 4.571
    * - comparator_lo_mismatch
      - ff_hot
      - 10
-     - 3.3
-     - 1.875
-     - 5.626
+     - -0.1969
+     - 1.566
+     - 4.699
 
 4 Self-test zero step
 ---------------------
@@ -167,23 +168,23 @@ edge, in mV.
      - To vthl
      - To vthh
    * - tt
-     - 0.9029
-     - 10.03
-     - 30.1
-     - 22.8
-     - 17
+     - 0.89955
+     - 5.984
+     - 17.95
+     - 31.59
+     - 32.5
    * - ss_cold
-     - 0.90291
-     - 9.951
-     - 29.85
-     - 23.05
-     - 17.24
+     - 0.89951
+     - 6.001
+     - 18
+     - 31.51
+     - 32.49
    * - ff_hot
-     - 0.90302
-     - 10.33
-     - 30.99
-     - 22.03
-     - 15.99
+     - 0.89964
+     - 6.271
+     - 18.81
+     - 30.83
+     - 31.54
 
 5 Verdicts
 ----------
@@ -202,16 +203,16 @@ listed below. The self-test verdict must hold in every sample.
      - 1 1 = pass (at least 1) at tt sample 1; 30 values from 1 to 1
    * - offset_mismatch
      - measured
-     - -33.13296 mV (no limit) at tt, 3sigma of 20 samples; 6 values from -99.093 to 116.07
+     - -17.22064 mV (no limit) at tt, 3sigma of 20 samples; 6 values from -83.48 to 96.524
    * - comparator_hi_mismatch
      - measured
-     - -1.213206 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -2.3474 to 8.1896
+     - -4.359359 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -4.7754 to 5.9781
    * - comparator_lo_mismatch
      - measured
-     - -3.637368 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -3.6374 to 8.9266
+     - -5.155287 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -5.1698 to 4.56
    * - selftest_zero_window
      - met
-     - 0.9340085 V (at least 0.865, at most 0.935) at ff_hot, 3sigma of 10 samples; 6 values from 0.87203 to 0.93401
+     - 0.8808285 V (at least 0.865, at most 0.935) at ff_hot, 3sigma of 10 samples; 6 values from 0.88083 to 0.91846
 
 6 Failures
 ----------
