@@ -5,21 +5,11 @@
 import csv
 import json
 import sys
-import tomllib
 from pathlib import Path
 
-from records import limit_text
+from records import limit_text, load_config
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-
-
-def load_rows(config):
-    """Return the [[spec]] rows of a configuration and the files it includes."""
-    data = tomllib.loads(Path(config).read_text())
-    rows = list(data.get("spec", []))
-    if "include" in data:
-        rows = load_rows(data["include"]) + rows
-    return rows
 
 
 def worst(row, values):
@@ -100,7 +90,7 @@ def number(value):
 
 
 def table(config, report, values, pending):
-    rows = load_rows(config)
+    rows, _ = load_config(config)
     items = {item["name"]: item for item in json.loads(Path(report).read_text())["checks"]["spec"]["items"]}
     figures = read_values(values)
     netlists = read_netlists(values)
