@@ -2,18 +2,12 @@
 # ------------------------------------------------------------------------------
 # load_sweep.py              settling, slew and noise against load at vout
 # ------------------------------------------------------------------------------
-# Runs the settling bench (cs = 1p falling, 5p rising) and the noise bench with a
-# bench capacitor cxl added at vout, at one corner, one signoff run at a time,
-# and prints an RST table. The time constant and the -3 dB frequency of the
-# noise gain come from the noise bench: at the corner's own temperature (the
-# settling conditions) and at 85 C (the noise row).
-#
-#   benches/load_sweep.py [--corner ss_cold] [--temp -20] LOAD ...   (LOAD in pF)
 
 import argparse
-import re
 import subprocess
 import sys
+
+from records import parse_log
 
 CONFIG = "signoff/khucap.toml"
 
@@ -23,23 +17,31 @@ def run(bench, corner, *at):
     for a in at:
         cmd += ["--at", a]
     out = subprocess.run(cmd, capture_output=True, text=True).stdout
-    rows = {}
-    for line in out.splitlines():
-        if not line.startswith(bench + " "):
-            continue
-        head, _, body = line.partition(": ")
-        figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", body))
-        rows[head] = {k: float(v) for k, v in figures.items()}
-    if not rows:
-        sys.exit(f"no figures from {' '.join(cmd)}:\n{out}")
-    return rows
+    try:
+        return figures(out, bench)
+    except ValueError as error:
+        sys.exit(f"{error} from {' '.join(cmd)}:\n{out}")
 
 
-def one(rows, key):
-    for head, figures in rows.items():
-        if key in head:
-            return figures
-    sys.exit(f"no run matching {key}")
+def figures(text, bench):
+    """{where: {figure: value}} of one bench's runs in signoff sim output."""
+    _, runs = parse_log(text, {bench})
+    found = {}
+    for (_, where), printed in runs.items():
+        if printed is None:
+            raise ValueError(f"{bench} {where}: run failed")
+        found[where] = {key: float(value) for key, value in printed.items()}
+    if not found:
+        raise ValueError(f"no {bench} figures")
+    return found
+
+
+def one(runs, key):
+    """Figures of the single run whose where names key."""
+    matches = [printed for where, printed in runs.items() if key in where.split()]
+    if len(matches) != 1:
+        raise ValueError(f"{len(matches)} runs match {key}")
+    return matches[0]
 
 
 def main():

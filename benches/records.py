@@ -62,6 +62,11 @@ def corner_of(where):
 
 
 def read_log(path, benches):
+    """Return (statuses, runs) from a saved output of signoff sim."""
+    return parse_log(Path(path).read_text(), benches)
+
+
+def parse_log(text, benches):
     """Return (statuses, runs) from the output of signoff sim.
 
     statuses maps a row to (status, text); runs maps (bench, where) to
@@ -69,7 +74,7 @@ def read_log(path, benches):
     """
     statuses = {}
     runs = {}
-    for line in Path(path).read_text().splitlines():
+    for line in text.splitlines():
         match = ROW_LINE.match(line)
         if match:
             statuses[match.group(1)] = (match.group(2), match.group(3))
