@@ -19,8 +19,8 @@ in the built circuit.
 
 Unless a row names another run, the figures below come from ``make test`` on
 commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
-``signoff/core.toml``, and the CI run on a clean clone of commit 3ccad99 wrote the
-same values. In those runs ``ota`` and ``bias`` are the extracted netlists
+``signoff/core.toml``, and the CI runs on clean clones of commits 3ccad99 and 48fddde
+wrote the same values. In those runs ``ota`` and ``bias`` are the extracted netlists
 of their drawn layouts, and the other cells are schematics with estimated wire
 loads.
 

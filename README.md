@@ -73,8 +73,8 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
 come from `make test` on commit 57ab824, which ran `signoff run` on both
-configurations. The CI run on a clean clone of commit 3ccad99 wrote the same
-values. The tables are written by `benches/results_table.py` from the first
+configurations. The CI runs on clean clones of commits 3ccad99 and 48fddde wrote
+the same values. The tables are written by `benches/results_table.py` from the first
 run's `report.json` and `values.csv`. In every run of `khucap.toml` the OTA and bias
 are the extracted netlists of their drawn layouts (`layout/core.tcl`), and the
 switch network, comparator and test mux are schematics with estimated wire loads.
@@ -192,6 +192,5 @@ Longer runs are kept out of CI and record their results in `doc/`.
 
 `.ci/run` installs its system packages, builds the Python environment, and calls
 `make test` with a home folder of its own. On 8 cores a clean clone of commit
-3ccad99 took 960 s, against a budget of 30 minutes, while `make mismatch` used
-3 of the cores. Both configurations ended as in the results above: SIGNOFF PASS
+48fddde took 794 s, against a budget of 30 minutes. Both configurations ended as in the results above: SIGNOFF PASS
 for `core` and SIGNOFF OPEN for `khucap`, with only the pending rows failing.
