@@ -14,8 +14,8 @@ LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics layout layout-png rtl venv run convergence load_sweep mismatch \
-        crossings test clean
+.PHONY: all netlists schematics layout layout-png rtl logic venv run convergence load_sweep \
+        mismatch crossings test clean
 
 all: netlists layout rtl
 
@@ -72,6 +72,10 @@ rtl: $(VVP)
 $(VVP): rtl/khucap_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# logic bench around the front-end model, and the reset test
+logic:
+	signoff sim signoff/khucap.toml logic --corner tt
 
 # ------------------------------------------------------------------------------
 # Python for tests and plots
