@@ -40,10 +40,12 @@ module khucap_ctrl (
 
   // sequence
   state_t state;
+  logic   start_q;
 
   always_ff @(posedge clk or negedge rst_local_n) begin
     if (!rst_local_n) begin
       state     <= IDLE;
+      start_q   <= 1'b0;
       st_en     <= 1'b0;
       st_up     <= 1'b0;
       st_dn     <= 1'b0;
@@ -51,9 +53,13 @@ module khucap_ctrl (
       st_pass   <= 1'b0;
       st_result <= 6'b0;
     end else begin
+      start_q <= st_start;
+
+      // A request is a rising edge of st_start while idle, so a request held
+      // high runs one sequence and leaves its result standing.
       case (state)
         IDLE: begin
-          if (st_start) begin
+          if (st_start && !start_q) begin
             state     <= STEP_DOWN;
             st_en     <= 1'b1;
             st_up     <= 1'b0;
