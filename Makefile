@@ -74,7 +74,7 @@ $(VVP): rtl/khucap_ctrl.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # logic bench around the front-end model, and the reset test
-logic:
+logic: all
 	signoff sim signoff/khucap.toml logic --corner tt
 
 # ------------------------------------------------------------------------------

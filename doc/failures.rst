@@ -317,3 +317,22 @@ extracted core) are mode_change 0.0004 mV at ff_hot, noise 0.691 / 0.736 /
 0.778 fF at ff_hot / tt / ss_cold, slew 3.15 V/us and settling 0.62 us at
 ss_cold (Cs = 5 pF), and phase margin 77.6 deg or more. The high side keeps its
 plain transmission gate.
+
+19 Self-test restarted while st_start was held high
+---------------------------------------------------
+
+The sequencer took a request whenever ``st_start`` was high in its idle state. A
+tester that held ``st_start`` high until it saw ``st_done`` got a new sequence at
+the next edge, so ``st_done`` and the result stood for one clock cycle and were
+then cleared. The logic bench found it in two cases, ``st_start`` held over the
+whole sequence and ``st_start`` raised again during the +1 pF step and held past
+done, with 14 failed checks (``signoff sim`` of ``logic`` on commit 6fc0f1d).
+
+A request is now a rising edge of ``st_start`` seen while idle. The register that
+keeps the last level of ``st_start`` is cleared by reset, so a request held high
+through reset starts one sequence once the synchroniser releases the sequencer.
+The ports and the timing of a pulsed request are unchanged. With the change,
+``selftest`` at tt passed in 4 cycles with result code 7, and ``modechange`` at
+tt gave 0 mV with the sequence as planned (``signoff sim``, run on the change
+before it was committed as d6a6a7e). The logic bench gives no failure on commit
+d6a6a7e.

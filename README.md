@@ -162,6 +162,7 @@ The main commands are given below.
 | `make run`          | the transfer sweep at typical through `signoff sim`, printing `vout` for each sensor value and writing `doc/transfer_tt.png` |
 | `make run CS=2.5`   | one conversion with a 2.5 pF sensor (0.5 to 6 pF) |
 | `make test`         | pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make logic`        | the logic bench around the front-end model and the reset test, in Icarus through `signoff sim` |
 
 Longer runs are kept out of CI and record their results in `doc/`.
 
@@ -184,6 +185,7 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | `spice/`    | `khucap.spice`, `window.spice` |
 | `benches/`  | ngspice decks, the shared bench fixture, plot and comparison scripts |
 | `rtl/`      | `khucap_ctrl.sv` |
+| `tb/`       | the logic bench, its front-end model, the reset test and `logic.py`, which runs them |
 | `tests/`    | pytest for the scripts; `cases/` and `faults/` |
 | `signoff/`  | `khucap.toml`, `core.toml`, the locked limits copies, `pending` |
 | `doc/`      | `design_review.rst`, `failures.rst`, `load_sweep.rst`, `mismatch.rst`, `crossings.rst`, plots |
