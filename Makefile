@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematics layout layout-png rtl venv run convergence load_sweep mismatch \
-        crossings test clean
+        crossings linearity_sweep noise_histogram test clean
 
 all: netlists layout rtl
 
@@ -88,16 +88,37 @@ $(VENV)/.done: requirements.txt
 # Main run: transfer sweep at typical
 # ------------------------------------------------------------------------------
 
-# The sensor value is checked before anything is built.
+# The sensor value is checked before anything is built. The sweep comes from
+# the model, fitted at tt, beside the model bench's conversions on transistors.
 run:
 	@python3 benches/transfer.py check "$(CS)"
 	@$(MAKE) --no-print-directory all venv
 ifeq ($(strip $(CS)),)
-	signoff sim signoff/khucap.toml linearity --corner tt
-	$(PYTHON) benches/transfer.py plot $(RUNDIR)/transfer.txt doc/transfer_tt.png
+	signoff sim signoff/khucap.toml model --corner tt --out $(MODEL_OUT)/run
+	$(PYTHON) -m model transfer $(MODEL_OUT)/run/spec/model doc/transfer_tt.png \
+	  "model at tt, 41 points, and transistors, commit $(COMMIT)"
 else
 	signoff sim signoff/khucap.toml linearity --corner tt --at cs=$(strip $(CS))p
 endif
+
+# ------------------------------------------------------------------------------
+# Model records: 41-point linearity sweep and 4096-sample noise histogram
+# ------------------------------------------------------------------------------
+
+MODEL_OUT := $(BUILD)/signoff/model_records
+
+linearity_sweep: all venv
+	signoff sim -j 3 signoff/khucap.toml model --out $(MODEL_OUT)/corners \
+	  > $(BUILD)/linearity_sweep.log 2>&1 || { cat $(BUILD)/linearity_sweep.log; exit 1; }
+	$(PYTHON) -m model sweep $(MODEL_OUT)/corners/spec/model doc/linearity_sweep.rst \
+	  doc/linearity_sweep.png "commit $(COMMIT)"
+
+# The noise row is judged at 85 C, so the model is fitted there.
+noise_histogram: all venv
+	signoff sim -j 3 signoff/khucap.toml model --at temp=85 --out $(MODEL_OUT)/hot \
+	  > $(BUILD)/noise_histogram.log 2>&1 || { cat $(BUILD)/noise_histogram.log; exit 1; }
+	$(PYTHON) -m model histogram $(MODEL_OUT)/hot/spec/model doc/noise_histogram.rst \
+	  doc/noise_histogram.png "commit $(COMMIT)"
 
 # ------------------------------------------------------------------------------
 # Solver convergence: settling and nonlinearity at reltol 1e-6

@@ -33,9 +33,9 @@ class Params:
     iout_vid:     tuple = (-0.1, 0.0, 0.1)
     iout_amp:     tuple = (-40e-6, 0.0, 40e-6)
     gm:           float = 240e-6
-    tau:          float = 185e-9
+    gm_loop:      float = 240e-6
 
-    # switch network
+    # switch network, r_reset with the vrst pin's source
     q_inj:   float = 0.0
     r_reset: float = 2e3
 
@@ -84,14 +84,23 @@ def charge_step(plates):
 # Settled output
 # ------------------------------------------------------------------------------
 
+def reset_level(p):
+    """vout when ph1e opens: vrst plus the OTA's current in the reset switch."""
+    vout = p.vrst
+    for _ in range(20):
+        vout = p.vrst + p.r_reset*p.gm*p.balance(vout)
+    return vout
+
+
 def settled(p, cs, plates=None):
-    """Solve Cf (vout - vrst) = sum C dV - q_inj + Ctot balance(vout) for vout."""
+    """Solve Cf (vout - vreset) = sum C dV - q_inj + Ctot balance(vout) for vout."""
     plates = normal_plates(p, cs) if plates is None else plates
     ctot = c_total(p, cs)
     step = charge_step(plates) - p.q_inj
+    vreset = reset_level(p)
 
     def residual(vout):
-        return p.cf*(vout - p.vrst) - step - ctot*p.balance(vout)
+        return p.cf*(vout - vreset) - step - ctot*p.balance(vout)
 
     low, high = -1.0, 3.0
     if residual(low) > 0 or residual(high) < 0:
@@ -117,32 +126,38 @@ def selftest_levels(p, cs=3e-12):
 
 
 # ------------------------------------------------------------------------------
-# Transfer: slew at the OTA's output current, then linear settling
+# Transfer: C_eff dvout/dt = Iout(Vid), the OTA's static curve scaled so that its
+# small-signal slope gives the loop's time constant
 # ------------------------------------------------------------------------------
 
 def c_effective(p, cs):
     return p.c_out + p.cf*(1 - p.cf/c_total(p, cs))
 
 
+def time_constant(p, cs):
+    """Closed-loop tau = C_eff / (beta Gm_loop), beta = Cf / Ctot."""
+    return c_effective(p, cs)*c_total(p, cs)/(p.cf*p.gm_loop)
+
+
 def transfer(p, cs, t_stop=9.75e-6, dt=0.5e-9):
-    """vout against time from the transfer edge, from vrst."""
+    """vout against time from the transfer edge, from the reset level."""
     plates = normal_plates(p, cs)
     ctot = c_total(p, cs)
-    final = settled(p, cs, plates)
     c_eff = c_effective(p, cs)
     step = charge_step(plates)
+    vreset = reset_level(p)
     sns0 = p.vcm + p.q_inj/ctot
+    scale = p.gm_loop/p.gm
+    zero = float(np.interp(0.0, p.iout_amp, p.iout_vid))
 
     time = np.arange(0.0, t_stop, dt)
     vout = np.empty_like(time)
-    v = p.vrst
+    v = vreset
     for k in range(len(time)):
         vout[k] = v
-        sns = sns0 + (p.cf*(v - p.vrst) - step)/ctot
+        sns = sns0 + (p.cf*(v - vreset) - step)/ctot
         vid = p.vcm + p.balance(v) - sns
-        linear = (final - v)/p.tau
-        boosted = abs(p.iout(vid))/c_eff
-        v += dt*np.sign(linear)*min(abs(linear), boosted)
+        v += dt*scale*p.iout(vid + zero)/c_eff
     return time, vout
 
 
@@ -175,7 +190,7 @@ def noise_terms(p, cs):
     """Transfer, reset and plate terms as output voltage variance."""
     ctot = c_total(p, cs)
     noise_gain = ctot/p.cf
-    f3db = 1/(2*np.pi*p.tau)
+    f3db = 1/(2*np.pi*time_constant(p, cs))
 
     # OTA density s_white (1 + f_corner/f) through a one-pole closed loop
     transfer = (noise_gain*p.s_white)**2*(np.pi/2*f3db + p.f_corner*np.log(f3db/p.f_low))
