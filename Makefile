@@ -14,8 +14,8 @@ LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics layout layout-png rtl venv run convergence load_sweep mismatch \
-        crossings test clean
+.PHONY: all netlists schematics layout layout-png rtl flow venv run convergence load_sweep \
+        mismatch crossings test clean
 
 all: netlists layout rtl
 
@@ -72,6 +72,13 @@ rtl: $(VVP)
 $(VVP): rtl/khucap_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Stock OpenROAD flow of the self-test logic, figures in build/flow
+# ------------------------------------------------------------------------------
+
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # Python for tests and plots

@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------------------
+# khucap_ctrl.sdc            timing constraints of the self-test sequencer
+# ------------------------------------------------------------------------------
+# Times in ns and loads in pF, as in the sky130_fd_sc_hd Liberty.
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+
+# The real conversion clock, 50 kHz, with no relaxation. One conversion a
+# period, and the switch phases of the front end count from its rising edge.
+set period 20000.0
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.20 [get_clocks clk]
+set_clock_uncertainty -hold  0.05 [get_clocks clk]
+
+# 5% on every cell and net delay, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ------------------------------------------------------------------------------
+# Drivers and loads
+# ------------------------------------------------------------------------------
+
+set soc_inputs     [get_ports st_start]
+set analog_inputs  [get_ports {cmp_hi cmp_lo}]
+set analog_outputs [get_ports {st_en st_up st_dn}]
+set soc_outputs    [get_ports {st_done st_pass st_result[*]}]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n st_start}]
+
+# The window latches drive about as weakly as the smallest inverter.
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 $analog_inputs
+
+# The front end's switch drivers and the window gate hang on each control.
+set_load 0.050 $analog_outputs
+set_load 0.020 $soc_outputs
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+# st_start is launched by the SoC on the same clock. Half the period is left
+# to the SoC, and it may change right at the edge.
+set_input_delay -clock clk -max [expr {0.50 * $period}] $soc_inputs
+set_input_delay -clock clk -min 0.0 $soc_inputs
+
+# The window latches are strobed from 0.90 to 0.95 of the period and have
+# resolved by its end. They are reset when st_en falls, which is counted as
+# right at the edge.
+set_input_delay -clock clk -max [expr {0.95 * $period}] $analog_inputs
+set_input_delay -clock clk -min 0.0 $analog_inputs
+
+# rst_n is asserted at any time and released through the two-flop
+# synchroniser, so its paths are bounded without a hold check. The 5 ns bound
+# only keeps the reset wire short, and it sets the worst setup slack.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_max_delay -ignore_clock_latency -from [get_ports rst_n] 5.0
+set_false_path -hold -from [get_ports rst_n]
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+# ph1 rises 50 ns after the clock edge, and the plate gates need about 10 ns
+# after a control settles, so each control must settle within 40 ns of the edge.
+# It may change as soon as the edge, since ph2 fell 200 ns before it.
+set_output_delay -clock clk -max [expr {$period - 40.0}] $analog_outputs
+set_output_delay -clock clk -min 0.0 $analog_outputs
+
+# The SoC reads the flag and result with half the period left to it.
+set_output_delay -clock clk -max [expr {0.50 * $period}] $soc_outputs
+set_output_delay -clock clk -min 0.0 $soc_outputs

@@ -162,6 +162,7 @@ The main commands are given below.
 | `make run`          | the transfer sweep at typical through `signoff sim`, printing `vout` for each sensor value and writing `doc/transfer_tt.png` |
 | `make run CS=2.5`   | one conversion with a 2.5 pF sensor (0.5 to 6 pF) |
 | `make test`         | pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make flow`         | the stock OpenROAD flow of `khucap_ctrl` on sky130hd into `build/flow`, as the `flow` bench runs it, printing its figures |
 
 Longer runs are kept out of CI and record their results in `doc/`.
 
@@ -184,7 +185,8 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | `spice/`    | `khucap.spice`, `window.spice` |
 | `benches/`  | ngspice decks, the shared bench fixture, plot and comparison scripts |
 | `rtl/`      | `khucap_ctrl.sv` |
-| `tests/`    | pytest for the scripts; `cases/` and `faults/` |
+| `flow/`     | ORFS settings, constraints, the run script, the timing script and the report reader of `khucap_ctrl` |
+| `tests/`    | pytest for the scripts; `cases/`, `fixtures/` (copied tool output) and `faults/` |
 | `signoff/`  | `khucap.toml`, `core.toml`, the locked limits copies, `pending` |
 | `doc/`      | `design_review.rst`, `failures.rst`, `load_sweep.rst`, `mismatch.rst`, `crossings.rst`, plots |
 
