@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematics layout layout-png rtl flow venv run convergence load_sweep \
-        mismatch crossings linearity_sweep noise_histogram test clean
+        mismatch crossings linearity_sweep noise_histogram plots test clean
 
 all: netlists layout rtl
 
@@ -126,6 +126,17 @@ noise_histogram: all venv
 	  > $(BUILD)/noise_histogram.log 2>&1 || { cat $(BUILD)/noise_histogram.log; exit 1; }
 	$(PYTHON) -m model histogram $(MODEL_OUT)/hot/spec/model doc/noise_histogram.rst \
 	  doc/noise_histogram.png "commit $(COMMIT)"
+
+# ------------------------------------------------------------------------------
+# Datasheet curves from the run folders of a signoff run
+# ------------------------------------------------------------------------------
+
+SPEC ?= $(BUILD)/signoff/khucap/spec
+RUN  ?= commit $(COMMIT)
+
+plots: venv
+	$(PYTHON) benches/plots.py settling $(SPEC) doc/settling.png "settling bench, $(RUN)"
+	$(PYTHON) benches/plots.py loop $(SPEC) doc/loop.png "loop bench, $(RUN)"
 
 # ------------------------------------------------------------------------------
 # Solver convergence: settling and nonlinearity at reltol 1e-6

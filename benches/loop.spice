@@ -50,6 +50,9 @@ let ti  = -ac2.i(vprobe)/(1 + ac2.i(vprobe))
 let tl  = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tdb tph
 
 meas ac fc  when tdb=0 fall=1
 meas ac phc find tph at=fc

@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from records import limit_text, load_config
+from records import limit_text, load_config, table as rst_table
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -89,7 +89,24 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(config, report, values, pending):
+def source(bench, kinds):
+    """Where a figure comes from, for the datasheet."""
+    if bench == "model":
+        return "model"
+    if bench == "logic":
+        return "logic (RTL)"
+    if bench == "flow":
+        return "routed logic"
+    if not kinds:
+        return ""
+    if set(kinds) <= {"configured", "layout"}:
+        return "extracted core"
+    if set(kinds) == {"schematic"}:
+        return "extracted core, schematic front end"
+    raise ValueError(f"unknown netlist kinds {kinds}")
+
+
+def table(config, report, values, pending, style="markdown"):
     rows, _ = load_config(config)
     items = {item["name"]: item for item in json.loads(Path(report).read_text())["checks"]["spec"]["items"]}
     figures = read_values(values)
@@ -99,6 +116,7 @@ def table(config, report, values, pending):
 
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |",
              "|---|---|---|---|---|---|---|---|---|---|"]
+    sheet = []
     for row in rows:
         per_corner = figures.get(row["name"], {})
         if "samples" in row:
@@ -121,14 +139,21 @@ def table(config, report, values, pending):
         netlist = ", ".join(netlists.get(row["name"], []))
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {worst_text} | {state} | {netlist} | {bench} |")
+        sheet.append([row["name"], limit_text(row), row.get("unit", "")] + cells
+                     + [worst_text, state, source(bench, netlists.get(row["name"], []))])
+    if style == "rst":
+        return rst_table(["Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot", "Worst", "Status", "Source"], sheet)
     return "\n".join(lines)
 
 
 def main(argv):
+    style = "markdown"
+    if argv and argv[0] == "--rst":
+        style, argv = "rst", argv[1:]
     if len(argv) != 4:
-        print("usage: results_table.py CONFIG REPORT.json VALUES.csv PENDING", file=sys.stderr)
+        print("usage: results_table.py [--rst] CONFIG REPORT.json VALUES.csv PENDING", file=sys.stderr)
         return 2
-    print(table(*argv))
+    print(table(*argv, style=style))
     return 0
 
 

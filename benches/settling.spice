@@ -18,10 +18,13 @@ cxload  vout    0      {cxl}
 
 .control
 save vout sns
+set wr_singlescale
+set wr_vecnames
 let ta    = t_adc
 let te    = t_ph2
 let tstop = t_adc + 50n
 tran 5n $&tstop 0 5n
+wrdata settling_wave.txt v(vout) v(sns)
 
 * levels before the edge and at the ADC sample
 let tpre = te - 20n

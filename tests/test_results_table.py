@@ -88,3 +88,20 @@ def test_read_values_of_a_drawn_cell(tmp_path):
                     "ota_area,the bounding box of ota,7185.8,um2,layout\n"
                     "phase_margin,tt cs=1p,77.9,deg,layout\n")
     assert results_table.read_values(path) == {"ota_area": {"layout": [7185.8]}, "phase_margin": {"tt": [77.9]}}
+
+
+@pytest.mark.parametrize("bench, kinds, expected", [
+    ("ota_dc", ["configured"], "extracted core"),
+    ("core_loop", ["layout"], "extracted core"),
+    ("settling", ["schematic"], "extracted core, schematic front end"),
+    ("model", ["configured"], "model"),
+    ("flow", [], "routed logic"),
+    ("logic", [], "logic (RTL)"),
+])
+def test_source(bench, kinds, expected):
+    assert results_table.source(bench, kinds) == expected
+
+
+def test_source_unknown_kind():
+    with pytest.raises(ValueError):
+        results_table.source("settling", ["netlist"])

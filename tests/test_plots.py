@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# test_plots.py              datasheet curve readers
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT/"tests"/"cases"/"plots"
+sys.path.insert(0, str(ROOT/"benches"))
+
+import plots
+
+
+def test_columns_known_answer():
+    frequency, gain, phase = plots.read_columns(CASES/"loop_gain.txt", ["frequency", "tdb", "tph"])
+    assert frequency == [10.0, 100.0, 1e6]
+    assert gain == [52.0, 51.0, 0.0]
+    assert phase == [-0.15, -2.0, -98.0]
+
+
+@pytest.mark.parametrize("case", ["loop_ragged.txt", "loop_no_phase.txt", "missing.txt"])
+def test_columns_garbled_fail(case):
+    with pytest.raises((ValueError, OSError)):
+        plots.read_columns(CASES/case, ["frequency", "tdb", "tph"])
+
+
+def test_runs_tt_first(tmp_path):
+    for name in ["ss_cold_cs_5p", "ff_hot_cs_5p", "tt_cs_5p"]:
+        (tmp_path/"loop"/name).mkdir(parents=True)
+        (tmp_path/"loop"/name/"loop_gain.txt").write_text("x")
+    assert list(plots.runs(tmp_path, "loop", "loop_gain.txt")) == ["tt_cs_5p", "ff_hot_cs_5p", "ss_cold_cs_5p"]
+    with pytest.raises(ValueError):
+        plots.runs(tmp_path, "settling", "settling_wave.txt")
