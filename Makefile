@@ -15,7 +15,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematics layout layout-png rtl flow venv run convergence load_sweep \
-        mismatch crossings linearity_sweep noise_histogram plots test clean
+        mismatch crossings linearity_sweep noise_histogram plots tables test clean
 
 all: netlists layout rtl
 
@@ -134,9 +134,19 @@ noise_histogram: all venv
 SPEC ?= $(BUILD)/signoff/khucap/spec
 RUN  ?= commit $(COMMIT)
 
+RESULTS ?= $(BUILD)/signoff
+
 plots: venv
 	$(PYTHON) benches/plots.py settling $(SPEC) doc/settling.png "settling bench, $(RUN)"
 	$(PYTHON) benches/plots.py loop $(SPEC) doc/loop.png "loop bench, $(RUN)"
+
+# Electrical tables of the datasheet, from the reports of a whole signoff run
+tables: venv
+	for config in khucap core; do \
+	  $(PYTHON) benches/results_table.py --rst signoff/$$config.toml $(RESULTS)/$$config/report.json \
+	    $(RESULTS)/$$config/spec/values.csv signoff/pending > doc/table_$$config.rst || exit 1; \
+	done
+	$(PYTHON) -m model table $(RESULTS)/khucap/spec/model doc/table_model.rst "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Solver convergence: settling and nonlinearity at reltol 1e-6

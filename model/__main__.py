@@ -13,7 +13,8 @@ USAGE = """usage: python3 -m model levels
        python3 -m model bench
        python3 -m model transfer RUNS PNG CAPTION
        python3 -m model sweep RUNS RST PNG RUN
-       python3 -m model histogram RUNS RST PNG RUN"""
+       python3 -m model histogram RUNS RST PNG RUN
+       python3 -m model table RUNS RST RUN"""
 
 
 # ------------------------------------------------------------------------------
@@ -46,11 +47,12 @@ def bench(_arguments):
 # ------------------------------------------------------------------------------
 
 def corner_runs(folder):
-    """{corner: run folder} of a model bench run, in the order tt, then the rest."""
+    """{corner: run folder} of a model bench run, tt, ss_cold and ff_hot first."""
     runs = {path.name: path for path in sorted(Path(folder).iterdir()) if (path/"params.json").exists()}
     if not runs:
         raise ValueError(f"{folder}: no run folder holds params.json")
-    order = sorted(runs, key=lambda name: (not name.startswith("tt"), name))
+    first = ["tt", "ss_cold", "ff_hot"]
+    order = sorted(runs, key=lambda name: (first.index(name) if name in first else len(first), name))
     return {name: runs[name] for name in order}
 
 
@@ -108,9 +110,39 @@ def histogram(arguments):
     return 0
 
 
+# figure, label, unit, as the model bench prints them
+TABLE_FIGURES = [
+    ("error_mv",       "Settled output, model less transistors, worst of 1 to 5 pF", "mV"),
+    ("gm_us",          "OTA Gm at vrst", "uS"),
+    ("gm_loop_us",     "Gm that gives the loop's time constant", "uS"),
+    ("iout_50mv_ua",   "OTA output current at Vid = 50 mV", "uA"),
+    ("tau_ns",         "Closed-loop time constant, Cs = 5 pF", "ns"),
+    ("settle_us",      "Settling to 0.05%, Cs = 5 pF", "us"),
+    ("slew_v_per_us",  "Slew, 20 to 80%, Cs = 5 pF", "V/us"),
+    ("q_inj_fc",       "Charge injected into sns when ph1e opens", "fC"),
+    ("s_in_nv_rthz",   "OTA input noise density at 1 MHz", "nV/rtHz"),
+    ("noise_ff",       "Noise a sample, Cs = 5 pF, at the corner's temperature", "fF rms"),
+    ("cf_pf",          "Cf", "pF"),
+]
+
+
+def table(arguments):
+    from model import blocks, records
+    runs, rst, run = arguments
+    corners = corner_runs(runs)
+    names = [name for name, _, _ in TABLE_FIGURES]
+    values = {corner: blocks.parse_figures((folder/"command.log").read_text(), names)
+              for corner, folder in corners.items()}
+    rows = [[label, unit] + [f"{values[corner][name]:.4g}" for corner in corners]
+            for name, label, unit in TABLE_FIGURES]
+    Path(rst).write_text(f".. Written by model/__main__.py from the model bench of {run}. Do not edit.\n\n"
+                         + records.table(["Figure", "Unit"] + list(corners), rows) + "\n")
+    return 0
+
+
 COMMANDS = {"levels": levels, "bench": bench, "transfer": transfer, "sweep": sweep,
-            "histogram": histogram}
-ARGUMENTS = {"levels": 0, "bench": 0, "transfer": 3, "sweep": 4, "histogram": 4}
+            "histogram": histogram, "table": table}
+ARGUMENTS = {"levels": 0, "bench": 0, "transfer": 3, "sweep": 4, "histogram": 4, "table": 3}
 
 
 def main(argv):
