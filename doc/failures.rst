@@ -317,3 +317,27 @@ extracted core) are mode_change 0.0004 mV at ff_hot, noise 0.691 / 0.736 /
 0.778 fF at ff_hot / tt / ss_cold, slew 3.15 V/us and settling 0.62 us at
 ss_cold (Cs = 5 pF), and phase margin 77.6 deg or more. The high side keeps its
 plain transmission gate.
+
+19 Model slew from the small-signal time constant
+-------------------------------------------------
+
+The first form of the model's transfer moved ``vout`` at the smaller of the linear
+rate (error over tau) and the OTA's static output current over the load. At tt
+with Cs = 5 pF it gave 1.16 V/us and 1.25 us of settling, against 4.74 V/us and
+0.49 us on transistors (``model`` and ``settling`` benches, ``signoff sim`` at tt,
+on the model's first draft, before it was committed). The class-AB output current grows faster than
+linearly with Vid, so on a large step the loop moves much faster than its
+small-signal tau, and the linear term bounded the whole edge. The model now
+integrates ``C_eff dvout/dt = Iout(Vid)`` with the OTA's static curve, scaled so
+that its slope at balance gives the loop's time constant. It then gave 4.56 V/us
+at tt, 2.84 V/us at ss_cold and 4.14 V/us at ff_hot, against 4.74, 3.15 and
+4.98 V/us on transistors.
+
+20 Model bench stalled on shared cores
+--------------------------------------
+
+The first three-corner run of the ``model`` bench took minutes at ss_cold for the
+OTA deck, which runs in 5 s alone. The bench's own ngspice runs had no
+``.spiceinit`` in their folder, so BSIM4 started a thread for every core and the
+threads spun against the other simulations on the machine. Each deck folder now
+gets a ``.spiceinit`` with ``set num_threads=1``.

@@ -48,12 +48,21 @@ def bench(_arguments):
 
 def corner_runs(folder):
     """{corner: run folder} of a model bench run, tt, ss_cold and ff_hot first."""
-    runs = {path.name: path for path in sorted(Path(folder).iterdir()) if (path/"params.json").exists()}
+    runs = {label(path.name): path for path in sorted(Path(folder).iterdir()) if (path/"params.json").exists()}
     if not runs:
         raise ValueError(f"{folder}: no run folder holds params.json")
     first = ["tt", "ss_cold", "ff_hot"]
-    order = sorted(runs, key=lambda name: (first.index(name) if name in first else len(first), name))
+    order = sorted(runs, key=lambda name: (first.index(name.split(",")[0]) if name.split(",")[0] in first
+                                           else len(first), name))
     return {name: runs[name] for name in order}
+
+
+def label(folder_name):
+    """Corner of a run folder, with the temperature that --at gave it (tt_temp_85.0: tt, 85 C)."""
+    if "_temp_" not in folder_name:
+        return folder_name
+    corner, temp = folder_name.split("_temp_")
+    return f"{corner}, {float(temp):g} C"
 
 
 def row_limit(name):

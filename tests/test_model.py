@@ -227,3 +227,15 @@ def test_params_garbled_fail(tmp_path, change):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
         records.load_params(path)
+
+
+def test_run_labels_and_order(tmp_path):
+    import model.__main__ as commands
+    for name in ["ff_hot_temp_85.0", "tt_temp_85.0", "ss_cold_temp_85.0", "empty"]:
+        (tmp_path/name).mkdir()
+    for name in ["ff_hot_temp_85.0", "tt_temp_85.0", "ss_cold_temp_85.0"]:
+        (tmp_path/name/"params.json").write_text("{}")
+    assert list(commands.corner_runs(tmp_path)) == ["tt, 85 C", "ss_cold, 85 C", "ff_hot, 85 C"]
+    assert commands.label("ss_cold") == "ss_cold"
+    with pytest.raises(ValueError):
+        commands.corner_runs(tmp_path/"empty")
