@@ -159,7 +159,7 @@ The main commands are given below.
 | Command             | Action |
 |---------------------|--------|
 | `make`              | netlists, the layout of the core into `build/layout`, the logic |
-| `make run`          | the transfer sweep at typical through `signoff sim`, printing `vout` for each sensor value and writing `doc/transfer_tt.png` |
+| `make run`          | the model bench at typical, then the model's 41-point transfer beside its five conversions on transistors, printed and plotted in `doc/transfer_tt.png` |
 | `make run CS=2.5`   | one conversion with a 2.5 pF sensor (0.5 to 6 pF) |
 | `make test`         | pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make flow`         | the stock OpenROAD flow of `khucap_ctrl` on sky130hd into `build/flow`, as the `flow` bench runs it, printing its figures |
@@ -173,6 +173,10 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | `make load_sweep`   | settling, slew and noise at ss_cold against a bench load at `vout` |
 | `make convergence`  | the transfer sweep and the settling bench at reltol 1e-6 |
 | `make layout-png`   | `doc/core_layout.png` from the drawn core |
+| `make linearity_sweep` | the model bench at every corner, then the model's 41-point sweep, into `doc/linearity_sweep.rst` and its plot |
+| `make noise_histogram` | the model bench at every corner and 85 C, then 4096 seeded conversions a corner, into `doc/noise_histogram.rst` and its plot |
+| `make plots`        | the settling and loop plots of the datasheet from a signoff run (`SPEC`, `RUN`) |
+| `make tables`       | the datasheet's electrical tables from the reports of a whole signoff run (`RESULTS`, `RUN`) |
 
 `SIM_JOBS` sets the cores of the mismatch and crossing runs (2 by default).
 
@@ -185,10 +189,11 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | `spice/`    | `khucap.spice`, `window.spice` |
 | `benches/`  | ngspice decks, the shared bench fixture, plot and comparison scripts |
 | `rtl/`      | `khucap_ctrl.sv` |
+| `model/`    | the front-end model, its block simulations, the `model` bench and the records |
 | `flow/`     | ORFS settings, constraints, the run script, the timing script and the report reader of `khucap_ctrl` |
 | `tests/`    | pytest for the scripts; `cases/`, `fixtures/` (copied tool output) and `faults/` |
 | `signoff/`  | `khucap.toml`, `core.toml`, the locked limits copies, `pending` |
-| `doc/`      | `design_review.rst`, `failures.rst`, `load_sweep.rst`, `mismatch.rst`, `crossings.rst`, plots |
+| `doc/`      | `datasheet.rst` and its tables, `design_review.rst`, `failures.rst`, the records of the longer runs, plots |
 
 ## 5 Continuous integration
 
