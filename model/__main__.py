@@ -129,6 +129,7 @@ TABLE_FIGURES = [
     ("settle_us",      "Settling to 0.05%, Cs = 5 pF", "us"),
     ("slew_v_per_us",  "Slew, 20 to 80%, Cs = 5 pF", "V/us"),
     ("q_inj_fc",       "Charge injected into sns when ph1e opens", "fC"),
+    ("q_ph1_fc",       "Charge injected into vout when ph1 opens, which the OTA removes", "fC"),
     ("s_in_nv_rthz",   "OTA input noise density at 1 MHz", "nV/rtHz"),
     ("noise_ff",       "Noise a sample, Cs = 5 pF, at the corner's temperature", "fF rms"),
     ("cf_pf",          "Cf", "pF"),

@@ -59,6 +59,7 @@ def extract(corner):
     loop = blocks.loop_block(folder, corner, loop_values(first, blocks.CS_LOOP))
     cs = blocks.CS_LOOP
     loop["gm_loop"] = frontend.c_effective(first, cs)*frontend.c_total(first, cs)/(first.cf*loop["tau_loop"])
+    loop["q_ph1"] = switches["q_ph1"]
     return fit(corner, ota, switches, loop), loop
 
 
@@ -93,6 +94,7 @@ def figures(p, loop, transistor_vout):
         "offset_mv":       1e3*(frontend.settled(p, 3e-12) - p.vrst),
         "gain_error_pct":  100*(slope/(p.vexc/p.cf) - 1),
         "q_inj_fc":        1e15*p.q_inj,
+        "q_ph1_fc":        1e15*loop["q_ph1"],
         "noise_ff":        1e15*frontend.noise_farads(p, 5e-12),
         "s_in_nv_rthz":    1e9*p.s_white,
         "cf_pf":           1e12*p.cf,

@@ -195,9 +195,10 @@ SWITCH_DECK = """
 .param r_out  = 1m
 .param cs_inj = 0
 .param t_open = 100n
+.param ph1_end = {ph1_on}
 
 * clocks and controls, 1.8 V CMOS through 100 ohm
-vph1   ph1_s  0 {ph1_on*vdd}
+vph1   ph1_s  0 pwl(0 {ph1_on*vdd} {2*t_open} {ph1_on*vdd} {2*t_open + 2n} {ph1_end*vdd})
 vph1e  ph1e_s 0 pwl(0 {ph1_on*vdd} {t_open} {ph1_on*vdd} {t_open + 2n} 0)
 vph2   ph2_s  0 {ph2_on*vdd}
 rph1   ph1_s  ph1  100
@@ -232,6 +233,7 @@ let c_node = 0
 let c_vout = 0
 let r_reset = 0
 let sns_step = 0
+let vout_step = 0
 
 * transfer, normal mode: Cb from vexc, Cf from vout, everything at sns and vout
 alterparam ac_exc = 1
@@ -271,16 +273,19 @@ reset
 ac lin 1 1k 1k
 let const.r_reset = abs(real(v(vout)))
 
-* ph1e opens with sns free, sensor at 3 pF: sns step
+* ph1e opens with sns free, sensor at 3 pF: sns step; then ph1 with vout free
 alterparam ac_iin = 0
-alterparam r_out = 1m
 alterparam r_sns = 1e15
 alterparam cs_inj = 3p
+alterparam ph1_end = 0
 reset
-tran 0.1n 300n
+tran 0.1n 400n
 meas tran v_before find v(sns) at=90n
-meas tran v_after find v(sns) at=290n
+meas tran v_after find v(sns) at=190n
+meas tran vout_before find v(vout) at=190n
+meas tran vout_after find v(vout) at=390n
 let const.sns_step = v_after - v_before
+let const.vout_step = vout_after - vout_before
 
 setplot const
 echo "c_b = $&c_b"
@@ -290,11 +295,12 @@ echo "c_node = $&c_node"
 echo "c_vout = $&c_vout"
 echo "r_reset = $&r_reset"
 echo "sns_step = $&sns_step"
+echo "vout_step = $&vout_step"
 .endc
 .end
 """
 
-SWITCH_FIGURES = ["c_b", "c_f", "c_t", "c_node", "c_vout", "r_reset", "sns_step"]
+SWITCH_FIGURES = ["c_b", "c_f", "c_t", "c_node", "c_vout", "r_reset", "sns_step", "vout_step"]
 
 
 def switch_block(folder, corner):
@@ -304,7 +310,8 @@ def switch_block(folder, corner):
     c_free = figures["c_node"] + CS_INJECTION + SENSOR_STRAY
     return {"cf": figures["c_f"], "cb": figures["c_b"], "ct": figures["c_t"],
             "c_sns": c_sns, "c_load": figures["c_vout"] - figures["c_f"],
-            "r_reset": figures["r_reset"], "q_inj": figures["sns_step"]*c_free}
+            "r_reset": figures["r_reset"], "q_inj": figures["sns_step"]*c_free,
+            "q_ph1": figures["vout_step"]*figures["c_vout"]}
 
 
 # ------------------------------------------------------------------------------
