@@ -1,0 +1,312 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst              khucap capacitive-sensor front end
+.. ------------------------------------------------------------------------------
+
+khucap capacitive-sensor front end
+==================================
+
+1 Description
+-------------
+
+khucap is a switched-capacitor charge amplifier on SKY130 that converts a 1 to
+5 pF capacitive sensor into 0.5 to 1.3 V for the ADC of a sensor-node SoC, at
+50 kS/s from less than 20 uA. In the reset phase the sense node ``sns`` is held at
+``vcm`` and the output at ``vrst``. At the transfer edge the sensor's drive plate
+falls by ``vexc`` while the 3 pF baseline capacitor Cb rises by ``vexc``, and the
+net charge lands on the 4 pF feedback capacitor Cf::
+
+    vout = vrst + vexc (Cs - Cb) / Cf = 0.9 V + 0.2 V/pF (Cs - 3 pF)
+
+The amplifier is a super class-AB OTA. A PMOS input pair, adaptively biased by
+two cross-coupled PMOS flipped voltage followers (FVF), drives an NMOS stage
+biased by two cross-coupled NMOS FVFs, and mirrors sum both paths into a push-pull
+output, so the output current rises far above the 15 uA quiescent current while
+the full-scale step slews. Cb, Cf and the two 1 pF test capacitors are built from
+one 1 pF MIM unit, and ten more units load ``vout`` to set the closed-loop time
+constant for noise.
+
+A self-test steps the two test capacitors through -1, 0 and +1 pF and checks the
+three levels against the tester's window with two StrongARM latches. The
+sequencer ``khucap_ctrl`` drives the pass flag and result bits, and an analog test
+mux brings ``vout``, ``sns`` and the bias lines to the ``atest`` pin.
+
+::
+
+     sensor Cs                    +-------------- Cf 4 pF ---------------+
+   exc o---||---+ sns             |                                      |
+                +-----------------+---|-\                                |
+    Cb 3 pF  ---+  (switches)         |  OTA >----------+------ vout ----+--> ADC (2 pF), load 10 pF
+    Ct_p, Ct_n -+                 +---|+/    ^ nb, pb  |
+                            vcm --+          |         +--> window: 2 x StrongARM --> cmp_hi, cmp_lo
+                                           bias <-- iref 1 uA        ^ strobe & st_en       |
+                                                                     |                      v
+                                    test mux: vout, sns, nb, pb --> atest         khucap_ctrl (logic)
+                                                                                   st_en, st_up, st_dn
+
+The blocks are listed in the following table.
+
+================  =====================  ================================================
+Block             View                   Contents
+================  =====================  ================================================
+``ota``           schematic, drawn       complementary FVF OTA, push-pull output with K = 1
+``bias``          schematic, drawn       gate lines ``nb`` and ``pb`` from the 1 uA reference
+``switches``      schematic              transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, output load
+``strongarm``     schematic              StrongARM latch with a NAND set-reset latch
+``testmux``       schematic              4:1 mux to ``atest``, T-switch on ``sns``, pull-down when off
+``window``        SPICE                  two ``strongarm``, strobe gated by ``st_en``
+``khucap``        SPICE                  top level
+``khucap_ctrl``   SystemVerilog          self-test sequencer, placed and routed on sky130hd
+================  =====================  ================================================
+
+2 Pins
+------
+
+The pins of the ``khucap`` macro are listed in the following table.
+
+================================  =========  ==============================================
+Pin                               Direction  Function
+================================  =========  ==============================================
+``vdd``, ``vss``                  supply     one domain, 1.71 to 1.89 V
+``iref``                          in         1 uA reference current into the macro
+``vcm``, ``vrst``, ``vexc``       in         virtual-ground, output-reset and excitation levels
+``exc``                           out        sensor drive plate
+``sns``                           inout      sensor sense plate, OTA inverting input
+``vout``                          out        output to the ADC
+``ph1``, ``ph1e``, ``ph2``        in         reset, early reset and transfer clocks
+``strobe``                        in         comparator clock
+``vthl``, ``vthh``                in         tester window, low and high threshold
+``st_en``, ``st_up``, ``st_dn``   in         self-test controls from ``khucap_ctrl``
+``cmp_hi``, ``cmp_lo``            out        latched decisions ``vout > vthh`` and ``vout > vthl``
+``tsel0``, ``tsel1``, ``ten``     in         test mux select and enable
+``atest``                         out        test pin: code 0 ``vout``, 1 ``sns``, 2 ``nb``, 3 ``pb``
+================================  =========  ==============================================
+
+The ports of ``khucap_ctrl`` are listed in the following table.
+
+===============  =========  =======================================================
+Port             Direction  Function
+===============  =========  =======================================================
+``clk``          in         logic clock, one period a conversion, rises with ``ph1``
+``rst_n``        in         reset, asserted asynchronously, released through two flip-flops
+``st_start``     in         self-test request, taken on its rising edge
+``cmp_hi``       in         from the window comparator
+``cmp_lo``       in         from the window comparator
+``st_en``        out        self-test mode
+``st_up``        out        drive Ct_p in the next reset
+``st_dn``        out        drive Ct_n in the next transfer
+``st_done``      out        sequence finished, result valid
+``st_pass``      out        all three codes as expected
+``st_result``    out        6 bits, {``cmp_hi``, ``cmp_lo``} of the -1, 0 and +1 pF steps
+===============  =========  =======================================================
+
+3 Operating conditions
+----------------------
+
+The front end is specified under the conditions in the following table. The
+process corners of every row are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high
+resistor and MIM values) and ff_hot (1.89 V, 85 C, low values).
+
+===========================  ==========================  ==========================================
+Parameter                    Value                       Note
+===========================  ==========================  ==========================================
+Supply                       1.71 to 1.89 V
+Temperature                  -20 to 85 C
+Sensor                       1 to 5 pF                   0.5 pF from each plate to ground
+Sample rate                  50 kS/s                     ``clk`` period 20 us
+``iref``                     1 uA                        sourced from ``vdd``
+``vcm``, ``vrst``, ``vexc``  0.6, 0.9, 0.8 V             source of 200 ohm with 10 pF at the pin
+``vthl``, ``vthh``           0.85, 0.95 V                tester window
+Clocks                       1.8 V CMOS                  100 ohm source, 2 ns edges
+ADC load on ``vout``         2 pF
+``atest`` load               20 pF with 100 Mohm         tester pin
+===========================  ==========================  ==========================================
+
+The phases of one conversion are given in the following table, with times from
+the rising edge of ``clk``. The ADC samples ``vout`` at 19.5 us. ``khucap_ctrl``
+changes its outputs on ``clk`` only, during reset, so no mode change falls inside
+a transfer.
+
+==========  =========  ==========  =====================================================
+Signal      High from  High until  Function
+==========  =========  ==========  =====================================================
+``clk``     0          10 us       logic clock
+``ph1``     0.05 us    9.6 us      reset: ``vout`` to ``vrst``, drive plates to reset levels
+``ph1e``    0.05 us    9.5 us      early reset: ``sns`` to ``vcm``, opens before ``ph1``
+``ph2``     10.0 us    19.8 us     transfer, the drive plates step on its rise
+``strobe``  18.0 us    19.0 us     comparator clock, gated by ``st_en``
+==========  =========  ==========  =====================================================
+
+4 Electrical characteristics
+----------------------------
+
+.. include:: table_intro.rst
+
+.. include:: table_khucap.rst
+
+The drawn OTA and bias are judged on their own in a second configuration, with
+DRC and LVS of both cells and the loop of the extracted pair with the transfer
+capacitors as bench elements, as given in the following table.
+
+.. include:: table_core.rst
+
+The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
+(gain error of -11% and +13%), not an amplifier error. The noise rows are an
+estimate from .noise of the transfer and reset phases and kT/C of the drive
+plates, because ngspice has no periodic noise analysis. Mismatch at the extreme
+corners and the corner crossings are recorded outside CI (section 10).
+
+5 Typical characteristics
+-------------------------
+
+The transfer and its deviation from the best-fit line are plotted below for the
+41-point sweep of the model at each corner, with the five conversions on
+transistors that the same run made (``make linearity_sweep``, recorded in the
+linearity-sweep record).
+
+.. image:: linearity_sweep.png
+
+The output and sense-node steps of the settling bench are plotted below, at each
+corner with Cs = 1 and 5 pF.
+
+.. image:: settling.png
+
+The loop gain and phase of the ``loop`` bench are plotted below, at each corner
+with Cs = 1 and 5 pF.
+
+.. image:: loop.png
+
+The noise histogram below holds 4096 conversions a corner at Cs = 5 pF and 85 C,
+drawn with a fixed seed from the model's three noise terms
+(``make noise_histogram``, recorded in the noise-histogram record).
+
+.. image:: noise_histogram.png
+
+The drawn OTA (left) and bias are shown below.
+
+.. image:: core_layout.png
+
+6 Self-test
+-----------
+
+A self-test is requested by a rising edge on ``st_start``. ``khucap_ctrl`` then
+parks the sensor and Cb at ``vss`` and runs three conversions, one a ``clk``
+period, with the test capacitors stepped as in the following table. Each level
+is a ratio of MIM units, so it holds at every corner.
+
+======  ================  =========================  ==========  =====================
+Step    Controls          Test capacitors            ``vout``    Expected {hi, lo}
+======  ================  =========================  ==========  =====================
+-1 pF   ``st_dn``         Ct_n rises in transfer     0.7 V       00
+0 pF    ``st_up``, ``st_dn``  both step              0.9 V       01
++1 pF   ``st_up``         Ct_p falls in transfer     1.1 V       11
+======  ================  =========================  ==========  =====================
+
+The comparators are strobed at 18 us of each step. ``st_done`` rises four ``clk``
+cycles after the request, with ``st_pass`` set when the six result bits equal
+``00_01_11``, and ``st_en``, ``st_up`` and ``st_dn`` return low at the same edge.
+A request during a sequence is ignored. ``rst_n`` clears every output at once. An
+asserted ``rst_n`` inside a transfer moves the drive plates and spoils that one
+conversion, and a sequence cut by reset must be requested again.
+
+Outside self-test both test plates are held at ``vss`` in both phases and the
+comparators are held reset, so ``cmp_hi`` and ``cmp_lo`` stay low.
+
+7 Production test procedure
+---------------------------
+
+The self-test parks the sensor, so a sensor that is open or shorted to its
+baseline still passes it. The tester therefore also reads one normal conversion
+on ``atest``. The procedure is as follows.
+
+1. Apply the supply, ``iref``, the levels and the clocks, assert ``rst_n`` for at
+   least one ``clk`` cycle and release it.
+2. Set ``vthl`` = 0.85 V and ``vthh`` = 0.95 V, raise ``st_start`` and wait for
+   ``st_done``, at most 64 ``clk`` cycles.
+3. Pass the part only if ``st_pass`` is 1 and ``st_result`` is ``000111``.
+4. With ``st_up`` and ``st_dn`` low (``khucap_ctrl`` leaves them low after the
+   sequence), set ``ten`` = 1 and ``tsel`` = 0, so that ``atest`` carries
+   ``vout``. Let two conversions pass, then read ``atest`` at 19.5 us of the
+   third period into the tester's 20 pF with 100 Mohm.
+5. Compare that reading with ``0.9 V + 0.2 V/pF (Cs - 3 pF)`` for the sensor or
+   fixture capacitor on the part, within the conversion window of the electrical
+   characteristics. An open sensor reads about 0.3 V (``recovery_open``).
+6. Set ``ten`` = 0. ``atest`` is then pulled low.
+
+The ``testmux_read`` row bounds the difference between ``atest`` and ``vout`` at
+the sampling instant, for every code and corner, at 1 mV.
+
+8 Model
+-------
+
+A Python model (``model/``) computes the settled output, the transfer waveform
+and the noise from parameters that block simulations give at the same corner.
+The settled output solves the charge balance on the sense node::
+
+    Cf (vout - vreset) = sum Ci dVi - q_inj + Ctot balance(vout)
+
+where ``dVi`` is the step of each drive plate, ``q_inj`` the charge injected
+into ``sns`` when ``ph1e`` opens, ``Ctot`` every capacitance on ``sns``, and
+``balance(vout)`` the OTA's input, against ``vcm``, that holds ``vout``, which
+carries its offset and finite gain. ``vreset`` is ``vrst`` plus the OTA's
+current in the reset switch. The charge that ``ph1`` injects lands on ``vout``,
+which the OTA restores before the transfer, so it leaves the settled output and is
+only reported. The transfer integrates
+``C_eff dvout/dt = Iout(Vid)`` with the OTA's static output current, scaled so
+that its small-signal slope gives the loop's time constant, so the step slews at
+the boosted current and then settles linearly. The noise adds the OTA's density
+through the closed loop, the reset switches and the OTA current sampled on the
+reset nodes, and kT/C of the drive plates.
+
+The ``model`` bench simulates, at each corner, the OTA and bias at DC (balance
+and output current against Vid), the switch network alone (Cf, Cb, Ct and the
+parasitics by AC, the reset resistance, the charge of ``ph1e``), and the loop with
+those capacitors (time constant and input noise density), and then runs five
+conversions of the whole front end on transistors. Its figures in the CI run are
+given in the following table.
+
+.. include:: table_model.rst
+
+9 Logic
+-------
+
+``khucap_ctrl`` holds 17 flip-flops. It is checked by a self-checking testbench
+around a model of the front end, whose comparator decisions follow the model's
+self-test levels, and by a reset test in Icarus. It runs through the stock
+OpenROAD flow on sky130hd with the slow and fast Liberty views and a 5% derate on
+the real 20 us clock. The figures of the logic are in the electrical
+characteristics (rows ``logic_*`` and ``flow_*``).
+
+10 Area
+-------
+
+The areas are given in the following table.
+
+=================================  ==========  =============================================
+Part                               Area (um2)  Source
+=================================  ==========  =============================================
+``ota``                            7186        drawn cell, bounding box
+``bias``                           1774        drawn cell, bounding box
+Capacitors (19 MIM units)          9400        estimate, 22.2 um units, not drawn
+``khucap_ctrl``                    938         placed standard cells with taps
+=================================  ==========  =============================================
+
+11 Limitations and items not verified
+-------------------------------------
+
+The following were not verified, or were verified only outside CI.
+
+- The switch network, the comparator, the test mux and the capacitors are not
+  drawn. They are simulated as schematics with estimated wire loads.
+- Noise is an estimate from .noise and kT/C. ngspice has no periodic noise
+  analysis and its devices are silent in transient.
+- Mismatch is run in CI at tt only. The extreme corners were run outside CI and
+  are recorded in the mismatch record.
+- The corner crossings (slow and hot, fast and cold, fast and hot at 1.71 V, and
+  the passives against the transistors) were run outside CI. ``ota_gain`` misses
+  its row at ff, 85 C and 1.71 V (58.2 dB against 60 dB) and is listed as open.
+- The logic's timing uses one set of wire parasitics at both corners, because
+  the flow's kit files hold a single extraction rule set.
+- The routed logic was not checked by a full DRC deck or by LVS outside the flow,
+  whose own LVS target fails as installed.
+- The model's settling, slew and noise figures are printed beside the transistor
+  benches but not held to them. Only the settled output is compared, within 4 mV.
