@@ -204,9 +204,13 @@ Step    Controls          Test capacitors            ``vout``    Expected {hi, l
 The comparators are strobed at 18 us of each step. ``st_done`` rises four ``clk``
 cycles after the request, with ``st_pass`` set when the six result bits equal
 ``00_01_11``, and ``st_en``, ``st_up`` and ``st_dn`` return low at the same edge.
-A request during a sequence is ignored. ``rst_n`` clears every output at once. An
-asserted ``rst_n`` inside a transfer moves the drive plates and spoils that one
-conversion, and a sequence cut by reset must be requested again.
+A request during a sequence is ignored, and a request held high runs one
+sequence, whose result then stands until the next request. ``rst_n`` clears every
+output at once. The sequencer leaves reset at the second rising edge of ``clk``
+after ``rst_n`` rises, so a request pulse that ends before the third edge is lost,
+while a request held high through reset is taken. An asserted ``rst_n`` inside a
+transfer moves the drive plates and spoils that one conversion, and a sequence cut
+by reset must be requested again.
 
 Outside self-test both test plates are held at ``vss`` in both phases and the
 comparators are held reset, so ``cmp_hi`` and ``cmp_lo`` stay low.
