@@ -79,7 +79,7 @@ The findings, their fixes and their coverage are given in the following table.
      - Reset inside a transfer spoils a conversion, and an open sensor passes self-test.
      - Cosmetic
      - Documented in the datasheet, and the tester also reads one conversion on ``atest``.
-     - The logic bench (``signoff sim`` of ``logic`` on commit d6a6a7e): with ``rst_n`` asserted at 0.7 of the transfer period of each step, every output and both comparator decisions are 0 within 1 ns, the model counts one spoiled conversion, the outputs stay at their reset values until the synchroniser releases the sequencer, and a fresh sequence passes. The datasheet (khucap capacitive-sensor front end, section 6) states the spoiled conversion. The ``atest`` reading is covered by R2-1, the open sensor's output by ``recovery`` (0.301 V at every corner).
+     - The logic bench (``signoff sim`` of ``logic`` on commit d6a6a7e): with ``rst_n`` asserted at 0.7 of the transfer period of each step, every output and both comparator decisions are 0 within 1 ns, the model counts one spoiled conversion, the outputs stay at their reset values until the synchroniser releases the sequencer, and a fresh sequence passes. The datasheet (khucap capacitive-sensor front end, section 6) states the spoiled conversion, and its section 7 gives the tester's procedure with the normal conversion read on ``atest``. The ``atest`` reading is covered by R2-1, the open sensor's output by ``recovery`` (0.301 V at every corner).
    * - R2-1
      - No bench enables the test mux, and a plain NMOS in its ``vout`` channel is nearly off at 0.9 V and ss_cold.
      - Costs a test escape

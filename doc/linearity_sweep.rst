@@ -1,0 +1,35 @@
+.. Written by model/records.py (make linearity_sweep). Do not edit.
+
+Linearity sweep of the model
+============================
+
+This record was made by ``make linearity_sweep`` on commit a8b01ab.
+The model's settled output was computed at 41 sensor values, 1 to 5 pF in 0.1 pF
+steps, at each corner, with the parameters that the model bench took from block
+simulations at that corner. INL is the largest distance from the best-fit line as
+a percentage of vexc, and gain error is the slope against 0.2 V/pF, as in the
+linearity bench. The last column is the model against the five conversions on
+transistors that the same run made.
+
+The results at each corner are given in the following table.
+
+=======  ==============  =======  ========  ========================
+Corner   Gain error (%)  INL (%)  Span (V)  Model - transistors (mV)
+=======  ==============  =======  ========  ========================
+tt       -0.195          0.0107   0.7984    0.008
+ss_cold  -11.221         0.0075   0.7102    0.006
+ff_hot   13.025          0.0188   0.9042    0.005
+=======  ==============  =======  ========  ========================
+
+The fitted parameters are given in the following table (capacitors in pF, sense-node
+parasitic in fF, Gm in uS, injected charge in fC, OTA input noise in nV/rtHz).
+
+=======  =====  =====  =====  =========  =====  ===  =======  ======  =====
+Corner   Cf     Cb     Ct     Parasitic  C out  Gm   Gm loop  q inj   Noise
+=======  =====  =====  =====  =========  =====  ===  =======  ======  =====
+tt       4.000  3.000  1.000  97         12.31  315  372      -0.437  25.6
+ss_cold  4.498  3.373  1.124  98         13.56  357  426      -0.367  22.1
+ff_hot   3.530  2.647  0.882  96         11.14  245  280      -0.511  30.1
+=======  =====  =====  =====  =========  =====  ===  =======  ======  =====
+
+.. image:: linearity_sweep.png
