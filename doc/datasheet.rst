@@ -139,7 +139,15 @@ Signal      High from  High until  Function
 4 Electrical characteristics
 ----------------------------
 
-.. include:: table_intro.rst
+The electrical characteristics are given in the following table. Every figure
+comes from the CI run on a clean clone of commit c6d414f, in which ``signoff run``
+ended SIGNOFF PASS on both configurations. Each corner column holds the worst
+figure at that corner over the row's sensor values. The source column says whether
+a figure comes from the extracted OTA and bias alone, from the extracted core
+within the schematic front end (switch network, comparator and test mux with
+estimated wire loads), from the model, or from the logic. A stretch row gates
+nothing, and the logic and flow rows have no process corner. Mismatch rows use
+fixed-seed samples at tt.
 
 .. include:: table_khucap.rst
 
@@ -160,28 +168,32 @@ corners and the corner crossings are recorded outside CI (section 10).
 
 The transfer and its deviation from the best-fit line are plotted below for the
 41-point sweep of the model at each corner, with the five conversions on
-transistors that the same run made (``make linearity_sweep``, recorded in the
-linearity-sweep record).
+transistors that the same run made (``make linearity_sweep`` on commit a8b01ab,
+recorded in the linearity-sweep record). The model's INL is 0.011%, 0.008% and
+0.019% of vexc at tt, ss_cold and ff_hot.
 
 .. image:: linearity_sweep.png
 
 The output and sense-node steps of the settling bench are plotted below, at each
-corner with Cs = 1 and 5 pF.
+corner with Cs = 1 and 5 pF (CI run of commit c6d414f).
 
 .. image:: settling.png
 
 The loop gain and phase of the ``loop`` bench are plotted below, at each corner
-with Cs = 1 and 5 pF.
+with Cs = 1 and 5 pF (CI run of commit c6d414f).
 
 .. image:: loop.png
 
 The noise histogram below holds 4096 conversions a corner at Cs = 5 pF and 85 C,
-drawn with a fixed seed from the model's three noise terms
-(``make noise_histogram``, recorded in the noise-histogram record).
+drawn with a fixed seed from the model's three noise terms (``make
+noise_histogram`` on commit a8b01ab, recorded in the noise-histogram record). Its
+rms is 0.77, 0.82 and 0.72 fF at tt, ss_cold and ff_hot, against the 1 fF noise
+row.
 
 .. image:: noise_histogram.png
 
-The drawn OTA (left) and bias are shown below.
+The drawn OTA (left) and bias are shown below (``make layout-png`` on commit
+a62b0e0, and the layout script has not changed since).
 
 .. image:: core_layout.png
 
@@ -193,13 +205,13 @@ parks the sensor and Cb at ``vss`` and runs three conversions, one a ``clk``
 period, with the test capacitors stepped as in the following table. Each level
 is a ratio of MIM units, so it holds at every corner.
 
-======  ================  =========================  ==========  =====================
-Step    Controls          Test capacitors            ``vout``    Expected {hi, lo}
-======  ================  =========================  ==========  =====================
--1 pF   ``st_dn``         Ct_n rises in transfer     0.7 V       00
-0 pF    ``st_up``, ``st_dn``  both step              0.9 V       01
-+1 pF   ``st_up``         Ct_p falls in transfer     1.1 V       11
-======  ================  =========================  ==========  =====================
+======  ========================  =========================  ==========  =================
+Step    Controls                  Test capacitors            ``vout``    Expected {hi, lo}
+======  ========================  =========================  ==========  =================
+-1 pF   ``st_dn``                 Ct_n rises in transfer     0.7 V       00
+0 pF    ``st_up``, ``st_dn``      both step                  0.9 V       01
++1 pF   ``st_up``                 Ct_p falls in transfer     1.1 V       11
+======  ========================  =========================  ==========  =================
 
 The comparators are strobed at 18 us of each step. ``st_done`` rises four ``clk``
 cycles after the request, with ``st_pass`` set when the six result bits equal
@@ -273,11 +285,15 @@ given in the following table.
 9 Logic
 -------
 
-``khucap_ctrl`` holds 17 flip-flops. It is checked by a self-checking testbench
+``khucap_ctrl`` holds 18 flip-flops. It is checked by a self-checking testbench
 around a model of the front end, whose comparator decisions follow the model's
-self-test levels, and by a reset test in Icarus. It runs through the stock
-OpenROAD flow on sky130hd with the slow and fast Liberty views and a 5% derate on
-the real 20 us clock. The figures of the logic are in the electrical
+self-test levels, and by a reset test in Icarus that fails on any unknown output.
+The testbench covers a passing sequence, every wrong code at each step, the two
+thresholds exchanged, ``st_start`` held high or raised again during a sequence,
+and ``rst_n`` asserted inside each transfer. The logic runs through the stock
+OpenROAD flow on sky130hd, routed on the real 20 us clock with a 5% derate and
+timed one Liberty view at a time (ss_100C_1v60 and ss_n40C_1v60 for the slow
+corner, ff_n40C_1v95 for the fast one). Its figures are in the electrical
 characteristics (rows ``logic_*`` and ``flow_*``).
 
 10 Area
@@ -291,7 +307,7 @@ Part                               Area (um2)  Source
 ``ota``                            7186        drawn cell, bounding box
 ``bias``                           1774        drawn cell, bounding box
 Capacitors (19 MIM units)          9400        estimate, 22.2 um units, not drawn
-``khucap_ctrl``                    938         placed standard cells with taps
+``khucap_ctrl``                    980         placed standard cells with taps
 =================================  ==========  =============================================
 
 11 Limitations and items not verified

@@ -208,7 +208,7 @@ lowers the g3 pole further) or more load (the rising slew at ss_cold is at 3.1
 V/us).
 
 13 Sense node jumped the wrong way at the transfer edge
---------------------------------------------------------
+-------------------------------------------------------
 
 At the ``ph2`` edge the Cb plate rose before the sensor plate fell, so with
 Cs = 5 pF at ss_cold ``sns`` first rose by 99 mV and ``vout`` by 66 mV before the
@@ -270,7 +270,7 @@ was not examined. The bench now makes one decision a conversion on the fixture's
 1 us is not covered by any bench.
 
 17 OTA gain at the hot low-supply crossing
------------------------------------------
+------------------------------------------
 
 The ota_gain row (60 dB or more over ``vout`` 0.45 to 1.45 V) is missed at one of
 the five crossings: 58.21 dB with ff devices at 85 C and 1.71 V (``ota_dc`` bench,
@@ -284,7 +284,7 @@ hold at that crossing (nonlinearity 0.027% against 0.1%), and the OTA was not
 changed for it. The miss stands in the pending list.
 
 18 Floating test plates drifted at ff_hot
-----------------------------------------
+-----------------------------------------
 
 With both switches of each test plate open outside self-test, the mode_change row
 was missed at ff_hot. The first normal conversion after the self-test sequence lay

@@ -1,0 +1,41 @@
+.. Written by benches/results_table.py from /tmp/ci/build/signoff/core/report.json. Do not edit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst
+     - Status
+     - Source
+   * - phase_margin
+     - at least 55
+     - deg
+     - 77.87
+     - 77.05
+     - 80.26
+     - 77.05
+     - met
+     - extracted core
+   * - ota_area
+     - reported
+     - um2
+     - 
+     - 
+     - 
+     - 7186 (drawn cell)
+     - reported
+     - extracted core
+   * - bias_area
+     - reported
+     - um2
+     - 
+     - 
+     - 
+     - 1774 (drawn cell)
+     - reported
+     - extracted core

@@ -19,6 +19,12 @@ still slew the full-scale step at 3 V/us or more. A self-test steps two 1 pF tes
 StrongARM latches and reports a pass flag, and an analog test mux brings internal
 nodes to a pin.
 
+A Python model (`model/`), fitted at each corner to simulations of the blocks,
+follows the transistors within 0.01 mV on the settled output and carries the longer
+records. The self-test sequencer `khucap_ctrl` is checked by a testbench around
+that model and routed by the stock OpenROAD flow on sky130hd. The datasheet is
+`doc/datasheet.rst`.
+
 ## 1 Block diagram
 
 The front end is made of five transistor-level leaf cells, the window comparator
@@ -72,17 +78,18 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
-come from `make test` on commit 57ab824, which ran `signoff run` on both
-configurations. The CI runs on clean clones of commits 3ccad99 and 48fddde wrote
-the same values. The tables are written by `benches/results_table.py` from the first
-run's `report.json` and `values.csv`. In every run of `khucap.toml` the OTA and bias
-are the extracted netlists of their drawn layouts (`layout/core.tcl`), and the
-switch network, comparator and test mux are schematics with estimated wire loads.
-The netlist column says `schematic` for such a mix, `configured` where the bench
-holds only the extracted cells (`ota_dc`), and `layout` in the core configuration.
-A pending row is listed in `signoff/pending` with its reason, a stretch row gates
-nothing, and a blank cell is a corner that the row does not cover or a part that is
-not built yet. Mismatch rows use 10 or 20 fixed-seed samples at tt.
+come from the CI run on a clean clone of commit c6d414f (`.ci/run`, exit 0 in
+697 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
+tables are written by `benches/results_table.py` from that run's `report.json` and
+`values.csv`. In every run of `khucap.toml` the OTA and bias are the extracted
+netlists of their drawn layouts (`layout/core.tcl`), and the switch network,
+comparator and test mux are schematics with estimated wire loads. The netlist
+column says `schematic` for such a mix (the `model` bench too, whose block
+simulations and check conversions use the same cells), `configured` where the
+bench holds only the extracted cells (`ota_dc`) or no cell (`logic`, `flow`), and
+`layout` in the core configuration. A stretch row gates nothing, and a blank cell
+is a corner that the row does not cover. Mismatch rows use 10 or 20 fixed-seed
+samples at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
@@ -99,18 +106,18 @@ not built yet. Mismatch rows use 10 or 20 fixed-seed samples at tt.
 | conversion_tt | at most 16 | mV | 1.264 |  |  | 1.264 | met | schematic | linearity |
 | conversion | 0.64 to 0.96 | V | 0.7984 | 0.7102 | 0.9042 | 0.9042 | met | schematic | linearity |
 | startup | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | startup |
-| model_agreement | at most 4 | mV |  |  |  |  | pending |  | model |
-| logic_bench | at most 0 | count |  |  |  |  | pending |  | logic |
-| logic_reset | at most 0 | count |  |  |  |  | pending |  | logic |
-| flow_violations | at most 0 | count |  |  |  |  | pending |  | flow |
-| flow_setup_slow | at least 0 | ns |  |  |  |  | pending |  | flow |
-| flow_hold_slow | at least 0 | ns |  |  |  |  | pending |  | flow |
-| flow_setup_fast | at least 0 | ns |  |  |  |  | pending |  | flow |
-| flow_hold_fast | at least 0 | ns |  |  |  |  | pending |  | flow |
+| model_agreement | at most 4 | mV | 0.007667 | 0.005847 | 0.004857 | 0.007667 | met | schematic | model |
+| logic_bench | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
+| logic_reset | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
+| flow_violations | at most 0 | count | 0 |  |  | 0 | met | configured | flow |
+| flow_setup_slow | at least 0 | ns | 5.024 |  |  | 5.024 | met | configured | flow |
+| flow_hold_slow | at least 0 | ns | 0.6411 |  |  | 0.6411 | met | configured | flow |
+| flow_setup_fast | at least 0 | ns | 4.987 |  |  | 4.987 | met | configured | flow |
+| flow_hold_fast | at least 0 | ns | 0.1626 |  |  | 0.1626 | met | configured | flow |
 | gain_error_corners | reported | % | -0.1959 | -11.22 | 13.02 | 13.02 | reported | schematic | linearity |
 | offset | reported | mV | -0.3548 | -66.6 | 79.19 | 79.19 | reported | schematic | offset |
 | offset_mismatch | reported | mV |  |  |  | -17.22 (3sigma, 20 samples at tt) | reported | schematic | offset |
-| logic_area | reported | um2 |  |  |  |  | reported |  | flow |
+| logic_area | reported | um2 | 979.7 |  |  | 979.7 | reported | configured | flow |
 | ota_current_stretch | at most 6 | uA | 14.75 |  |  | 14.75 | stretch, missed | configured | ota_dc |
 | noise_stretch | at most 0.7 | fF rms | 0.7357 | 0.7777 | 0.6907 | 0.7777 | stretch, missed | schematic | noise |
 | testmux_read | at most 1.0 | mV | 0.0674 | 0.1658 | 0.0492 | 0.1658 | met | schematic | testmux |
@@ -128,6 +135,7 @@ not built yet. Mismatch rows use 10 or 20 fixed-seed samples at tt.
 | recovery_over | reported | V | 1.498 | 1.366 | 1.657 | 1.657 | reported | schematic | recovery |
 | comparator_offset_hi | reported | mV | 0.5011 | 0.501 | 1.502 | 1.502 | reported | schematic | comparator |
 | comparator_offset_lo | reported | mV | 0.5003 | 0.5012 | 0.5007 | 0.5012 | reported | schematic | comparator |
+| model_gm | at least 200 | uS | 315.1 | 356.6 | 245.3 | 245.3 | met | schematic | model |
 
 The drawn core is judged on its own in `signoff/core.toml`, with DRC and LVS of
 both cells (both clean in that run) and the loop of the extracted pair with the
@@ -141,10 +149,15 @@ transfer capacitors as bench elements.
 
 The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
 (-11% and +13% gain error), not an amplifier error. The noise row is an estimate
-from .noise and kT/C, as the specification asks. Mismatch at the extreme corners
-and the corner crossings are recorded outside CI, in `doc/mismatch.rst` and
-`doc/crossings.rst`. The transfer curve at typical is shown in
-`doc/transfer_tt.png`.
+from .noise and kT/C, as the specification asks. The logic rows come from the
+testbench and the reset test in Icarus, and the flow rows from the stock OpenROAD
+flow, timed at the slow and fast Liberty views. Mismatch at the extreme corners,
+the corner crossings, the model's 41-point sweep and its noise histogram are
+recorded outside CI, in `doc/mismatch.rst`, `doc/crossings.rst`,
+`doc/linearity_sweep.rst` and `doc/noise_histogram.rst`. One row misses at a
+crossing: `ota_gain` gives 58.2 dB at ff, 85 C and 1.71 V, and it stays in
+`signoff/pending`. The datasheet, `doc/datasheet.rst`, gathers the figures, the
+curves and the tester's procedure.
 
 ## 3 Use
 
@@ -199,7 +212,8 @@ Longer runs are kept out of CI and record their results in `doc/`.
 
 ## 5 Continuous integration
 
-`.ci/run` installs its system packages, builds the Python environment, and calls
-`make test` with a home folder of its own. On 8 cores a clean clone of commit
-48fddde took 794 s, against a budget of 30 minutes. Both configurations ended as in the results above: SIGNOFF PASS
-for `core` and SIGNOFF OPEN for `khucap`, with only the pending rows failing.
+`.ci/run` installs its system packages, checks the machine's tools, builds the
+Python environment, and calls `make test` with a home folder of its own. On 8 cores
+a clean clone of commit c6d414f took 697 s, against a budget of 30 minutes, and
+both configurations ended SIGNOFF PASS. `signoff/pending` then held the datasheet,
+written from that run, and the `ota_gain` miss at a corner crossing.
