@@ -283,6 +283,15 @@ resized OTA keeps 60.2 and 60.7 dB at the other two. The conversion rows still
 hold at that crossing (nonlinearity 0.027% against 0.1%), and the OTA was not
 changed for it. The miss stands in the pending list.
 
+The gain falls from 62.5 dB at 0.9 V to 60.3 dB at 1.35 V and 58.2 dB at 1.45 V
+there. A second attempt resized the four pull-up devices (P1, P2, Pm, Mu1) of the
+schematic and ran ``ota_dc`` at the crossing (``signoff sim --schematic`` on commit
+535b68f, where the schematic gives 58.33 dB against 58.21 dB extracted). Sizes of
+24/1.5, 24/2.25, 32/2 and 32/3 um gave 58.67, 59.48, 59.55 and 60.09 dB. Only 32/3
+passes, by 0.09 dB on the schematic, and it puts four times the gate area on
+``s1`` and ``s2``, whose poles already set the phase margin, and on the node that
+drives the rising slew at ss_cold. It was not taken, and the sizes stay as drawn.
+
 18 Floating test plates drifted at ff_hot
 -----------------------------------------
 
