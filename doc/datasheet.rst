@@ -161,7 +161,7 @@ The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
 (gain error of -11% and +13%), not an amplifier error. The noise rows are an
 estimate from .noise of the transfer and reset phases and kT/C of the drive
 plates, because ngspice has no periodic noise analysis. Mismatch at the extreme
-corners and the corner crossings are recorded outside CI (section 10).
+corners and the corner crossings are recorded outside CI (section 11).
 
 5 Typical characteristics
 -------------------------
@@ -230,8 +230,7 @@ comparators are held reset, so ``cmp_hi`` and ``cmp_lo`` stay low.
 7 Production test procedure
 ---------------------------
 
-The self-test parks the sensor, so a sensor that is open or shorted to its
-baseline still passes it. The tester therefore also reads one normal conversion
+The self-test parks the sensor, so a part whose sensor is open still passes it. The tester therefore also reads one normal conversion
 on ``atest``. The procedure is as follows.
 
 1. Apply the supply, ``iref``, the levels and the clocks, assert ``rst_n`` for at
@@ -244,8 +243,10 @@ on ``atest``. The procedure is as follows.
    ``vout``. Let two conversions pass, then read ``atest`` at 19.5 us of the
    third period into the tester's 20 pF with 100 Mohm.
 5. Compare that reading with ``0.9 V + 0.2 V/pF (Cs - 3 pF)`` for the sensor or
-   fixture capacitor on the part, within the conversion window of the electrical
-   characteristics. An open sensor reads about 0.3 V (``recovery_open``).
+   fixture capacitor on the part. The window must allow for the on-chip
+   capacitors, which spread against the fixed external one: with 3 pF the
+   corners gave 0.833 to 0.979 V (``offset`` row). An open sensor reads about
+   0.3 V (``recovery_open``), far outside it.
 6. Set ``ten`` = 0. ``atest`` is then pulled low.
 
 The ``testmux_read`` row bounds the difference between ``atest`` and ``vout`` at
