@@ -327,7 +327,12 @@ The following were not verified, or were verified only outside CI.
   its row at ff, 85 C and 1.71 V (58.2 dB against 60 dB) and is listed as open.
 - The logic's timing uses one set of wire parasitics at both corners, because
   the flow's kit files hold a single extraction rule set.
-- The routed logic was not checked by a full DRC deck or by LVS outside the flow,
-  whose own LVS target fails as installed.
+- The routed logic is not checked for DRC or LVS in CI beyond the router's own
+  check and the antenna check, and the flow's LVS target fails as installed. Run
+  by hand on the GDS of the CI run of commit c6d414f, the kit's KLayout deck
+  (sky130A_mr, front end and back end) found no violation, while Magic's full
+  DRC style flagged 30 licon.8a errors among the flip-flop rows. Magic flags the
+  same kind in a lone ``dfrtp_1`` cell of the library, and the errors were not
+  traced further. LVS of the logic was not run.
 - The model's settling, slew and noise figures are printed beside the transistor
   benches but not held to them. Only the settled output is compared, within 4 mV.
