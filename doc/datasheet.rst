@@ -331,8 +331,9 @@ The following were not verified, or were verified only outside CI.
   check and the antenna check, and the flow's LVS target fails as installed. Run
   by hand on the GDS of the CI run of commit c6d414f, the kit's KLayout deck
   (sky130A_mr, front end and back end) found no violation, while Magic's full
-  DRC style flagged 30 licon.8a errors (poly overlap of a poly contact) along one
-  cell row. The two decks disagree there, and the errors were not traced further.
+  DRC style flagged 30 licon.8a errors (poly overlap of a poly contact), spread
+  over nine of the cell rows. The two decks disagree there, and the errors were not
+  traced further.
   LVS of the logic was not run.
 - The model's settling, slew and noise figures are printed beside the transistor
   benches but not held to them. Only the settled output is compared, within 4 mV.
