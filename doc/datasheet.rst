@@ -328,12 +328,10 @@ The following were not verified, or were verified only outside CI.
 - The logic's timing uses one set of wire parasitics at both corners, because
   the flow's kit files hold a single extraction rule set.
 - The routed logic is not checked for DRC or LVS in CI beyond the router's own
-  check and the antenna check, and the flow's LVS target fails as installed. Run
-  by hand on the GDS of the CI run of commit c6d414f, the kit's KLayout deck
-  (sky130A_mr, front end and back end) found no violation, while Magic's full
-  DRC style flagged 30 licon.8a errors (poly overlap of a poly contact), spread
-  over nine of the cell rows. The two decks disagree there, and the errors were not
-  traced further.
-  LVS of the logic was not run.
+  check and the antenna check, and the flow's LVS target fails as installed.
+  Magic's full DRC style and the kit's KLayout deck (sky130A_mr, front end and
+  back end), run by hand on the GDS of ``make flow``, found no violation. The
+  library's clkdlybuf4s15 delay cells, in which Magic flags licon.8a, are kept out
+  of the flow. LVS of the logic was not run.
 - The model's settling, slew and noise figures are printed beside the transistor
   benches but not held to them. Only the settled output is compared, within 4 mV.

@@ -369,3 +369,16 @@ The ports and the timing of a pulsed request are unchanged. With the change,
 tt gave 0 mV with the sequence as planned (``signoff sim``, run on the change
 before it was committed as d6a6a7e). The logic bench gives no failure on commit
 d6a6a7e.
+
+22 Magic DRC errors in the routed logic
+---------------------------------------
+
+Magic's full DRC style flagged 30 licon.8a errors (poly overlap of a poly contact)
+in the GDS that the flow routed in the CI run of commit c6d414f, while the kit's
+KLayout deck (sky130A_mr, front end and back end) found none. Both were run by
+hand. Every error lay in one of the fifteen clkdlybuf4s15_1 delay cells that hold
+repair had placed, two a cell, and Magic flags the same two in a lone
+clkdlybuf4s15_1 read from that GDS. The flow now lists the clkdlybuf4s15 cells
+as cells not to use, and hold repair takes clkdlybuf4s25_1 instead. ``make flow``
+then gave no violation, all slacks positive (setup 4.88 ns and hold 0.64 ns slow,
+setup 4.94 ns and hold 0.16 ns fast) and 980 um2, and both DRC decks found no error.

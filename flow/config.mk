@@ -28,3 +28,8 @@ export CORE_UTILIZATION  = 30
 export PLACE_DENSITY     = 0.55
 export TNS_END_PERCENT   = 100
 export HOLD_SLACK_MARGIN = 0.10
+
+# Magic's full DRC flags licon.8a inside the library's clkdlybuf4s15 cells (two
+# in a lone clkdlybuf4s15_1, where the kit's KLayout deck finds none), so hold
+# repair is left to the other delay cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
