@@ -140,7 +140,7 @@ Signal      High from  High until  Function
 ----------------------------
 
 The electrical characteristics are given in the following table. Every figure
-comes from the CI run on a clean clone of commit c6d414f, in which ``signoff run``
+comes from the CI run on a clean clone of commit 1fb1050, in which ``signoff run``
 ended SIGNOFF PASS on both configurations. Each corner column holds the worst
 figure at that corner over the row's sensor values. The source column says whether
 a figure comes from the extracted OTA and bias alone, from the extracted core
@@ -175,12 +175,12 @@ recorded in the linearity-sweep record). The model's INL is 0.011%, 0.008% and
 .. image:: linearity_sweep.png
 
 The output and sense-node steps of the settling bench are plotted below, at each
-corner with Cs = 1 and 5 pF (CI run of commit c6d414f).
+corner with Cs = 1 and 5 pF (CI run of commit 1fb1050).
 
 .. image:: settling.png
 
 The loop gain and phase of the ``loop`` bench are plotted below, at each corner
-with Cs = 1 and 5 pF (CI run of commit c6d414f).
+with Cs = 1 and 5 pF (CI run of commit 1fb1050).
 
 .. image:: loop.png
 

@@ -168,37 +168,37 @@
    * - flow_setup_slow
      - at least 0
      - ns
-     - 5.024
+     - 4.878
      - 
      - 
-     - 5.024
+     - 4.878
      - met
      - routed logic
    * - flow_hold_slow
      - at least 0
      - ns
-     - 0.6411
+     - 0.6394
      - 
      - 
-     - 0.6411
+     - 0.6394
      - met
      - routed logic
    * - flow_setup_fast
      - at least 0
      - ns
-     - 4.987
+     - 4.937
      - 
      - 
-     - 4.987
+     - 4.937
      - met
      - routed logic
    * - flow_hold_fast
      - at least 0
      - ns
-     - 0.1626
+     - 0.1619
      - 
      - 
-     - 0.1626
+     - 0.1619
      - met
      - routed logic
    * - gain_error_corners

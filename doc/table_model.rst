@@ -1,4 +1,4 @@
-.. Written by model/__main__.py from the model bench of the CI run of commit c6d414f. Do not edit.
+.. Written by model/__main__.py from the model bench of the CI run of commit 1fb1050. Do not edit.
 
 ===============================================================  =======  ========  ========  ========
 Figure                                                           Unit     tt        ss_cold   ff_hot

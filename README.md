@@ -78,8 +78,8 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
-come from the CI run on a clean clone of commit c6d414f (`.ci/run`, exit 0 in
-697 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
+come from the CI run on a clean clone of commit 1fb1050 (`.ci/run`, exit 0 in
+721 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
 tables are written by `benches/results_table.py` from that run's `report.json` and
 `values.csv`. In every run of `khucap.toml` the OTA and bias are the extracted
 netlists of their drawn layouts (`layout/core.tcl`), and the switch network,
@@ -110,10 +110,10 @@ samples at tt.
 | logic_bench | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | logic_reset | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | flow_violations | at most 0 | count | 0 |  |  | 0 | met | configured | flow |
-| flow_setup_slow | at least 0 | ns | 5.024 |  |  | 5.024 | met | configured | flow |
-| flow_hold_slow | at least 0 | ns | 0.6411 |  |  | 0.6411 | met | configured | flow |
-| flow_setup_fast | at least 0 | ns | 4.987 |  |  | 4.987 | met | configured | flow |
-| flow_hold_fast | at least 0 | ns | 0.1626 |  |  | 0.1626 | met | configured | flow |
+| flow_setup_slow | at least 0 | ns | 4.878 |  |  | 4.878 | met | configured | flow |
+| flow_hold_slow | at least 0 | ns | 0.6394 |  |  | 0.6394 | met | configured | flow |
+| flow_setup_fast | at least 0 | ns | 4.937 |  |  | 4.937 | met | configured | flow |
+| flow_hold_fast | at least 0 | ns | 0.1619 |  |  | 0.1619 | met | configured | flow |
 | gain_error_corners | reported | % | -0.1959 | -11.22 | 13.02 | 13.02 | reported | schematic | linearity |
 | offset | reported | mV | -0.3548 | -66.6 | 79.19 | 79.19 | reported | schematic | offset |
 | offset_mismatch | reported | mV |  |  |  | -17.22 (3sigma, 20 samples at tt) | reported | schematic | offset |
@@ -214,6 +214,5 @@ Longer runs are kept out of CI and record their results in `doc/`.
 
 `.ci/run` installs its system packages, checks the machine's tools, builds the
 Python environment, and calls `make test` with a home folder of its own. On 8 cores
-a clean clone of commit c6d414f took 697 s, against a budget of 30 minutes, and
-both configurations ended SIGNOFF PASS. `signoff/pending` then held the datasheet,
-written from that run, and the `ota_gain` miss at a corner crossing.
+a clean clone of commit 1fb1050 took 721 s, against a budget of 30 minutes, and
+both configurations ended SIGNOFF PASS. `signoff/pending` then held only the `ota_gain` miss at a corner crossing.
