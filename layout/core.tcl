@@ -46,18 +46,18 @@ set devices {
     M6    nfet_01v8_lvt      4     0.5   2   s2    g4    ya
     M7    nfet_01v8          2     1     1   s1    g3    r7
     M8    nfet_01v8          2     1     1   s2    g4    r8
-    P1    pfet_01v8          16    1.5   2   s1    s1    vdd
-    P2    pfet_01v8          16    1.5   2   s2    s2    vdd
+    P1    pfet_01v8          32    3     2   s1    s1    vdd
+    P2    pfet_01v8          32    3     2   s2    s2    vdd
     R7_1  res_high_po_0p35   0.35  50    2   r7    r7_1  vss
     R7_2  res_high_po_0p35   0.35  50    2   r7_1  r7_2  vss
     R7_3  res_high_po_0p35   0.35  50    2   r7_2  vss   vss
     R8_1  res_high_po_0p35   0.35  50    2   r8    r8_1  vss
     R8_2  res_high_po_0p35   0.35  50    2   r8_1  r8_2  vss
     R8_3  res_high_po_0p35   0.35  50    2   r8_2  vss   vss
-    Pm    pfet_01v8          16    1.5   2   nd    s1    vdd
-    Nd    nfet_01v8          6     3     2   nd    nd    vss
-    Mu1   pfet_01v8          16    1.5   2   out   s2    vdd
-    Md1   nfet_01v8          6     3     2   out   nd    vss
+    Pm    pfet_01v8          32    3     2   nd    s1    vdd
+    Nd    nfet_01v8          8     4     2   nd    nd    vss
+    Mu1   pfet_01v8          32    3     2   out   s2    vdd
+    Md1   nfet_01v8          8     4     2   out   nd    vss
     Mnb1  nfet_01v8          2     4     1   iref  iref  rnb
     Mnb2  nfet_01v8          2     4     1   iref  iref  rnb
     Mn1   nfet_01v8          2     4     1   pb    iref  rn

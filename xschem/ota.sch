@@ -52,8 +52,8 @@ T {matched to M20} 1830 -710 0 0 0.2 0.2 {}
 T {matched to M19} 1830 -510 0 0 0.2 0.2 {}
 T {1:1 mirror of M3} 1830 -310 0 0 0.2 0.2 {}
 T {1:1 mirror of M4} 1830 -110 0 0 0.2 0.2 {}
-T {summing load, L 2 for output resistance} 1830 90 0 0 0.2 0.2 {}
-T {summing load, L 2 for output resistance} 1830 290 0 0 0.2 0.2 {}
+T {summing load, L 3 for output resistance} 1830 90 0 0 0.2 0.2 {}
+T {summing load, L 3 for output resistance} 1830 290 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 1 of 3} 1830 490 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 2 of 3} 1830 690 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 3 of 3} 1830 890 0 0 0.2 0.2 {}
@@ -337,7 +337,7 @@ N 1640 -70 1640 -40 {}
 C {lab_pin.sym} 1640 -40 0 1 {name=l131 lab=r8}
 N 1640 -100 1770 -100 {}
 C {lab_pin.sym} 1770 -100 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 100 0 0 {name=P1 W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 100 0 0 {name=P1 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1600 100 0 0 {name=l133 lab=s1}
 N 1640 70 1640 40 {}
 C {lab_pin.sym} 1640 40 0 1 {name=l134 lab=vdd}
@@ -345,7 +345,7 @@ N 1640 130 1640 160 {}
 C {lab_pin.sym} 1640 160 0 1 {name=l135 lab=s1}
 N 1640 100 1770 100 {}
 C {lab_pin.sym} 1770 100 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=P2 W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=P2 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1600 300 0 0 {name=l137 lab=s2}
 N 1640 270 1640 240 {}
 C {lab_pin.sym} 1640 240 0 1 {name=l138 lab=vdd}
@@ -389,7 +389,7 @@ C {lab_pin.sym} 1620 1440 0 1 {name=l156 lab=r8_2}
 N 1620 1530 1620 1560 {}
 C {lab_pin.sym} 1620 1560 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 1600 1500 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2260 -700 0 0 {name=Pm W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -700 0 0 {name=Pm W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2240 -700 0 0 {name=l159 lab=s1}
 N 2280 -730 2280 -760 {}
 C {lab_pin.sym} 2280 -760 0 1 {name=l160 lab=vdd}
@@ -397,7 +397,7 @@ N 2280 -670 2280 -640 {}
 C {lab_pin.sym} 2280 -640 0 1 {name=l161 lab=nd}
 N 2280 -700 2410 -700 {}
 C {lab_pin.sym} 2410 -700 0 1 {name=l162 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -500 0 0 {name=Nd W=6 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -500 0 0 {name=Nd W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2240 -500 0 0 {name=l163 lab=nd}
 N 2280 -530 2280 -560 {}
 C {lab_pin.sym} 2280 -560 0 1 {name=l164 lab=nd}
@@ -405,7 +405,7 @@ N 2280 -470 2280 -440 {}
 C {lab_pin.sym} 2280 -440 0 1 {name=l165 lab=vss}
 N 2280 -500 2410 -500 {}
 C {lab_pin.sym} 2410 -500 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2260 -300 0 0 {name=Mu1 W=16 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 -300 0 0 {name=Mu1 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2240 -300 0 0 {name=l167 lab=s2}
 N 2280 -330 2280 -360 {}
 C {lab_pin.sym} 2280 -360 0 1 {name=l168 lab=vdd}
@@ -413,7 +413,7 @@ N 2280 -270 2280 -240 {}
 C {lab_pin.sym} 2280 -240 0 1 {name=l169 lab=out}
 N 2280 -300 2410 -300 {}
 C {lab_pin.sym} 2410 -300 0 1 {name=l170 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -100 0 0 {name=Md1 W=6 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -100 0 0 {name=Md1 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2240 -100 0 0 {name=l171 lab=nd}
 N 2280 -130 2280 -160 {}
 C {lab_pin.sym} 2280 -160 0 1 {name=l172 lab=out}

@@ -27,8 +27,8 @@ DIODE     = (2,    1)       # M3 M4 M7 M8
 FOLLOWER  = (4,    0.5)     # M19 M20 M5 M6
 SHUNT_N   = (2,    1)       # Mta Mtb
 SOURCE    = (2,    4)       # PMOS sources on pb
-PULL_UP   = (16,   1.5)     # P1 P2 Pm Mu1, wide for the rising slew
-PULL_DOWN = (6,    3)       # Nd Md1, L 3 for 60 dB, not degenerated
+PULL_UP   = (32,   3)       # P1 P2 Pm Mu1, wide for the rising slew, L 3 for gain at 1.45 V and 1.71 V
+PULL_DOWN = (8,    4)       # Nd Md1, L 4 for 60 dB, not degenerated
 RUNIT     = (0.35, 50)      # res_high_po unit, about 51 kohm at tt
 
 SINK_UNITS = 3              # units in each FVF sink, Itp = 1.5 iref
@@ -100,8 +100,8 @@ OTA_SECTIONS = [
         ("M6",  NMOS_LVT, FOLLOWER,  "s2",  "g4",  "ya",  "vss", "matched to M19"),
         ("M7",  NMOS,     DIODE,     "s1",  "g3",  "r7",  "vss", "1:1 mirror of M3"),
         ("M8",  NMOS,     DIODE,     "s2",  "g4",  "r8",  "vss", "1:1 mirror of M4"),
-        ("P1",  PMOS,     PULL_UP,   "s1",  "s1",  "vdd", "vdd", "summing load, L 2 for output resistance"),
-        ("P2",  PMOS,     PULL_UP,   "s2",  "s2",  "vdd", "vdd", "summing load, L 2 for output resistance"),
+        ("P1",  PMOS,     PULL_UP,   "s1",  "s1",  "vdd", "vdd", "summing load, L 3 for output resistance"),
+        ("P2",  PMOS,     PULL_UP,   "s2",  "s2",  "vdd", "vdd", "summing load, L 3 for output resistance"),
     ] + chain("R7", "r7", DIODE_RES, "M7 degeneration, as M3")
       + chain("R8", "r8", DIODE_RES, "M8 degeneration, as M4")),
     ("push-pull output, K = 1", [
