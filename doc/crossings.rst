@@ -13,9 +13,9 @@ and each block's shortest bench is run once at each of them.
 1 Run
 -----
 
-The figures were made by ``make crossings`` on commit 67395fd, which ran
+The figures were made by ``make crossings`` on commit 741532e, which ran
 ``signoff sim build/crossings.toml ota_dc loop settling linearity comparator testmux power --corner
-ss_hot,ff_cold,ff_hot_low_vdd,ss_low_rc,ff_high_rc --samples 0`` in 622 s of wall time, on the
+ss_hot,ff_cold,ff_hot_low_vdd,ss_low_rc,ff_high_rc --samples 0`` in 534 s of wall time, on the
 extracted ``ota`` and ``bias`` and the schematics of the other cells. The
 configuration is ``signoff/khucap.toml`` with the corners of
 ``benches/crossings.toml`` appended, and its bench levels are those of the
@@ -86,11 +86,11 @@ The figures of ``ota_dc`` are given below.
      - ff_high_rc
    * - av_mid
      - 
-     - 1679.7
-     - 1772.7
-     - 1328.3
-     - 1530
-     - 1397.5
+     - 2220.8
+     - 2277.8
+     - 1766.9
+     - 1968.1
+     - 1840.2
    * - follower_vsd_v
      - 
      - 0.56705
@@ -100,95 +100,95 @@ The figures of ``ota_dc`` are given below.
      - 0.21963
    * - gain_db
      - 
-     - 64.504
-     - 64.973
-     - 62.466
-     - 63.694
-     - 62.907
+     - 66.93
+     - 67.15
+     - 64.944
+     - 65.881
+     - 65.297
    * - gain_droop_pct
      - 
-     - 38.927
-     - 11.73
-     - 38.729
-     - 28.88
-     - 15.961
+     - 38.932
+     - 10.085
+     - 38.841
+     - 27.582
+     - 15.012
    * - gain_min_db
      - ota_gain at least 60
-     - 60.221
-     - 63.889
-     - 58.211
-     - 60.734
-     - 61.397
+     - 62.646
+     - 66.227
+     - 60.674
+     - 63.078
+     - 63.884
    * - gm_mid
      - 
-     - 0.0002708
-     - 0.00035375
-     - 0.00022081
-     - 0.00028567
-     - 0.00023266
+     - 0.00026995
+     - 0.00035194
+     - 0.0002199
+     - 0.00028478
+     - 0.00023142
    * - gm_min_us
      - ota_gm at least 200
-     - 268.93
-     - 350.41
-     - 219.27
-     - 283.01
-     - 230.96
+     - 268.06
+     - 348.73
+     - 218.35
+     - 282.18
+     - 229.76
    * - gm_us
      - 
-     - 270.8
-     - 353.75
-     - 220.81
-     - 285.67
-     - 232.66
+     - 269.95
+     - 351.94
+     - 219.9
+     - 284.78
+     - 231.42
    * - i10
      - 
-     - 3.7517e-06
-     - 5.8362e-06
-     - 2.6706e-06
-     - 4.3386e-06
-     - 2.7376e-06
+     - 3.7543e-06
+     - 5.8281e-06
+     - 2.6745e-06
+     - 4.3378e-06
+     - 2.7377e-06
    * - i50
      - 
-     - 4.6011e-05
-     - 9.4914e-05
-     - 3.7861e-05
-     - 5.4667e-05
-     - 3.9157e-05
+     - 4.4743e-05
+     - 9.1191e-05
+     - 3.7284e-05
+     - 5.206e-05
+     - 3.9057e-05
    * - in50
      - 
-     - -4.8095e-05
-     - -9.6471e-05
-     - -4.372e-05
-     - -5.4364e-05
-     - -5.0933e-05
+     - -4.6859e-05
+     - -9.3051e-05
+     - -4.2693e-05
+     - -5.1949e-05
+     - -5.0718e-05
    * - iout_10mv_ua
      - 
-     - 3.7517
-     - 5.8362
-     - 2.6706
-     - 4.3386
-     - 2.7376
+     - 3.7543
+     - 5.8281
+     - 2.6745
+     - 4.3378
+     - 2.7377
    * - iout_50mv_ua
      - 
-     - 46.011
-     - 94.914
-     - 37.861
-     - 54.667
-     - 39.157
+     - 44.743
+     - 91.191
+     - 37.285
+     - 52.06
+     - 39.057
    * - iout_m50mv_ua
      - 
-     - -48.094
-     - -96.471
-     - -43.72
-     - -54.364
-     - -50.933
+     - -46.858
+     - -93.051
+     - -42.693
+     - -51.949
+     - -50.718
    * - iq_ua
      - ota_current_stretch at most 6
-     - 14.643
-     - 14.914
-     - 14.825
-     - 13.868
-     - 15.343
+     - 14.63
+     - 14.895
+     - 14.809
+     - 13.858
+     - 15.32
    * - m1_vsd_v
      - 
      - 0.24837
@@ -198,11 +198,11 @@ The figures of ``ota_dc`` are given below.
      - 0.14076
    * - nfollower_vds_v
      - 
-     - 0.22812
-     - 0.30579
-     - 0.20603
-     - 0.39237
-     - 0.14367
+     - 0.22797
+     - 0.30562
+     - 0.20587
+     - 0.3922
+     - 0.14351
    * - x_headroom_v
      - ota_x_headroom at least 0.2
      - 0.5539
@@ -214,9 +214,9 @@ The figures of ``ota_dc`` are given below.
      - ota_y_headroom at least 0.15
      - 0.39372
      - 0.34227
-     - 0.36805
+     - 0.36804
      - 0.29928
-     - 0.43553
+     - 0.43552
 
 2.2 Charge-amplifier loop, ``loop``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -235,88 +235,88 @@ The figures of ``loop`` are given below.
      - ff_high_rc
    * - dc_gain_db (cs=1p)
      - 
-     - 55.532
-     - 55.712
-     - 53.188
-     - 54.634
-     - 53.677
+     - 57.736
+     - 57.824
+     - 55.424
+     - 56.677
+     - 55.929
    * - fc (cs=1p)
      - 
-     - 9.9573e+05
-     - 1.5243e+06
-     - 9.5889e+05
-     - 1.2338e+06
-     - 8.5924e+05
+     - 9.7903e+05
+     - 1.4867e+06
+     - 9.4256e+05
+     - 1.2105e+06
+     - 8.4635e+05
    * - fc_mhz (cs=1p)
      - 
-     - 0.99573
-     - 1.5243
-     - 0.95889
-     - 1.2338
-     - 0.85924
+     - 0.97903
+     - 1.4867
+     - 0.94256
+     - 1.2105
+     - 0.84635
    * - loop_gain_db (cs=1p)
      - 
-     - 55.532
-     - 55.712
-     - 53.188
-     - 54.634
-     - 53.677
+     - 57.736
+     - 57.824
+     - 55.424
+     - 56.677
+     - 55.929
    * - phc (cs=1p)
      - 
-     - -100.5
-     - -102.86
-     - -98.889
-     - -100.8
-     - -97.718
+     - -108.89
+     - -113.08
+     - -106.84
+     - -109.91
+     - -104.63
    * - pm_deg (cs=1p)
      - phase_margin at least 55
-     - 79.496
-     - 77.136
-     - 81.111
-     - 79.203
-     - 82.282
+     - 71.109
+     - 66.922
+     - 73.159
+     - 70.089
+     - 75.365
    * - dc_gain_db (cs=5p)
      - 
-     - 52.102
-     - 52.818
-     - 49.211
-     - 50.939
-     - 51.361
+     - 54.791
+     - 55.207
+     - 51.938
+     - 53.372
+     - 54.007
    * - fc (cs=5p)
      - 
-     - 7.3123e+05
-     - 1.0633e+06
-     - 6.6338e+05
-     - 8.5887e+05
-     - 6.3058e+05
+     - 7.2378e+05
+     - 1.0471e+06
+     - 6.5695e+05
+     - 8.4932e+05
+     - 6.2422e+05
    * - fc_mhz (cs=5p)
      - 
-     - 0.73123
-     - 1.0633
-     - 0.66338
-     - 0.85886
-     - 0.63058
+     - 0.72378
+     - 1.0471
+     - 0.65695
+     - 0.84932
+     - 0.62422
    * - loop_gain_db (cs=5p)
      - 
-     - 52.102
-     - 52.818
-     - 49.211
-     - 50.938
-     - 51.361
+     - 54.791
+     - 55.207
+     - 51.938
+     - 53.372
+     - 54.007
    * - phc (cs=5p)
      - 
-     - -97.703
-     - -98.962
-     - -96.066
-     - -97.483
-     - -95.624
+     - -104.02
+     - -106.33
+     - -101.73
+     - -104.02
+     - -100.8
    * - pm_deg (cs=5p)
      - phase_margin at least 55
-     - 82.297
-     - 81.038
-     - 83.934
-     - 82.517
-     - 84.376
+     - 75.981
+     - 73.673
+     - 78.275
+     - 75.985
+     - 79.203
 
 2.3 Switches and conversion, ``settling``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -335,200 +335,200 @@ The figures of ``settling`` are given below.
      - ff_high_rc
    * - settle_us (cs=1p)
      - settling at most 2.0
-     - 0.68279
-     - 0.45132
-     - 0.42961
-     - 0.60881
-     - 0.65049
+     - 0.63363
+     - 0.41287
+     - 0.69159
+     - 0.43804
+     - 0.81733
    * - slew_v_per_us (cs=1p)
      - slew at least 2.0
-     - 3.5868
-     - 7.1171
-     - 4.458
-     - 4.7375
-     - 4.859
+     - 3.5671
+     - 7.1339
+     - 4.4763
+     - 4.6631
+     - 4.9104
    * - sns_down_mv (cs=1p)
      - 
-     - -8.9334
-     - -16.793
-     - -9.3797
-     - -6.8371
-     - -9.9028
+     - -8.9409
+     - -19.908
+     - -9.395
+     - -6.8394
+     - -9.897
    * - sns_max (cs=1p)
      - 
-     - 0.77905
-     - 0.75186
-     - 0.75183
-     - 0.75155
-     - 0.77927
+     - 0.77969
+     - 0.75258
+     - 0.7523
+     - 0.75229
+     - 0.77982
    * - sns_min (cs=1p)
      - 
-     - 0.59089
-     - 0.58306
-     - 0.59043
-     - 0.59301
-     - 0.5899
+     - 0.59095
+     - 0.57995
+     - 0.59051
+     - 0.59303
+     - 0.59
    * - sns_pre (cs=1p)
      - 
-     - 0.59983
+     - 0.59989
      - 0.59985
-     - 0.59981
-     - 0.59985
-     - 0.59981
+     - 0.5999
+     - 0.59987
+     - 0.5999
    * - sns_up_mv (cs=1p)
      - 
-     - 179.22
-     - 152.01
-     - 152.02
-     - 151.7
-     - 179.46
+     - 179.8
+     - 152.73
+     - 152.4
+     - 152.42
+     - 179.93
    * - step_v (cs=1p)
      - 
-     - -0.42324
-     - -0.37543
-     - -0.37469
-     - -0.37481
-     - -0.4233
+     - -0.42342
+     - -0.37548
+     - -0.37489
+     - -0.37492
+     - -0.42352
    * - t20 (cs=1p)
      - 
-     - 1.0067e-05
-     - 1.0041e-05
-     - 1.0055e-05
-     - 1.005e-05
-     - 1.0058e-05
+     - 1.0074e-05
+     - 1.0046e-05
+     - 1.0061e-05
+     - 1.0056e-05
+     - 1.0064e-05
    * - t20_ns (cs=1p)
      - 
-     - 67.14
-     - 41.31
-     - 54.61
-     - 49.98
-     - 58.28
+     - 73.86
+     - 46.12
+     - 61.31
+     - 55.67
+     - 64.2
    * - t80 (cs=1p)
      - 
-     - 1.0138e-05
-     - 1.0073e-05
-     - 1.0105e-05
-     - 1.0097e-05
-     - 1.0111e-05
+     - 1.0145e-05
+     - 1.0078e-05
+     - 1.0112e-05
+     - 1.0104e-05
+     - 1.0116e-05
    * - t80_ns (cs=1p)
      - 
-     - 137.94
-     - 72.96
-     - 105.04
-     - 97.45
-     - 110.55
+     - 145.08
+     - 77.7
+     - 111.56
+     - 103.91
+     - 115.95
    * - vfinal (cs=1p)
      - 
-     - 0.47816
-     - 0.52697
-     - 0.52688
-     - 0.527
-     - 0.47819
+     - 0.4781
+     - 0.52692
+     - 0.52684
+     - 0.52693
+     - 0.47813
    * - vstart (cs=1p)
      - 
-     - 0.9014
-     - 0.90239
-     - 0.90157
-     - 0.90181
-     - 0.90149
+     - 0.90152
+     - 0.9024
+     - 0.90173
+     - 0.90185
+     - 0.90165
    * - settle_us (cs=5p)
      - settling at most 2.0
-     - 1.0569
-     - 0.64663
-     - 1.2323
-     - 0.73895
-     - 1.4088
+     - 0.67866
+     - 0.57838
+     - 1.0122
+     - 0.66606
+     - 1.2135
    * - slew_v_per_us (cs=5p)
      - slew at least 2.0
-     - 2.7281
-     - 7.2605
-     - 3.9999
-     - 4.6117
-     - 2.1024
+     - 2.7514
+     - 7.1723
+     - 3.993
+     - 4.4906
+     - 2.464
    * - sns_down_mv (cs=5p)
      - 
-     - -135.95
-     - -186.42
-     - -179.33
+     - -136
+     - -186.4
+     - -179.37
      - -182.99
-     - -130.38
+     - -130.43
    * - sns_max (cs=5p)
      - 
-     - 0.60044
-     - 0.60053
-     - 0.60052
-     - 0.60062
-     - 0.60032
+     - 0.6005
+     - 0.60054
+     - 0.60061
+     - 0.60064
+     - 0.60041
    * - sns_min (cs=5p)
      - 
-     - 0.46387
-     - 0.41343
-     - 0.42048
-     - 0.41686
-     - 0.46942
+     - 0.4639
+     - 0.41345
+     - 0.42053
+     - 0.41688
+     - 0.46947
    * - sns_pre (cs=5p)
      - 
-     - 0.59983
+     - 0.5999
      - 0.59985
-     - 0.59981
-     - 0.59985
-     - 0.5998
+     - 0.59991
+     - 0.59987
+     - 0.5999
    * - sns_up_mv (cs=5p)
      - 
-     - 0.6109
-     - 0.6746
-     - 0.7136
-     - 0.7696
-     - 0.5183
+     - 0.5969
+     - 0.6846
+     - 0.7019
+     - 0.7658
+     - 0.5085
    * - step_v (cs=5p)
      - 
-     - 0.28654
-     - 0.52881
-     - 0.52885
+     - 0.2867
      - 0.52919
-     - 0.28614
+     - 0.52934
+     - 0.52959
+     - 0.28631
    * - t20 (cs=5p)
      - 
-     - 1.0053e-05
-     - 1.0044e-05
-     - 1.0062e-05
-     - 1.0055e-05
-     - 1.0051e-05
+     - 1.0058e-05
+     - 1.0048e-05
+     - 1.0068e-05
+     - 1.0059e-05
+     - 1.0056e-05
    * - t20_ns (cs=5p)
      - 
-     - 52.67
-     - 44.4
-     - 62.42
-     - 54.64
-     - 51.11
+     - 58.24
+     - 48.29
+     - 68.02
+     - 59.33
+     - 56.45
    * - t80 (cs=5p)
      - 
-     - 1.0116e-05
-     - 1.0088e-05
-     - 1.0142e-05
-     - 1.0123e-05
-     - 1.0133e-05
+     - 1.0121e-05
+     - 1.0093e-05
+     - 1.0148e-05
+     - 1.013e-05
+     - 1.0126e-05
    * - t80_ns (cs=5p)
      - 
-     - 115.69
-     - 88.1
-     - 141.75
-     - 123.49
-     - 132.77
+     - 120.76
+     - 92.56
+     - 147.56
+     - 130.09
+     - 126.17
    * - vfinal (cs=5p)
      - 
-     - 1.1882
-     - 1.4317
-     - 1.4307
-     - 1.4313
-     - 1.1879
+     - 1.1885
+     - 1.432
+     - 1.4314
+     - 1.4318
+     - 1.1883
    * - vstart (cs=5p)
      - 
-     - 0.90165
+     - 0.90179
      - 0.90285
-     - 0.90184
-     - 0.90215
-     - 0.90178
+     - 0.90202
+     - 0.9022
+     - 0.90196
 
 2.4 Switches and conversion, ``linearity``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -547,39 +547,39 @@ The figures of ``linearity`` are given below.
      - ff_high_rc
    * - conv_error_mv
      - conversion_tt at most 16
-     - 111.8
-     - 131.66
-     - 130.7
-     - 131.34
-     - 112.09
+     - 111.52
+     - 132.04
+     - 131.36
+     - 131.79
+     - 111.73
    * - gain_error_pct
      - gain_error -2 to 2; gain_error_corners reported
-     - -11.244
-     - 13.088
-     - 12.986
-     - 13.047
-     - -11.283
+     - -11.201
+     - 13.142
+     - 13.071
+     - 13.11
+     - -11.232
    * - inl_pct
      - nonlinearity at most 0.1
-     - 0.0076719
-     - 0.01229
-     - 0.027174
-     - 0.018545
-     - 0.0080933
+     - 0.0052797
+     - 0.0088239
+     - 0.019743
+     - 0.013399
+     - 0.0056117
    * - span_v
      - conversion 0.64 to 0.96
-     - 0.71004
-     - 0.90469
-     - 0.90382
-     - 0.90434
-     - 0.70973
+     - 0.71038
+     - 0.90513
+     - 0.90452
+     - 0.90486
+     - 0.71014
    * - vsample
      - 
-     - 0.47816..1.1882
-     - 0.52697..1.4317
-     - 0.52688..1.4307
-     - 0.527..1.4313
-     - 0.47819..1.1879
+     - 0.4781..1.1885
+     - 0.52692..1.432
+     - 0.52684..1.4314
+     - 0.52693..1.4318
+     - 0.47813..1.1883
 
 2.5 Window comparator, ``comparator``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -598,25 +598,25 @@ The figures of ``comparator`` are given below.
      - ff_high_rc
    * - cmp_hi_offset_mv
      - comparator_offset_hi reported
-     - 0.50155
-     - 1.5007
-     - 1.5055
-     - 0.502
-     - 1.501
+     - 0.5009
+     - 1.4996
+     - 1.5012
+     - 1.5012
+     - 1.5002
    * - cmp_hi_trip_v
      - 
      - 0.9505
      - 0.9515
-     - 0.95151
-     - 0.9505
+     - 0.9515
+     - 0.9515
      - 0.9515
    * - cmp_lo_offset_mv
      - comparator_offset_lo reported
-     - 0.504
-     - 0.50235
-     - 0.50535
-     - 0.50125
-     - 0.5014
+     - 0.50405
+     - 0.5012
+     - 0.50195
+     - 0.50195
+     - 0.5006
    * - cmp_lo_trip_v
      - 
      - 0.8505
@@ -626,18 +626,18 @@ The figures of ``comparator`` are given below.
      - 0.8505
    * - m_hi
      - 
-     - -5.3178e-07..1.71
-     - 1.5421e-09..1.89
-     - 3.6381e-08..1.71
-     - 6.7967e-09..1.71
-     - 2.0365e-08..1.89
+     - -3.1631e-08..1.71
+     - 1.4263e-09..1.89
+     - -8.5128e-09..1.71
+     - -1.3392e-07..1.71
+     - 2.5007e-08..1.89
    * - m_lo
      - 
-     - 1.3543e-07..1.71
-     - 6.3221e-09..1.89
-     - 3.4422e-08..1.71
-     - 5.873e-09..1.71
-     - 2.5446e-08..1.89
+     - -1.5774e-07..1.71
+     - 5.8546e-09..1.89
+     - 3.6627e-08..1.71
+     - 6.4445e-08..1.71
+     - 3.4491e-08..1.89
    * - m_via
      - 
      - 1.3
@@ -661,25 +661,25 @@ The figures of ``comparator`` are given below.
      - 0.85..0.958
    * - m_voa
      - 
-     - 0.81075
-     - 0.78651
-     - 0.78622
-     - 0.78648
-     - 0.81062
+     - 0.81083
+     - 0.78656
+     - 0.78634
+     - 0.78653
+     - 0.81074
    * - m_vob
      - 
-     - 0.98827
-     - 1.0127
-     - 1.0123
-     - 1.0126
-     - 0.98808
+     - 0.98844
+     - 1.0129
+     - 1.0125
+     - 1.0128
+     - 0.98829
    * - resolution_mv
      - 
-     - 1.003
+     - 1.0035
+     - 1.0014
      - 1.0009
-     - 1.0031
-     - 1.0018
-     - 1.0026
+     - 1.0011
+     - 1.001
    * - search_ok
      - 
      - 1
@@ -705,32 +705,32 @@ The figures of ``testmux`` are given below.
      - ff_high_rc
    * - atest_error_mv
      - testmux_read at most 1.0
-     - 0.1429
+     - 0.143
      - 0.0411
-     - 0.0666
+     - 0.0667
      - 0.1657
-     - 0.0492
+     - 0.0493
    * - atest_off_mv
      - testmux_off at most 10
      - 3.6171e-05
      - 5.8641e-06
-     - 0.00044124
+     - 0.00044129
      - 6.4109e-06
-     - 0.00042606
+     - 0.00042608
    * - v_node
      - 
      - 0.59854..0.93416
-     - 0.59973..0.97938
-     - 0.59957..0.97894
-     - 0.46126..0.97927
-     - 0.59971..0.93108
+     - 0.59977..0.9795
+     - 0.59964..0.97917
+     - 0.46126..0.9794
+     - 0.59974..0.93111
    * - v_pin
      - 
      - 3.6171e-08..0.93406
-     - 5.8641e-09..0.97936
-     - 4.4124e-07..0.97889
-     - 6.4109e-09..0.97911
-     - 4.2606e-07..0.93111
+     - 5.8641e-09..0.97948
+     - 4.4129e-07..0.97912
+     - 6.4109e-09..0.97924
+     - 4.2608e-07..0.93114
 
 2.7 Whole front end, ``power``
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -749,46 +749,46 @@ The figures of ``power`` are given below.
      - ff_high_rc
    * - cmp_hi_max_v
      - comparator_idle_hi at most 0.1
-     - 8.2758e-06
+     - 8.2715e-06
      - 1.1818e-05
-     - 1.0333e-05
-     - 6.9614e-06
-     - 1.1766e-05
+     - 1.032e-05
+     - 6.9623e-06
+     - 1.1784e-05
    * - cmp_lo_max_v
      - comparator_idle_lo at most 0.1
-     - 8.2758e-06
+     - 8.2715e-06
      - 1.1818e-05
-     - 1.0333e-05
-     - 6.9614e-06
-     - 1.1766e-05
+     - 1.032e-05
+     - 6.9623e-06
+     - 1.1784e-05
    * - hi_max
      - 
-     - 8.2758e-06
+     - 8.2715e-06
      - 1.1818e-05
-     - 1.0333e-05
-     - 6.9614e-06
-     - 1.1766e-05
+     - 1.032e-05
+     - 6.9623e-06
+     - 1.1784e-05
    * - idd_ua
      - supply_current at most 20
-     - 16.938
-     - 17.208
-     - 17.055
-     - 16.128
-     - 17.65
+     - 16.935
+     - 17.202
+     - 17.044
+     - 16.126
+     - 17.633
    * - isup
      - 
-     - -1.6937e-05
-     - -1.7208e-05
-     - -1.7055e-05
-     - -1.6128e-05
-     - -1.765e-05
+     - -1.6935e-05
+     - -1.7202e-05
+     - -1.7044e-05
+     - -1.6126e-05
+     - -1.7633e-05
    * - lo_max
      - 
-     - 8.2758e-06
+     - 8.2715e-06
      - 1.1818e-05
-     - 1.0333e-05
-     - 6.9614e-06
-     - 1.1766e-05
+     - 1.032e-05
+     - 6.9623e-06
+     - 1.1784e-05
 
 3 Verdicts
 ----------
@@ -804,61 +804,61 @@ listed below with runs that failed.
      - Figure
    * - nonlinearity
      - met
-     - 0.0271736 % of 0.8 V (at most 0.1) at ff_hot_low_vdd; 5 values from 0.0076719 to 0.027174
+     - 0.0197428 % of 0.8 V (at most 0.1) at ff_hot_low_vdd; 5 values from 0.0052797 to 0.019743
    * - settling
      - met
-     - 1.40878 us (at most 2) at ff_high_rc cs=5p; 10 values from 0.42961 to 1.4088
+     - 1.21346 us (at most 2) at ff_high_rc cs=5p; 10 values from 0.41287 to 1.2135
    * - slew
      - met
-     - 2.1024 V/us (at least 2) at ff_high_rc cs=5p; 10 values from 2.1024 to 7.2605
+     - 2.46395 V/us (at least 2) at ff_high_rc cs=5p; 10 values from 2.464 to 7.1723
    * - phase_margin
      - met
-     - 77.1362 deg (at least 55) at ff_cold cs=1p; 10 values from 77.136 to 84.376
+     - 66.9221 deg (at least 55) at ff_cold cs=1p; 10 values from 66.922 to 79.203
    * - supply_current
      - met
-     - 17.6499 uA (at most 20) at ff_high_rc; 5 values from 16.128 to 17.65
+     - 17.6333 uA (at most 20) at ff_high_rc; 5 values from 16.126 to 17.633
    * - gain_error
      - missed
-     - 13.0883 % (at least -2, at most 2) at ff_cold; 5 values from -11.283 to 13.088, 5 outside
+     - 13.1419 % (at least -2, at most 2) at ff_cold; 5 values from -11.232 to 13.142, 5 outside
    * - conversion_tt
      - missed
-     - 131.658 mV (at most 16) at ff_cold; 5 values from 111.8 to 131.66, 5 outside
+     - 132.045 mV (at most 16) at ff_cold; 5 values from 111.52 to 132.04, 5 outside
    * - conversion
      - met
-     - 0.904693 V (at least 0.64, at most 0.96) at ff_cold; 5 values from 0.70973 to 0.90469
+     - 0.905127 V (at least 0.64, at most 0.96) at ff_cold; 5 values from 0.71014 to 0.90513
    * - gain_error_corners
      - measured
-     - -11.2438 % (no limit) at ss_hot; 5 values from -11.283 to 13.088
+     - -11.2014 % (no limit) at ss_hot; 5 values from -11.232 to 13.142
    * - ota_current_stretch
      - missed
-     - 15.3432 uA (at most 6) at ff_high_rc; 5 values from 13.868 to 15.343, 5 outside
+     - 15.3202 uA (at most 6) at ff_high_rc; 5 values from 13.858 to 15.32, 5 outside
    * - testmux_read
      - met
      - 0.1657 mV (at most 1) at ss_low_rc; 5 values from 0.0411 to 0.1657
    * - testmux_off
      - met
-     - 0.00044124 mV (at most 10) at ff_hot_low_vdd; 5 values from 5.8641e-06 to 0.00044124
+     - 0.000441292 mV (at most 10) at ff_hot_low_vdd; 5 values from 5.8641e-06 to 0.00044129
    * - comparator_idle_hi
      - met
-     - 1.18177e-05 V (at most 0.1) at ff_cold; 5 values from 6.9614e-06 to 1.1818e-05
+     - 1.18177e-05 V (at most 0.1) at ff_cold; 5 values from 6.9623e-06 to 1.1818e-05
    * - comparator_idle_lo
      - met
-     - 1.18177e-05 V (at most 0.1) at ff_cold; 5 values from 6.9614e-06 to 1.1818e-05
+     - 1.18177e-05 V (at most 0.1) at ff_cold; 5 values from 6.9623e-06 to 1.1818e-05
    * - ota_x_headroom
      - met
      - 0.396429 V (at least 0.2) at ss_low_rc; 5 values from 0.39643 to 0.84543
    * - ota_y_headroom
      - met
-     - 0.299279 V (at least 0.15) at ss_low_rc; 5 values from 0.29928 to 0.43553
+     - 0.299277 V (at least 0.15) at ss_low_rc; 5 values from 0.29928 to 0.43552
    * - ota_gm
      - met
-     - 219.273 uS (at least 200) at ff_hot_low_vdd; 5 values from 219.27 to 350.41
+     - 218.352 uS (at least 200) at ff_hot_low_vdd; 5 values from 218.35 to 348.73
    * - ota_gain
-     - missed
-     - 58.2113 dB (at least 60) at ff_hot_low_vdd; 5 values from 58.211 to 63.889, 1 outside
+     - met
+     - 60.6737 dB (at least 60) at ff_hot_low_vdd; 5 values from 60.674 to 66.227
    * - comparator_offset_hi
      - measured
-     - 0.50155 mV (no limit) at ss_hot; 5 values from 0.50155 to 1.5055
+     - 0.5009 mV (no limit) at ss_hot; 5 values from 0.5009 to 1.5012
    * - comparator_offset_lo
      - measured
-     - 0.504 mV (no limit) at ss_hot; 5 values from 0.50125 to 0.50535
+     - 0.50405 mV (no limit) at ss_hot; 5 values from 0.5006 to 0.50405

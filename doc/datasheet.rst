@@ -140,7 +140,7 @@ Signal      High from  High until  Function
 ----------------------------
 
 The electrical characteristics are given in the following table. Every figure
-comes from the CI run on a clean clone of commit 1fb1050, in which ``signoff run``
+comes from the CI run on a clean clone of commit 741532e, in which ``signoff run``
 ended SIGNOFF PASS on both configurations. Each corner column holds the worst
 figure at that corner over the row's sensor values. The source column says whether
 a figure comes from the extracted OTA and bias alone, from the extracted core
@@ -175,12 +175,12 @@ recorded in the linearity-sweep record). The model's INL is 0.011%, 0.008% and
 .. image:: linearity_sweep.png
 
 The output and sense-node steps of the settling bench are plotted below, at each
-corner with Cs = 1 and 5 pF (CI run of commit 1fb1050).
+corner with Cs = 1 and 5 pF (CI run of commit 741532e).
 
 .. image:: settling.png
 
 The loop gain and phase of the ``loop`` bench are plotted below, at each corner
-with Cs = 1 and 5 pF (CI run of commit 1fb1050).
+with Cs = 1 and 5 pF (CI run of commit 741532e).
 
 .. image:: loop.png
 
@@ -305,7 +305,7 @@ The areas are given in the following table.
 =================================  ==========  =============================================
 Part                               Area (um2)  Source
 =================================  ==========  =============================================
-``ota``                            7186        drawn cell, bounding box
+``ota``                            7669        drawn cell, bounding box
 ``bias``                           1774        drawn cell, bounding box
 Capacitors (19 MIM units)          9400        estimate, 22.2 um units, not drawn
 ``khucap_ctrl``                    980         placed standard cells with taps
@@ -323,8 +323,9 @@ The following were not verified, or were verified only outside CI.
 - Mismatch is run in CI at tt only. The extreme corners were run outside CI and
   are recorded in the mismatch record.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 1.71 V, and
-  the passives against the transistors) were run outside CI. ``ota_gain`` misses
-  its row at ff, 85 C and 1.71 V (58.2 dB against 60 dB) and is listed as open.
+  the passives against the transistors) were run outside CI, on commit 741532e,
+  and every binding row holds there. The least margins are ``ota_gain`` at
+  60.7 dB (ff, 85 C, 1.71 V) and slew at 2.46 V/us (ff, 85 C, high RC).
 - The logic's timing uses one set of wire parasitics at both corners, because
   the flow's kit files hold a single extraction rule set.
 - The routed logic is not checked for DRC or LVS in CI beyond the router's own

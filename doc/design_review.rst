@@ -20,7 +20,8 @@ in the built circuit.
 Unless a row names another run, the figures below come from ``make test`` on
 commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
 ``signoff/core.toml``, and the CI runs on clean clones of commits 3ccad99 and 48fddde
-wrote the same values. In those runs ``ota`` and ``bias`` are the extracted netlists
+wrote the same values. Rows that name the CI run of commit 741532e were taken after
+the output mirrors were lengthened. In those runs ``ota`` and ``bias`` are the extracted netlists
 of their drawn layouts, and the other cells are schematics with estimated wire
 loads.
 
@@ -73,8 +74,8 @@ The findings, their fixes and their coverage are given in the following table.
    * - DR-8
      - Phase margin at the raised Gm with slow internal poles.
      - Costs margin
-     - L of 0.5 um in the NMOS followers, short output mirrors.
-     - ``loop``: 77.6 to 83.4 deg, crossover 1.27 MHz at ss_cold with cs = 1p.
+     - L of 0.5 um in the NMOS followers. The output mirrors were later lengthened to L = 3 and 4 um for gain at a corner crossing (design failures, note 17), which cost about 9 deg.
+     - ``loop`` in the CI run of commit 741532e: 68.2 to 77.6 deg, least at ss_cold with cs = 1p (crossover 1.25 MHz). ``core_loop``: 67.6 deg or more.
    * - DR-9
      - Reset inside a transfer spoils a conversion, and an open sensor passes self-test.
      - Cosmetic

@@ -292,6 +292,17 @@ passes, by 0.09 dB on the schematic, and it puts four times the gate area on
 ``s1`` and ``s2``, whose poles already set the phase margin, and on the node that
 drives the rising slew at ss_cold. It was not taken, and the sizes stay as drawn.
 
+The third attempt lengthened both halves of the output stage, since the pull-down
+also sets the output conductance at the top of the range. With P1, P2, Pm and Mu1
+at 32/3 um and Nd, Md1 at 8/4 um the schematic gave 60.87 dB at the crossing, and
+the redrawn core (commit 09a621b) 60.67 dB extracted, DRC clean and LVS matched.
+In the CI run of commit 741532e every row still holds at the three corners: phase
+margin 68.2 deg or more (77.6 before), slew 3.05 V/us at ss_cold (3.15 before),
+settling 0.76 us or less (1.06 before), noise 0.787 fF at ss_cold (0.778 before)
+and ``ota_gain`` 64.1 dB or more. ``make crossings`` on the same commit meets
+every binding row at the five crossings, with ``ota_gain`` 60.67 dB at ff, 85 C
+and 1.71 V, so the miss is closed. The OTA is 7669 um2 (7186 before).
+
 18 Floating test plates drifted at ff_hot
 -----------------------------------------
 

@@ -15,10 +15,10 @@
    * - phase_margin
      - at least 55
      - deg
-     - 77.87
-     - 77.05
-     - 80.26
-     - 77.05
+     - 68.51
+     - 67.62
+     - 71.99
+     - 67.62
      - met
      - extracted core
    * - ota_area
@@ -27,7 +27,7 @@
      - 
      - 
      - 
-     - 7186 (drawn cell)
+     - 7669 (drawn cell)
      - reported
      - extracted core
    * - bias_area

@@ -15,55 +15,55 @@
    * - nonlinearity
      - at most 0.1
      - % of 0.8 V
-     - 0.009505
-     - 0.00663
-     - 0.0165
-     - 0.0165
+     - 0.006718
+     - 0.004746
+     - 0.01127
+     - 0.01127
      - met
      - extracted core, schematic front end
    * - settling
      - at most 2.0
      - us
-     - 0.6028
-     - 0.6246
-     - 1.062
-     - 1.062
+     - 0.7133
+     - 0.6256
+     - 0.7571
+     - 0.7571
      - met
      - extracted core, schematic front end
    * - slew
      - at least 2.0
      - V/us
-     - 4.738
-     - 3.153
-     - 4.982
-     - 3.153
+     - 4.691
+     - 3.045
+     - 5.069
+     - 3.045
      - met
      - extracted core, schematic front end
    * - phase_margin
      - at least 55
      - deg
-     - 78.2
-     - 77.56
-     - 80.46
-     - 77.56
+     - 68.88
+     - 68.2
+     - 72.21
+     - 68.2
      - met
      - extracted core, schematic front end
    * - noise
      - at most 1.0
      - fF rms
-     - 0.7357
-     - 0.7777
-     - 0.6907
-     - 0.7777
+     - 0.7431
+     - 0.7867
+     - 0.6955
+     - 0.7867
      - met
      - extracted core, schematic front end
    * - supply_current
      - at most 20
      - uA
-     - 16.96
+     - 16.94
      - 
      - 
-     - 16.96
+     - 16.94
      - met
      - extracted core, schematic front end
    * - selftest
@@ -96,28 +96,28 @@
    * - gain_error
      - -2 to 2
      - %
-     - -0.1959
+     - -0.1493
      - 
      - 
-     - -0.1959
+     - -0.1493
      - met
      - extracted core, schematic front end
    * - conversion_tt
      - at most 16
      - mV
-     - 1.264
+     - 0.941
      - 
      - 
-     - 1.264
+     - 0.941
      - met
      - extracted core, schematic front end
    * - conversion
      - 0.64 to 0.96
      - V
-     - 0.7984
-     - 0.7102
-     - 0.9042
-     - 0.9042
+     - 0.7988
+     - 0.7105
+     - 0.9048
+     - 0.9048
      - met
      - extracted core, schematic front end
    * - startup
@@ -132,10 +132,10 @@
    * - model_agreement
      - at most 4
      - mV
-     - 0.007667
-     - 0.005847
-     - 0.004857
-     - 0.007667
+     - 0.004689
+     - 0.006902
+     - 0.00486
+     - 0.006902
      - met
      - model
    * - logic_bench
@@ -204,19 +204,19 @@
    * - gain_error_corners
      - reported
      - %
-     - -0.1959
-     - -11.22
-     - 13.02
-     - 13.02
+     - -0.1493
+     - -11.19
+     - 13.1
+     - 13.1
      - reported
      - extracted core, schematic front end
    * - offset
      - reported
      - mV
-     - -0.3548
-     - -66.6
-     - 79.19
-     - 79.19
+     - -0.2545
+     - -66.55
+     - 79.39
+     - 79.39
      - reported
      - extracted core, schematic front end
    * - offset_mismatch
@@ -225,7 +225,7 @@
      - 
      - 
      - 
-     - -17.22 (3sigma, 20 samples at tt)
+     - 21.69 (3sigma, 20 samples at tt)
      - reported
      - extracted core, schematic front end
    * - logic_area
@@ -240,25 +240,25 @@
    * - ota_current_stretch
      - at most 6
      - uA
-     - 14.75
+     - 14.73
      - 
      - 
-     - 14.75
+     - 14.73
      - stretch, missed
      - extracted core
    * - noise_stretch
      - at most 0.7
      - fF rms
-     - 0.7357
-     - 0.7777
-     - 0.6907
-     - 0.7777
+     - 0.7431
+     - 0.7867
+     - 0.6955
+     - 0.7867
      - stretch, missed
      - extracted core, schematic front end
    * - testmux_read
      - at most 1.0
      - mV
-     - 0.0674
+     - 0.0675
      - 0.1658
      - 0.0492
      - 0.1658
@@ -276,19 +276,19 @@
    * - comparator_idle_hi
      - at most 0.1
      - V
-     - 9.965e-06
+     - 9.961e-06
      - 6.962e-06
-     - 1.179e-05
-     - 1.179e-05
+     - 1.176e-05
+     - 1.176e-05
      - met
      - extracted core, schematic front end
    * - comparator_idle_lo
      - at most 0.1
      - V
-     - 9.965e-06
+     - 9.961e-06
      - 6.962e-06
-     - 1.179e-05
-     - 1.179e-05
+     - 1.176e-05
+     - 1.176e-05
      - met
      - extracted core, schematic front end
    * - ota_x_headroom
@@ -312,25 +312,25 @@
    * - ota_gm
      - at least 200
      - uS
-     - 308.5
-     - 345.3
-     - 241.4
-     - 241.4
+     - 307.3
+     - 344
+     - 240.2
+     - 240.2
      - met
      - extracted core
    * - ota_gain
      - at least 60
      - dB
-     - 62.89
-     - 62.46
-     - 61.62
-     - 61.62
+     - 65.47
+     - 64.8
+     - 64.11
+     - 64.11
      - met
      - extracted core
    * - mode_change
      - at most 0.2
      - mV
-     - 0
+     - 0.0001
      - 0
      - 0.0004
      - 0.0004
@@ -357,16 +357,16 @@
    * - recovery_open
      - reported
      - V
+     - 0.3005
+     - 0.3005
      - 0.3006
      - 0.3006
-     - 0.3007
-     - 0.3007
      - reported
      - extracted core, schematic front end
    * - recovery_over
      - reported
      - V
-     - 1.498
+     - 1.499
      - 1.366
      - 1.657
      - 1.657
@@ -375,27 +375,27 @@
    * - comparator_offset_hi
      - reported
      - mV
-     - 0.5011
-     - 0.501
-     - 1.502
-     - 1.502
+     - 1.5
+     - 0.5003
+     - 1.499
+     - 1.5
      - reported
      - extracted core, schematic front end
    * - comparator_offset_lo
      - reported
      - mV
-     - 0.5003
-     - 0.5012
-     - 0.5007
-     - 0.5012
+     - 0.5016
+     - 0.5025
+     - 1.503
+     - 1.503
      - reported
      - extracted core, schematic front end
    * - model_gm
      - at least 200
      - uS
-     - 315.1
-     - 356.6
-     - 245.3
-     - 245.3
+     - 313.8
+     - 355.3
+     - 244
+     - 244
      - met
      - model

@@ -13,7 +13,7 @@ complementary flipped voltage followers (FVF) moves the sensor's charge onto a
     vout = 0.9 V + 0.8 V x (Cs - 3 pF) / 4 pF
 
 into a 2 pF ADC load. A 10 pF MIM load at `vout` sets the closed-loop time constant
-near 190 ns, which keeps the noise per sample under 0.8 fF while the FVF stages
+near 160 ns, which keeps the noise per sample under 0.8 fF while the FVF stages
 still slew the full-scale step at 3 V/us or more. A self-test steps two 1 pF test capacitors through -1, 0 and
 +1 pF, checks each level against the tester's 0.85 to 0.95 V window with two
 StrongARM latches and reports a pass flag, and an analog test mux brings internal
@@ -78,8 +78,8 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
-come from the CI run on a clean clone of commit 1fb1050 (`.ci/run`, exit 0 in
-721 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
+come from the CI run on a clean clone of commit 741532e (`.ci/run`, exit 0 in
+694 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
 tables are written by `benches/results_table.py` from that run's `report.json` and
 `values.csv`. In every run of `khucap.toml` the OTA and bias are the extracted
 netlists of their drawn layouts (`layout/core.tcl`), and the switch network,
@@ -93,20 +93,20 @@ samples at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| nonlinearity | at most 0.1 | % of 0.8 V | 0.009505 | 0.00663 | 0.0165 | 0.0165 | met | schematic | linearity |
-| settling | at most 2.0 | us | 0.6028 | 0.6246 | 1.062 | 1.062 | met | schematic | settling |
-| slew | at least 2.0 | V/us | 4.738 | 3.153 | 4.982 | 3.153 | met | schematic | settling |
-| phase_margin | at least 55 | deg | 78.2 | 77.56 | 80.46 | 77.56 | met | schematic | loop |
-| noise | at most 1.0 | fF rms | 0.7357 | 0.7777 | 0.6907 | 0.7777 | met | schematic | noise |
-| supply_current | at most 20 | uA | 16.96 |  |  | 16.96 | met | schematic | power |
+| nonlinearity | at most 0.1 | % of 0.8 V | 0.006718 | 0.004746 | 0.01127 | 0.01127 | met | schematic | linearity |
+| settling | at most 2.0 | us | 0.7133 | 0.6256 | 0.7571 | 0.7571 | met | schematic | settling |
+| slew | at least 2.0 | V/us | 4.691 | 3.045 | 5.069 | 3.045 | met | schematic | settling |
+| phase_margin | at least 55 | deg | 68.88 | 68.2 | 72.21 | 68.2 | met | schematic | loop |
+| noise | at most 1.0 | fF rms | 0.7431 | 0.7867 | 0.6955 | 0.7867 | met | schematic | noise |
+| supply_current | at most 20 | uA | 16.94 |  |  | 16.94 | met | schematic | power |
 | selftest | at least 1 | 1 = pass | 1 | 1 | 1 | 1 | met | schematic | selftest |
 | selftest_cycles | at most 64 | clock cycles | 4 | 4 | 4 | 4 | met | schematic | selftest |
 | selftest_mismatch | at least 1 | 1 = pass |  |  |  | 1 (every sample, 10 samples at tt) | met | schematic | selftest |
-| gain_error | -2 to 2 | % | -0.1959 |  |  | -0.1959 | met | schematic | linearity |
-| conversion_tt | at most 16 | mV | 1.264 |  |  | 1.264 | met | schematic | linearity |
-| conversion | 0.64 to 0.96 | V | 0.7984 | 0.7102 | 0.9042 | 0.9042 | met | schematic | linearity |
+| gain_error | -2 to 2 | % | -0.1493 |  |  | -0.1493 | met | schematic | linearity |
+| conversion_tt | at most 16 | mV | 0.941 |  |  | 0.941 | met | schematic | linearity |
+| conversion | 0.64 to 0.96 | V | 0.7988 | 0.7105 | 0.9048 | 0.9048 | met | schematic | linearity |
 | startup | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | startup |
-| model_agreement | at most 4 | mV | 0.007667 | 0.005847 | 0.004857 | 0.007667 | met | schematic | model |
+| model_agreement | at most 4 | mV | 0.004689 | 0.006902 | 0.00486 | 0.006902 | met | schematic | model |
 | logic_bench | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | logic_reset | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | flow_violations | at most 0 | count | 0 |  |  | 0 | met | configured | flow |
@@ -114,28 +114,28 @@ samples at tt.
 | flow_hold_slow | at least 0 | ns | 0.6394 |  |  | 0.6394 | met | configured | flow |
 | flow_setup_fast | at least 0 | ns | 4.937 |  |  | 4.937 | met | configured | flow |
 | flow_hold_fast | at least 0 | ns | 0.1619 |  |  | 0.1619 | met | configured | flow |
-| gain_error_corners | reported | % | -0.1959 | -11.22 | 13.02 | 13.02 | reported | schematic | linearity |
-| offset | reported | mV | -0.3548 | -66.6 | 79.19 | 79.19 | reported | schematic | offset |
-| offset_mismatch | reported | mV |  |  |  | -17.22 (3sigma, 20 samples at tt) | reported | schematic | offset |
+| gain_error_corners | reported | % | -0.1493 | -11.19 | 13.1 | 13.1 | reported | schematic | linearity |
+| offset | reported | mV | -0.2545 | -66.55 | 79.39 | 79.39 | reported | schematic | offset |
+| offset_mismatch | reported | mV |  |  |  | 21.69 (3sigma, 20 samples at tt) | reported | schematic | offset |
 | logic_area | reported | um2 | 979.7 |  |  | 979.7 | reported | configured | flow |
-| ota_current_stretch | at most 6 | uA | 14.75 |  |  | 14.75 | stretch, missed | configured | ota_dc |
-| noise_stretch | at most 0.7 | fF rms | 0.7357 | 0.7777 | 0.6907 | 0.7777 | stretch, missed | schematic | noise |
-| testmux_read | at most 1.0 | mV | 0.0674 | 0.1658 | 0.0492 | 0.1658 | met | schematic | testmux |
+| ota_current_stretch | at most 6 | uA | 14.73 |  |  | 14.73 | stretch, missed | configured | ota_dc |
+| noise_stretch | at most 0.7 | fF rms | 0.7431 | 0.7867 | 0.6955 | 0.7867 | stretch, missed | schematic | noise |
+| testmux_read | at most 1.0 | mV | 0.0675 | 0.1658 | 0.0492 | 0.1658 | met | schematic | testmux |
 | testmux_off | at most 10 | mV | 9.921e-06 | 6.41e-06 | 0.0004396 | 0.0004396 | met | schematic | testmux |
-| comparator_idle_hi | at most 0.1 | V | 9.965e-06 | 6.962e-06 | 1.179e-05 | 1.179e-05 | met | schematic | power |
-| comparator_idle_lo | at most 0.1 | V | 9.965e-06 | 6.962e-06 | 1.179e-05 | 1.179e-05 | met | schematic | power |
+| comparator_idle_hi | at most 0.1 | V | 9.961e-06 | 6.962e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
+| comparator_idle_lo | at most 0.1 | V | 9.961e-06 | 6.962e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
 | ota_x_headroom | at least 0.2 | V | 0.6141 | 0.3964 | 0.8455 | 0.3964 | met | configured | ota_dc |
 | ota_y_headroom | at least 0.15 | V | 0.3659 | 0.3463 | 0.387 | 0.3463 | met | configured | ota_dc |
-| ota_gm | at least 200 | uS | 308.5 | 345.3 | 241.4 | 241.4 | met | configured | ota_dc |
-| ota_gain | at least 60 | dB | 62.89 | 62.46 | 61.62 | 61.62 | met | configured | ota_dc |
-| mode_change | at most 0.2 | mV | 0 | 0 | 0.0004 | 0.0004 | met | schematic | modechange |
+| ota_gm | at least 200 | uS | 307.3 | 344 | 240.2 | 240.2 | met | configured | ota_dc |
+| ota_gain | at least 60 | dB | 65.47 | 64.8 | 64.11 | 64.11 | met | configured | ota_dc |
+| mode_change | at most 0.2 | mV | 0.0001 | 0 | 0.0004 | 0.0004 | met | schematic | modechange |
 | mode_change_sequence | at least 1 | 1 = as planned | 1 | 1 | 1 | 1 | met | schematic | modechange |
 | recovery | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | recovery |
-| recovery_open | reported | V | 0.3006 | 0.3006 | 0.3007 | 0.3007 | reported | schematic | recovery |
-| recovery_over | reported | V | 1.498 | 1.366 | 1.657 | 1.657 | reported | schematic | recovery |
-| comparator_offset_hi | reported | mV | 0.5011 | 0.501 | 1.502 | 1.502 | reported | schematic | comparator |
-| comparator_offset_lo | reported | mV | 0.5003 | 0.5012 | 0.5007 | 0.5012 | reported | schematic | comparator |
-| model_gm | at least 200 | uS | 315.1 | 356.6 | 245.3 | 245.3 | met | schematic | model |
+| recovery_open | reported | V | 0.3005 | 0.3005 | 0.3006 | 0.3006 | reported | schematic | recovery |
+| recovery_over | reported | V | 1.499 | 1.366 | 1.657 | 1.657 | reported | schematic | recovery |
+| comparator_offset_hi | reported | mV | 1.5 | 0.5003 | 1.499 | 1.5 | reported | schematic | comparator |
+| comparator_offset_lo | reported | mV | 0.5016 | 0.5025 | 1.503 | 1.503 | reported | schematic | comparator |
+| model_gm | at least 200 | uS | 313.8 | 355.3 | 244 | 244 | met | schematic | model |
 
 The drawn core is judged on its own in `signoff/core.toml`, with DRC and LVS of
 both cells (both clean in that run) and the loop of the extracted pair with the
@@ -143,8 +143,8 @@ transfer capacitors as bench elements.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_margin | at least 55 | deg | 77.87 | 77.05 | 80.26 | 77.05 | met | layout | core_loop |
-| ota_area | reported | um2 |  |  |  | 7186 (drawn cell) | reported | layout | ota |
+| phase_margin | at least 55 | deg | 68.51 | 67.62 | 71.99 | 67.62 | met | layout | core_loop |
+| ota_area | reported | um2 |  |  |  | 7669 (drawn cell) | reported | layout | ota |
 | bias_area | reported | um2 |  |  |  | 1774 (drawn cell) | reported | layout | bias |
 
 The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
@@ -154,9 +154,8 @@ testbench and the reset test in Icarus, and the flow rows from the stock OpenROA
 flow, timed at the slow and fast Liberty views. Mismatch at the extreme corners,
 the corner crossings, the model's 41-point sweep and its noise histogram are
 recorded outside CI, in `doc/mismatch.rst`, `doc/crossings.rst`,
-`doc/linearity_sweep.rst` and `doc/noise_histogram.rst`. One row misses at a
-crossing: `ota_gain` gives 58.2 dB at ff, 85 C and 1.71 V, and it stays in
-`signoff/pending`. The datasheet, `doc/datasheet.rst`, gathers the figures, the
+`doc/linearity_sweep.rst` and `doc/noise_histogram.rst`. Every binding row holds
+at the five crossings. The datasheet, `doc/datasheet.rst`, gathers the figures, the
 curves and the tester's procedure.
 
 ## 3 Use
@@ -214,5 +213,7 @@ Longer runs are kept out of CI and record their results in `doc/`.
 
 `.ci/run` installs its system packages, checks the machine's tools, builds the
 Python environment, and calls `make test` with a home folder of its own. On 8 cores
-a clean clone of commit 1fb1050 took 721 s, against a budget of 30 minutes, and
-both configurations ended SIGNOFF PASS. `signoff/pending` then held only the `ota_gain` miss at a corner crossing.
+a clean clone of commit 741532e took 694 s, against a budget of 30 minutes, and
+both configurations ended SIGNOFF PASS. `signoff/pending` then held only the
+`ota_gain` miss at a corner crossing, which `make crossings` on the same commit
+closed, and it is now empty.
