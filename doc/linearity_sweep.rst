@@ -3,7 +3,7 @@
 Linearity sweep of the model
 ============================
 
-This record was made by ``make linearity_sweep`` on commit a8b01ab.
+This record was made by ``make linearity_sweep`` on commit 4a74693.
 The model's settled output was computed at 41 sensor values, 1 to 5 pF in 0.1 pF
 steps, at each corner, with the parameters that the model bench took from block
 simulations at that corner. INL is the largest distance from the best-fit line as
@@ -16,9 +16,9 @@ The results at each corner are given in the following table.
 =======  ==============  =======  ========  ========================
 Corner   Gain error (%)  INL (%)  Span (V)  Model - transistors (mV)
 =======  ==============  =======  ========  ========================
-tt       -0.195          0.0107   0.7984    0.008
-ss_cold  -11.221         0.0075   0.7102    0.006
-ff_hot   13.025          0.0188   0.9042    0.005
+tt       -0.149          0.0076   0.7988    0.005
+ss_cold  -11.187         0.0054   0.7105    0.007
+ff_hot   13.099          0.0129   0.9048    0.005
 =======  ==============  =======  ========  ========================
 
 The fitted parameters are given in the following table (capacitors in pF, sense-node
@@ -27,9 +27,9 @@ parasitic in fF, Gm in uS, injected charge in fC, OTA input noise in nV/rtHz).
 =======  =====  =====  =====  =========  =====  ===  =======  ======  =====
 Corner   Cf     Cb     Ct     Parasitic  C out  Gm   Gm loop  q inj   Noise
 =======  =====  =====  =====  =========  =====  ===  =======  ======  =====
-tt       4.000  3.000  1.000  97         12.31  315  372      -0.437  25.6
-ss_cold  4.498  3.373  1.124  98         13.56  357  426      -0.367  22.1
-ff_hot   3.530  2.647  0.882  96         11.14  245  280      -0.511  30.1
+tt       4.000  3.000  1.000  97         12.31  314  438      -0.437  25.6
+ss_cold  4.498  3.373  1.124  98         13.56  355  507      -0.367  22.1
+ff_hot   3.530  2.647  0.882  96         11.14  244  319      -0.511  30.0
 =======  =====  =====  =====  =========  =====  ===  =======  ======  =====
 
 .. image:: linearity_sweep.png
