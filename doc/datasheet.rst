@@ -168,9 +168,9 @@ corners and the corner crossings are recorded outside CI (section 11).
 
 The transfer and its deviation from the best-fit line are plotted below for the
 41-point sweep of the model at each corner, with the five conversions on
-transistors that the same run made (``make linearity_sweep`` on commit a8b01ab,
-recorded in the linearity-sweep record). The model's INL is 0.011%, 0.008% and
-0.019% of vexc at tt, ss_cold and ff_hot.
+transistors that the same run made (``make linearity_sweep`` on commit 4a74693,
+recorded in the linearity-sweep record). The model's INL is 0.008%, 0.005% and
+0.013% of vexc at tt, ss_cold and ff_hot.
 
 .. image:: linearity_sweep.png
 
