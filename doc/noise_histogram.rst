@@ -3,7 +3,7 @@
 Noise histogram of the model
 ============================
 
-This record was made by ``make noise_histogram`` on commit a8b01ab.
+This record was made by ``make noise_histogram`` on commit 90eaf97.
 At each corner the model bench ran at 85 C, as the noise row does, and
 4096 conversions at Cs = 5 pF were drawn with seed 1, one
 normal draw for each of the transfer, reset and plate terms, sized by the model's
@@ -15,9 +15,9 @@ The results are given in the following table, against the noise row of 1 fF rms.
 =============  ========  =====  ======  =========  ==========  ===
 Corner         Transfer  Reset  Plates  Model rms  Sample rms  Row
 =============  ========  =====  ======  =========  ==========  ===
-tt, 85 C       0.696     0.152  0.278   0.765      0.768       met
-ss_cold, 85 C  0.739     0.175  0.286   0.812      0.815       met
-ff_hot, 85 C   0.648     0.136  0.270   0.715      0.718       met
+tt, 85 C       0.737     0.152  0.278   0.802      0.805       met
+ss_cold, 85 C  0.784     0.175  0.286   0.853      0.856       met
+ff_hot, 85 C   0.681     0.135  0.270   0.745      0.748       met
 =============  ========  =====  ======  =========  ==========  ===
 
 .. image:: noise_histogram.png
