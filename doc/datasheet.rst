@@ -186,9 +186,9 @@ with Cs = 1 and 5 pF (CI run of commit 741532e).
 
 The noise histogram below holds 4096 conversions a corner at Cs = 5 pF and 85 C,
 drawn with a fixed seed from the model's three noise terms (``make
-noise_histogram`` on commit a8b01ab, recorded in the noise-histogram record). Its
-rms is 0.77, 0.82 and 0.72 fF at tt, ss_cold and ff_hot, against the 1 fF noise
-row.
+noise_histogram`` on commit 90eaf97, recorded in the noise-histogram record). Its
+rms is 0.81, 0.86 and 0.75 fF at tt, ss_cold and ff_hot, against the 1 fF noise
+row. The model's terms run about 8% above the ``noise`` bench's estimate.
 
 .. image:: noise_histogram.png
 
