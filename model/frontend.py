@@ -2,7 +2,7 @@
 # frontend.py                charge-amplifier equations of the front end
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 import numpy as np
 
