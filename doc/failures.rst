@@ -301,7 +301,10 @@ margin 68.2 deg or more (77.6 before), slew 3.05 V/us at ss_cold (3.15 before),
 settling 0.76 us or less (1.06 before), noise 0.787 fF at ss_cold (0.778 before)
 and ``ota_gain`` 64.1 dB or more. ``make crossings`` on the same commit meets
 every binding row at the five crossings, with ``ota_gain`` 60.67 dB at ff, 85 C
-and 1.71 V, so the miss is closed. The OTA is 7669 um2 (7186 before).
+and 1.71 V, so the miss is closed. The OTA is 7669 um2 (7186 before). The
+output offset at 3 sigma rose from 16.6 to 20.8 mV at tt, and the self-test zero
+step keeps 26.7 mV or more to each window edge at 3 sigma (30.8 mV before), against
+15 mV (``make mismatch`` on commits 67395fd and 741532e).
 
 18 Floating test plates drifted at ff_hot
 -----------------------------------------

@@ -12,11 +12,11 @@ figures come from fixed-seed samples at tt and at the two extreme corners.
 1 Run
 -----
 
-The figures were made on commit 67395fd by ``signoff sim
+The figures were made on commit 741532e by ``signoff sim
 build/mismatch.toml BENCH --corner tt,ss_cold,ff_hot``, run for offset and
 selftest and then for comparator as ``make mismatch`` runs it, on the
 extracted ``ota`` and ``bias`` and the schematics of the other cells, in
-3585 s of wall time.
+2230 s of wall time.
 The configuration is ``signoff/khucap.toml`` with the rows of
 ``benches/mismatch.toml`` appended. ``signoff sim`` runs the samples of a
 row at each corner named by ``--corner``, and sample k uses seed k at every
@@ -76,21 +76,21 @@ mean, sigma and 3 sigma in mV are given below.
    * - offset_mismatch
      - tt
      - 20
-     - -0.6022
-     - 5.539
-     - 16.62
+     - 0.8611
+     - 6.945
+     - 20.83
    * - offset_mismatch
      - ss_cold
      - 20
-     - -66.92
-     - 5.521
-     - 16.56
+     - -65.44
+     - 6.928
+     - 20.78
    * - offset_mismatch
      - ff_hot
      - 20
-     - 79.07
-     - 5.817
-     - 17.45
+     - 80.59
+     - 7.268
+     - 21.8
 
 3 Comparator trip points
 ------------------------
@@ -116,39 +116,39 @@ given below.
    * - comparator_hi_mismatch
      - tt
      - 10
-     - 0.7013
+     - 0.7006
      - 1.687
-     - 5.061
+     - 5.06
    * - comparator_hi_mismatch
      - ss_cold
      - 10
-     - 0.6014
+     - 0.6008
      - 1.792
-     - 5.377
+     - 5.376
    * - comparator_hi_mismatch
      - ff_hot
      - 10
-     - 1.002
+     - 1
      - 1.65
-     - 4.95
+     - 4.951
    * - comparator_lo_mismatch
      - tt
      - 10
-     - -0.2976
+     - -0.2982
      - 1.619
      - 4.858
    * - comparator_lo_mismatch
      - ss_cold
      - 10
-     - -0.5983
-     - 1.524
-     - 4.571
+     - -0.5986
+     - 1.523
+     - 4.57
    * - comparator_lo_mismatch
      - ff_hot
      - 10
-     - -0.1969
-     - 1.566
-     - 4.699
+     - -0.09793
+     - 1.505
+     - 4.516
 
 4 Self-test zero step
 ---------------------
@@ -168,23 +168,23 @@ edge, in mV.
      - To vthl
      - To vthh
    * - tt
-     - 0.89955
-     - 5.984
-     - 17.95
-     - 31.59
-     - 32.5
+     - 0.90095
+     - 7.107
+     - 21.32
+     - 29.63
+     - 27.73
    * - ss_cold
-     - 0.89951
-     - 6.001
-     - 18
-     - 31.51
-     - 32.49
+     - 0.90094
+     - 7.118
+     - 21.35
+     - 29.59
+     - 27.71
    * - ff_hot
-     - 0.89964
-     - 6.271
-     - 18.81
-     - 30.83
-     - 31.54
+     - 0.90113
+     - 7.395
+     - 22.18
+     - 28.94
+     - 26.69
 
 5 Verdicts
 ----------
@@ -203,16 +203,16 @@ listed below. The self-test verdict must hold in every sample.
      - 1 1 = pass (at least 1) at tt sample 1; 30 values from 1 to 1
    * - offset_mismatch
      - measured
-     - -17.22064 mV (no limit) at tt, 3sigma of 20 samples; 6 values from -83.48 to 96.524
+     - -19.97259 mV (no limit) at tt, 3sigma of 20 samples; 6 values from -86.225 to 102.39
    * - comparator_hi_mismatch
      - measured
-     - -4.359359 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -4.7754 to 5.9781
+     - -4.358965 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -4.7756 to 5.9771
    * - comparator_lo_mismatch
      - measured
-     - -5.155287 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -5.1698 to 4.56
+     - -5.15627 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -5.1686 to 4.5598
    * - selftest_zero_window
      - met
-     - 0.8808285 V (at least 0.865, at most 0.935) at ff_hot, 3sigma of 10 samples; 6 values from 0.88083 to 0.91846
+     - 0.9233103 V (at least 0.865, at most 0.935) at ff_hot, 3sigma of 10 samples; 6 values from 0.87894 to 0.92331
 
 6 Failures
 ----------
