@@ -141,7 +141,8 @@ Signal      High from  High until  Function
 
 The electrical characteristics are given in the following table. Every figure
 comes from the CI run on a clean clone of commit 741532e, in which ``signoff run``
-ended SIGNOFF PASS on both configurations. Each corner column holds the worst
+ended SIGNOFF PASS on both configurations, and the CI run of commit 72b6091 wrote
+the same values. Each corner column holds the worst
 figure at that corner over the row's sensor values. The source column says whether
 a figure comes from the extracted OTA and bias alone, from the extracted core
 within the schematic front end (switch network, comparator and test mux with

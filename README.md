@@ -216,4 +216,6 @@ Python environment, and calls `make test` with a home folder of its own. On 8 co
 a clean clone of commit 741532e took 694 s, against a budget of 30 minutes, and
 both configurations ended SIGNOFF PASS. `signoff/pending` then held only the
 `ota_gain` miss at a corner crossing, which `make crossings` on the same commit
-closed, and it is now empty.
+closed, and it is now empty. A clean clone of commit 72b6091, after the records
+and the documents, took 739 s, ended SIGNOFF PASS on both configurations and wrote
+the same values.
