@@ -9,7 +9,6 @@ VVP     := $(BUILD)/rtl/khucap_ctrl.vvp
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 CS      ?=
-RUNDIR  := $(BUILD)/signoff/khucap.sim.linearity/spec/linearity/tt
 LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

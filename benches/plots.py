@@ -6,7 +6,6 @@ import math
 import sys
 from pathlib import Path
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
 EDGE_US = 10.0
 
 
@@ -49,6 +48,13 @@ def pyplot():
     return plt
 
 
+def save(plt, figure, png, caption):
+    figure.suptitle(caption, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+    plt.close(figure)
+
+
 def settling(spec, png, caption):
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
@@ -64,10 +70,7 @@ def settling(spec, png, caption):
     bottom.set_xlabel("time from the transfer edge (us)")
     bottom.set_ylabel("sns step (mV)")
     bottom.grid(True)
-    figure.suptitle(caption, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
+    save(plt, figure, png, caption)
 
 
 def loop(spec, png, caption):
@@ -84,10 +87,7 @@ def loop(spec, png, caption):
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylabel("phase (deg)")
     bottom.grid(True)
-    figure.suptitle(caption, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
+    save(plt, figure, png, caption)
 
 
 def main(argv):

@@ -12,7 +12,6 @@ import numpy as np
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SIMULATOR_FAULT = re.compile(r"error|failed|aborted|singular|timestep too small", re.IGNORECASE)
 
-AC_FREQUENCY = 100e3
 CS_LOOP = 5e-12
 CS_INJECTION = 3e-12
 SENSOR_STRAY = 0.5e-12

@@ -105,6 +105,13 @@ def pyplot():
     return plt
 
 
+def save(plt, figure, png, caption):
+    figure.suptitle(caption, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+    plt.close(figure)
+
+
 def plot_sweep(results, png, caption, checks=None):
     """Transfer and INL at each corner; checks maps corner to transistor (cs, vout)."""
     plt = pyplot()
@@ -123,10 +130,7 @@ def plot_sweep(results, png, caption, checks=None):
     bottom.set_xlabel("Cs (pF)")
     bottom.set_ylabel("vout - best fit (mV)")
     bottom.grid(True)
-    figure.suptitle(caption, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
+    save(plt, figure, png, caption)
 
 
 def plot_histogram(samples_ff, limit_ff, png, caption):
@@ -141,10 +145,7 @@ def plot_histogram(samples_ff, limit_ff, png, caption):
     axes.set_ylabel(f"conversions of {NOISE_SAMPLES}")
     axes.legend(fontsize=7)
     axes.grid(True)
-    figure.suptitle(caption, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
+    save(plt, figure, png, caption)
 
 
 # ------------------------------------------------------------------------------
