@@ -49,7 +49,7 @@ schematics:
 layout: $(LAYOUT)/ota.gds
 
 # The script writes both cells, so bias.gds comes with ota.gds.
-$(LAYOUT)/ota.gds: layout/core.tcl
+$(LAYOUT)/ota.gds: layout/core.tcl xschem/gen/core_devices.txt
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	@LAYOUT_DIR=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null \
 	    > $(BUILD)/layout.log 2>&1; \

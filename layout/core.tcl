@@ -3,77 +3,55 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
-# Devices: name, model, W and L in um, units, drain, gate, source
+# Device table
 # ------------------------------------------------------------------------------
 
-# A transistor of n units is drawn as n single-finger devices of W/n in
-# parallel, a resistor of n units as n pieces of L/n in series, and a
-# resistor's drain and gate columns hold its two ends.
-set devices {
-    Ma    pfet_01v8_lvt      20    1     2   fa    inp   xa
-    Mb    pfet_01v8_lvt      20    1     2   fb    inn   xb
-    M1    pfet_01v8_lvt      20    1     2   g3    inp   xb
-    M2    pfet_01v8_lvt      20    1     2   g4    inn   xa
-    Msa   pfet_01v8_hvt      4     1     2   xa    fa    vdd
-    Msb   pfet_01v8_hvt      4     1     2   xb    fb    vdd
-    Mka1  nfet_01v8          2     4     1   fa    nb    ka
-    Mka2  nfet_01v8          2     4     1   fa    nb    ka
-    Mka3  nfet_01v8          2     4     1   fa    nb    ka
-    Mkb1  nfet_01v8          2     4     1   fb    nb    kb
-    Mkb2  nfet_01v8          2     4     1   fb    nb    kb
-    Mkb3  nfet_01v8          2     4     1   fb    nb    kb
-    Rka_1 res_high_po_0p35   0.35  50    2   ka    ka_1  vss
-    Rka_2 res_high_po_0p35   0.35  50    2   ka_1  ka_2  vss
-    Rka_3 res_high_po_0p35   0.35  50    2   ka_2  vss   vss
-    Rkb_1 res_high_po_0p35   0.35  50    2   kb    kb_1  vss
-    Rkb_2 res_high_po_0p35   0.35  50    2   kb_1  kb_2  vss
-    Rkb_3 res_high_po_0p35   0.35  50    2   kb_2  vss   vss
-    M3    nfet_01v8          2     1     1   g3    g3    r3
-    M4    nfet_01v8          2     1     1   g4    g4    r4
-    M19   nfet_01v8_lvt      4     0.5   2   ha    g3    ya
-    M20   nfet_01v8_lvt      4     0.5   2   hb    g4    yb
-    Mta   nfet_01v8          2     1     2   ya    ha    vss
-    Mtb   nfet_01v8          2     1     2   yb    hb    vss
-    Mqa   pfet_01v8          2     4     1   ha    pb    vdd
-    Mqb   pfet_01v8          2     4     1   hb    pb    vdd
-    R3_1  res_high_po_0p35   0.35  50    2   r3    r3_1  vss
-    R3_2  res_high_po_0p35   0.35  50    2   r3_1  r3_2  vss
-    R3_3  res_high_po_0p35   0.35  50    2   r3_2  vss   vss
-    R4_1  res_high_po_0p35   0.35  50    2   r4    r4_1  vss
-    R4_2  res_high_po_0p35   0.35  50    2   r4_1  r4_2  vss
-    R4_3  res_high_po_0p35   0.35  50    2   r4_2  vss   vss
-    M5    nfet_01v8_lvt      4     0.5   2   s1    g3    yb
-    M6    nfet_01v8_lvt      4     0.5   2   s2    g4    ya
-    M7    nfet_01v8          2     1     1   s1    g3    r7
-    M8    nfet_01v8          2     1     1   s2    g4    r8
-    P1    pfet_01v8          32    3     2   s1    s1    vdd
-    P2    pfet_01v8          32    3     2   s2    s2    vdd
-    R7_1  res_high_po_0p35   0.35  50    2   r7    r7_1  vss
-    R7_2  res_high_po_0p35   0.35  50    2   r7_1  r7_2  vss
-    R7_3  res_high_po_0p35   0.35  50    2   r7_2  vss   vss
-    R8_1  res_high_po_0p35   0.35  50    2   r8    r8_1  vss
-    R8_2  res_high_po_0p35   0.35  50    2   r8_1  r8_2  vss
-    R8_3  res_high_po_0p35   0.35  50    2   r8_2  vss   vss
-    Pm    pfet_01v8          32    3     2   nd    s1    vdd
-    Nd    nfet_01v8          8     4     2   nd    nd    vss
-    Mu1   pfet_01v8          32    3     2   out   s2    vdd
-    Md1   nfet_01v8          8     4     2   out   nd    vss
-    Mnb1  nfet_01v8          2     4     1   iref  iref  rnb
-    Mnb2  nfet_01v8          2     4     1   iref  iref  rnb
-    Mn1   nfet_01v8          2     4     1   pb    iref  rn
-    Mp1   pfet_01v8          2     4     1   pb    pb    vdd
-    Mp2   pfet_01v8          2     4     1   pb    pb    vdd
-    Rnb_1 res_high_po_0p35   0.35  50    2   rnb   rnb_1 vss
-    Rnb_2 res_high_po_0p35   0.35  50    2   rnb_1 rnb_2 vss
-    Rnb_3 res_high_po_0p35   0.35  50    2   rnb_2 rnb_3 vss
-    Rnb_4 res_high_po_0p35   0.35  50    2   rnb_3 rnb_4 vss
-    Rnb_5 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
-    Rnb_6 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
-    Rn_1  res_high_po_0p35   0.35  50    2   rn    rn_1  vss
-    Rn_2  res_high_po_0p35   0.35  50    2   rn_1  rn_2  vss
-    Rn_3  res_high_po_0p35   0.35  50    2   rn_2  vss   vss
-    Rf    res_high_po_0p35   0.35  50    2   iref  nb    vss
+# The sizes and nets come from the table that the schematic generator reads,
+# so both views change with one edit and LVS compares them.
+set table [file normalize [file join [file dirname [info script]] .. xschem gen core_devices.txt]]
+
+# n, p, or r for a resistor
+proc polarity {model} {
+    return [string index $model 0]
 }
+
+# devices(name): cell, model, W, L, units, drain, gate, source, bulk
+proc read_devices {path} {
+    set f [open $path]
+    set lines [split [read $f] "\n"]
+    close $f
+    set devices [dict create]
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set where "$path:$line_number"
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} continue
+        if {[lindex $fields 0] eq "section"} continue
+        if {[llength $fields] < 11} {error "$where: expected 10 columns and a reason"}
+        lassign $fields cell name model w l units drain gate source bulk
+        if {![regexp {^(nfet|pfet)_01v8(_lvt|_hvt)?$|^res_high_po$} $model]} {
+            error "$where: unknown model $model"
+        }
+        foreach value [list $w $l] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$where: W and L must be positive numbers, got $w and $l"
+            }
+        }
+        if {![string is digit -strict $units] || $units < 1} {
+            error "$where: units must be a positive integer, got $units"
+        }
+        if {($gate eq "-") != ([polarity $model] eq "r")} {
+            error "$where: a resistor and only a resistor has - for its gate"
+        }
+        if {[dict exists $devices $name]} {error "$where: $name is listed twice"}
+        dict set devices $name [list $cell $model $w $l $units $drain $gate $source $bulk]
+    }
+    if {[dict size $devices] == 0} {error "$path: no devices"}
+    return $devices
+}
+
+set devices [read_devices $table]
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -167,11 +145,6 @@ proc via {type x y size} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# n, p, or r for a resistor
-proc polarity {model} {
-    return [string index $model 0]
-}
-
 proc rail {model} {
     return [expr {[polarity $model] eq "p" ? "vdd" : "vss"}]
 }
@@ -224,13 +197,16 @@ proc draw_cell {cell ports order near rows} {
         track_width track_space strap_width spine_pitch spine_width \
         diff_offset gate_drop cell_below cell_above res_pitch res_end res_head
 
-    # device table: model, unit W and L, pieces, terminals
-    foreach {name model w l units drain gate source} $devices {
+    # devices of this cell: layout model, unit W and L, pieces, terminals
+    dict for {name device} $devices {
+        lassign $device device_cell model w l units drain gate source bulk
+        if {$device_cell ne $cell} continue
         if {[polarity $model] eq "r"} {
             if {$units % 2} {error "$name: a resistor needs an even number of pieces"}
-            set dev($name) [list $model $w [expr {double($l) / $units}] $units $drain $gate $source]
+            set model [string map {. p} [format %s_%.2f $model $w]]
+            set dev($name) [list $model $w [expr {double($l) / $units}] $units [list $drain $source]]
         } else {
-            set dev($name) [list $model [expr {double($w) / $units}] $l 1 $drain $gate $source]
+            set dev($name) [list $model [expr {double($w) / $units}] $l 1 [list $drain $gate $source]]
         }
     }
 
@@ -242,6 +218,7 @@ proc draw_cell {cell ports order near rows} {
             set model ""
             foreach name $pattern {
                 if {$name eq "D"} continue
+                if {![info exists dev($name)]} {error "$cell: $name is not a device of $cell"}
                 lassign $dev($name) m w l n
                 if {$model eq ""} {
                     lassign [list $m $w $l $n] model unit_w unit_l pieces
@@ -255,7 +232,7 @@ proc draw_cell {cell ports order near rows} {
                 if {$name eq "D"} {
                     lappend units [list $rail $rail $rail]
                 } else {
-                    lappend units [lrange $dev($name) 4 6]
+                    lappend units [lindex $dev($name) 4]
                 }
             }
             lappend row_groups [list $model $unit_w $unit_l $pieces $units]
@@ -544,7 +521,8 @@ foreach {cell ports order near rows} $cells {
         }
     }
 }
-foreach {name model w l units drain gate source} $devices {
+dict for {name device} $devices {
+    lassign $device cell model w l units
     set want [expr {[polarity $model] eq "r" ? 1 : $units}]
     if {![info exists placed($name)] || $placed($name) != $want} {
         error "$name is placed [expr {[info exists placed($name)] ? $placed($name) : 0}] times, not $want"

@@ -7,7 +7,7 @@ E {}
 T {----------------------------------------------------------------
 bias.sch                   gate lines from the reference current
 ----------------------------------------------------------------} -600 -1000 0 0 0.4 0.4 {}
-T {Typed out by xschem/gen/ota_bias.py. Edit the generator, not this file.} -600 -915 0 0 0.25 0.25 {}
+T {Typed out by xschem/gen/ota_bias.py from xschem/gen/core_devices.txt. Edit those, not this file.} -600 -915 0 0 0.25 0.25 {}
 T {reference mirror
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
 T {iref diode, as the OTA sink units, unit 1 of 2} -90 -710 0 0 0.2 0.2 {}
