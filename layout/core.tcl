@@ -74,7 +74,7 @@ set cells {
         down {{D Md1 Nd Nd Md1 D}}
         down {{D M7 M3 M4 M8 D}}
         down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
-        down {{D Ma Mb M1 M2 M2 M1 Mb Ma D}}
+        down {{D Ma M2 D} {D Mb M1 M1 Mb D} {D M2 Ma D}}
         down {{D Mqa Mqb D} {D Msa Msb Msb Msa D}}
         down {{D Mka1 Mkb1 Mkb2 Mka2 Mka3 Mkb3 D}}
         down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 D}}
@@ -104,6 +104,8 @@ set track_space  0.5    ;# guard ring to first track
 set strap_width  0.26
 set spine_pitch  1.0
 set spine_width  0.4
+set well_space   1.27   ;# n-well to n-well
+set well_margin  0.2    ;# n-well past an n+ guard ring, over the kit's 0.18
 
 # Single-finger geometry of the kit's generator with the gate contact below:
 # source and drain contacts at L/2 + 0.145 from the gate centre, diffusion
@@ -195,22 +197,25 @@ proc guard_ring {model cx cy gw gh} {
 proc draw_cell {cell ports order near rows} {
     global devices finger_space ring_space group_space row_space track_pitch \
         track_width track_space strap_width spine_pitch spine_width \
-        diff_offset gate_drop cell_below cell_above res_pitch res_end res_head
+        diff_offset gate_drop cell_below cell_above res_pitch res_end res_head \
+        well_space well_margin
 
-    # devices of this cell: layout model, unit W and L, pieces, terminals
+    # devices of this cell: layout model, unit W and L, pieces, terminals, bulk
     dict for {name device} $devices {
         lassign $device device_cell model w l units drain gate source bulk
         if {$device_cell ne $cell} continue
         if {[polarity $model] eq "r"} {
             if {$units % 2} {error "$name: a resistor needs an even number of pieces"}
+            if {$w != 0.35} {error "$name: only res_high_po 0.35 um pieces are drawn here"}
             set model [string map {. p} [format %s_%.2f $model $w]]
-            set dev($name) [list $model $w [expr {double($l) / $units}] $units [list $drain $source]]
+            set dev($name) [list $model $w [expr {double($l) / $units}] $units [list $drain $source] $bulk]
         } else {
-            set dev($name) [list $model [expr {double($w) / $units}] $l 1 [list $drain $gate $source]]
+            set dev($name) [list $model [expr {double($w) / $units}] $l 1 [list $drain $gate $source] $bulk]
         }
     }
 
-    # units of every group, checked against the table
+    # Units of every group, checked against the table. A group holds one model
+    # on one bulk net, and a dummy takes the size of its nearest unit.
     set plan {}
     foreach {side row} $rows {
         set row_groups {}
@@ -219,23 +224,34 @@ proc draw_cell {cell ports order near rows} {
             foreach name $pattern {
                 if {$name eq "D"} continue
                 if {![info exists dev($name)]} {error "$cell: $name is not a device of $cell"}
-                lassign $dev($name) m w l n
+                lassign $dev($name) m - - - - b
                 if {$model eq ""} {
-                    lassign [list $m $w $l $n] model unit_w unit_l pieces
-                } elseif {$m ne $model || $w != $unit_w || $l != $unit_l || $n != $pieces} {
-                    error "$cell: $name differs from its group"
+                    lassign [list $m $b] model bulk
+                } elseif {$m ne $model} {
+                    error "$cell: $name is not a $model like the rest of its group"
+                } elseif {$b ne $bulk} {
+                    error "$cell: $name has its bulk on $b, the rest of its group on $bulk"
                 }
             }
-            set rail [rail $model]
+            if {$model eq ""} {error "$cell: a group of dummies alone"}
+
+            set sized {}
+            foreach name $pattern i [lsearch -all $pattern *] {
+                if {$name ne "D"} {lappend sized $i}
+            }
             set units {}
-            foreach name $pattern {
-                if {$name eq "D"} {
-                    lappend units [list $rail $rail $rail]
-                } else {
-                    lappend units [lindex $dev($name) 4]
+            foreach name $pattern i [lsearch -all $pattern *] {
+                if {$name ne "D"} {
+                    lappend units [lrange $dev($name) 1 4]
+                    continue
                 }
+                set nearest [lindex [lsort -integer -command [list apply {{i a b} {
+                    expr {abs($a - $i) - abs($b - $i)}
+                }} $i] $sized] 0]
+                set tie [expr {[polarity $model] eq "r" ? [list $bulk $bulk] : [list $bulk $bulk $bulk]}]
+                lappend units [concat [lrange $dev([lindex $pattern $nearest]) 1 3] [list $tie]]
             }
-            lappend row_groups [list $model $unit_w $unit_l $pieces $units]
+            lappend row_groups [list $model $bulk $units]
         }
         lappend plan $side $row_groups
     }
@@ -243,8 +259,11 @@ proc draw_cell {cell ports order near rows} {
     # device cells first, then the cell itself in one piece
     foreach {side row_groups} $plan {
         foreach group $row_groups {
-            lassign $group model w l
-            device_cell $cell $model $w $l
+            lassign $group model bulk units
+            foreach unit $units {
+                lassign $unit w l
+                device_cell $cell $model $w $l
+            }
         }
     }
     load $cell
@@ -252,28 +271,27 @@ proc draw_cell {cell ports order near rows} {
     set base 0.0
     set tracks {}
     set wells {}
-    set half_width 0.0
     foreach {side row_groups} $plan {
 
         # Each row is laid out upwards from y = 0 and then placed at base,
         # mirrored when its drain and source tracks go down.
         set shapes {}
         set terminals [dict create]
+        set row_wells {}
 
         # nets below (gates) and above (drains, sources) the row, nearest first
         set gate_nets {}
         set side_nets {}
-        set pmos 0
         foreach group $row_groups {
-            lassign $group model w l pieces units
-            lappend side_nets [rail $model]
-            if {[polarity $model] eq "p"} {set pmos 1}
+            lassign $group model bulk units
+            lappend side_nets $bulk
             foreach unit $units {
-                lassign $unit drain gate source
+                lassign $unit w l pieces nets
                 if {[polarity $model] eq "r"} {
-                    lappend side_nets $drain $gate
+                    lappend side_nets {*}$nets
                     continue
                 }
+                lassign $nets drain gate source
                 if {$drain ne $gate} {lappend side_nets $drain}
                 lappend side_nets $source
                 lappend gate_nets $gate
@@ -300,45 +318,74 @@ proc draw_cell {cell ports order near rows} {
         set ring_bottom [expr {$y - $track_pitch + $track_width / 2 + $track_space + 0.085}]
         set diff_bottom [expr {$ring_bottom + 0.085 + $ring_space + $cell_below}]
 
-        # row width
+        # Group widths and the gaps after them. N-wells on different nets
+        # are kept a well spacing apart outside their guard rings.
         set widths {}
+        set gaps {}
+        set previous ""
         foreach group $row_groups {
-            lassign $group model w l pieces units
-            lappend widths [expr {[llength $units] * [pitch $model $l $pieces] + 2 * $ring_space + 0.17}]
+            lassign $group model bulk units
+            set width [expr {2 * $ring_space + 0.17}]
+            foreach unit $units {
+                lassign $unit w l pieces
+                set width [expr {$width + [pitch $model $l $pieces]}]
+            }
+            lappend widths $width
+            set well [expr {[polarity $model] eq "p" ? $bulk : ""}]
+            if {$previous ne ""} {
+                if {$well ne "" && [lindex $previous 1] ne "" && $well ne [lindex $previous 1]} {
+                    lappend gaps [expr {$well_space + 2 * $well_margin}]
+                } else {
+                    lappend gaps $group_space
+                }
+            }
+            set previous [list $model $well]
         }
-        set row_width [expr {[tcl::mathop::+ {*}$widths] + $group_space * ([llength $widths] - 1)}]
-        if {$row_width / 2.0 > $half_width} {set half_width [expr {$row_width / 2.0}]}
+        lappend gaps 0
+        set row_width [expr {[tcl::mathop::+ {*}$widths] + [tcl::mathop::+ {*}$gaps]}]
         set x [expr {-$row_width / 2.0}]
 
         # groups: guard ring, units, terminals
         set ring_top $ring_bottom
-        foreach group $row_groups gw $widths {
-            lassign $group model w l pieces units
+        foreach group $row_groups gw $widths gap $gaps {
+            lassign $group model bulk units
             set kind [polarity $model]
-            set pitch [pitch $model $l $pieces]
-            if {$kind eq "r"} {
-                set half [expr {$l / 2.0 + $res_end}]
-                set diff_top [expr {$diff_bottom - $cell_below + 2 * $half - $cell_above}]
-            } else {
-                set diff_top [expr {$diff_bottom + $w}]
+
+            set top $ring_bottom
+            foreach unit $units {
+                lassign $unit w l
+                if {$kind eq "r"} {
+                    set unit_top [expr {$diff_bottom - $cell_below + $l + 2 * $res_end}]
+                } else {
+                    set unit_top [expr {$diff_bottom + $w + $cell_above}]
+                }
+                if {$unit_top > $top} {set top $unit_top}
             }
-            set top [expr {$diff_top + $cell_above + $ring_space + 0.085}]
+            set top [expr {$top + $ring_space + 0.085}]
             set middle [expr {($top + $ring_bottom) / 2.0}]
             if {$top > $ring_top} {set ring_top $top}
             lappend shapes [list ring $model [expr {$x + $gw / 2.0}] $middle \
                 [expr {$gw - 0.17}] [expr {$top - $ring_bottom}]]
-            dict lappend terminals [rail $model] [list [expr {$x + 0.085}] $middle]
+            dict lappend terminals $bulk [list [expr {$x + 0.085}] $middle]
+            if {$kind eq "p"} {
+                lappend row_wells [list $bulk $x [expr {$x + $gw}] [expr {$ring_bottom - 0.085}] \
+                    [expr {$top + 0.085}]]
+            }
 
-            set cname [device_cell $cell $model $w $l]
-            set cx [expr {$x + 0.085 + $ring_space + $pitch / 2.0}]
+            set left [expr {$x + 0.085 + $ring_space}]
+            foreach unit $units {
+                lassign $unit w l pieces nets
+                set pitch [pitch $model $l $pieces]
+                set cx [expr {$left + $pitch / 2.0}]
+                set left [expr {$left + $pitch}]
+                set cname [device_cell $cell $model $w $l]
 
-            # resistor pieces side by side, joined at alternate ends, with
-            # both ends of the resistor at the top
-            if {$kind eq "r"} {
-                set middle [expr {$diff_bottom - $cell_below + $half}]
-                set head [expr {$l / 2.0 + $res_head}]
-                foreach unit $units {
-                    lassign $unit first last
+                # resistor pieces side by side, joined at alternate ends, with
+                # both ends of the resistor at the top
+                if {$kind eq "r"} {
+                    lassign $nets first last
+                    set middle [expr {$diff_bottom - $cell_below + $l / 2.0 + $res_end}]
+                    set head [expr {$l / 2.0 + $res_head}]
                     set px [expr {$cx - ($pieces - 1) * $res_pitch / 2.0}]
                     for {set k 0} {$k < $pieces} {incr k} {
                         lappend shapes [list device $cname $px $middle]
@@ -351,23 +398,20 @@ proc draw_cell {cell ports order near rows} {
                         if {$k == $pieces - 1} {dict lappend terminals $last [list $px [expr {$middle + $head}]]}
                         set px [expr {$px + $res_pitch}]
                     }
-                    set cx [expr {$cx + $pitch}]
+                    continue
                 }
-                set x [expr {$x + $gw + $group_space}]
-                continue
-            }
 
-            set origin [expr {$diff_bottom + $w / 2.0 - [dict get $diff_offset $kind]}]
-            set pad [expr {$diff_bottom - [dict get $gate_drop $kind]}]
-            set side_x [expr {$l / 2.0 + 0.145}]
-            foreach unit $units {
-                lassign $unit drain gate source
+                lassign $nets drain gate source
+                set diff_top [expr {$diff_bottom + $w}]
+                set origin [expr {$diff_bottom + $w / 2.0 - [dict get $diff_offset $kind]}]
+                set pad [expr {$diff_bottom - [dict get $gate_drop $kind]}]
+                set side_x [expr {$l / 2.0 + 0.145}]
                 lappend shapes [list device $cname $cx $origin]
 
                 # A diode's drain is tied to its gate contact beside it on
                 # metal1, so its net needs no track on the drain side.
                 set dx [expr {$cx - $side_x}]
-                if {$drain eq $gate && $drain ne [rail $model]} {
+                if {$drain eq $gate && $drain ne $bulk} {
                     set hw [expr {$strap_width / 2.0}]
                     lappend shapes [list rect m1 [expr {$dx - $hw}] [expr {$pad - 0.115}] \
                         [expr {$dx + $hw}] [expr {$diff_bottom + 0.1}]]
@@ -378,9 +422,8 @@ proc draw_cell {cell ports order near rows} {
                 }
                 dict lappend terminals $source [list [expr {$cx + $side_x}] $diff_top]
                 dict lappend terminals g,$gate [list $cx $pad]
-                set cx [expr {$cx + $pitch}]
             }
-            set x [expr {$x + $gw + $group_space}]
+            set x [expr {$x + $gw + $gap}]
         }
 
         # drain and source tracks
@@ -442,8 +485,28 @@ proc draw_cell {cell ports order near rows} {
             lassign $track net ty x1 x2
             lappend tracks [list $net [{*}$map $ty] $x1 $x2]
         }
-        if {$pmos} {
-            lappend wells [list [expr {$base - $row_space / 2}] [expr {$base + $height + $row_space / 2}]]
+
+        # One n-well over each run of neighbouring groups on the same bulk
+        # net, enclosing their guard rings.
+        set run {}
+        foreach well [concat $row_wells [list {}]] {
+            if {[llength $run] && ([llength $well] == 0 || [lindex $well 0] ne [lindex $run 0])} {
+                lassign $run net x1 x2 y1 y2
+                set y1 [{*}$map $y1]
+                set y2 [{*}$map $y2]
+                lappend wells [list $net [expr {$x1 - $well_margin}] \
+                    [expr {[tcl::mathfunc::min $y1 $y2] - $well_margin}] \
+                    [expr {$x2 + $well_margin}] [expr {[tcl::mathfunc::max $y1 $y2] + $well_margin}]]
+                set run {}
+            }
+            if {[llength $well] == 0} break
+            if {[llength $run] == 0} {
+                set run $well
+            } else {
+                lassign $well net x1 x2 y1 y2
+                set run [list $net [lindex $run 1] $x2 [tcl::mathfunc::min [lindex $run 3] $y1] \
+                    [tcl::mathfunc::max [lindex $run 4] $y2]]
+            }
         }
         set base [expr {$base + $height + $row_space}]
     }
@@ -491,10 +554,28 @@ proc draw_cell {cell ports order near rows} {
         }
     }
 
-    # one n-well over the PMOS rows
+    # Wells that neither merge on one net nor keep the well spacing are
+    # refused here, before DRC, so that a resize that brings them together
+    # fails at once.
+    foreach a $wells i [lsearch -all $wells *] {
+        foreach b [lrange $wells [expr {$i + 1}] end] {
+            lassign $a net_a ax1 ay1 ax2 ay2
+            lassign $b net_b bx1 by1 bx2 by2
+            set gx [tcl::mathfunc::max [expr {$bx1 - $ax2}] [expr {$ax1 - $bx2}]]
+            set gy [tcl::mathfunc::max [expr {$by1 - $ay2}] [expr {$ay1 - $by2}]]
+            if {$gx <= 0 && $gy <= 0} {
+                if {$net_a ne $net_b} {error "$cell: the n-wells of $net_a and $net_b overlap"}
+                continue
+            }
+            set gap [expr {$gx > 0 && $gy > 0 ? hypot($gx, $gy) : max($gx, $gy)}]
+            if {$gap < $well_space - 1e-6} {
+                error "$cell: n-wells of $net_a and $net_b [format %.2f $gap] um apart"
+            }
+        }
+    }
     foreach well $wells {
-        lassign $well y1 y2
-        rect nwell [expr {-$half_width - 0.5}] $y1 [expr {$half_width + 0.5}] $y2
+        lassign $well net x1 y1 x2 y2
+        rect nwell $x1 $y1 $x2 $y2
     }
 
     # the kit's guard ring leaves a fixed bounding box behind

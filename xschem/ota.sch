@@ -80,7 +80,7 @@ C {lab_pin.sym} -280 -760 0 1 {name=l2 lab=xa}
 N -280 -670 -280 -640 {}
 C {lab_pin.sym} -280 -640 0 1 {name=l3 lab=fa}
 N -280 -700 -150 -700 {}
-C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=xa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -500 0 0 {name=Mb W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -500 0 0 {name=l5 lab=inn}
 N -280 -530 -280 -560 {}
@@ -88,7 +88,7 @@ C {lab_pin.sym} -280 -560 0 1 {name=l6 lab=xb}
 N -280 -470 -280 -440 {}
 C {lab_pin.sym} -280 -440 0 1 {name=l7 lab=fb}
 N -280 -500 -150 -500 {}
-C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=xb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=M1 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l9 lab=inp}
 N -280 -330 -280 -360 {}
@@ -96,7 +96,7 @@ C {lab_pin.sym} -280 -360 0 1 {name=l10 lab=xb}
 N -280 -270 -280 -240 {}
 C {lab_pin.sym} -280 -240 0 1 {name=l11 lab=g3}
 N -280 -300 -150 -300 {}
-C {lab_pin.sym} -150 -300 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} -150 -300 0 1 {name=l12 lab=xb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -100 0 0 {name=M2 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -100 0 0 {name=l13 lab=inn}
 N -280 -130 -280 -160 {}
@@ -104,7 +104,7 @@ C {lab_pin.sym} -280 -160 0 1 {name=l14 lab=xa}
 N -280 -70 -280 -40 {}
 C {lab_pin.sym} -280 -40 0 1 {name=l15 lab=g4}
 N -280 -100 -150 -100 {}
-C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=xa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=Msa W=4 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -320 100 0 0 {name=l17 lab=fa}
 N -280 70 -280 40 {}
