@@ -12,9 +12,9 @@ T {reference mirror
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
 T {iref diode, as the OTA sink units, unit 1 of 2} -90 -710 0 0 0.2 0.2 {}
 T {iref diode, as the OTA sink units, unit 2 of 2} -90 -510 0 0 0.2 0.2 {}
-T {pb branch, sets Itn, unit 1 of 1} -90 -310 0 0 0.2 0.2 {}
-T {pb diode unit 1 of 2, as the OTA sources, Itn = Ipb / 2, Gm above 200 uS at ff_hot} -90 -110 0 0 0.2 0.2 {}
-T {pb diode unit 2 of 2, as the OTA sources, Itn = Ipb / 2, Gm above 200 uS at ff_hot} -90 90 0 0 0.2 0.2 {}
+T {pb branch, sets Itn} -90 -310 0 0 0.2 0.2 {}
+T {pb diode, unit 1 of 2, as the OTA sources, Itn = Ipb / 2 for Gm at ff_hot} -90 -110 0 0 0.2 0.2 {}
+T {pb diode, unit 2 of 2, as the OTA sources, Itn = Ipb / 2 for Gm at ff_hot} -90 90 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 1 of 6} -90 290 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 2 of 6} -90 490 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 3 of 6} -90 690 0 0 0.2 0.2 {}

@@ -10,10 +10,10 @@ ota.sch                    complementary FVF class-AB OTA
 T {Typed out by xschem/gen/ota_bias.py from xschem/gen/core_devices.txt. Edit those, not this file.} -600 -915 0 0 0.25 0.25 {}
 T {PMOS FVF input stage
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
-T {follower, weak inversion} -90 -710 0 0 0.2 0.2 {}
-T {follower, weak inversion} -90 -510 0 0 0.2 0.2 {}
-T {input, weak inversion} -90 -310 0 0 0.2 0.2 {}
-T {input, weak inversion} -90 -110 0 0 0.2 0.2 {}
+T {follower, weak inversion, well off vdd} -90 -710 0 0 0.2 0.2 {}
+T {follower, weak inversion, well off vdd} -90 -510 0 0 0.2 0.2 {}
+T {input, weak inversion, well off vdd} -90 -310 0 0 0.2 0.2 {}
+T {input, weak inversion, well off vdd} -90 -110 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 90 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 290 0 0 0.2 0.2 {}
 T {FVF sinks, Itp
@@ -36,8 +36,8 @@ T {diode, degenerated for noise} 1190 -710 0 0 0.2 0.2 {}
 T {diode, degenerated for noise} 1190 -510 0 0 0.2 0.2 {}
 T {follower, weak inversion} 1190 -310 0 0 0.2 0.2 {}
 T {follower, weak inversion} 1190 -110 0 0 0.2 0.2 {}
-T {shunt, wide for low Vdsat at Ya} 1190 90 0 0 0.2 0.2 {}
-T {shunt, wide for low Vdsat at Ya} 1190 290 0 0 0.2 0.2 {}
+T {shunt at ya, standard Vt for M19's Vds} 1190 90 0 0 0.2 0.2 {}
+T {shunt at yb, standard Vt for M20's Vds} 1190 290 0 0 0.2 0.2 {}
 T {source Itn, long for noise} 1190 490 0 0 0.2 0.2 {}
 T {source Itn, long for noise} 1190 690 0 0 0.2 0.2 {}
 T {M3 degeneration, unit 1 of 3} 1190 890 0 0 0.2 0.2 {}
@@ -52,8 +52,8 @@ T {matched to M20} 1830 -710 0 0 0.2 0.2 {}
 T {matched to M19} 1830 -510 0 0 0.2 0.2 {}
 T {1:1 mirror of M3} 1830 -310 0 0 0.2 0.2 {}
 T {1:1 mirror of M4} 1830 -110 0 0 0.2 0.2 {}
-T {summing load, L 3 for output resistance} 1830 90 0 0 0.2 0.2 {}
-T {summing load, L 3 for output resistance} 1830 290 0 0 0.2 0.2 {}
+T {summing diode, same size as its copy Pm} 1830 90 0 0 0.2 0.2 {}
+T {summing diode, same size as its copy Mu1} 1830 290 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 1 of 3} 1830 490 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 2 of 3} 1830 690 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 3 of 3} 1830 890 0 0 0.2 0.2 {}
@@ -64,8 +64,8 @@ T {push-pull output, K = 1
 ------------------------------} 2220 -880 0 0 0.3 0.3 {}
 T {1:1 copy of P1} 2470 -710 0 0 0.2 0.2 {}
 T {pull-down diode, not degenerated for the falling slew} 2470 -510 0 0 0.2 0.2 {}
-T {pull-up, 1:1 copy of P2} 2470 -310 0 0 0.2 0.2 {}
-T {pull-down, 1:1 copy of Nd} 2470 -110 0 0 0.2 0.2 {}
+T {pull-up, 1:1 copy of P2, L 3 for gain} 2470 -310 0 0 0.2 0.2 {}
+T {pull-down, 1:1 copy of Nd, L 4 for gain} 2470 -110 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=inp}
