@@ -396,3 +396,43 @@ clkdlybuf4s15_1 read from that GDS. The flow now lists the clkdlybuf4s15 cells
 as cells not to use, and hold repair takes clkdlybuf4s25_1 instead. ``make flow``
 then gave no violation, all slacks positive (setup 4.88 ns and hold 0.64 ns slow,
 setup 4.94 ns and hold 0.16 ns fast) and 980 um2, and both DRC decks found no error.
+
+23 OTA Gm lost at ff_hot with the input wells on their sources
+---------------------------------------------------------------
+
+With the wells of Ma and M2 on ``xa`` and those of Mb and M1 on ``xb`` (commit
+5259abf, extracted core), the ``ota_dc`` bench gives a least Gm of 54.2 uS and a
+least gain of 51.4 dB at ff_hot, against 200 uS and 60 dB (240.2 uS and 64.1 dB
+on commit be5fed2, with the wells on ``vdd``). The follower's Vsd fell from 0.223
+to 0.067 V there and M1's Vsd from 0.200 to 0.061 V, so both left saturation. At
+tt Gm fell from 307.3 to 259.6 uS and M1's Vsd from 0.296 to 0.169 V, and at
+ss_cold Gm from 344.0 to 331.3 uS. The body effect had raised the threshold of
+the four lvt input PMOS, and without it their Vsg is 0.15 V lower at ff_hot (the
+x headroom rose from 0.846 to 0.999 V). Both ``xa`` and ``xb`` drop by that much
+against ``fa`` and ``g3``, whose levels are set by the shunt and the NMOS diode.
+A device driven at its source with its bulk on the source also has a
+transconductance smaller by the slope factor.
+
+The changes below were tried on the schematic (``ota_dc`` with ``signoff sim
+--schematic`` at ss_cold and ff_hot, on copies of commit 5259abf with the device
+table edited). Gm is the least over the output range at ss_cold and ff_hot.
+
+=====================================================  ===============  ======================
+Change                                                 Gm (uS)          Note
+=====================================================  ===============  ======================
+none (schematic)                                       329 / 66
+input PMOS ``pfet_01v8``                                                x headroom 0.028 V at ss_cold
+M3, M4, M7, M8 ``nfet_01v8_lvt``                       334 / 129        M1's Vsd 0.12 V at ff_hot
+as above, Msa and Msb 4/2 um                           325 / 183        follower's Vsd 0.17 V
+as above, Msa and Msb 2/2 um                           294 / 192        follower's Vsd 0.24 V
+lvt diodes, 4/2 um shunts, two diode resistor units    258 / 178
+lvt diodes, 2/2 um shunts, four diode resistor units   348 / 160
+lvt diodes, 4/2 um shunts, pb branch on two units      414 / 226        OTA 15.2 / 16.7 uA
+=====================================================  ===============  ======================
+
+Only the last meets ``ota_gm`` at ff_hot. It raises Itn and the OTA's current by
+about 1 uA, and Gm at ss_cold by a quarter, and the other rows were not run on
+it, so it was not taken. ``ota_gm`` and ``ota_gain`` stay missed at ff_hot with
+the wells off ``vdd``. On the extracted core the ``core_loop`` phase margin at
+ff_hot rose from 72.0 to 86.7 deg (Cs = 1 pF), because the crossover falls with
+Gm.
