@@ -15,7 +15,7 @@ proc polarity {model} {
     return [string index $model 0]
 }
 
-# devices(name): cell, model, W, L, units, drain, gate, source, bulk
+# table rows by name: cell, model, W, L, units, drain, gate, source, bulk
 proc read_devices {path} {
     set f [open $path]
     set lines [split [read $f] "\n"]
@@ -60,9 +60,12 @@ set devices [read_devices $table]
 # Each cell gives its ports, its nets in the order of their metal3 spines from
 # left to right, its nets in the order of their tracks from the devices out,
 # and its rows from the bottom. A row is the side its drain and source tracks
-# take (up or down) and its guard-ringed groups. D is a dummy of its group's
-# size, with every terminal on the well tie. The two halves of the OTA are kept
-# apart, and the nets that set the loop's second poles get the shortest straps.
+# take (up or down) and its guard-ringed groups. A group holds one model on one
+# bulk net, to which its ring ties the well or substrate. D is a dummy of its
+# nearest unit's size, with every terminal on the bulk net. The input pairs sit
+# in three wells, xa | xb | xa, so they stay common-centroid off vdd. The two
+# halves of the OTA are kept apart, and the nets that set the loop's second
+# poles get the shortest straps.
 set cells {
     ota {vdd vss inp inn out nb pb} {
         xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb
