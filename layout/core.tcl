@@ -3,77 +3,55 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
-# Devices: name, model, W and L in um, units, drain, gate, source
+# Device table
 # ------------------------------------------------------------------------------
 
-# A transistor of n units is drawn as n single-finger devices of W/n in
-# parallel, a resistor of n units as n pieces of L/n in series, and a
-# resistor's drain and gate columns hold its two ends.
-set devices {
-    Ma    pfet_01v8_lvt      20    1     2   fa    inp   xa
-    Mb    pfet_01v8_lvt      20    1     2   fb    inn   xb
-    M1    pfet_01v8_lvt      20    1     2   g3    inp   xb
-    M2    pfet_01v8_lvt      20    1     2   g4    inn   xa
-    Msa   pfet_01v8_hvt      4     1     2   xa    fa    vdd
-    Msb   pfet_01v8_hvt      4     1     2   xb    fb    vdd
-    Mka1  nfet_01v8          2     4     1   fa    nb    ka
-    Mka2  nfet_01v8          2     4     1   fa    nb    ka
-    Mka3  nfet_01v8          2     4     1   fa    nb    ka
-    Mkb1  nfet_01v8          2     4     1   fb    nb    kb
-    Mkb2  nfet_01v8          2     4     1   fb    nb    kb
-    Mkb3  nfet_01v8          2     4     1   fb    nb    kb
-    Rka_1 res_high_po_0p35   0.35  50    2   ka    ka_1  vss
-    Rka_2 res_high_po_0p35   0.35  50    2   ka_1  ka_2  vss
-    Rka_3 res_high_po_0p35   0.35  50    2   ka_2  vss   vss
-    Rkb_1 res_high_po_0p35   0.35  50    2   kb    kb_1  vss
-    Rkb_2 res_high_po_0p35   0.35  50    2   kb_1  kb_2  vss
-    Rkb_3 res_high_po_0p35   0.35  50    2   kb_2  vss   vss
-    M3    nfet_01v8          2     1     1   g3    g3    r3
-    M4    nfet_01v8          2     1     1   g4    g4    r4
-    M19   nfet_01v8_lvt      4     0.5   2   ha    g3    ya
-    M20   nfet_01v8_lvt      4     0.5   2   hb    g4    yb
-    Mta   nfet_01v8          2     1     2   ya    ha    vss
-    Mtb   nfet_01v8          2     1     2   yb    hb    vss
-    Mqa   pfet_01v8          2     4     1   ha    pb    vdd
-    Mqb   pfet_01v8          2     4     1   hb    pb    vdd
-    R3_1  res_high_po_0p35   0.35  50    2   r3    r3_1  vss
-    R3_2  res_high_po_0p35   0.35  50    2   r3_1  r3_2  vss
-    R3_3  res_high_po_0p35   0.35  50    2   r3_2  vss   vss
-    R4_1  res_high_po_0p35   0.35  50    2   r4    r4_1  vss
-    R4_2  res_high_po_0p35   0.35  50    2   r4_1  r4_2  vss
-    R4_3  res_high_po_0p35   0.35  50    2   r4_2  vss   vss
-    M5    nfet_01v8_lvt      4     0.5   2   s1    g3    yb
-    M6    nfet_01v8_lvt      4     0.5   2   s2    g4    ya
-    M7    nfet_01v8          2     1     1   s1    g3    r7
-    M8    nfet_01v8          2     1     1   s2    g4    r8
-    P1    pfet_01v8          32    3     2   s1    s1    vdd
-    P2    pfet_01v8          32    3     2   s2    s2    vdd
-    R7_1  res_high_po_0p35   0.35  50    2   r7    r7_1  vss
-    R7_2  res_high_po_0p35   0.35  50    2   r7_1  r7_2  vss
-    R7_3  res_high_po_0p35   0.35  50    2   r7_2  vss   vss
-    R8_1  res_high_po_0p35   0.35  50    2   r8    r8_1  vss
-    R8_2  res_high_po_0p35   0.35  50    2   r8_1  r8_2  vss
-    R8_3  res_high_po_0p35   0.35  50    2   r8_2  vss   vss
-    Pm    pfet_01v8          32    3     2   nd    s1    vdd
-    Nd    nfet_01v8          8     4     2   nd    nd    vss
-    Mu1   pfet_01v8          32    3     2   out   s2    vdd
-    Md1   nfet_01v8          8     4     2   out   nd    vss
-    Mnb1  nfet_01v8          2     4     1   iref  iref  rnb
-    Mnb2  nfet_01v8          2     4     1   iref  iref  rnb
-    Mn1   nfet_01v8          2     4     1   pb    iref  rn
-    Mp1   pfet_01v8          2     4     1   pb    pb    vdd
-    Mp2   pfet_01v8          2     4     1   pb    pb    vdd
-    Rnb_1 res_high_po_0p35   0.35  50    2   rnb   rnb_1 vss
-    Rnb_2 res_high_po_0p35   0.35  50    2   rnb_1 rnb_2 vss
-    Rnb_3 res_high_po_0p35   0.35  50    2   rnb_2 rnb_3 vss
-    Rnb_4 res_high_po_0p35   0.35  50    2   rnb_3 rnb_4 vss
-    Rnb_5 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
-    Rnb_6 res_high_po_0p35   0.35  50    2   rnb_4 vss   vss
-    Rn_1  res_high_po_0p35   0.35  50    2   rn    rn_1  vss
-    Rn_2  res_high_po_0p35   0.35  50    2   rn_1  rn_2  vss
-    Rn_3  res_high_po_0p35   0.35  50    2   rn_2  vss   vss
-    Rf    res_high_po_0p35   0.35  50    2   iref  nb    vss
+# The sizes and nets come from the table that the schematic generator reads,
+# so both views change with one edit and LVS compares them.
+set table [file normalize [file join [file dirname [info script]] .. xschem gen core_devices.txt]]
+
+# n, p, or r for a resistor
+proc polarity {model} {
+    return [string index $model 0]
 }
+
+# table rows by name: cell, model, W, L, units, drain, gate, source, bulk
+proc read_devices {path} {
+    set f [open $path]
+    set lines [split [read $f] "\n"]
+    close $f
+    set devices [dict create]
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set where "$path:$line_number"
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} continue
+        if {[lindex $fields 0] eq "section"} continue
+        if {[llength $fields] < 11} {error "$where: expected 10 columns and a reason"}
+        lassign $fields cell name model w l units drain gate source bulk
+        if {![regexp {^(nfet|pfet)_01v8(_lvt|_hvt)?$|^res_high_po$} $model]} {
+            error "$where: unknown model $model"
+        }
+        foreach value [list $w $l] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$where: W and L must be positive numbers, got $w and $l"
+            }
+        }
+        if {![string is digit -strict $units] || $units < 1} {
+            error "$where: units must be a positive integer, got $units"
+        }
+        if {($gate eq "-") != ([polarity $model] eq "r")} {
+            error "$where: a resistor and only a resistor has - for its gate"
+        }
+        if {[dict exists $devices $name]} {error "$where: $name is listed twice"}
+        dict set devices $name [list $cell $model $w $l $units $drain $gate $source $bulk]
+    }
+    if {[dict size $devices] == 0} {error "$path: no devices"}
+    return $devices
+}
+
+set devices [read_devices $table]
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -82,9 +60,12 @@ set devices {
 # Each cell gives its ports, its nets in the order of their metal3 spines from
 # left to right, its nets in the order of their tracks from the devices out,
 # and its rows from the bottom. A row is the side its drain and source tracks
-# take (up or down) and its guard-ringed groups. D is a dummy of its group's
-# size, with every terminal on the well tie. The two halves of the OTA are kept
-# apart, and the nets that set the loop's second poles get the shortest straps.
+# take (up or down) and its guard-ringed groups. A group holds one model on one
+# bulk net, to which its ring ties the well or substrate. D is a dummy of its
+# nearest unit's size, with every terminal on the bulk net. The input pairs sit
+# in three wells, xa | xb | xa, so they stay common-centroid off vdd. The two
+# halves of the OTA are kept apart, and the nets that set the loop's second
+# poles get the shortest straps.
 set cells {
     ota {vdd vss inp inn out nb pb} {
         xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb
@@ -96,7 +77,7 @@ set cells {
         down {{D Md1 Nd Nd Md1 D}}
         down {{D M7 M3 M4 M8 D}}
         down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
-        down {{D Ma Mb M1 M2 M2 M1 Mb Ma D}}
+        down {{D Ma M2 D} {D Mb M1 M1 Mb D} {D M2 Ma D}}
         down {{D Mqa Mqb D} {D Msa Msb Msb Msa D}}
         down {{D Mka1 Mkb1 Mkb2 Mka2 Mka3 Mkb3 D}}
         down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 D}}
@@ -126,6 +107,8 @@ set track_space  0.5    ;# guard ring to first track
 set strap_width  0.26
 set spine_pitch  1.0
 set spine_width  0.4
+set well_space   1.27   ;# n-well to n-well
+set well_margin  0.2    ;# n-well past an n+ guard ring, over the kit's 0.18
 
 # Single-finger geometry of the kit's generator with the gate contact below:
 # source and drain contacts at L/2 + 0.145 from the gate centre, diffusion
@@ -165,11 +148,6 @@ proc rect {layer x1 y1 x2 y2} {
 proc via {type x y size} {
     set half [expr {$size / 2.0}]
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# n, p, or r for a resistor
-proc polarity {model} {
-    return [string index $model 0]
 }
 
 proc rail {model} {
@@ -222,19 +200,25 @@ proc guard_ring {model cx cy gw gh} {
 proc draw_cell {cell ports order near rows} {
     global devices finger_space ring_space group_space row_space track_pitch \
         track_width track_space strap_width spine_pitch spine_width \
-        diff_offset gate_drop cell_below cell_above res_pitch res_end res_head
+        diff_offset gate_drop cell_below cell_above res_pitch res_end res_head \
+        well_space well_margin
 
-    # device table: model, unit W and L, pieces, terminals
-    foreach {name model w l units drain gate source} $devices {
+    # devices of this cell: layout model, unit W and L, pieces, terminals, bulk
+    dict for {name device} $devices {
+        lassign $device device_cell model w l units drain gate source bulk
+        if {$device_cell ne $cell} continue
         if {[polarity $model] eq "r"} {
             if {$units % 2} {error "$name: a resistor needs an even number of pieces"}
-            set dev($name) [list $model $w [expr {double($l) / $units}] $units $drain $gate $source]
+            if {$w != 0.35} {error "$name: only res_high_po 0.35 um pieces are drawn here"}
+            set model [string map {. p} [format %s_%.2f $model $w]]
+            set dev($name) [list $model $w [expr {double($l) / $units}] $units [list $drain $source] $bulk]
         } else {
-            set dev($name) [list $model [expr {double($w) / $units}] $l 1 $drain $gate $source]
+            set dev($name) [list $model [expr {double($w) / $units}] $l 1 [list $drain $gate $source] $bulk]
         }
     }
 
-    # units of every group, checked against the table
+    # Units of every group, checked against the table. A group holds one model
+    # on one bulk net, and a dummy takes the size of its nearest unit.
     set plan {}
     foreach {side row} $rows {
         set row_groups {}
@@ -242,23 +226,35 @@ proc draw_cell {cell ports order near rows} {
             set model ""
             foreach name $pattern {
                 if {$name eq "D"} continue
-                lassign $dev($name) m w l n
+                if {![info exists dev($name)]} {error "$cell: $name is not a device of $cell"}
+                lassign $dev($name) m - - - - b
                 if {$model eq ""} {
-                    lassign [list $m $w $l $n] model unit_w unit_l pieces
-                } elseif {$m ne $model || $w != $unit_w || $l != $unit_l || $n != $pieces} {
-                    error "$cell: $name differs from its group"
+                    lassign [list $m $b] model bulk
+                } elseif {$m ne $model} {
+                    error "$cell: $name is not a $model like the rest of its group"
+                } elseif {$b ne $bulk} {
+                    error "$cell: $name has its bulk on $b, the rest of its group on $bulk"
                 }
             }
-            set rail [rail $model]
+            if {$model eq ""} {error "$cell: a group of dummies alone"}
+
+            set sized {}
+            foreach name $pattern i [lsearch -all $pattern *] {
+                if {$name ne "D"} {lappend sized $i}
+            }
             set units {}
-            foreach name $pattern {
-                if {$name eq "D"} {
-                    lappend units [list $rail $rail $rail]
-                } else {
-                    lappend units [lrange $dev($name) 4 6]
+            foreach name $pattern i [lsearch -all $pattern *] {
+                if {$name ne "D"} {
+                    lappend units [lrange $dev($name) 1 4]
+                    continue
                 }
+                set nearest [lindex [lsort -integer -command [list apply {{i a b} {
+                    expr {abs($a - $i) - abs($b - $i)}
+                }} $i] $sized] 0]
+                set tie [expr {[polarity $model] eq "r" ? [list $bulk $bulk] : [list $bulk $bulk $bulk]}]
+                lappend units [concat [lrange $dev([lindex $pattern $nearest]) 1 3] [list $tie]]
             }
-            lappend row_groups [list $model $unit_w $unit_l $pieces $units]
+            lappend row_groups [list $model $bulk $units]
         }
         lappend plan $side $row_groups
     }
@@ -266,8 +262,11 @@ proc draw_cell {cell ports order near rows} {
     # device cells first, then the cell itself in one piece
     foreach {side row_groups} $plan {
         foreach group $row_groups {
-            lassign $group model w l
-            device_cell $cell $model $w $l
+            lassign $group model bulk units
+            foreach unit $units {
+                lassign $unit w l
+                device_cell $cell $model $w $l
+            }
         }
     }
     load $cell
@@ -275,28 +274,27 @@ proc draw_cell {cell ports order near rows} {
     set base 0.0
     set tracks {}
     set wells {}
-    set half_width 0.0
     foreach {side row_groups} $plan {
 
         # Each row is laid out upwards from y = 0 and then placed at base,
         # mirrored when its drain and source tracks go down.
         set shapes {}
         set terminals [dict create]
+        set row_wells {}
 
         # nets below (gates) and above (drains, sources) the row, nearest first
         set gate_nets {}
         set side_nets {}
-        set pmos 0
         foreach group $row_groups {
-            lassign $group model w l pieces units
-            lappend side_nets [rail $model]
-            if {[polarity $model] eq "p"} {set pmos 1}
+            lassign $group model bulk units
+            lappend side_nets $bulk
             foreach unit $units {
-                lassign $unit drain gate source
+                lassign $unit w l pieces nets
                 if {[polarity $model] eq "r"} {
-                    lappend side_nets $drain $gate
+                    lappend side_nets {*}$nets
                     continue
                 }
+                lassign $nets drain gate source
                 if {$drain ne $gate} {lappend side_nets $drain}
                 lappend side_nets $source
                 lappend gate_nets $gate
@@ -323,45 +321,74 @@ proc draw_cell {cell ports order near rows} {
         set ring_bottom [expr {$y - $track_pitch + $track_width / 2 + $track_space + 0.085}]
         set diff_bottom [expr {$ring_bottom + 0.085 + $ring_space + $cell_below}]
 
-        # row width
+        # Group widths and the gaps after them. N-wells on different nets
+        # are kept a well spacing apart outside their guard rings.
         set widths {}
+        set gaps {}
+        set previous ""
         foreach group $row_groups {
-            lassign $group model w l pieces units
-            lappend widths [expr {[llength $units] * [pitch $model $l $pieces] + 2 * $ring_space + 0.17}]
+            lassign $group model bulk units
+            set width [expr {2 * $ring_space + 0.17}]
+            foreach unit $units {
+                lassign $unit w l pieces
+                set width [expr {$width + [pitch $model $l $pieces]}]
+            }
+            lappend widths $width
+            set well [expr {[polarity $model] eq "p" ? $bulk : ""}]
+            if {$previous ne ""} {
+                if {$well ne "" && [lindex $previous 1] ne "" && $well ne [lindex $previous 1]} {
+                    lappend gaps [expr {$well_space + 2 * $well_margin}]
+                } else {
+                    lappend gaps $group_space
+                }
+            }
+            set previous [list $model $well]
         }
-        set row_width [expr {[tcl::mathop::+ {*}$widths] + $group_space * ([llength $widths] - 1)}]
-        if {$row_width / 2.0 > $half_width} {set half_width [expr {$row_width / 2.0}]}
+        lappend gaps 0
+        set row_width [expr {[tcl::mathop::+ {*}$widths] + [tcl::mathop::+ {*}$gaps]}]
         set x [expr {-$row_width / 2.0}]
 
         # groups: guard ring, units, terminals
         set ring_top $ring_bottom
-        foreach group $row_groups gw $widths {
-            lassign $group model w l pieces units
+        foreach group $row_groups gw $widths gap $gaps {
+            lassign $group model bulk units
             set kind [polarity $model]
-            set pitch [pitch $model $l $pieces]
-            if {$kind eq "r"} {
-                set half [expr {$l / 2.0 + $res_end}]
-                set diff_top [expr {$diff_bottom - $cell_below + 2 * $half - $cell_above}]
-            } else {
-                set diff_top [expr {$diff_bottom + $w}]
+
+            set top $ring_bottom
+            foreach unit $units {
+                lassign $unit w l
+                if {$kind eq "r"} {
+                    set unit_top [expr {$diff_bottom - $cell_below + $l + 2 * $res_end}]
+                } else {
+                    set unit_top [expr {$diff_bottom + $w + $cell_above}]
+                }
+                if {$unit_top > $top} {set top $unit_top}
             }
-            set top [expr {$diff_top + $cell_above + $ring_space + 0.085}]
+            set top [expr {$top + $ring_space + 0.085}]
             set middle [expr {($top + $ring_bottom) / 2.0}]
             if {$top > $ring_top} {set ring_top $top}
             lappend shapes [list ring $model [expr {$x + $gw / 2.0}] $middle \
                 [expr {$gw - 0.17}] [expr {$top - $ring_bottom}]]
-            dict lappend terminals [rail $model] [list [expr {$x + 0.085}] $middle]
+            dict lappend terminals $bulk [list [expr {$x + 0.085}] $middle]
+            if {$kind eq "p"} {
+                lappend row_wells [list $bulk $x [expr {$x + $gw}] [expr {$ring_bottom - 0.085}] \
+                    [expr {$top + 0.085}]]
+            }
 
-            set cname [device_cell $cell $model $w $l]
-            set cx [expr {$x + 0.085 + $ring_space + $pitch / 2.0}]
+            set left [expr {$x + 0.085 + $ring_space}]
+            foreach unit $units {
+                lassign $unit w l pieces nets
+                set pitch [pitch $model $l $pieces]
+                set cx [expr {$left + $pitch / 2.0}]
+                set left [expr {$left + $pitch}]
+                set cname [device_cell $cell $model $w $l]
 
-            # resistor pieces side by side, joined at alternate ends, with
-            # both ends of the resistor at the top
-            if {$kind eq "r"} {
-                set middle [expr {$diff_bottom - $cell_below + $half}]
-                set head [expr {$l / 2.0 + $res_head}]
-                foreach unit $units {
-                    lassign $unit first last
+                # resistor pieces side by side, joined at alternate ends, with
+                # both ends of the resistor at the top
+                if {$kind eq "r"} {
+                    lassign $nets first last
+                    set middle [expr {$diff_bottom - $cell_below + $l / 2.0 + $res_end}]
+                    set head [expr {$l / 2.0 + $res_head}]
                     set px [expr {$cx - ($pieces - 1) * $res_pitch / 2.0}]
                     for {set k 0} {$k < $pieces} {incr k} {
                         lappend shapes [list device $cname $px $middle]
@@ -374,23 +401,20 @@ proc draw_cell {cell ports order near rows} {
                         if {$k == $pieces - 1} {dict lappend terminals $last [list $px [expr {$middle + $head}]]}
                         set px [expr {$px + $res_pitch}]
                     }
-                    set cx [expr {$cx + $pitch}]
+                    continue
                 }
-                set x [expr {$x + $gw + $group_space}]
-                continue
-            }
 
-            set origin [expr {$diff_bottom + $w / 2.0 - [dict get $diff_offset $kind]}]
-            set pad [expr {$diff_bottom - [dict get $gate_drop $kind]}]
-            set side_x [expr {$l / 2.0 + 0.145}]
-            foreach unit $units {
-                lassign $unit drain gate source
+                lassign $nets drain gate source
+                set diff_top [expr {$diff_bottom + $w}]
+                set origin [expr {$diff_bottom + $w / 2.0 - [dict get $diff_offset $kind]}]
+                set pad [expr {$diff_bottom - [dict get $gate_drop $kind]}]
+                set side_x [expr {$l / 2.0 + 0.145}]
                 lappend shapes [list device $cname $cx $origin]
 
                 # A diode's drain is tied to its gate contact beside it on
                 # metal1, so its net needs no track on the drain side.
                 set dx [expr {$cx - $side_x}]
-                if {$drain eq $gate && $drain ne [rail $model]} {
+                if {$drain eq $gate && $drain ne $bulk} {
                     set hw [expr {$strap_width / 2.0}]
                     lappend shapes [list rect m1 [expr {$dx - $hw}] [expr {$pad - 0.115}] \
                         [expr {$dx + $hw}] [expr {$diff_bottom + 0.1}]]
@@ -401,9 +425,8 @@ proc draw_cell {cell ports order near rows} {
                 }
                 dict lappend terminals $source [list [expr {$cx + $side_x}] $diff_top]
                 dict lappend terminals g,$gate [list $cx $pad]
-                set cx [expr {$cx + $pitch}]
             }
-            set x [expr {$x + $gw + $group_space}]
+            set x [expr {$x + $gw + $gap}]
         }
 
         # drain and source tracks
@@ -465,8 +488,28 @@ proc draw_cell {cell ports order near rows} {
             lassign $track net ty x1 x2
             lappend tracks [list $net [{*}$map $ty] $x1 $x2]
         }
-        if {$pmos} {
-            lappend wells [list [expr {$base - $row_space / 2}] [expr {$base + $height + $row_space / 2}]]
+
+        # One n-well over each run of neighbouring groups on the same bulk
+        # net, enclosing their guard rings.
+        set run {}
+        foreach well [concat $row_wells [list {}]] {
+            if {[llength $run] && ([llength $well] == 0 || [lindex $well 0] ne [lindex $run 0])} {
+                lassign $run net x1 x2 y1 y2
+                set y1 [{*}$map $y1]
+                set y2 [{*}$map $y2]
+                lappend wells [list $net [expr {$x1 - $well_margin}] \
+                    [expr {[tcl::mathfunc::min $y1 $y2] - $well_margin}] \
+                    [expr {$x2 + $well_margin}] [expr {[tcl::mathfunc::max $y1 $y2] + $well_margin}]]
+                set run {}
+            }
+            if {[llength $well] == 0} break
+            if {[llength $run] == 0} {
+                set run $well
+            } else {
+                lassign $well net x1 x2 y1 y2
+                set run [list $net [lindex $run 1] $x2 [tcl::mathfunc::min [lindex $run 3] $y1] \
+                    [tcl::mathfunc::max [lindex $run 4] $y2]]
+            }
         }
         set base [expr {$base + $height + $row_space}]
     }
@@ -514,10 +557,28 @@ proc draw_cell {cell ports order near rows} {
         }
     }
 
-    # one n-well over the PMOS rows
+    # Wells that neither merge on one net nor keep the well spacing are
+    # refused here, before DRC, so that a resize that brings them together
+    # fails at once.
+    foreach a $wells i [lsearch -all $wells *] {
+        foreach b [lrange $wells [expr {$i + 1}] end] {
+            lassign $a net_a ax1 ay1 ax2 ay2
+            lassign $b net_b bx1 by1 bx2 by2
+            set gx [tcl::mathfunc::max [expr {$bx1 - $ax2}] [expr {$ax1 - $bx2}]]
+            set gy [tcl::mathfunc::max [expr {$by1 - $ay2}] [expr {$ay1 - $by2}]]
+            if {$gx <= 0 && $gy <= 0} {
+                if {$net_a ne $net_b} {error "$cell: the n-wells of $net_a and $net_b overlap"}
+                continue
+            }
+            set gap [expr {$gx > 0 && $gy > 0 ? hypot($gx, $gy) : max($gx, $gy)}]
+            if {$gap < $well_space - 1e-6} {
+                error "$cell: n-wells of $net_a and $net_b [format %.2f $gap] um apart"
+            }
+        }
+    }
     foreach well $wells {
-        lassign $well y1 y2
-        rect nwell [expr {-$half_width - 0.5}] $y1 [expr {$half_width + 0.5}] $y2
+        lassign $well net x1 y1 x2 y2
+        rect nwell $x1 $y1 $x2 $y2
     }
 
     # the kit's guard ring leaves a fixed bounding box behind
@@ -544,7 +605,8 @@ foreach {cell ports order near rows} $cells {
         }
     }
 }
-foreach {name model w l units drain gate source} $devices {
+dict for {name device} $devices {
+    lassign $device cell model w l units
     set want [expr {[polarity $model] eq "r" ? 1 : $units}]
     if {![info exists placed($name)] || $placed($name) != $want} {
         error "$name is placed [expr {[info exists placed($name)] ? $placed($name) : 0}] times, not $want"

@@ -7,13 +7,13 @@ E {}
 T {----------------------------------------------------------------
 ota.sch                    complementary FVF class-AB OTA
 ----------------------------------------------------------------} -600 -1000 0 0 0.4 0.4 {}
-T {Typed out by xschem/gen/ota_bias.py. Edit the generator, not this file.} -600 -915 0 0 0.25 0.25 {}
+T {Typed out by xschem/gen/ota_bias.py from xschem/gen/core_devices.txt. Edit those, not this file.} -600 -915 0 0 0.25 0.25 {}
 T {PMOS FVF input stage
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
-T {follower, weak inversion} -90 -710 0 0 0.2 0.2 {}
-T {follower, weak inversion} -90 -510 0 0 0.2 0.2 {}
-T {input, weak inversion} -90 -310 0 0 0.2 0.2 {}
-T {input, weak inversion} -90 -110 0 0 0.2 0.2 {}
+T {follower, weak inversion, well off vdd} -90 -710 0 0 0.2 0.2 {}
+T {follower, weak inversion, well off vdd} -90 -510 0 0 0.2 0.2 {}
+T {input, weak inversion, well off vdd} -90 -310 0 0 0.2 0.2 {}
+T {input, weak inversion, well off vdd} -90 -110 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 90 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 290 0 0 0.2 0.2 {}
 T {FVF sinks, Itp
@@ -36,8 +36,8 @@ T {diode, degenerated for noise} 1190 -710 0 0 0.2 0.2 {}
 T {diode, degenerated for noise} 1190 -510 0 0 0.2 0.2 {}
 T {follower, weak inversion} 1190 -310 0 0 0.2 0.2 {}
 T {follower, weak inversion} 1190 -110 0 0 0.2 0.2 {}
-T {shunt, wide for low Vdsat at Ya} 1190 90 0 0 0.2 0.2 {}
-T {shunt, wide for low Vdsat at Ya} 1190 290 0 0 0.2 0.2 {}
+T {shunt at ya, standard Vt for M19's Vds} 1190 90 0 0 0.2 0.2 {}
+T {shunt at yb, standard Vt for M20's Vds} 1190 290 0 0 0.2 0.2 {}
 T {source Itn, long for noise} 1190 490 0 0 0.2 0.2 {}
 T {source Itn, long for noise} 1190 690 0 0 0.2 0.2 {}
 T {M3 degeneration, unit 1 of 3} 1190 890 0 0 0.2 0.2 {}
@@ -52,8 +52,8 @@ T {matched to M20} 1830 -710 0 0 0.2 0.2 {}
 T {matched to M19} 1830 -510 0 0 0.2 0.2 {}
 T {1:1 mirror of M3} 1830 -310 0 0 0.2 0.2 {}
 T {1:1 mirror of M4} 1830 -110 0 0 0.2 0.2 {}
-T {summing load, L 3 for output resistance} 1830 90 0 0 0.2 0.2 {}
-T {summing load, L 3 for output resistance} 1830 290 0 0 0.2 0.2 {}
+T {summing diode, same size as its copy Pm} 1830 90 0 0 0.2 0.2 {}
+T {summing diode, same size as its copy Mu1} 1830 290 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 1 of 3} 1830 490 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 2 of 3} 1830 690 0 0 0.2 0.2 {}
 T {M7 degeneration, as M3, unit 3 of 3} 1830 890 0 0 0.2 0.2 {}
@@ -64,8 +64,8 @@ T {push-pull output, K = 1
 ------------------------------} 2220 -880 0 0 0.3 0.3 {}
 T {1:1 copy of P1} 2470 -710 0 0 0.2 0.2 {}
 T {pull-down diode, not degenerated for the falling slew} 2470 -510 0 0 0.2 0.2 {}
-T {pull-up, 1:1 copy of P2} 2470 -310 0 0 0.2 0.2 {}
-T {pull-down, 1:1 copy of Nd} 2470 -110 0 0 0.2 0.2 {}
+T {pull-up, 1:1 copy of P2, L 3 for gain} 2470 -310 0 0 0.2 0.2 {}
+T {pull-down, 1:1 copy of Nd, L 4 for gain} 2470 -110 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=inp}
@@ -80,7 +80,7 @@ C {lab_pin.sym} -280 -760 0 1 {name=l2 lab=xa}
 N -280 -670 -280 -640 {}
 C {lab_pin.sym} -280 -640 0 1 {name=l3 lab=fa}
 N -280 -700 -150 -700 {}
-C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=xa}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -500 0 0 {name=Mb W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -500 0 0 {name=l5 lab=inn}
 N -280 -530 -280 -560 {}
@@ -88,7 +88,7 @@ C {lab_pin.sym} -280 -560 0 1 {name=l6 lab=xb}
 N -280 -470 -280 -440 {}
 C {lab_pin.sym} -280 -440 0 1 {name=l7 lab=fb}
 N -280 -500 -150 -500 {}
-C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=xb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=M1 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l9 lab=inp}
 N -280 -330 -280 -360 {}
@@ -96,7 +96,7 @@ C {lab_pin.sym} -280 -360 0 1 {name=l10 lab=xb}
 N -280 -270 -280 -240 {}
 C {lab_pin.sym} -280 -240 0 1 {name=l11 lab=g3}
 N -280 -300 -150 -300 {}
-C {lab_pin.sym} -150 -300 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} -150 -300 0 1 {name=l12 lab=xb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -100 0 0 {name=M2 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -100 0 0 {name=l13 lab=inn}
 N -280 -130 -280 -160 {}
@@ -104,7 +104,7 @@ C {lab_pin.sym} -280 -160 0 1 {name=l14 lab=xa}
 N -280 -70 -280 -40 {}
 C {lab_pin.sym} -280 -40 0 1 {name=l15 lab=g4}
 N -280 -100 -150 -100 {}
-C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=xa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=Msa W=4 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -320 100 0 0 {name=l17 lab=fa}
 N -280 70 -280 40 {}
