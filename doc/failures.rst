@@ -436,3 +436,26 @@ it, so it was not taken. ``ota_gm`` and ``ota_gain`` stay missed at ff_hot with
 the wells off ``vdd``. On the extracted core the ``core_loop`` phase margin at
 ff_hot rose from 72.0 to 86.7 deg (Cs = 1 pF), because the crossover falls with
 Gm.
+
+The input row was then given one n-well on a net of its own, ``vw``, fed from
+``vdd`` through eight ``pfet_01v8`` of 0.42/20 um in series with their gates on
+``vss`` (about 5.6 Mohm at tt) and held to ``vss`` by four 10/10 um NMOS gate
+capacitors (about 3.4 pF). At DC the well sits at ``vdd``, so the body effect,
+the headrooms and Gm are those of the wells on ``vdd``, while ripple above a few
+kilohertz is filtered before it reaches the gate-to-well capacitance of Mb and
+M2. An .ac of ``vdd`` to ``vout`` in the transfer phase, with the levels, the
+reference and the clocks on a clean supply (schematic netlists of commit be5fed2
+with the bulks edited, run outside CI), gave these gains:
+
+=========================  ==========  ==========  ==========
+Input wells                1 kHz (dB)  50 kHz (dB)  1 MHz (dB)
+=========================  ==========  ==========  ==========
+on ``vdd``, at tt          -36.7       -36.7       -37.8
+on their sources, at tt    -63.7       -63.6       -56.3
+filtered, at tt            -36.8       -52.4       -56.8
+filtered, at ss_cold       -37.2       -54.1       -57.0
+filtered, at ff_hot        -36.1       -50.8       -54.2
+=========================  ==========  ==========  ==========
+
+Below about 3 kHz the well follows ``vdd`` again, but ripple that slow changes
+little between the end of reset and the sample. The filtered well is kept.

@@ -62,13 +62,13 @@ set devices [read_devices $table]
 # and its rows from the bottom. A row is the side its drain and source tracks
 # take (up or down) and its guard-ringed groups. A group holds one model on one
 # bulk net, to which its ring ties the well or substrate. D is a dummy of its
-# nearest unit's size, with every terminal on the bulk net. The input pairs sit
-# in three wells, xa | xb | xa, so they stay common-centroid off vdd. The two
-# halves of the OTA are kept apart, and the nets that set the loop's second
-# poles get the shortest straps.
+# nearest unit's size, with every terminal on the bulk net. The input row is
+# one n-well on the filtered vw, apart from the vdd well. The two halves of the
+# OTA are kept apart, and the nets that set the loop's second poles get the
+# shortest straps.
 set cells {
     ota {vdd vss inp inn out nb pb} {
-        xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb
+        vw_2 vw_6 xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb vw vw_4
     } {
         g3 vss vdd g4 fa fb s1 nd s2 ha hb r3 r4 r7 r8 ka kb ya yb xa xb out inp inn nb pb
     } {
@@ -77,19 +77,24 @@ set cells {
         down {{D Md1 Nd Nd Md1 D}}
         down {{D M7 M3 M4 M8 D}}
         down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
-        down {{D Ma M2 D} {D Mb M1 M1 Mb D} {D M2 Ma D}}
+        down {{D Ma Mb M1 M2 M2 M1 Mb Ma D}}
         down {{D Mqa Mqb D} {D Msa Msb Msb Msa D}}
         down {{D Mka1 Mkb1 Mkb2 Mka2 Mka3 Mkb3 D}}
-        down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 D}}
+        down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 Rka_4 Rkb_4 D}}
+        up   {{Mwc1 Mwc2 Mwc3 Mwc4}}
+        up   {{Mwr1 Mwr2}}
+        up   {{Mwr3 Mwr4}}
+        up   {{Mwr5 Mwr6}}
+        up   {{Mwr7 Mwr8}}
     }
     bias {vdd vss iref nb pb} {
         rnb rn iref vss nb vdd pb
     } {
         iref pb nb rnb rn vss vdd
     } {
-        up   {{D Rnb_1 Rn_1 Rnb_2 Rn_2 Rnb_3 Rn_3 Rnb_4 Rnb_5 Rnb_6 Rf D}}
+        up   {{D Rnb_1 Rn_1 Rnb_2 Rn_2 Rnb_3 Rn_3 Rnb_4 Rn_4 Rnb_5 Rn_5 Rnb_6 Rn_6 Rf Rn_7 D}}
         down {{D Mnb1 Mn1 Mnb2 D}}
-        up   {{D Mp1 Mp2 D}}
+        up   {{D Mp1 D}}
     }
 }
 

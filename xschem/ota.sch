@@ -10,62 +10,78 @@ ota.sch                    complementary FVF class-AB OTA
 T {Typed out by xschem/gen/ota_bias.py from xschem/gen/core_devices.txt. Edit those, not this file.} -600 -915 0 0 0.25 0.25 {}
 T {PMOS FVF input stage
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
-T {follower, weak inversion, well off vdd} -90 -710 0 0 0.2 0.2 {}
-T {follower, weak inversion, well off vdd} -90 -510 0 0 0.2 0.2 {}
-T {input, weak inversion, well off vdd} -90 -310 0 0 0.2 0.2 {}
-T {input, weak inversion, well off vdd} -90 -110 0 0 0.2 0.2 {}
+T {follower, weak inversion, well on vw} -90 -710 0 0 0.2 0.2 {}
+T {follower, weak inversion, well on vw} -90 -510 0 0 0.2 0.2 {}
+T {input, weak inversion, well on vw} -90 -310 0 0 0.2 0.2 {}
+T {input, weak inversion, well on vw} -90 -110 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 90 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 290 0 0 0.2 0.2 {}
-T {FVF sinks, Itp
+T {input well filter
 ------------------------------} 300 -880 0 0 0.3 0.3 {}
-T {sink Itp, unit 1 of 3} 550 -710 0 0 0.2 0.2 {}
-T {sink Itp, unit 2 of 3} 550 -510 0 0 0.2 0.2 {}
-T {sink Itp, unit 3 of 3} 550 -310 0 0 0.2 0.2 {}
-T {sink Itp, unit 1 of 3} 550 -110 0 0 0.2 0.2 {}
-T {sink Itp, unit 2 of 3} 550 90 0 0 0.2 0.2 {}
-T {sink Itp, unit 3 of 3} 550 290 0 0 0.2 0.2 {}
-T {sink degeneration, unit 1 of 3} 550 490 0 0 0.2 0.2 {}
-T {sink degeneration, unit 2 of 3} 550 690 0 0 0.2 0.2 {}
-T {sink degeneration, unit 3 of 3} 550 890 0 0 0.2 0.2 {}
-T {sink degeneration, unit 1 of 3} 550 1090 0 0 0.2 0.2 {}
-T {sink degeneration, unit 2 of 3} 550 1290 0 0 0.2 0.2 {}
-T {sink degeneration, unit 3 of 3} 550 1490 0 0 0.2 0.2 {}
-T {NMOS FVF intermediate stage
+T {well filter resistor, about 0.7 Mohm, unit 1 of 8} 550 -710 0 0 0.2 0.2 {}
+T {well filter resistor, about 0.7 Mohm, unit 2 of 8} 550 -510 0 0 0.2 0.2 {}
+T {well filter resistor, about 0.7 Mohm, unit 3 of 8} 550 -310 0 0 0.2 0.2 {}
+T {well filter resistor, about 0.7 Mohm, unit 4 of 8} 550 -110 0 0 0.2 0.2 {}
+T {well filter resistor, about 0.7 Mohm, unit 5 of 8} 550 90 0 0 0.2 0.2 {}
+T {well filter resistor, about 0.7 Mohm, unit 6 of 8} 550 290 0 0 0.2 0.2 {}
+T {well filter resistor, about 0.7 Mohm, unit 7 of 8} 550 490 0 0 0.2 0.2 {}
+T {well filter resistor, about 0.7 Mohm, unit 8 of 8} 550 690 0 0 0.2 0.2 {}
+T {well filter capacitor, about 0.85 pF, unit 1 of 4} 550 890 0 0 0.2 0.2 {}
+T {well filter capacitor, about 0.85 pF, unit 2 of 4} 550 1090 0 0 0.2 0.2 {}
+T {well filter capacitor, about 0.85 pF, unit 3 of 4} 550 1290 0 0 0.2 0.2 {}
+T {well filter capacitor, about 0.85 pF, unit 4 of 4} 550 1490 0 0 0.2 0.2 {}
+T {FVF sinks, Itp
 ------------------------------} 940 -880 0 0 0.3 0.3 {}
-T {diode, degenerated for noise} 1190 -710 0 0 0.2 0.2 {}
-T {diode, degenerated for noise} 1190 -510 0 0 0.2 0.2 {}
-T {follower, weak inversion} 1190 -310 0 0 0.2 0.2 {}
-T {follower, weak inversion} 1190 -110 0 0 0.2 0.2 {}
-T {shunt at ya, standard Vt for M19's Vds} 1190 90 0 0 0.2 0.2 {}
-T {shunt at yb, standard Vt for M20's Vds} 1190 290 0 0 0.2 0.2 {}
-T {source Itn, long for noise} 1190 490 0 0 0.2 0.2 {}
-T {source Itn, long for noise} 1190 690 0 0 0.2 0.2 {}
-T {M3 degeneration, unit 1 of 3} 1190 890 0 0 0.2 0.2 {}
-T {M3 degeneration, unit 2 of 3} 1190 1090 0 0 0.2 0.2 {}
-T {M3 degeneration, unit 3 of 3} 1190 1290 0 0 0.2 0.2 {}
-T {M4 degeneration, unit 1 of 3} 1190 1490 0 0 0.2 0.2 {}
-T {M4 degeneration, unit 2 of 3} 1190 1690 0 0 0.2 0.2 {}
-T {M4 degeneration, unit 3 of 3} 1190 1890 0 0 0.2 0.2 {}
-T {summing branches
+T {sink Itp, unit 1 of 3} 1190 -710 0 0 0.2 0.2 {}
+T {sink Itp, unit 2 of 3} 1190 -510 0 0 0.2 0.2 {}
+T {sink Itp, unit 3 of 3} 1190 -310 0 0 0.2 0.2 {}
+T {sink Itp, unit 1 of 3} 1190 -110 0 0 0.2 0.2 {}
+T {sink Itp, unit 2 of 3} 1190 90 0 0 0.2 0.2 {}
+T {sink Itp, unit 3 of 3} 1190 290 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 1 of 4} 1190 490 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 2 of 4} 1190 690 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 3 of 4} 1190 890 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 4 of 4} 1190 1090 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 1 of 4} 1190 1290 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 2 of 4} 1190 1490 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 3 of 4} 1190 1690 0 0 0.2 0.2 {}
+T {sink degeneration, Itp = 1.2 iref, unit 4 of 4} 1190 1890 0 0 0.2 0.2 {}
+T {NMOS FVF intermediate stage
 ------------------------------} 1580 -880 0 0 0.3 0.3 {}
-T {matched to M20} 1830 -710 0 0 0.2 0.2 {}
-T {matched to M19} 1830 -510 0 0 0.2 0.2 {}
-T {1:1 mirror of M3} 1830 -310 0 0 0.2 0.2 {}
-T {1:1 mirror of M4} 1830 -110 0 0 0.2 0.2 {}
-T {summing diode, same size as its copy Pm} 1830 90 0 0 0.2 0.2 {}
-T {summing diode, same size as its copy Mu1} 1830 290 0 0 0.2 0.2 {}
-T {M7 degeneration, as M3, unit 1 of 3} 1830 490 0 0 0.2 0.2 {}
-T {M7 degeneration, as M3, unit 2 of 3} 1830 690 0 0 0.2 0.2 {}
-T {M7 degeneration, as M3, unit 3 of 3} 1830 890 0 0 0.2 0.2 {}
-T {M8 degeneration, as M4, unit 1 of 3} 1830 1090 0 0 0.2 0.2 {}
-T {M8 degeneration, as M4, unit 2 of 3} 1830 1290 0 0 0.2 0.2 {}
-T {M8 degeneration, as M4, unit 3 of 3} 1830 1490 0 0 0.2 0.2 {}
-T {push-pull output, K = 1
+T {diode, degenerated for noise} 1830 -710 0 0 0.2 0.2 {}
+T {diode, degenerated for noise} 1830 -510 0 0 0.2 0.2 {}
+T {follower, weak inversion} 1830 -310 0 0 0.2 0.2 {}
+T {follower, weak inversion} 1830 -110 0 0 0.2 0.2 {}
+T {shunt at ya, standard Vt for M19's Vds} 1830 90 0 0 0.2 0.2 {}
+T {shunt at yb, standard Vt for M20's Vds} 1830 290 0 0 0.2 0.2 {}
+T {source Itn, long for noise} 1830 490 0 0 0.2 0.2 {}
+T {source Itn, long for noise} 1830 690 0 0 0.2 0.2 {}
+T {M3 degeneration, unit 1 of 3} 1830 890 0 0 0.2 0.2 {}
+T {M3 degeneration, unit 2 of 3} 1830 1090 0 0 0.2 0.2 {}
+T {M3 degeneration, unit 3 of 3} 1830 1290 0 0 0.2 0.2 {}
+T {M4 degeneration, unit 1 of 3} 1830 1490 0 0 0.2 0.2 {}
+T {M4 degeneration, unit 2 of 3} 1830 1690 0 0 0.2 0.2 {}
+T {M4 degeneration, unit 3 of 3} 1830 1890 0 0 0.2 0.2 {}
+T {summing branches
 ------------------------------} 2220 -880 0 0 0.3 0.3 {}
-T {1:1 copy of P1} 2470 -710 0 0 0.2 0.2 {}
-T {pull-down diode, not degenerated for the falling slew} 2470 -510 0 0 0.2 0.2 {}
-T {pull-up, 1:1 copy of P2, L 3 for gain} 2470 -310 0 0 0.2 0.2 {}
-T {pull-down, 1:1 copy of Nd, L 4 for gain} 2470 -110 0 0 0.2 0.2 {}
+T {matched to M20} 2470 -710 0 0 0.2 0.2 {}
+T {matched to M19} 2470 -510 0 0 0.2 0.2 {}
+T {1:1 mirror of M3} 2470 -310 0 0 0.2 0.2 {}
+T {1:1 mirror of M4} 2470 -110 0 0 0.2 0.2 {}
+T {summing diode, same size as its copy Pm} 2470 90 0 0 0.2 0.2 {}
+T {summing diode, same size as its copy Mu1} 2470 290 0 0 0.2 0.2 {}
+T {M7 degeneration, as M3, unit 1 of 3} 2470 490 0 0 0.2 0.2 {}
+T {M7 degeneration, as M3, unit 2 of 3} 2470 690 0 0 0.2 0.2 {}
+T {M7 degeneration, as M3, unit 3 of 3} 2470 890 0 0 0.2 0.2 {}
+T {M8 degeneration, as M4, unit 1 of 3} 2470 1090 0 0 0.2 0.2 {}
+T {M8 degeneration, as M4, unit 2 of 3} 2470 1290 0 0 0.2 0.2 {}
+T {M8 degeneration, as M4, unit 3 of 3} 2470 1490 0 0 0.2 0.2 {}
+T {push-pull output, K = 1
+------------------------------} 2860 -880 0 0 0.3 0.3 {}
+T {1:1 copy of P1} 3110 -710 0 0 0.2 0.2 {}
+T {pull-down diode, not degenerated for the falling slew} 3110 -510 0 0 0.2 0.2 {}
+T {pull-up, 1:1 copy of P2, L 3 for gain} 3110 -310 0 0 0.2 0.2 {}
+T {pull-down, 1:1 copy of Nd, L 4 for gain} 3110 -110 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=inp}
@@ -80,7 +96,7 @@ C {lab_pin.sym} -280 -760 0 1 {name=l2 lab=xa}
 N -280 -670 -280 -640 {}
 C {lab_pin.sym} -280 -640 0 1 {name=l3 lab=fa}
 N -280 -700 -150 -700 {}
-C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=xa}
+C {lab_pin.sym} -150 -700 0 1 {name=l4 lab=vw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -500 0 0 {name=Mb W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -500 0 0 {name=l5 lab=inn}
 N -280 -530 -280 -560 {}
@@ -88,7 +104,7 @@ C {lab_pin.sym} -280 -560 0 1 {name=l6 lab=xb}
 N -280 -470 -280 -440 {}
 C {lab_pin.sym} -280 -440 0 1 {name=l7 lab=fb}
 N -280 -500 -150 -500 {}
-C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=xb}
+C {lab_pin.sym} -150 -500 0 1 {name=l8 lab=vw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -300 0 0 {name=M1 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -300 0 0 {name=l9 lab=inp}
 N -280 -330 -280 -360 {}
@@ -96,7 +112,7 @@ C {lab_pin.sym} -280 -360 0 1 {name=l10 lab=xb}
 N -280 -270 -280 -240 {}
 C {lab_pin.sym} -280 -240 0 1 {name=l11 lab=g3}
 N -280 -300 -150 -300 {}
-C {lab_pin.sym} -150 -300 0 1 {name=l12 lab=xb}
+C {lab_pin.sym} -150 -300 0 1 {name=l12 lab=vw}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -100 0 0 {name=M2 W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -100 0 0 {name=l13 lab=inn}
 N -280 -130 -280 -160 {}
@@ -104,7 +120,7 @@ C {lab_pin.sym} -280 -160 0 1 {name=l14 lab=xa}
 N -280 -70 -280 -40 {}
 C {lab_pin.sym} -280 -40 0 1 {name=l15 lab=g4}
 N -280 -100 -150 -100 {}
-C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=xa}
+C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=vw}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=Msa W=4 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -320 100 0 0 {name=l17 lab=fa}
 N -280 70 -280 40 {}
@@ -121,303 +137,411 @@ N -280 330 -280 360 {}
 C {lab_pin.sym} -280 360 0 1 {name=l23 lab=xb}
 N -280 300 -150 300 {}
 C {lab_pin.sym} -150 300 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -700 0 0 {name=Mka1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -700 0 0 {name=l25 lab=nb}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -700 0 0 {name=Mwr1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -700 0 0 {name=l25 lab=vss}
 N 360 -730 360 -760 {}
-C {lab_pin.sym} 360 -760 0 1 {name=l26 lab=fa}
+C {lab_pin.sym} 360 -760 0 1 {name=l26 lab=vdd}
 N 360 -670 360 -640 {}
-C {lab_pin.sym} 360 -640 0 1 {name=l27 lab=ka}
+C {lab_pin.sym} 360 -640 0 1 {name=l27 lab=vw_1}
 N 360 -700 490 -700 {}
-C {lab_pin.sym} 490 -700 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -500 0 0 {name=Mka2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -500 0 0 {name=l29 lab=nb}
+C {lab_pin.sym} 490 -700 0 1 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -500 0 0 {name=Mwr2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -500 0 0 {name=l29 lab=vss}
 N 360 -530 360 -560 {}
-C {lab_pin.sym} 360 -560 0 1 {name=l30 lab=fa}
+C {lab_pin.sym} 360 -560 0 1 {name=l30 lab=vw_1}
 N 360 -470 360 -440 {}
-C {lab_pin.sym} 360 -440 0 1 {name=l31 lab=ka}
+C {lab_pin.sym} 360 -440 0 1 {name=l31 lab=vw_2}
 N 360 -500 490 -500 {}
-C {lab_pin.sym} 490 -500 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -300 0 0 {name=Mka3 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -300 0 0 {name=l33 lab=nb}
+C {lab_pin.sym} 490 -500 0 1 {name=l32 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -300 0 0 {name=Mwr3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -300 0 0 {name=l33 lab=vss}
 N 360 -330 360 -360 {}
-C {lab_pin.sym} 360 -360 0 1 {name=l34 lab=fa}
+C {lab_pin.sym} 360 -360 0 1 {name=l34 lab=vw_2}
 N 360 -270 360 -240 {}
-C {lab_pin.sym} 360 -240 0 1 {name=l35 lab=ka}
+C {lab_pin.sym} 360 -240 0 1 {name=l35 lab=vw_3}
 N 360 -300 490 -300 {}
-C {lab_pin.sym} 490 -300 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -100 0 0 {name=Mkb1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -100 0 0 {name=l37 lab=nb}
+C {lab_pin.sym} 490 -300 0 1 {name=l36 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -100 0 0 {name=Mwr4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -100 0 0 {name=l37 lab=vss}
 N 360 -130 360 -160 {}
-C {lab_pin.sym} 360 -160 0 1 {name=l38 lab=fb}
+C {lab_pin.sym} 360 -160 0 1 {name=l38 lab=vw_3}
 N 360 -70 360 -40 {}
-C {lab_pin.sym} 360 -40 0 1 {name=l39 lab=kb}
+C {lab_pin.sym} 360 -40 0 1 {name=l39 lab=vw_4}
 N 360 -100 490 -100 {}
-C {lab_pin.sym} 490 -100 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 100 0 0 {name=Mkb2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 100 0 0 {name=l41 lab=nb}
+C {lab_pin.sym} 490 -100 0 1 {name=l40 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 0 {name=Mwr5 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 100 0 0 {name=l41 lab=vss}
 N 360 70 360 40 {}
-C {lab_pin.sym} 360 40 0 1 {name=l42 lab=fb}
+C {lab_pin.sym} 360 40 0 1 {name=l42 lab=vw_4}
 N 360 130 360 160 {}
-C {lab_pin.sym} 360 160 0 1 {name=l43 lab=kb}
+C {lab_pin.sym} 360 160 0 1 {name=l43 lab=vw_5}
 N 360 100 490 100 {}
-C {lab_pin.sym} 490 100 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 340 300 0 0 {name=Mkb3 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 300 0 0 {name=l45 lab=nb}
+C {lab_pin.sym} 490 100 0 1 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 300 0 0 {name=Mwr6 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 300 0 0 {name=l45 lab=vss}
 N 360 270 360 240 {}
-C {lab_pin.sym} 360 240 0 1 {name=l46 lab=fb}
+C {lab_pin.sym} 360 240 0 1 {name=l46 lab=vw_5}
 N 360 330 360 360 {}
-C {lab_pin.sym} 360 360 0 1 {name=l47 lab=kb}
+C {lab_pin.sym} 360 360 0 1 {name=l47 lab=vw_6}
 N 360 300 490 300 {}
-C {lab_pin.sym} 490 300 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 500 0 0 {name=Rka_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 340 470 340 440 {}
-C {lab_pin.sym} 340 440 0 1 {name=l49 lab=ka}
-N 340 530 340 560 {}
-C {lab_pin.sym} 340 560 0 1 {name=l50 lab=ka_1}
-C {lab_pin.sym} 320 500 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 700 0 0 {name=Rka_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 340 670 340 640 {}
-C {lab_pin.sym} 340 640 0 1 {name=l52 lab=ka_1}
-N 340 730 340 760 {}
-C {lab_pin.sym} 340 760 0 1 {name=l53 lab=ka_2}
-C {lab_pin.sym} 320 700 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 900 0 0 {name=Rka_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 340 870 340 840 {}
-C {lab_pin.sym} 340 840 0 1 {name=l55 lab=ka_2}
-N 340 930 340 960 {}
-C {lab_pin.sym} 340 960 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} 320 900 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 1100 0 0 {name=Rkb_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 340 1070 340 1040 {}
-C {lab_pin.sym} 340 1040 0 1 {name=l58 lab=kb}
-N 340 1130 340 1160 {}
-C {lab_pin.sym} 340 1160 0 1 {name=l59 lab=kb_1}
-C {lab_pin.sym} 320 1100 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 1300 0 0 {name=Rkb_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 340 1270 340 1240 {}
-C {lab_pin.sym} 340 1240 0 1 {name=l61 lab=kb_1}
-N 340 1330 340 1360 {}
-C {lab_pin.sym} 340 1360 0 1 {name=l62 lab=kb_2}
-C {lab_pin.sym} 320 1300 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 340 1500 0 0 {name=Rkb_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 340 1470 340 1440 {}
-C {lab_pin.sym} 340 1440 0 1 {name=l64 lab=kb_2}
-N 340 1530 340 1560 {}
-C {lab_pin.sym} 340 1560 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 320 1500 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -700 0 0 {name=M3 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 -700 0 0 {name=l67 lab=g3}
+C {lab_pin.sym} 490 300 0 1 {name=l48 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 500 0 0 {name=Mwr7 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 500 0 0 {name=l49 lab=vss}
+N 360 470 360 440 {}
+C {lab_pin.sym} 360 440 0 1 {name=l50 lab=vw_6}
+N 360 530 360 560 {}
+C {lab_pin.sym} 360 560 0 1 {name=l51 lab=vw_7}
+N 360 500 490 500 {}
+C {lab_pin.sym} 490 500 0 1 {name=l52 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 340 700 0 0 {name=Mwr8 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 700 0 0 {name=l53 lab=vss}
+N 360 670 360 640 {}
+C {lab_pin.sym} 360 640 0 1 {name=l54 lab=vw_7}
+N 360 730 360 760 {}
+C {lab_pin.sym} 360 760 0 1 {name=l55 lab=vw}
+N 360 700 490 700 {}
+C {lab_pin.sym} 490 700 0 1 {name=l56 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 900 0 0 {name=Mwc1 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 900 0 0 {name=l57 lab=vw}
+N 360 870 360 840 {}
+C {lab_pin.sym} 360 840 0 1 {name=l58 lab=vss}
+N 360 930 360 960 {}
+C {lab_pin.sym} 360 960 0 1 {name=l59 lab=vss}
+N 360 900 490 900 {}
+C {lab_pin.sym} 490 900 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1100 0 0 {name=Mwc2 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1100 0 0 {name=l61 lab=vw}
+N 360 1070 360 1040 {}
+C {lab_pin.sym} 360 1040 0 1 {name=l62 lab=vss}
+N 360 1130 360 1160 {}
+C {lab_pin.sym} 360 1160 0 1 {name=l63 lab=vss}
+N 360 1100 490 1100 {}
+C {lab_pin.sym} 490 1100 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1300 0 0 {name=Mwc3 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1300 0 0 {name=l65 lab=vw}
+N 360 1270 360 1240 {}
+C {lab_pin.sym} 360 1240 0 1 {name=l66 lab=vss}
+N 360 1330 360 1360 {}
+C {lab_pin.sym} 360 1360 0 1 {name=l67 lab=vss}
+N 360 1300 490 1300 {}
+C {lab_pin.sym} 490 1300 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1500 0 0 {name=Mwc4 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1500 0 0 {name=l69 lab=vw}
+N 360 1470 360 1440 {}
+C {lab_pin.sym} 360 1440 0 1 {name=l70 lab=vss}
+N 360 1530 360 1560 {}
+C {lab_pin.sym} 360 1560 0 1 {name=l71 lab=vss}
+N 360 1500 490 1500 {}
+C {lab_pin.sym} 490 1500 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -700 0 0 {name=Mka1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -700 0 0 {name=l73 lab=nb}
 N 1000 -730 1000 -760 {}
-C {lab_pin.sym} 1000 -760 0 1 {name=l68 lab=g3}
+C {lab_pin.sym} 1000 -760 0 1 {name=l74 lab=fa}
 N 1000 -670 1000 -640 {}
-C {lab_pin.sym} 1000 -640 0 1 {name=l69 lab=r3}
+C {lab_pin.sym} 1000 -640 0 1 {name=l75 lab=ka}
 N 1000 -700 1130 -700 {}
-C {lab_pin.sym} 1130 -700 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 -500 0 0 {name=M4 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 -500 0 0 {name=l71 lab=g4}
+C {lab_pin.sym} 1130 -700 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -500 0 0 {name=Mka2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -500 0 0 {name=l77 lab=nb}
 N 1000 -530 1000 -560 {}
-C {lab_pin.sym} 1000 -560 0 1 {name=l72 lab=g4}
+C {lab_pin.sym} 1000 -560 0 1 {name=l78 lab=fa}
 N 1000 -470 1000 -440 {}
-C {lab_pin.sym} 1000 -440 0 1 {name=l73 lab=r4}
+C {lab_pin.sym} 1000 -440 0 1 {name=l79 lab=ka}
 N 1000 -500 1130 -500 {}
-C {lab_pin.sym} 1130 -500 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -300 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 -300 0 0 {name=l75 lab=g3}
+C {lab_pin.sym} 1130 -500 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -300 0 0 {name=Mka3 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -300 0 0 {name=l81 lab=nb}
 N 1000 -330 1000 -360 {}
-C {lab_pin.sym} 1000 -360 0 1 {name=l76 lab=ha}
+C {lab_pin.sym} 1000 -360 0 1 {name=l82 lab=fa}
 N 1000 -270 1000 -240 {}
-C {lab_pin.sym} 1000 -240 0 1 {name=l77 lab=ya}
+C {lab_pin.sym} 1000 -240 0 1 {name=l83 lab=ka}
 N 1000 -300 1130 -300 {}
-C {lab_pin.sym} 1130 -300 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -100 0 0 {name=M20 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 -100 0 0 {name=l79 lab=g4}
+C {lab_pin.sym} 1130 -300 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -100 0 0 {name=Mkb1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 -100 0 0 {name=l85 lab=nb}
 N 1000 -130 1000 -160 {}
-C {lab_pin.sym} 1000 -160 0 1 {name=l80 lab=hb}
+C {lab_pin.sym} 1000 -160 0 1 {name=l86 lab=fb}
 N 1000 -70 1000 -40 {}
-C {lab_pin.sym} 1000 -40 0 1 {name=l81 lab=yb}
+C {lab_pin.sym} 1000 -40 0 1 {name=l87 lab=kb}
 N 1000 -100 1130 -100 {}
-C {lab_pin.sym} 1130 -100 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=Mta W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 100 0 0 {name=l83 lab=ha}
+C {lab_pin.sym} 1130 -100 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=Mkb2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 100 0 0 {name=l89 lab=nb}
 N 1000 70 1000 40 {}
-C {lab_pin.sym} 1000 40 0 1 {name=l84 lab=ya}
+C {lab_pin.sym} 1000 40 0 1 {name=l90 lab=fb}
 N 1000 130 1000 160 {}
-C {lab_pin.sym} 1000 160 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1000 160 0 1 {name=l91 lab=kb}
 N 1000 100 1130 100 {}
-C {lab_pin.sym} 1130 100 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=Mtb W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 300 0 0 {name=l87 lab=hb}
+C {lab_pin.sym} 1130 100 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=Mkb3 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 300 0 0 {name=l93 lab=nb}
 N 1000 270 1000 240 {}
-C {lab_pin.sym} 1000 240 0 1 {name=l88 lab=yb}
+C {lab_pin.sym} 1000 240 0 1 {name=l94 lab=fb}
 N 1000 330 1000 360 {}
-C {lab_pin.sym} 1000 360 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1000 360 0 1 {name=l95 lab=kb}
 N 1000 300 1130 300 {}
-C {lab_pin.sym} 1130 300 0 1 {name=l90 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 980 500 0 0 {name=Mqa W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 500 0 0 {name=l91 lab=pb}
-N 1000 470 1000 440 {}
-C {lab_pin.sym} 1000 440 0 1 {name=l92 lab=vdd}
-N 1000 530 1000 560 {}
-C {lab_pin.sym} 1000 560 0 1 {name=l93 lab=ha}
-N 1000 500 1130 500 {}
-C {lab_pin.sym} 1130 500 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 980 700 0 0 {name=Mqb W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 700 0 0 {name=l95 lab=pb}
-N 1000 670 1000 640 {}
-C {lab_pin.sym} 1000 640 0 1 {name=l96 lab=vdd}
-N 1000 730 1000 760 {}
-C {lab_pin.sym} 1000 760 0 1 {name=l97 lab=hb}
-N 1000 700 1130 700 {}
-C {lab_pin.sym} 1130 700 0 1 {name=l98 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 980 900 0 0 {name=R3_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1130 300 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 500 0 0 {name=Rka_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 470 980 440 {}
+C {lab_pin.sym} 980 440 0 1 {name=l97 lab=ka}
+N 980 530 980 560 {}
+C {lab_pin.sym} 980 560 0 1 {name=l98 lab=ka_1}
+C {lab_pin.sym} 960 500 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 700 0 0 {name=Rka_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 980 670 980 640 {}
+C {lab_pin.sym} 980 640 0 1 {name=l100 lab=ka_1}
+N 980 730 980 760 {}
+C {lab_pin.sym} 980 760 0 1 {name=l101 lab=ka_2}
+C {lab_pin.sym} 960 700 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 900 0 0 {name=Rka_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 980 870 980 840 {}
-C {lab_pin.sym} 980 840 0 1 {name=l99 lab=r3}
+C {lab_pin.sym} 980 840 0 1 {name=l103 lab=ka_2}
 N 980 930 980 960 {}
-C {lab_pin.sym} 980 960 0 1 {name=l100 lab=r3_1}
-C {lab_pin.sym} 960 900 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 1100 0 0 {name=R3_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 960 0 1 {name=l104 lab=ka_3}
+C {lab_pin.sym} 960 900 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1100 0 0 {name=Rka_4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 980 1070 980 1040 {}
-C {lab_pin.sym} 980 1040 0 1 {name=l102 lab=r3_1}
+C {lab_pin.sym} 980 1040 0 1 {name=l106 lab=ka_3}
 N 980 1130 980 1160 {}
-C {lab_pin.sym} 980 1160 0 1 {name=l103 lab=r3_2}
-C {lab_pin.sym} 960 1100 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 1300 0 0 {name=R3_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 1160 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 960 1100 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1300 0 0 {name=Rkb_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 980 1270 980 1240 {}
-C {lab_pin.sym} 980 1240 0 1 {name=l105 lab=r3_2}
+C {lab_pin.sym} 980 1240 0 1 {name=l109 lab=kb}
 N 980 1330 980 1360 {}
-C {lab_pin.sym} 980 1360 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 960 1300 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 1500 0 0 {name=R4_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 1360 0 1 {name=l110 lab=kb_1}
+C {lab_pin.sym} 960 1300 0 0 {name=l111 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1500 0 0 {name=Rkb_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 980 1470 980 1440 {}
-C {lab_pin.sym} 980 1440 0 1 {name=l108 lab=r4}
+C {lab_pin.sym} 980 1440 0 1 {name=l112 lab=kb_1}
 N 980 1530 980 1560 {}
-C {lab_pin.sym} 980 1560 0 1 {name=l109 lab=r4_1}
-C {lab_pin.sym} 960 1500 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 1700 0 0 {name=R4_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 1560 0 1 {name=l113 lab=kb_2}
+C {lab_pin.sym} 960 1500 0 0 {name=l114 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1700 0 0 {name=Rkb_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 980 1670 980 1640 {}
-C {lab_pin.sym} 980 1640 0 1 {name=l111 lab=r4_1}
+C {lab_pin.sym} 980 1640 0 1 {name=l115 lab=kb_2}
 N 980 1730 980 1760 {}
-C {lab_pin.sym} 980 1760 0 1 {name=l112 lab=r4_2}
-C {lab_pin.sym} 960 1700 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 1900 0 0 {name=R4_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 1760 0 1 {name=l116 lab=kb_3}
+C {lab_pin.sym} 960 1700 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 980 1900 0 0 {name=Rkb_4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 980 1870 980 1840 {}
-C {lab_pin.sym} 980 1840 0 1 {name=l114 lab=r4_2}
+C {lab_pin.sym} 980 1840 0 1 {name=l118 lab=kb_3}
 N 980 1930 980 1960 {}
-C {lab_pin.sym} 980 1960 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 960 1900 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -700 0 0 {name=M5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1600 -700 0 0 {name=l117 lab=g3}
+C {lab_pin.sym} 980 1960 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 960 1900 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -700 0 0 {name=M3 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -700 0 0 {name=l121 lab=g3}
 N 1640 -730 1640 -760 {}
-C {lab_pin.sym} 1640 -760 0 1 {name=l118 lab=s1}
+C {lab_pin.sym} 1640 -760 0 1 {name=l122 lab=g3}
 N 1640 -670 1640 -640 {}
-C {lab_pin.sym} 1640 -640 0 1 {name=l119 lab=yb}
+C {lab_pin.sym} 1640 -640 0 1 {name=l123 lab=r3}
 N 1640 -700 1770 -700 {}
-C {lab_pin.sym} 1770 -700 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -500 0 0 {name=M6 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1600 -500 0 0 {name=l121 lab=g4}
+C {lab_pin.sym} 1770 -700 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -500 0 0 {name=M4 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -500 0 0 {name=l125 lab=g4}
 N 1640 -530 1640 -560 {}
-C {lab_pin.sym} 1640 -560 0 1 {name=l122 lab=s2}
+C {lab_pin.sym} 1640 -560 0 1 {name=l126 lab=g4}
 N 1640 -470 1640 -440 {}
-C {lab_pin.sym} 1640 -440 0 1 {name=l123 lab=ya}
+C {lab_pin.sym} 1640 -440 0 1 {name=l127 lab=r4}
 N 1640 -500 1770 -500 {}
-C {lab_pin.sym} 1770 -500 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 -300 0 0 {name=M7 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 -300 0 0 {name=l125 lab=g3}
+C {lab_pin.sym} 1770 -500 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -300 0 0 {name=M19 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -300 0 0 {name=l129 lab=g3}
 N 1640 -330 1640 -360 {}
-C {lab_pin.sym} 1640 -360 0 1 {name=l126 lab=s1}
+C {lab_pin.sym} 1640 -360 0 1 {name=l130 lab=ha}
 N 1640 -270 1640 -240 {}
-C {lab_pin.sym} 1640 -240 0 1 {name=l127 lab=r7}
+C {lab_pin.sym} 1640 -240 0 1 {name=l131 lab=ya}
 N 1640 -300 1770 -300 {}
-C {lab_pin.sym} 1770 -300 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 -100 0 0 {name=M8 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 -100 0 0 {name=l129 lab=g4}
+C {lab_pin.sym} 1770 -300 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 -100 0 0 {name=M20 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1600 -100 0 0 {name=l133 lab=g4}
 N 1640 -130 1640 -160 {}
-C {lab_pin.sym} 1640 -160 0 1 {name=l130 lab=s2}
+C {lab_pin.sym} 1640 -160 0 1 {name=l134 lab=hb}
 N 1640 -70 1640 -40 {}
-C {lab_pin.sym} 1640 -40 0 1 {name=l131 lab=r8}
+C {lab_pin.sym} 1640 -40 0 1 {name=l135 lab=yb}
 N 1640 -100 1770 -100 {}
-C {lab_pin.sym} 1770 -100 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 100 0 0 {name=P1 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 100 0 0 {name=l133 lab=s1}
+C {lab_pin.sym} 1770 -100 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 100 0 0 {name=Mta W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 100 0 0 {name=l137 lab=ha}
 N 1640 70 1640 40 {}
-C {lab_pin.sym} 1640 40 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 1640 40 0 1 {name=l138 lab=ya}
 N 1640 130 1640 160 {}
-C {lab_pin.sym} 1640 160 0 1 {name=l135 lab=s1}
+C {lab_pin.sym} 1640 160 0 1 {name=l139 lab=vss}
 N 1640 100 1770 100 {}
-C {lab_pin.sym} 1770 100 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=P2 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1600 300 0 0 {name=l137 lab=s2}
+C {lab_pin.sym} 1770 100 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 300 0 0 {name=Mtb W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 300 0 0 {name=l141 lab=hb}
 N 1640 270 1640 240 {}
-C {lab_pin.sym} 1640 240 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 1640 240 0 1 {name=l142 lab=yb}
 N 1640 330 1640 360 {}
-C {lab_pin.sym} 1640 360 0 1 {name=l139 lab=s2}
+C {lab_pin.sym} 1640 360 0 1 {name=l143 lab=vss}
 N 1640 300 1770 300 {}
-C {lab_pin.sym} 1770 300 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1620 500 0 0 {name=R7_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 1620 470 1620 440 {}
-C {lab_pin.sym} 1620 440 0 1 {name=l141 lab=r7}
-N 1620 530 1620 560 {}
-C {lab_pin.sym} 1620 560 0 1 {name=l142 lab=r7_1}
-C {lab_pin.sym} 1600 500 0 0 {name=l143 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 700 0 0 {name=R7_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
-N 1620 670 1620 640 {}
-C {lab_pin.sym} 1620 640 0 1 {name=l144 lab=r7_1}
-N 1620 730 1620 760 {}
-C {lab_pin.sym} 1620 760 0 1 {name=l145 lab=r7_2}
-C {lab_pin.sym} 1600 700 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 900 0 0 {name=R7_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1770 300 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 500 0 0 {name=Mqa W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 500 0 0 {name=l145 lab=pb}
+N 1640 470 1640 440 {}
+C {lab_pin.sym} 1640 440 0 1 {name=l146 lab=vdd}
+N 1640 530 1640 560 {}
+C {lab_pin.sym} 1640 560 0 1 {name=l147 lab=ha}
+N 1640 500 1770 500 {}
+C {lab_pin.sym} 1770 500 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 700 0 0 {name=Mqb W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 700 0 0 {name=l149 lab=pb}
+N 1640 670 1640 640 {}
+C {lab_pin.sym} 1640 640 0 1 {name=l150 lab=vdd}
+N 1640 730 1640 760 {}
+C {lab_pin.sym} 1640 760 0 1 {name=l151 lab=hb}
+N 1640 700 1770 700 {}
+C {lab_pin.sym} 1770 700 0 1 {name=l152 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1620 900 0 0 {name=R3_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 1620 870 1620 840 {}
-C {lab_pin.sym} 1620 840 0 1 {name=l147 lab=r7_2}
+C {lab_pin.sym} 1620 840 0 1 {name=l153 lab=r3}
 N 1620 930 1620 960 {}
-C {lab_pin.sym} 1620 960 0 1 {name=l148 lab=vss}
-C {lab_pin.sym} 1600 900 0 0 {name=l149 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 1100 0 0 {name=R8_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 960 0 1 {name=l154 lab=r3_1}
+C {lab_pin.sym} 1600 900 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1100 0 0 {name=R3_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 1620 1070 1620 1040 {}
-C {lab_pin.sym} 1620 1040 0 1 {name=l150 lab=r8}
+C {lab_pin.sym} 1620 1040 0 1 {name=l156 lab=r3_1}
 N 1620 1130 1620 1160 {}
-C {lab_pin.sym} 1620 1160 0 1 {name=l151 lab=r8_1}
-C {lab_pin.sym} 1600 1100 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 1300 0 0 {name=R8_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1160 0 1 {name=l157 lab=r3_2}
+C {lab_pin.sym} 1600 1100 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1300 0 0 {name=R3_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 1620 1270 1620 1240 {}
-C {lab_pin.sym} 1620 1240 0 1 {name=l153 lab=r8_1}
+C {lab_pin.sym} 1620 1240 0 1 {name=l159 lab=r3_2}
 N 1620 1330 1620 1360 {}
-C {lab_pin.sym} 1620 1360 0 1 {name=l154 lab=r8_2}
-C {lab_pin.sym} 1600 1300 0 0 {name=l155 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 1500 0 0 {name=R8_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 1360 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 1600 1300 0 0 {name=l161 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1500 0 0 {name=R4_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 N 1620 1470 1620 1440 {}
-C {lab_pin.sym} 1620 1440 0 1 {name=l156 lab=r8_2}
+C {lab_pin.sym} 1620 1440 0 1 {name=l162 lab=r4}
 N 1620 1530 1620 1560 {}
-C {lab_pin.sym} 1620 1560 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 1600 1500 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2260 -700 0 0 {name=Pm W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -700 0 0 {name=l159 lab=s1}
+C {lab_pin.sym} 1620 1560 0 1 {name=l163 lab=r4_1}
+C {lab_pin.sym} 1600 1500 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1700 0 0 {name=R4_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 1670 1620 1640 {}
+C {lab_pin.sym} 1620 1640 0 1 {name=l165 lab=r4_1}
+N 1620 1730 1620 1760 {}
+C {lab_pin.sym} 1620 1760 0 1 {name=l166 lab=r4_2}
+C {lab_pin.sym} 1600 1700 0 0 {name=l167 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 1900 0 0 {name=R4_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 1620 1870 1620 1840 {}
+C {lab_pin.sym} 1620 1840 0 1 {name=l168 lab=r4_2}
+N 1620 1930 1620 1960 {}
+C {lab_pin.sym} 1620 1960 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 1600 1900 0 0 {name=l170 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -700 0 0 {name=M5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2240 -700 0 0 {name=l171 lab=g3}
 N 2280 -730 2280 -760 {}
-C {lab_pin.sym} 2280 -760 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 2280 -760 0 1 {name=l172 lab=s1}
 N 2280 -670 2280 -640 {}
-C {lab_pin.sym} 2280 -640 0 1 {name=l161 lab=nd}
+C {lab_pin.sym} 2280 -640 0 1 {name=l173 lab=yb}
 N 2280 -700 2410 -700 {}
-C {lab_pin.sym} 2410 -700 0 1 {name=l162 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -500 0 0 {name=Nd W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -500 0 0 {name=l163 lab=nd}
+C {lab_pin.sym} 2410 -700 0 1 {name=l174 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -500 0 0 {name=M6 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2240 -500 0 0 {name=l175 lab=g4}
 N 2280 -530 2280 -560 {}
-C {lab_pin.sym} 2280 -560 0 1 {name=l164 lab=nd}
+C {lab_pin.sym} 2280 -560 0 1 {name=l176 lab=s2}
 N 2280 -470 2280 -440 {}
-C {lab_pin.sym} 2280 -440 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 2280 -440 0 1 {name=l177 lab=ya}
 N 2280 -500 2410 -500 {}
-C {lab_pin.sym} 2410 -500 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2260 -300 0 0 {name=Mu1 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -300 0 0 {name=l167 lab=s2}
+C {lab_pin.sym} 2410 -500 0 1 {name=l178 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -300 0 0 {name=M7 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -300 0 0 {name=l179 lab=g3}
 N 2280 -330 2280 -360 {}
-C {lab_pin.sym} 2280 -360 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 2280 -360 0 1 {name=l180 lab=s1}
 N 2280 -270 2280 -240 {}
-C {lab_pin.sym} 2280 -240 0 1 {name=l169 lab=out}
+C {lab_pin.sym} 2280 -240 0 1 {name=l181 lab=r7}
 N 2280 -300 2410 -300 {}
-C {lab_pin.sym} 2410 -300 0 1 {name=l170 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -100 0 0 {name=Md1 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2240 -100 0 0 {name=l171 lab=nd}
+C {lab_pin.sym} 2410 -300 0 1 {name=l182 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 -100 0 0 {name=M8 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -100 0 0 {name=l183 lab=g4}
 N 2280 -130 2280 -160 {}
-C {lab_pin.sym} 2280 -160 0 1 {name=l172 lab=out}
+C {lab_pin.sym} 2280 -160 0 1 {name=l184 lab=s2}
 N 2280 -70 2280 -40 {}
-C {lab_pin.sym} 2280 -40 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 2280 -40 0 1 {name=l185 lab=r8}
 N 2280 -100 2410 -100 {}
-C {lab_pin.sym} 2410 -100 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 2410 -100 0 1 {name=l186 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 100 0 0 {name=P1 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 100 0 0 {name=l187 lab=s1}
+N 2280 70 2280 40 {}
+C {lab_pin.sym} 2280 40 0 1 {name=l188 lab=vdd}
+N 2280 130 2280 160 {}
+C {lab_pin.sym} 2280 160 0 1 {name=l189 lab=s1}
+N 2280 100 2410 100 {}
+C {lab_pin.sym} 2410 100 0 1 {name=l190 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 300 0 0 {name=P2 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 300 0 0 {name=l191 lab=s2}
+N 2280 270 2280 240 {}
+C {lab_pin.sym} 2280 240 0 1 {name=l192 lab=vdd}
+N 2280 330 2280 360 {}
+C {lab_pin.sym} 2280 360 0 1 {name=l193 lab=s2}
+N 2280 300 2410 300 {}
+C {lab_pin.sym} 2410 300 0 1 {name=l194 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2260 500 0 0 {name=R7_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 2260 470 2260 440 {}
+C {lab_pin.sym} 2260 440 0 1 {name=l195 lab=r7}
+N 2260 530 2260 560 {}
+C {lab_pin.sym} 2260 560 0 1 {name=l196 lab=r7_1}
+C {lab_pin.sym} 2240 500 0 0 {name=l197 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2260 700 0 0 {name=R7_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 2260 670 2260 640 {}
+C {lab_pin.sym} 2260 640 0 1 {name=l198 lab=r7_1}
+N 2260 730 2260 760 {}
+C {lab_pin.sym} 2260 760 0 1 {name=l199 lab=r7_2}
+C {lab_pin.sym} 2240 700 0 0 {name=l200 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2260 900 0 0 {name=R7_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 2260 870 2260 840 {}
+C {lab_pin.sym} 2260 840 0 1 {name=l201 lab=r7_2}
+N 2260 930 2260 960 {}
+C {lab_pin.sym} 2260 960 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 2240 900 0 0 {name=l203 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2260 1100 0 0 {name=R8_1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 2260 1070 2260 1040 {}
+C {lab_pin.sym} 2260 1040 0 1 {name=l204 lab=r8}
+N 2260 1130 2260 1160 {}
+C {lab_pin.sym} 2260 1160 0 1 {name=l205 lab=r8_1}
+C {lab_pin.sym} 2240 1100 0 0 {name=l206 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2260 1300 0 0 {name=R8_2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 2260 1270 2260 1240 {}
+C {lab_pin.sym} 2260 1240 0 1 {name=l207 lab=r8_1}
+N 2260 1330 2260 1360 {}
+C {lab_pin.sym} 2260 1360 0 1 {name=l208 lab=r8_2}
+C {lab_pin.sym} 2240 1300 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2260 1500 0 0 {name=R8_3 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+N 2260 1470 2260 1440 {}
+C {lab_pin.sym} 2260 1440 0 1 {name=l210 lab=r8_2}
+N 2260 1530 2260 1560 {}
+C {lab_pin.sym} 2260 1560 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 2240 1500 0 0 {name=l212 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -700 0 0 {name=Pm W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2880 -700 0 0 {name=l213 lab=s1}
+N 2920 -730 2920 -760 {}
+C {lab_pin.sym} 2920 -760 0 1 {name=l214 lab=vdd}
+N 2920 -670 2920 -640 {}
+C {lab_pin.sym} 2920 -640 0 1 {name=l215 lab=nd}
+N 2920 -700 3050 -700 {}
+C {lab_pin.sym} 3050 -700 0 1 {name=l216 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -500 0 0 {name=Nd W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2880 -500 0 0 {name=l217 lab=nd}
+N 2920 -530 2920 -560 {}
+C {lab_pin.sym} 2920 -560 0 1 {name=l218 lab=nd}
+N 2920 -470 2920 -440 {}
+C {lab_pin.sym} 2920 -440 0 1 {name=l219 lab=vss}
+N 2920 -500 3050 -500 {}
+C {lab_pin.sym} 3050 -500 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -300 0 0 {name=Mu1 W=32 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2880 -300 0 0 {name=l221 lab=s2}
+N 2920 -330 2920 -360 {}
+C {lab_pin.sym} 2920 -360 0 1 {name=l222 lab=vdd}
+N 2920 -270 2920 -240 {}
+C {lab_pin.sym} 2920 -240 0 1 {name=l223 lab=out}
+N 2920 -300 3050 -300 {}
+C {lab_pin.sym} 3050 -300 0 1 {name=l224 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=Md1 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2880 -100 0 0 {name=l225 lab=nd}
+N 2920 -130 2920 -160 {}
+C {lab_pin.sym} 2920 -160 0 1 {name=l226 lab=out}
+N 2920 -70 2920 -40 {}
+C {lab_pin.sym} 2920 -40 0 1 {name=l227 lab=vss}
+N 2920 -100 3050 -100 {}
+C {lab_pin.sym} 3050 -100 0 1 {name=l228 lab=vss}
