@@ -447,15 +447,15 @@ M2. An .ac of ``vdd`` to ``vout`` in the transfer phase, with the levels, the
 reference and the clocks on a clean supply (schematic netlists of commit be5fed2
 with the bulks edited, run outside CI), gave these gains:
 
-=========================  ==========  ==========  ==========
-Input wells                1 kHz (dB)  50 kHz (dB)  1 MHz (dB)
-=========================  ==========  ==========  ==========
-on ``vdd``, at tt          -36.7       -36.7       -37.8
-on their sources, at tt    -63.7       -63.6       -56.3
-filtered, at tt            -36.8       -52.4       -56.8
-filtered, at ss_cold       -37.2       -54.1       -57.0
-filtered, at ff_hot        -36.1       -50.8       -54.2
-=========================  ==========  ==========  ==========
+=========================  ===========  ===========  ===========
+Input wells                1 kHz (dB)   50 kHz (dB)  1 MHz (dB)
+=========================  ===========  ===========  ===========
+on ``vdd``, at tt          -36.7        -36.7        -37.8
+on their sources, at tt    -63.7        -63.6        -56.3
+filtered, at tt            -36.8        -52.4        -56.8
+filtered, at ss_cold       -37.2        -54.1        -57.0
+filtered, at ff_hot        -36.1        -50.8        -54.2
+=========================  ===========  ===========  ===========
 
 Below about 3 kHz the well follows ``vdd`` again, but ripple that slow changes
 little between the end of reset and the sample. The filtered well is kept.
