@@ -432,8 +432,8 @@ lvt diodes, 4/2 um shunts, pb branch on two units      414 / 226        OTA 15.2
 
 Only the last meets ``ota_gm`` at ff_hot. It raises Itn and the OTA's current by
 about 1 uA, and Gm at ss_cold by a quarter, and the other rows were not run on
-it, so it was not taken. ``ota_gm`` and ``ota_gain`` stay missed at ff_hot with
-the wells off ``vdd``. On the extracted core the ``core_loop`` phase margin at
+it, so it was not taken. With the wells on their sources, ``ota_gm`` and
+``ota_gain`` were missed at ff_hot. On the extracted core the ``core_loop`` phase margin at
 ff_hot rose from 72.0 to 86.7 deg (Cs = 1 pF), because the crossover falls with
 Gm.
 
