@@ -332,7 +332,7 @@ The following were not verified, or were verified only outside CI.
 - The routed logic is not checked for DRC or LVS in CI beyond the router's own
   check and the antenna check, and the flow's LVS target fails as installed.
   Magic's full DRC style and the kit's KLayout deck (sky130A_mr, front end and
-  back end), run by hand on the GDS of ``make flow``, found no violation. The
+  back end), run outside CI on the GDS of ``make flow``, found no violation. The
   library's clkdlybuf4s15 delay cells, in which Magic flags licon.8a, are kept out
   of the flow. LVS of the logic was not run.
 - The model's settling, slew and noise figures are printed beside the transistor

@@ -9,9 +9,9 @@ khucap design review
 ----------
 
 The plan was reviewed before design, working cases of ordinary operation, of
-limits and mode changes, and of the budgets through it by hand (DR-1 to DR-9), and
+limits and mode changes, and of the budgets through it by calculation (DR-1 to DR-9), and
 a second time on two further cases (R2-1, R2-2). After the first build missed the
-noise row, the revised noise plan was reviewed twice more by hand (DR-10 to DR-20).
+noise row, the revised noise plan was reviewed twice more by calculation (DR-10 to DR-20).
 The built design then departed from the plan in one place, the test plates, which
 are held at vss outside self-test instead of floating, and that change was
 reviewed on its own by simulation (R4-1 to R4-3). Each finding was then simulated

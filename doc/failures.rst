@@ -389,8 +389,8 @@ d6a6a7e.
 
 Magic's full DRC style flagged 30 licon.8a errors (poly overlap of a poly contact)
 in the GDS that the flow routed in the CI run of commit c6d414f, while the kit's
-KLayout deck (sky130A_mr, front end and back end) found none. Both were run by
-hand. Every error lay in one of the fifteen clkdlybuf4s15_1 delay cells that hold
+KLayout deck (sky130A_mr, front end and back end) found none. Both were run
+outside CI. Every error lay in one of the fifteen clkdlybuf4s15_1 delay cells that hold
 repair had placed, two a cell, and Magic flags the same two in a lone
 clkdlybuf4s15_1 read from that GDS. The flow now lists the clkdlybuf4s15 cells
 as cells not to use, and hold repair takes clkdlybuf4s25_1 instead. ``make flow``
