@@ -4,7 +4,8 @@
 * The including deck supplies node vdd, .param csx (sensor), and the control
 * nets st_en_d, st_up_d, st_dn_d, tsel0_d, tsel1_d, ten_d, and places the
 * front end itself. A clock whose hold parameter is 0 or 1 stays at that level,
-* for .op, .ac and .noise.
+* for .op, .ac and .noise. The levels, iref and the clock drivers follow node
+* vclean, which equals vdd unless the deck drives it (ripple on vdd alone).
 
 * conversion timing
 .param tper    = {1/fs}
@@ -24,8 +25,13 @@
 .csparam vexc  = {vexc}
 .csparam vdd   = {vdd}
 
+* clean supply, tied to vdd where the deck leaves it open
+* The tie carries no current, because B-source inputs draw none. It is
+* noiseless, because its 4kTR would otherwise reach every level in .noise.
+rclean  vclean  vdd 1g noisy=0
+
 * supply ratio, so clocks and levels ramp with the supply
-bramp ramp 0 v = v(vdd)/{vdd}
+bramp ramp 0 v = v(vclean)/{vdd}
 
 * unit clocks, 2 ns edges, 50% points at the phase times
 vu_clk  u_clk  0 pulse(0 1 0                   {tedge} {tedge} {0.5*tper-tedge}       {tper})
@@ -41,11 +47,11 @@ vu_stb  u_stb  0 pulse(0 1 {t_stb-tedge/2}     {tedge} {tedge} {t_stbx-t_stb-ted
 .param hold_stb  = -1
 
 * clock drivers, 1.8 V CMOS through 100 ohm
-bclk    clk_s    0 v = v(vdd)*v(u_clk)
-bph1    ph1_s    0 v = v(vdd)*(hold_ph1  < 0 ? v(u_ph1)  : hold_ph1)
-bph1e   ph1e_s   0 v = v(vdd)*(hold_ph1e < 0 ? v(u_ph1e) : hold_ph1e)
-bph2    ph2_s    0 v = v(vdd)*(hold_ph2  < 0 ? v(u_ph2)  : hold_ph2)
-bstb    strobe_s 0 v = v(vdd)*(hold_stb  < 0 ? v(u_stb)  : hold_stb)
+bclk    clk_s    0 v = v(vclean)*v(u_clk)
+bph1    ph1_s    0 v = v(vclean)*(hold_ph1  < 0 ? v(u_ph1)  : hold_ph1)
+bph1e   ph1e_s   0 v = v(vclean)*(hold_ph1e < 0 ? v(u_ph1e) : hold_ph1e)
+bph2    ph2_s    0 v = v(vclean)*(hold_ph2  < 0 ? v(u_ph2)  : hold_ph2)
+bstb    strobe_s 0 v = v(vclean)*(hold_stb  < 0 ? v(u_stb)  : hold_stb)
 rclk    clk_s    clk    100
 rph1    ph1_s    ph1    100
 rph1e   ph1e_s   ph1e   100
