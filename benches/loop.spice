@@ -24,8 +24,8 @@ vten    ten_d   0 0
 
 * front end, opened at the OTA output
 xbias   vdd 0 iref nb pb bias
-xota    vdd 0 vcm sns ota_out nb pb ota
-xsw     vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout switches
+xota    vdd 0 vcm sns ota_out nb pb vw ota
+xsw     vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout vw switches
 xwin    vdd 0 vout vthh vthl strobe st_en cmp_hi cmp_lo window
 xmux    vdd 0 vout sns nb pb vcm tsel0 tsel1 ten atest testmux
 

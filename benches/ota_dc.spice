@@ -13,12 +13,13 @@ vsup    vdd     0 {vdd}
 biref   vdd     iref i = {iref}
 xbias   vdd 0 iref nb pb bias
 
-* OTA with its own supply ammeter, output held by the bench
+* OTA with its own supply ammeter, output held by the bench, and its well
+* on the OTA's own filter as in the transfer (vw open)
 vmeter  vdd     vdd_ota 0
 vinp    inp     0 {vcm}
 vinn    inn     0 {vcm - vid}
 vout    out     0 {vhold}
-xota    vdd_ota 0 inp inn out nb pb ota
+xota    vdd_ota 0 inp inn out nb pb vw ota
 
 .control
 save all

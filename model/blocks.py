@@ -115,7 +115,7 @@ xbias  vdd  0    iref nb pb bias
 vinp   inp  0    {vcm}
 vinn   inn  0    dc {vcm} ac 0
 vout   out  0    dc {vrst}
-xota   vdd  0    inp inn out nb pb ota
+xota   vdd  0    inp inn out nb pb vw ota
 
 .control
 set wr_singlescale
@@ -220,7 +220,7 @@ csens  exc    sns {cs_inj}
 cexc   exc    0 0.5p
 cstray sns    0 {cs_inj > 0 ? 0.5p : 0}
 
-xsw    vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout switches
+xsw    vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout vw switches
 
 .control
 set noaskquit
@@ -321,7 +321,7 @@ LOOP_DECK = """
 iiref  vdd  iref {iref}
 xbias  vdd  0    iref nb pb bias
 vinp   inp  0    dc {vcm} ac 1
-xota   vdd  0    inp sns vout nb pb ota
+xota   vdd  0    inp sns vout nb pb vw ota
 
 * transfer-phase capacitors from the switch block, sensor at {cs} F
 csns   sns  0    {c_sns_ground}

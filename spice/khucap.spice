@@ -7,10 +7,10 @@
 
 * bias and charge amplifier
 xbias   vdd vss iref nb pb bias
-xota    vdd vss vcm sns vout nb pb ota
+xota    vdd vss vcm sns vout nb pb vw ota
 
 * switch network and capacitors
-xsw     vdd vss ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout switches
+xsw     vdd vss ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout vw switches
 
 * self-test comparator and analog test pin
 xwin    vdd vss vout vthh vthl strobe st_en cmp_hi cmp_lo window

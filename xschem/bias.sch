@@ -20,13 +20,13 @@ T {iref diode degeneration, unit 3 of 6} -90 490 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 4 of 6} -90 690 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 5 of 6, parallel pair} -90 890 0 0 0.2 0.2 {}
 T {iref diode degeneration, unit 6 of 6, parallel pair} -90 1090 0 0 0.2 0.2 {}
-T {pb branch degeneration, Ipb = Itn, unit 1 of 7} -90 1290 0 0 0.2 0.2 {}
-T {pb branch degeneration, Ipb = Itn, unit 2 of 7} -90 1490 0 0 0.2 0.2 {}
-T {pb branch degeneration, Ipb = Itn, unit 3 of 7} -90 1690 0 0 0.2 0.2 {}
-T {pb branch degeneration, Ipb = Itn, unit 4 of 7} -90 1890 0 0 0.2 0.2 {}
-T {pb branch degeneration, Ipb = Itn, unit 5 of 7} -90 2090 0 0 0.2 0.2 {}
-T {pb branch degeneration, Ipb = Itn, unit 6 of 7} -90 2290 0 0 0.2 0.2 {}
-T {pb branch degeneration, Ipb = Itn, unit 7 of 7} -90 2490 0 0 0.2 0.2 {}
+T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 1 of 7} -90 1290 0 0 0.2 0.2 {}
+T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 2 of 7} -90 1490 0 0 0.2 0.2 {}
+T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 3 of 7} -90 1690 0 0 0.2 0.2 {}
+T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 4 of 7} -90 1890 0 0 0.2 0.2 {}
+T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 5 of 7} -90 2090 0 0 0.2 0.2 {}
+T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 6 of 7} -90 2290 0 0 0.2 0.2 {}
+T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 7 of 7} -90 2490 0 0 0.2 0.2 {}
 T {nb line from the iref diode, no DC current, filters its noise} -90 2690 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}

@@ -89,7 +89,7 @@ def read_devices(path):
 OTA_PINS = [
     ("iopin", "vdd"), ("iopin", "vss"),
     ("ipin", "inp"), ("ipin", "inn"), ("opin", "out"),
-    ("ipin", "nb"), ("ipin", "pb"),
+    ("ipin", "nb"), ("ipin", "pb"), ("iopin", "vw"),
 ]
 
 BIAS_PINS = [

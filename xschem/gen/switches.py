@@ -18,7 +18,7 @@ for kind, net in [
     ("ipin", "ph1"), ("ipin", "ph1e"), ("ipin", "ph2"),
     ("ipin", "st_en"), ("ipin", "st_up"), ("ipin", "st_dn"),
     ("ipin", "vcm"), ("ipin", "vrst"), ("ipin", "vexc"),
-    ("opin", "exc"), ("iopin", "sns"), ("iopin", "vout"),
+    ("opin", "exc"), ("iopin", "sns"), ("iopin", "vout"), ("iopin", "vw"),
 ]:
     sch.pin(kind, net)
 
@@ -101,6 +101,12 @@ sch.fet("pfet_01v8_lvt", "Mrst_p", RESET_PMOS_W, 0.35, "vout", "ph1_n", "vrst", 
 sch.fet("nfet_01v8", "Msense", SENSE_W, 0.15, "sns", "ph1e_buf", "vcm", "vss",
         "small, low charge injection", x0 + 1200, y2)
 
+# The OTA's input well is refilled to vdd in every reset and filtered in the
+# transfer. The switch opens on ph1e_n, one inverter ahead of the sense switch,
+# so its kick lands while sns is still held.
+sch.fet("pfet_01v8", "Mwell", 0.42, 0.5, "vw", "ph1e_n", "vdd", "vdd",
+        "small, 3.4 pF well in 0.1 us", x0 + 1600, y2)
+
 # ------------------------------------------------------------------------------
 # Plate switches
 # ------------------------------------------------------------------------------
@@ -152,6 +158,7 @@ loads = [
     ("Cw_ctp_plate", "ctp", "20f", "MIM bottom plate, wire load"),
     ("Cw_ctn_plate", "ctn", "20f", "MIM bottom plate, wire load"),
     ("Cw_sns", "sns", "10f", "wire load"),
+    ("Cw_vw", "vw", "5f", "wire load to the OTA"),
     ("Cw_vout", "vout", "5f", "wire load"),
     ("Cw_exc", "exc", "5f", "wire load"),
     ("Cw_cb", "cb", "3f", "wire load"),
