@@ -8,6 +8,7 @@ NETLIST := $(CELLS:%=$(BUILD)/%.spice)
 VVP     := $(BUILD)/rtl/khucap_ctrl.vvp
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
+SCRIPTS := scripts
 CS      ?=
 LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -101,7 +102,7 @@ $(VENV)/.done: requirements.txt
 # The sensor value is checked before anything is built. The sweep comes from
 # the model, fitted at tt, beside the model bench's conversions on transistors.
 run:
-	@python3 benches/transfer.py check "$(CS)"
+	@python3 $(SCRIPTS)/transfer.py check "$(CS)"
 	@$(MAKE) --no-print-directory all venv
 ifeq ($(strip $(CS)),)
 	signoff sim signoff/khucap.toml model --corner tt --out $(MODEL_OUT)/run
@@ -140,13 +141,13 @@ RUN  ?= commit $(COMMIT)
 RESULTS ?= $(BUILD)/signoff
 
 plots: venv
-	$(PYTHON) benches/plots.py settling $(SPEC) doc/settling.png "settling bench, $(RUN)"
-	$(PYTHON) benches/plots.py loop $(SPEC) doc/loop.png "loop bench, $(RUN)"
+	$(PYTHON) $(SCRIPTS)/plots.py settling $(SPEC) doc/settling.png "settling bench, $(RUN)"
+	$(PYTHON) $(SCRIPTS)/plots.py loop $(SPEC) doc/loop.png "loop bench, $(RUN)"
 
 # Electrical tables of the datasheet, from the reports of a whole signoff run
 tables: venv
 	for config in khucap core; do \
-	  $(PYTHON) benches/results_table.py --rst signoff/$$config.toml $(RESULTS)/$$config/report.json \
+	  $(PYTHON) $(SCRIPTS)/results_table.py --rst signoff/$$config.toml $(RESULTS)/$$config/report.json \
 	    $(RESULTS)/$$config/spec/values.csv signoff/pending > doc/table_$$config.rst || exit 1; \
 	done
 	$(PYTHON) -m model table $(RESULTS)/khucap/spec/model doc/table_model.rst "$(RUN)"
@@ -164,9 +165,9 @@ convergence: all venv
 	  signoff sim signoff/khucap.toml $$bench > $(BUILD)/convergence_$$bench.log 2>&1 & \
 	  signoff sim $(TIGHT) $$bench > $(BUILD)/convergence_tight_$$bench.log 2>&1 & \
 	done; wait
-	$(PYTHON) benches/convergence.py $(BUILD)/signoff/khucap.sim.linearity/spec/values.csv \
+	$(PYTHON) $(SCRIPTS)/convergence.py $(BUILD)/signoff/khucap.sim.linearity/spec/values.csv \
 	  $(BUILD)/signoff/reltol6.sim.linearity/spec/values.csv
-	$(PYTHON) benches/convergence.py $(BUILD)/signoff/khucap.sim.settling/spec/values.csv \
+	$(PYTHON) $(SCRIPTS)/convergence.py $(BUILD)/signoff/khucap.sim.settling/spec/values.csv \
 	  $(BUILD)/signoff/reltol6.sim.settling/spec/values.csv
 
 # ------------------------------------------------------------------------------
@@ -182,7 +183,7 @@ load_sweep: all
 	  HOME=$$home xschem -n -s -q -x --tcl 'set undo_type memory' \
 	    --rcfile xschem/xschemrc -o $(BUILD) $$tmp/switches.sch > $(BUILD)/switches.xschem.log 2>&1; \
 	  ! grep -q '^XCl' $(BUILD)/switches.spice && \
-	  python3 benches/load_sweep.py --corner ss_cold --temp -20 $(LOADS) > $(BUILD)/load_sweep.rst; \
+	  python3 $(SCRIPTS)/load_sweep.py --corner ss_cold --temp -20 $(LOADS) > $(BUILD)/load_sweep.rst; \
 	  status=$$?; rm -rf $$tmp $$home; rm -f $(BUILD)/switches.spice; \
 	  $(MAKE) --no-print-directory netlists; cat $(BUILD)/load_sweep.rst; exit $$status
 
@@ -205,7 +206,7 @@ mismatch: all venv
 	    --out $(MISMATCH_OUT) > $(BUILD)/mismatch.log 2>&1; \
 	  signoff sim -j $(SIM_JOBS) $(MISMATCH) comparator --corner tt,ss_cold,ff_hot \
 	    --out $(MISMATCH_OUT)_comparator > $(BUILD)/mismatch_comparator.log 2>&1; \
-	  $(PYTHON) benches/mismatch.py $(MISMATCH) $$(( $$(date +%s) - start )) "$$commit" \
+	  $(PYTHON) $(SCRIPTS)/mismatch.py $(MISMATCH) $$(( $$(date +%s) - start )) "$$commit" \
 	    $(MISMATCH_OUT) $(BUILD)/mismatch.log \
 	    $(MISMATCH_OUT)_comparator $(BUILD)/mismatch_comparator.log > doc/mismatch.rst
 
@@ -225,7 +226,7 @@ crossings: all venv
 	start=$$(date +%s); commit="$(COMMIT)"; \
 	  signoff sim -j $(SIM_JOBS) $(CROSSINGS) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 \
 	    --out $(CROSSINGS_OUT) > $(BUILD)/crossings.log 2>&1; \
-	  $(PYTHON) benches/crossings.py $(CROSSINGS) $(BUILD)/crossings.log \
+	  $(PYTHON) $(SCRIPTS)/crossings.py $(CROSSINGS) $(BUILD)/crossings.log \
 	    $$(( $$(date +%s) - start )) "$$commit" $(CROSS_CORNERS) > doc/crossings.rst
 
 # ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. crossings.rst            written by benches/crossings.py (make crossings)
+.. crossings.rst            written by scripts/crossings.py (make crossings)
 .. ------------------------------------------------------------------------------
 
 khucap corner crossings

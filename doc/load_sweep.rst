@@ -13,7 +13,7 @@ sinks, Itn 0.59 uA; the final sizes of ``xschem/gen/ota_bias.py``). It is made b
     make load_sweep
 
 which rebuilds the ``switches`` netlist without its MIM load
-(``KHUCAP_LOAD_UNITS=0``), runs ``benches/load_sweep.py`` at ss_cold with a bench
+(``KHUCAP_LOAD_UNITS=0``), runs ``scripts/load_sweep.py`` at ss_cold with a bench
 capacitor ``cxl`` at ``vout`` (``signoff sim ... --at cxl=...``, one run at a
 time), writes ``build/load_sweep.rst`` and rebuilds the netlists. The test plates
 float (normal conversion). Slew and settling come from the ``settling`` bench at

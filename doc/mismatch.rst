@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. mismatch.rst             written by benches/mismatch.py (make mismatch)
+.. mismatch.rst             written by scripts/mismatch.py (make mismatch)
 .. ------------------------------------------------------------------------------
 
 khucap mismatch

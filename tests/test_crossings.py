@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "crossings"
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 import crossings
 

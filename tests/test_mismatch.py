@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "mismatch"
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 import mismatch
 

@@ -71,7 +71,7 @@ def record(config, log_path, seconds, commit, crossing_names, blocks=BLOCKS):
 
     text = [
         ".. " + "-" * 78,
-        ".. crossings.rst            written by benches/crossings.py (make crossings)",
+        ".. crossings.rst            written by scripts/crossings.py (make crossings)",
         ".. " + "-" * 78,
         "",
         "khucap corner crossings",

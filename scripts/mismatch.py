@@ -102,7 +102,7 @@ def record(config, runs, seconds, commit):
 
     text = [
         ".. " + "-" * 78,
-        ".. mismatch.rst             written by benches/mismatch.py (make mismatch)",
+        ".. mismatch.rst             written by scripts/mismatch.py (make mismatch)",
         ".. " + "-" * 78,
         "",
         "khucap mismatch",

@@ -154,7 +154,7 @@ def main(argv):
         print("usage: results_table.py [--rst] CONFIG REPORT.json VALUES.csv PENDING", file=sys.stderr)
         return 2
     if style == "rst":
-        print(f".. Written by benches/results_table.py from {argv[1]}. Do not edit.\n")
+        print(f".. Written by scripts/results_table.py from {argv[1]}. Do not edit.\n")
     print(table(*argv, style=style))
     return 0
 

@@ -80,7 +80,7 @@ Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
 come from the CI run on a clean clone of commit 741532e (`.ci/run`, exit 0 in
 694 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
-tables are written by `benches/results_table.py` from that run's `report.json` and
+tables are written by `scripts/results_table.py` from that run's `report.json` and
 `values.csv`. In every run of `khucap.toml` the OTA and bias are the extracted
 netlists of their drawn layouts (`layout/core.tcl`), and the switch network,
 comparator and test mux are schematics with estimated wire loads. The netlist
@@ -200,7 +200,8 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | `xschem/`   | leaf schematics, `xschemrc`, and `gen/`, the scripts that type out four of them |
 | `layout/`   | `core.tcl`, the Magic script of the OTA and bias, and `render.py` for the plot |
 | `spice/`    | `khucap.spice`, `window.spice` |
-| `benches/`  | ngspice decks, the shared bench fixture, plot and comparison scripts |
+| `benches/`  | ngspice decks, the shared bench fixture, the configuration fragments of the longer runs |
+| `scripts/`  | the scripts that run the longer records and read, tabulate and plot the results |
 | `rtl/`      | `khucap_ctrl.sv` |
 | `tb/`       | the logic bench, its front-end model, the reset test and `logic.py`, which runs them |
 | `model/`    | the front-end model, its block simulations, the `model` bench and the records |
