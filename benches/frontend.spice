@@ -81,9 +81,10 @@ rtsel1  tsel1_d tsel1 1k
 rten    ten_d   ten   1k
 
 * sensor, 0.5 pF to ground on each plate
+.param csns = 0.5p
 csens   exc sns {csx}
 cexc    exc 0 0.5p
-csns    sns 0 0.5p
+csns    sns 0 {csns}
 
 * loads: ADC, tester pin, logic inputs
 cadc    vout   0 {cadc}
