@@ -15,7 +15,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematics layout layout-png rtl logic flow venv run convergence \
-        load_sweep mismatch crossings linearity_sweep noise_histogram plots tables test clean
+        load_sweep mismatch crossings linearity_sweep noise_histogram plots tables \
+        parasitic_sweep leakage test clean
 
 all: netlists layout rtl
 
@@ -228,6 +229,48 @@ crossings: all venv
 	    --out $(CROSSINGS_OUT) > $(BUILD)/crossings.log 2>&1; \
 	  $(PYTHON) $(SCRIPTS)/crossings.py $(CROSSINGS) $(BUILD)/crossings.log \
 	    $$(( $$(date +%s) - start )) "$$commit" $(CROSS_CORNERS) > doc/crossings.rst
+
+# ------------------------------------------------------------------------------
+# Sense-plate parasitic at ss_cold
+# ------------------------------------------------------------------------------
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+PARASITICS    ?= 0.5 1 2 3 4 5
+PARASITIC_OUT := $(BUILD)/signoff/parasitic_sweep
+
+# signoff sim exits 1 when a row fails, which is a result here; the record
+# fails on a missing figure or a failed run instead.
+parasitic_sweep: all venv
+	start=$$(date +%s); commit="$(COMMIT)"; \
+	  signoff sim -j $(SIM_JOBS) signoff/khucap.toml settling noise --corner ss_cold \
+	    --at csns=$(subst $(space),$(comma),$(PARASITICS:%=%p)) \
+	    --out $(PARASITIC_OUT) > $(BUILD)/parasitic_sweep.log 2>&1; \
+	  $(PYTHON) $(SCRIPTS)/parasitic_sweep.py signoff/khucap.toml $(PARASITIC_OUT)/spec/values.csv \
+	    $(BUILD)/parasitic_sweep.log $$(( $$(date +%s) - start )) "$$commit" ss_cold $(PARASITICS) \
+	    > $(BUILD)/parasitic_sweep.rst
+	cp $(BUILD)/parasitic_sweep.rst doc/parasitic_sweep.rst
+
+# ------------------------------------------------------------------------------
+# Leaking sensor at tt
+# ------------------------------------------------------------------------------
+
+LEAKS       ?= 1g 100meg
+LEAKAGE     := $(BUILD)/leakage.toml
+LEAKAGE_OUT := $(BUILD)/signoff/leakage
+
+# vexc = vcm takes the charge before the ph2 edge out, for the formula's check.
+leakage: all venv
+	cat signoff/khucap.toml benches/leakage.toml > $(LEAKAGE)
+	start=$$(date +%s); commit="$(COMMIT)"; \
+	  signoff sim -j $(SIM_JOBS) $(LEAKAGE) leakage --corner tt \
+	    --at rleak=$(subst $(space),$(comma),$(strip $(LEAKS))) --at vexc=0.6,0.8 \
+	    --out $(LEAKAGE_OUT) > $(BUILD)/leakage.log 2>&1; \
+	  $(PYTHON) $(SCRIPTS)/leakage.py $(BUILD)/leakage.log $$(( $$(date +%s) - start )) "$$commit" tt \
+	    > $(BUILD)/leakage.rst
+	cp $(BUILD)/leakage.rst doc/leakage.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
