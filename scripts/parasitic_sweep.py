@@ -12,7 +12,7 @@ BENCHES = {"settling", "noise"}
 CONDITIONS = {
     "cs=1p": "Cs 1 pF, falling edge",
     "cs=5p": "Cs 5 pF, rising edge",
-    "temp=85 cs=5p": "Cs 5 pF, 85 C",
+    "cs=5p temp=85": "Cs 5 pF, 85 C",
 }
 
 
@@ -46,7 +46,7 @@ def split_where(where):
             rest.append(word)
     if parasitic is None:
         raise ValueError(f"no csns in {where!r}")
-    return words[0], parasitic, " ".join(rest)
+    return words[0], parasitic, " ".join(sorted(rest))
 
 
 def holds(row, value):
@@ -87,12 +87,12 @@ def gather(values, rows, corner, parasitics):
 
 
 def conditions_of(row):
-    """The row's at parameters as where text, one entry for each run."""
-    runs = [""]
+    """The row's at parameters as sorted where words, one entry for each run."""
+    runs = [[]]
     for name, values in row.get("at", {}).items():
         values = values if isinstance(values, list) else [values]
-        runs = [f"{run} {name}={value}".strip() for run in runs for value in values]
-    return runs
+        runs = [run + [f"{name}={value}"] for run in runs for value in values]
+    return [" ".join(sorted(run)) for run in runs]
 
 
 def largest_holding(found):
