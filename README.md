@@ -184,6 +184,8 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | `make mismatch`     | offset, comparator offsets and self-test over fixed-seed samples at tt, ss_cold and ff_hot, into `doc/mismatch.rst` |
 | `make crossings`    | each block's shortest bench at the five corner crossings, into `doc/crossings.rst` |
 | `make load_sweep`   | settling, slew and noise at ss_cold against a bench load at `vout` |
+| `make parasitic_sweep` | settling, slew and noise at ss_cold against the sense plate's parasitic to ground, 0.5 to 5 pF, into `doc/parasitic_sweep.rst` |
+| `make leakage`      | the shift of a 3 pF conversion at tt with 1 Gohm and 100 Mohm across the sensor, beside its formula, into `doc/leakage.rst` |
 | `make convergence`  | the transfer sweep and the settling bench at reltol 1e-6 |
 | `make layout-png`   | `doc/core_layout.png` from the drawn core |
 | `make linearity_sweep` | the model bench at every corner, then the model's 41-point sweep, into `doc/linearity_sweep.rst` and its plot |
@@ -191,7 +193,8 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | `make plots`        | the settling and loop plots of the datasheet from a signoff run (`SPEC`, `RUN`) |
 | `make tables`       | the datasheet's electrical tables from the reports of a whole signoff run (`RESULTS`, `RUN`) |
 
-`SIM_JOBS` sets the cores of the mismatch and crossing runs (2 by default).
+`SIM_JOBS` sets the cores of the mismatch, crossing, parasitic and leakage runs (2 by
+default).
 
 ## 4 Files
 
