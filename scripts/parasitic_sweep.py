@@ -105,6 +105,18 @@ def largest_holding(found):
     return largest
 
 
+def margin(row, value):
+    """Distance from the limit as a fraction of it, negative when the row fails."""
+    if "min" in row:
+        return (value - row["min"]) / abs(row["min"])
+    return (row["max"] - value) / abs(row["max"])
+
+
+def nearest_limit(lines, by_name):
+    """The line of one parasitic value with the least margin."""
+    return min(lines, key=lambda line: margin(by_name[line[0]], line[2]))
+
+
 def failing(found):
     return [parasitic for parasitic in sorted(found) if not all(line[3] for line in found[parasitic])]
 
@@ -181,6 +193,11 @@ def record(config, values_path, log_path, seconds, commit, corner, parasitics):
         listed = ", ".join(f"{p:g}" for p in misses)
         text += [f"Every row holds up to a parasitic of {largest:g} pF. At least one row",
                  f"fails at {listed} pF."]
+
+    top = max(found)
+    name, condition, value, _ = nearest_limit(found[top], by_name)
+    text += ["", f"At {top:g} pF the figure nearest its limit is {name} ({CONDITIONS.get(condition, condition)}),",
+             f"{number(value)} {by_name[name].get('unit', '')} against {limit_text(by_name[name])}."]
     return "\n".join(text) + "\n"
 
 

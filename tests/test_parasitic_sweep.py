@@ -136,3 +136,14 @@ def test_main_missing_values(monkeypatch, tmp_path, capsys):
     argv = [str(CONFIG), str(tmp_path / "values.csv"), str(CASES / "sim.log"), "1", "abc1234", "ss_cold", "0.5", "2"]
     assert parasitic_sweep.main(argv) == 1
     assert "was not written" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_nearest_limit_either_order(rows, reverse):
+    by_name = {r["name"]: r for r in rows}
+    lines = [("slew", "cs=5p", 2.4, True), ("settling", "cs=5p", 1.7, True), ("noise", "cs=5p temp=85", 0.8, True)]
+    lines = lines[::-1] if reverse else lines
+    assert parasitic_sweep.nearest_limit(lines, by_name)[0] == "settling"
+    lines = [("slew", "cs=5p", 2.2, True), ("settling", "cs=5p", 1.7, True)]
+    lines = lines[::-1] if reverse else lines
+    assert parasitic_sweep.nearest_limit(lines, by_name)[0] == "slew"
