@@ -4,6 +4,7 @@
 
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 from load_sweep import figures
@@ -46,6 +47,18 @@ def ideal_slope_mv_per_us(run, cf=CF):
 def lag_ns(run):
     """Time of ramp by which the run falls short of the formula."""
     return 1e3 * (predicted_mv(run) - run["shift_mv"]) / slope_mv_per_us(run)
+
+
+def equivalent_ff(run):
+    """Sensor change in fF that moves the output as far as the shift."""
+    return run["shift_mv"] / run["gain_v_per_pf"]
+
+
+def lags_by_vexc(runs):
+    groups = {}
+    for run in runs:
+        groups.setdefault(run["vexc_v"], []).append(lag_ns(run))
+    return groups
 
 
 def percent(measured, predicted):
@@ -102,6 +115,10 @@ def nearer_start(measured, from_ph1e, from_ph1):
     return "ph1e" if abs(measured - from_ph1e) <= abs(measured - from_ph1) else "ph1"
 
 
+def paragraph(text):
+    return textwrap.wrap(text, width=78)
+
+
 def ohms(value):
     for scale, suffix in [(1e9, "Gohm"), (1e6, "Mohm"), (1e3, "kohm")]:
         if value >= scale:
@@ -120,10 +137,12 @@ def record(text, seconds, commit, corner):
     product = [run for run in runs if not math.isclose(run["vexc_v"], run["vcm_v"])]
     resistances = ", ".join(ohms(r) for r in sorted({run["rleak_ohm"] for run in runs}, reverse=True))
     levels = ", ".join(f"{v:g}" for v in sorted({run["vexc_v"] for run in runs}))
+    product_levels = ", ".join(f"{v:g}" for v in sorted({run["vexc_v"] for run in product}))
 
     shift_lines = [[ohms(run["rleak_ohm"]), f"{run['vexc_v']:g}", number(run["vout_ref_v"], 6),
-                    number(run["vout_leak_v"], 6), number(run["shift_mv"]), number(predicted_mv(run)),
-                    f"{percent(run['shift_mv'], predicted_mv(run)):+.2f}"] for run in runs]
+                    number(run["vout_leak_v"], 6), number(run["shift_mv"]), number(equivalent_ff(run)),
+                    number(predicted_mv(run)), f"{percent(run['shift_mv'], predicted_mv(run)):+.2f}"]
+                   for run in runs]
     slope_lines = [[ohms(run["rleak_ohm"]), f"{run['vexc_v']:g}", number(slope_mv_per_us(run)),
                     number(ideal_slope_mv_per_us(run)),
                     f"{percent(slope_mv_per_us(run), ideal_slope_mv_per_us(run)):+.2f}",
@@ -131,9 +150,13 @@ def record(text, seconds, commit, corner):
     check_lines = [[ohms(r), f"{vexc:g}", number(measured), number(from_ph1e), number(from_ph1)]
                    for r, vexc, measured, from_ph1e, from_ph1 in checks]
     starts = {nearer_start(*check[2:]) for check in checks}
+    moves = [percent(check[2], check[3]) for check in checks]
+    slopes = [abs(percent(slope_mv_per_us(run), ideal_slope_mv_per_us(run))) for run in runs]
+    shortfalls = [percent(run["shift_mv"], predicted_mv(run)) for run in runs]
     worst = max(abs(percent(run["shift_mv"], predicted_mv(run))) for run in product)
     worst_transfer = max(abs(percent(run["shift_mv"], transfer_term_mv(run))) for run in product)
     lags = [lag_ns(run) for run in runs]
+    lag_spread = max(max(group) - min(group) for group in lags_by_vexc(runs).values())
     gains = [run["gain_v_per_pf"] / run["vexc_v"] * 4 for run in runs]
 
     out = [
@@ -184,13 +207,14 @@ def record(text, seconds, commit, corner):
         "---------",
         "",
         "The sampled output with and without the leak is given below, with the shift",
-        "beside the formula.",
+        "beside the formula. The shift is also given as the sensor change that would",
+        "move the output as far, through the charge gain of the run.",
         "",
-        table(["R", "vexc (V)", "Reference (V)", "With leak (V)", "Shift (mV)", "Formula (mV)",
-               "Difference (%)"], shift_lines),
+        table(["R", "vexc (V)", "Reference (V)", "With leak (V)", "Shift (mV)", "Shift as Cs (fF)",
+               "Formula (mV)", "Difference (%)"], shift_lines),
         "",
-        f"With vexc away from vcm the formula is within {worst:.2f}% of the run, and the",
-        f"transfer term alone, vcm (t_adc - t_ph2) / (R Cf), is up to {worst_transfer:.2f}% off.",
+        *paragraph(f"With vexc away from vcm the formula is within {worst:.2f}% of the run, and the "
+                   f"transfer term alone, vcm (t_adc - t_ph2) / (R Cf), is up to {worst_transfer:.2f}% off."),
         "",
         "The interval term is checked below. The shift of each run less that of the",
         "run at vexc = vcm is set beside the term counted from the end of ``ph1e``",
@@ -198,15 +222,9 @@ def record(text, seconds, commit, corner):
         "",
         table(["R", "vexc (V)", "Measured (mV)", "From ph1e (mV)", "From ph1 (mV)"], check_lines),
         "",
+        *paragraph("The measured move differs from the term counted from the end of ``ph1e`` "
+                   f"by {min(moves):+.1f} to {max(moves):+.1f}%."),
     ]
-    if starts == {"ph1e"}:
-        out += ["The end of ``ph1e`` is the nearer start at every resistance, so the",
-                "interval term is counted from there."]
-    elif starts == {"ph1"}:
-        out += ["The end of ``ph1`` is the nearer start at every resistance, against the",
-                "formula above."]
-    else:
-        out += ["The nearer start differs between resistances."]
     out += [
         "",
         "The slope of the shift just before the sample is given below beside",
@@ -216,10 +234,31 @@ def record(text, seconds, commit, corner):
         table(["R", "vexc (V)", "Slope (mV/us)", "vcm / (R Cf) (mV/us)", "Difference (%)", "Lag (ns)"],
               slope_lines),
         "",
-        f"The shortfall is {min(lags):.0f} to {max(lags):.0f} ns of ramp at every run, which is the time by",
-        "which the closed loop trails a ramp at its output. The charge gain of the",
-        f"runs is {min(gains):.5g} to {max(gains):.5g} of its nominal vexc / 4 pF.",
+        *paragraph(f"The slope is within {max(slopes):.2f}% of vcm / (R Cf), so the leak current and Cf "
+                   f"are as the formula takes them. The shortfall is {min(lags):.0f} to {max(lags):.0f} ns "
+                   f"of ramp and differs by at most {lag_spread:.0f} ns between the resistances at one "
+                   "vexc, so the sampled output trails the integrated charge by that time. The charge "
+                   f"gain of the runs is {min(gains):.5g} to {max(gains):.5g} of its nominal vexc / 4 pF."),
+        "",
+        "4 Result",
+        "--------",
+        "",
     ]
+    if starts == {"ph1e"}:
+        out += paragraph("The run confirms the formula of section 2, with the interval before the "
+                         "``ph2`` edge counted from the end of ``ph1e``. The sampled output falls "
+                         f"{-max(shortfalls):.1f} to {-min(shortfalls):.1f}% below it, by the lag "
+                         "of the output.")
+    elif starts == {"ph1"}:
+        out += ["The interval before the ``ph2`` edge is nearer the run when counted from",
+                "the end of ``ph1``, against the formula of section 2."]
+    else:
+        out += ["The nearer start of the interval before the ``ph2`` edge differs between",
+                "resistances, so the run does not settle it."]
+    out += ["", f"The shifts at vexc = {product_levels} V are listed below.", "",
+            table(["R", "vexc (V)", "Shift (mV)", "Shift as Cs (fF)"],
+                  [[ohms(run["rleak_ohm"]), f"{run['vexc_v']:g}", number(run["shift_mv"]),
+                    number(equivalent_ff(run))] for run in product])]
     return "\n".join(out) + "\n"
 
 

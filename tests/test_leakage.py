@@ -101,7 +101,8 @@ def test_record():
     assert "commit abc1234" in text
     assert "     - 14\n" in text
     assert "     - -2.14\n" in text
-    assert "nearer start at every resistance, so the" in text
+    assert "The run confirms the formula of section 2" in text
+    assert "     - 68.5\n" in text
 
 
 def test_main_missing_log(tmp_path, capsys):
