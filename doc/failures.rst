@@ -458,4 +458,32 @@ filtered, at ff_hot        -36.1        -50.8        -54.2
 =========================  ===========  ===========  ===========
 
 Below about 3 kHz the well follows ``vdd`` again, but ripple that slow changes
-little between the end of reset and the sample. The filtered well is kept.
+little between the end of reset and the sample.
+
+24 Input well still charging at the first conversions
+------------------------------------------------------
+
+With the filtered well alone (commit 23b3e70), ``startup`` gave 3.0, 3.9 and
+5.4 mV at ss_cold, tt and ff_hot against 1 mV (``signoff run`` outside CI, same
+result on the schematic with ``signoff sim``). The well charges through the
+5.6 Mohm filter with a time constant near 20 us, so it is still rising during the
+second conversion after the supply ramp, and the gate-to-well capacitance of Mb
+and M2 carries that rise onto ``sns``. A shorter time constant would clear the
+start-up row but lose the ripple row, because both are set by the same RC.
+
+The switch network now refills the well to ``vdd`` in every reset through a
+0.42/0.5 um PMOS gated by ``ph1e_n``, which opens one inverter ahead of the sense
+switch, and the filter holds the well through the transfer. The OTA gains the
+port ``vw`` for it. ``startup`` then gave 0 mV at every corner, but with the
+refill the well starts each transfer at ``vdd`` and relaxes toward it, so
+``psr`` rose to 0.17, 0.15 and 0.22 mV at tt, ss_cold and ff_hot. Eight hold
+capacitors in place of four (about 6.8 pF) brought ``psr`` to 0.11, 0.10 and
+0.15 mV, with ``startup`` at 0 mV (``signoff sim`` on the change, before it was
+committed as 84d6cf9). A keeper of one diode-connected or off PMOS in place of
+the resistor chain was also tried. It let the well sag by 0.26 V at ss_cold in
+the benches that hold the transfer (kit leakage of the well, 6 to 16 pA), and
+with the off PMOS ``ota_gm`` fell to 50 uS at ff_hot, so the chain stays. The
+chain is now sixteen 0.42/10 um devices, the same resistance as eight of
+0.42/20 um, because the kit's bin for 0.42/20 um has a negative CLM parameter at
+ss and -20 C, which stopped the ngspice runs of the ``model`` bench (they check
+model parameters, unlike the runs of ``signoff sim``).

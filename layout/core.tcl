@@ -68,7 +68,7 @@ set devices [read_devices $table]
 # shortest straps.
 set cells {
     ota {vdd vss inp inn out nb pb vw} {
-        vw_2 vw_6 xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb vw vw_4
+        vw_4 vw_12 xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb vw vw_8
     } {
         g3 vss vdd g4 fa fb s1 nd s2 ha hb r3 r4 r7 r8 ka kb ya yb xa xb out inp inn nb pb
     } {
@@ -83,10 +83,10 @@ set cells {
         down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 Rka_4 Rkb_4 D}}
         up   {{Mwc1 Mwc2 Mwc3 Mwc4}}
         up   {{Mwc5 Mwc6 Mwc7 Mwc8}}
-        up   {{Mwr1 Mwr2}}
-        up   {{Mwr3 Mwr4}}
-        up   {{Mwr5 Mwr6}}
-        up   {{Mwr7 Mwr8}}
+        up   {{Mwr1 Mwr2 Mwr3 Mwr4}}
+        up   {{Mwr5 Mwr6 Mwr7 Mwr8}}
+        up   {{Mwr9 Mwr10 Mwr11 Mwr12}}
+        up   {{Mwr13 Mwr14 Mwr15 Mwr16}}
     }
     bias {vdd vss iref nb pb} {
         rnb rn iref vss nb vdd pb
