@@ -38,7 +38,7 @@ and the self-test sequencer. The OTA and its bias are drawn by one Magic script,
   Cb 3 pF  ---+  (switches)         |  OTA >----------+------ vout ----+--> ADC (2 pF), load 10 pF
   Ct_p, Ct_n -+                 +---|+/    ^ nb, pb  |
                           vcm --+          |         +--> window: 2 x StrongARM --> cmp_hi, cmp_lo
-                                         bias <-- iref 1 uA        ^ strobe & st_en       |
+                                         bias <-- iref 0.8-1.2 uA  ^ strobe & st_en       |
                                                                    |                      v
                                   test mux: vout, sns, nb, pb --> atest         khucap_ctrl (logic)
                                                                                  st_en, st_up, st_dn
@@ -48,9 +48,9 @@ The cells and their views are listed below.
 
 | Cell         | View                   | Contents |
 |--------------|------------------------|----------|
-| `ota`        | xschem leaf, drawn     | complementary FVF OTA, K = 1 push-pull output, degenerated NMOS diodes and sinks |
+| `ota`        | xschem leaf, drawn     | complementary FVF OTA, K = 1 push-pull output, degenerated NMOS diodes and sinks, input well on its own held node `vw` |
 | `bias`       | xschem leaf, drawn     | gate lines `nb`, `pb` from the 1 uA reference |
-| `switches`   | xschem leaf            | transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, the 10 pF load |
+| `switches`   | xschem leaf            | transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, the 10 pF load, the switch that refills `vw` in reset |
 | `strongarm`  | xschem leaf            | StrongARM latch with NAND set-reset latch held reset by `en` |
 | `testmux`    | xschem leaf            | 4:1 mux to `atest` with T-switch on `sns`, pull-down when off |
 | `window`     | SPICE                  | two `strongarm`, strobe gated by `st_en` |
@@ -62,7 +62,7 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 | Port                           | Direction | Function |
 |--------------------------------|-----------|----------|
 | `vdd`, `vss`                   | supply    | 1.71 to 1.89 V |
-| `iref`                         | in        | 1 uA reference, sourced from `vdd` |
+| `iref`                         | in        | 1 uA reference (0.8 to 1.2 uA), sourced from `vdd` |
 | `vcm`, `vrst`, `vexc`          | in        | 0.6, 0.9 and 0.8 V levels |
 | `exc`                          | out       | sensor drive plate |
 | `sns`                          | inout     | sensor sense plate, OTA inverting input |
@@ -200,7 +200,7 @@ default).
 
 | Path        | Contents |
 |-------------|----------|
-| `xschem/`   | leaf schematics, `xschemrc`, and `gen/`, the scripts that type out four of them |
+| `xschem/`   | leaf schematics, `xschemrc`, and `gen/`, the scripts that type out four of them and `core_devices.txt`, the device table of the OTA and bias that the generator and the layout script both read |
 | `layout/`   | `core.tcl`, the Magic script of the OTA and bias, and `render.py` for the plot |
 | `spice/`    | `khucap.spice`, `window.spice` |
 | `benches/`  | ngspice decks, the shared bench fixture, the configuration fragments of the longer runs |
