@@ -15,10 +15,10 @@
    * - phase_margin
      - at least 55
      - deg
-     - 68.51
-     - 67.62
-     - 71.99
-     - 67.62
+     - 69.14
+     - 68.92
+     - 71.09
+     - 68.92
      - met
      - extracted core
    * - ota_area
@@ -27,7 +27,7 @@
      - 
      - 
      - 
-     - 7669 (drawn cell)
+     - 1.09e+04 (drawn cell)
      - reported
      - extracted core
    * - bias_area
@@ -36,6 +36,6 @@
      - 
      - 
      - 
-     - 1774 (drawn cell)
+     - 2385 (drawn cell)
      - reported
      - extracted core

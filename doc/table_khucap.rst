@@ -15,55 +15,55 @@
    * - nonlinearity
      - at most 0.1
      - % of 0.8 V
-     - 0.006718
-     - 0.004746
-     - 0.01127
-     - 0.01127
+     - 0.006811
+     - 0.004974
+     - 0.01079
+     - 0.01079
      - met
      - extracted core, schematic front end
    * - settling
      - at most 2.0
      - us
-     - 0.7133
-     - 0.6256
-     - 0.7571
-     - 0.7571
+     - 0.8189
+     - 0.7691
+     - 0.5801
+     - 0.8189
      - met
      - extracted core, schematic front end
    * - slew
      - at least 2.0
      - V/us
-     - 4.691
-     - 3.045
-     - 5.069
-     - 3.045
+     - 4.684
+     - 3.304
+     - 4.965
+     - 3.304
      - met
      - extracted core, schematic front end
    * - phase_margin
      - at least 55
      - deg
-     - 68.88
-     - 68.2
-     - 72.21
-     - 68.2
+     - 69.48
+     - 69.44
+     - 71.3
+     - 69.44
      - met
      - extracted core, schematic front end
    * - noise
      - at most 1.0
      - fF rms
-     - 0.7431
-     - 0.7867
-     - 0.6955
-     - 0.7867
+     - 0.7825
+     - 0.824
+     - 0.7362
+     - 0.824
      - met
      - extracted core, schematic front end
    * - supply_current
      - at most 20
      - uA
-     - 16.94
+     - 14.29
      - 
      - 
-     - 16.94
+     - 14.29
      - met
      - extracted core, schematic front end
    * - selftest
@@ -96,26 +96,26 @@
    * - gain_error
      - -2 to 2
      - %
-     - -0.1493
+     - -0.1541
      - 
      - 
-     - -0.1493
+     - -0.1541
      - met
      - extracted core, schematic front end
    * - conversion_tt
      - at most 16
      - mV
-     - 0.941
+     - 0.984
      - 
      - 
-     - 0.941
+     - 0.984
      - met
      - extracted core, schematic front end
    * - conversion
      - 0.64 to 0.96
      - V
      - 0.7988
-     - 0.7105
+     - 0.7104
      - 0.9048
      - 0.9048
      - met
@@ -132,10 +132,10 @@
    * - model_agreement
      - at most 4
      - mV
-     - 0.004689
-     - 0.006902
-     - 0.00486
-     - 0.006902
+     - 0.006861
+     - 0.007458
+     - 0.004948
+     - 0.007458
      - met
      - model
    * - logic_bench
@@ -204,19 +204,19 @@
    * - gain_error_corners
      - reported
      - %
-     - -0.1493
+     - -0.1541
      - -11.19
-     - 13.1
-     - 13.1
+     - 13.11
+     - 13.11
      - reported
      - extracted core, schematic front end
    * - offset
      - reported
      - mV
-     - -0.2545
-     - -66.55
-     - 79.39
-     - 79.39
+     - -0.2768
+     - -66.57
+     - 79.41
+     - 79.41
      - reported
      - extracted core, schematic front end
    * - offset_mismatch
@@ -225,7 +225,7 @@
      - 
      - 
      - 
-     - 21.69 (3sigma, 20 samples at tt)
+     - -24.9 (3sigma, 20 samples at tt)
      - reported
      - extracted core, schematic front end
    * - logic_area
@@ -240,19 +240,19 @@
    * - ota_current_stretch
      - at most 6
      - uA
-     - 14.73
+     - 12.66
      - 
      - 
-     - 14.73
+     - 12.66
      - stretch, missed
      - extracted core
    * - noise_stretch
      - at most 0.7
      - fF rms
-     - 0.7431
-     - 0.7867
-     - 0.6955
-     - 0.7867
+     - 0.7825
+     - 0.824
+     - 0.7362
+     - 0.824
      - stretch, missed
      - extracted core, schematic front end
    * - testmux_read
@@ -267,17 +267,17 @@
    * - testmux_off
      - at most 10
      - mV
-     - 9.921e-06
+     - 9.918e-06
      - 6.41e-06
-     - 0.0004396
-     - 0.0004396
+     - 0.0004384
+     - 0.0004384
      - met
      - extracted core, schematic front end
    * - comparator_idle_hi
      - at most 0.1
      - V
-     - 9.961e-06
-     - 6.962e-06
+     - 9.95e-06
+     - 6.966e-06
      - 1.176e-05
      - 1.176e-05
      - met
@@ -285,8 +285,8 @@
    * - comparator_idle_lo
      - at most 0.1
      - V
-     - 9.961e-06
-     - 6.962e-06
+     - 9.95e-06
+     - 6.966e-06
      - 1.176e-05
      - 1.176e-05
      - met
@@ -294,37 +294,37 @@
    * - ota_x_headroom
      - at least 0.2
      - V
-     - 0.6141
-     - 0.3964
-     - 0.8455
-     - 0.3964
+     - 0.6254
+     - 0.4069
+     - 0.8568
+     - 0.4069
      - met
      - extracted core
    * - ota_y_headroom
      - at least 0.15
      - V
-     - 0.3659
-     - 0.3463
-     - 0.387
-     - 0.3463
+     - 0.3137
+     - 0.2941
+     - 0.339
+     - 0.2941
      - met
      - extracted core
    * - ota_gm
      - at least 200
      - uS
-     - 307.3
-     - 344
-     - 240.2
-     - 240.2
+     - 271.9
+     - 294
+     - 231.6
+     - 231.6
      - met
      - extracted core
    * - ota_gain
      - at least 60
      - dB
-     - 65.47
-     - 64.8
-     - 64.11
-     - 64.11
+     - 65.31
+     - 64.5
+     - 64.53
+     - 64.5
      - met
      - extracted core
    * - mode_change
@@ -376,26 +376,80 @@
      - reported
      - mV
      - 1.5
-     - 0.5003
-     - 1.499
-     - 1.5
+     - 0.5004
+     - 1.501
+     - 1.501
      - reported
      - extracted core, schematic front end
    * - comparator_offset_lo
      - reported
      - mV
-     - 0.5016
-     - 0.5025
-     - 1.503
-     - 1.503
+     - 0.502
+     - 0.5021
+     - 1.502
+     - 1.502
      - reported
      - extracted core, schematic front end
    * - model_gm
      - at least 200
      - uS
-     - 313.8
-     - 355.3
-     - 244
-     - 244
+     - 276.9
+     - 302.1
+     - 235.3
+     - 235.3
      - met
      - model
+   * - psr_ripple
+     - at most 0.2
+     - mV
+     - 0.1134
+     - 0.09885
+     - 0.1484
+     - 0.1484
+     - met
+     - extracted core, schematic front end
+   * - psr_gain
+     - reported
+     - dB
+     - -55.75
+     - -57.33
+     - -53.45
+     - -57.33
+     - reported
+     - extracted core, schematic front end
+   * - supply_current_iref
+     - at most 20
+     - uA
+     - 16.93
+     - 
+     - 
+     - 16.93
+     - met
+     - extracted core, schematic front end
+   * - settling_iref
+     - at most 2.0
+     - us
+     - 1.091
+     - 1.028
+     - 1.08
+     - 1.091
+     - met
+     - extracted core, schematic front end
+   * - slew_iref
+     - at least 2.0
+     - V/us
+     - 4.452
+     - 3.229
+     - 4.586
+     - 3.229
+     - met
+     - extracted core, schematic front end
+   * - phase_margin_iref
+     - at least 55
+     - deg
+     - 66.29
+     - 65.79
+     - 69.24
+     - 65.79
+     - met
+     - extracted core, schematic front end

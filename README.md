@@ -93,20 +93,20 @@ samples at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| nonlinearity | at most 0.1 | % of 0.8 V | 0.006718 | 0.004746 | 0.01127 | 0.01127 | met | schematic | linearity |
-| settling | at most 2.0 | us | 0.7133 | 0.6256 | 0.7571 | 0.7571 | met | schematic | settling |
-| slew | at least 2.0 | V/us | 4.691 | 3.045 | 5.069 | 3.045 | met | schematic | settling |
-| phase_margin | at least 55 | deg | 68.88 | 68.2 | 72.21 | 68.2 | met | schematic | loop |
-| noise | at most 1.0 | fF rms | 0.7431 | 0.7867 | 0.6955 | 0.7867 | met | schematic | noise |
-| supply_current | at most 20 | uA | 16.94 |  |  | 16.94 | met | schematic | power |
+| nonlinearity | at most 0.1 | % of 0.8 V | 0.006811 | 0.004974 | 0.01079 | 0.01079 | met | schematic | linearity |
+| settling | at most 2.0 | us | 0.8189 | 0.7691 | 0.5801 | 0.8189 | met | schematic | settling |
+| slew | at least 2.0 | V/us | 4.684 | 3.304 | 4.965 | 3.304 | met | schematic | settling |
+| phase_margin | at least 55 | deg | 69.48 | 69.44 | 71.3 | 69.44 | met | schematic | loop |
+| noise | at most 1.0 | fF rms | 0.7825 | 0.824 | 0.7362 | 0.824 | met | schematic | noise |
+| supply_current | at most 20 | uA | 14.29 |  |  | 14.29 | met | schematic | power |
 | selftest | at least 1 | 1 = pass | 1 | 1 | 1 | 1 | met | schematic | selftest |
 | selftest_cycles | at most 64 | clock cycles | 4 | 4 | 4 | 4 | met | schematic | selftest |
 | selftest_mismatch | at least 1 | 1 = pass |  |  |  | 1 (every sample, 10 samples at tt) | met | schematic | selftest |
-| gain_error | -2 to 2 | % | -0.1493 |  |  | -0.1493 | met | schematic | linearity |
-| conversion_tt | at most 16 | mV | 0.941 |  |  | 0.941 | met | schematic | linearity |
-| conversion | 0.64 to 0.96 | V | 0.7988 | 0.7105 | 0.9048 | 0.9048 | met | schematic | linearity |
+| gain_error | -2 to 2 | % | -0.1541 |  |  | -0.1541 | met | schematic | linearity |
+| conversion_tt | at most 16 | mV | 0.984 |  |  | 0.984 | met | schematic | linearity |
+| conversion | 0.64 to 0.96 | V | 0.7988 | 0.7104 | 0.9048 | 0.9048 | met | schematic | linearity |
 | startup | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | startup |
-| model_agreement | at most 4 | mV | 0.004689 | 0.006902 | 0.00486 | 0.006902 | met | schematic | model |
+| model_agreement | at most 4 | mV | 0.006861 | 0.007458 | 0.004948 | 0.007458 | met | schematic | model |
 | logic_bench | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | logic_reset | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | flow_violations | at most 0 | count | 0 |  |  | 0 | met | configured | flow |
@@ -114,28 +114,34 @@ samples at tt.
 | flow_hold_slow | at least 0 | ns | 0.6394 |  |  | 0.6394 | met | configured | flow |
 | flow_setup_fast | at least 0 | ns | 4.937 |  |  | 4.937 | met | configured | flow |
 | flow_hold_fast | at least 0 | ns | 0.1619 |  |  | 0.1619 | met | configured | flow |
-| gain_error_corners | reported | % | -0.1493 | -11.19 | 13.1 | 13.1 | reported | schematic | linearity |
-| offset | reported | mV | -0.2545 | -66.55 | 79.39 | 79.39 | reported | schematic | offset |
-| offset_mismatch | reported | mV |  |  |  | 21.69 (3sigma, 20 samples at tt) | reported | schematic | offset |
+| gain_error_corners | reported | % | -0.1541 | -11.19 | 13.11 | 13.11 | reported | schematic | linearity |
+| offset | reported | mV | -0.2768 | -66.57 | 79.41 | 79.41 | reported | schematic | offset |
+| offset_mismatch | reported | mV |  |  |  | -24.9 (3sigma, 20 samples at tt) | reported | schematic | offset |
 | logic_area | reported | um2 | 979.7 |  |  | 979.7 | reported | configured | flow |
-| ota_current_stretch | at most 6 | uA | 14.73 |  |  | 14.73 | stretch, missed | configured | ota_dc |
-| noise_stretch | at most 0.7 | fF rms | 0.7431 | 0.7867 | 0.6955 | 0.7867 | stretch, missed | schematic | noise |
+| ota_current_stretch | at most 6 | uA | 12.66 |  |  | 12.66 | stretch, missed | configured | ota_dc |
+| noise_stretch | at most 0.7 | fF rms | 0.7825 | 0.824 | 0.7362 | 0.824 | stretch, missed | schematic | noise |
 | testmux_read | at most 1.0 | mV | 0.0675 | 0.1658 | 0.0492 | 0.1658 | met | schematic | testmux |
-| testmux_off | at most 10 | mV | 9.921e-06 | 6.41e-06 | 0.0004396 | 0.0004396 | met | schematic | testmux |
-| comparator_idle_hi | at most 0.1 | V | 9.961e-06 | 6.962e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
-| comparator_idle_lo | at most 0.1 | V | 9.961e-06 | 6.962e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
-| ota_x_headroom | at least 0.2 | V | 0.6141 | 0.3964 | 0.8455 | 0.3964 | met | configured | ota_dc |
-| ota_y_headroom | at least 0.15 | V | 0.3659 | 0.3463 | 0.387 | 0.3463 | met | configured | ota_dc |
-| ota_gm | at least 200 | uS | 307.3 | 344 | 240.2 | 240.2 | met | configured | ota_dc |
-| ota_gain | at least 60 | dB | 65.47 | 64.8 | 64.11 | 64.11 | met | configured | ota_dc |
+| testmux_off | at most 10 | mV | 9.918e-06 | 6.41e-06 | 0.0004384 | 0.0004384 | met | schematic | testmux |
+| comparator_idle_hi | at most 0.1 | V | 9.95e-06 | 6.966e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
+| comparator_idle_lo | at most 0.1 | V | 9.95e-06 | 6.966e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
+| ota_x_headroom | at least 0.2 | V | 0.6254 | 0.4069 | 0.8568 | 0.4069 | met | configured | ota_dc |
+| ota_y_headroom | at least 0.15 | V | 0.3137 | 0.2941 | 0.339 | 0.2941 | met | configured | ota_dc |
+| ota_gm | at least 200 | uS | 271.9 | 294 | 231.6 | 231.6 | met | configured | ota_dc |
+| ota_gain | at least 60 | dB | 65.31 | 64.5 | 64.53 | 64.5 | met | configured | ota_dc |
 | mode_change | at most 0.2 | mV | 0.0001 | 0 | 0.0004 | 0.0004 | met | schematic | modechange |
 | mode_change_sequence | at least 1 | 1 = as planned | 1 | 1 | 1 | 1 | met | schematic | modechange |
 | recovery | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | recovery |
 | recovery_open | reported | V | 0.3005 | 0.3005 | 0.3006 | 0.3006 | reported | schematic | recovery |
 | recovery_over | reported | V | 1.499 | 1.366 | 1.657 | 1.657 | reported | schematic | recovery |
-| comparator_offset_hi | reported | mV | 1.5 | 0.5003 | 1.499 | 1.5 | reported | schematic | comparator |
-| comparator_offset_lo | reported | mV | 0.5016 | 0.5025 | 1.503 | 1.503 | reported | schematic | comparator |
-| model_gm | at least 200 | uS | 313.8 | 355.3 | 244 | 244 | met | schematic | model |
+| comparator_offset_hi | reported | mV | 1.5 | 0.5004 | 1.501 | 1.501 | reported | schematic | comparator |
+| comparator_offset_lo | reported | mV | 0.502 | 0.5021 | 1.502 | 1.502 | reported | schematic | comparator |
+| model_gm | at least 200 | uS | 276.9 | 302.1 | 235.3 | 235.3 | met | schematic | model |
+| psr_ripple | at most 0.2 | mV | 0.1134 | 0.09885 | 0.1484 | 0.1484 | met | schematic | psr |
+| psr_gain | reported | dB | -55.75 | -57.33 | -53.45 | -57.33 | reported | schematic | psr |
+| supply_current_iref | at most 20 | uA | 16.93 |  |  | 16.93 | met | schematic | power |
+| settling_iref | at most 2.0 | us | 1.091 | 1.028 | 1.08 | 1.091 | met | schematic | settling |
+| slew_iref | at least 2.0 | V/us | 4.452 | 3.229 | 4.586 | 3.229 | met | schematic | settling |
+| phase_margin_iref | at least 55 | deg | 66.29 | 65.79 | 69.24 | 65.79 | met | schematic | loop |
 
 The drawn core is judged on its own in `signoff/core.toml`, with DRC and LVS of
 both cells (both clean in that run) and the loop of the extracted pair with the
@@ -143,9 +149,9 @@ transfer capacitors as bench elements.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_margin | at least 55 | deg | 68.51 | 67.62 | 71.99 | 67.62 | met | layout | core_loop |
-| ota_area | reported | um2 |  |  |  | 7669 (drawn cell) | reported | layout | ota |
-| bias_area | reported | um2 |  |  |  | 1774 (drawn cell) | reported | layout | bias |
+| phase_margin | at least 55 | deg | 69.14 | 68.92 | 71.09 | 68.92 | met | layout | core_loop |
+| ota_area | reported | um2 |  |  |  | 1.09e+04 (drawn cell) | reported | layout | ota |
+| bias_area | reported | um2 |  |  |  | 2385 (drawn cell) | reported | layout | bias |
 
 The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
 (-11% and +13% gain error), not an amplifier error. The noise row is an estimate
