@@ -33,9 +33,10 @@ def read_columns(path, names):
 
 
 def runs(spec, bench, filename):
-    """{run name: file} of one bench, tt first."""
+    """{run name: file} of one bench at the nominal reference, tt first."""
     folder = Path(spec)/bench
-    found = {path.parent.name: path for path in sorted(folder.glob(f"*/{filename}"))}
+    found = {path.parent.name: path for path in sorted(folder.glob(f"*/{filename}"))
+             if "_iref_" not in path.parent.name}
     if not found:
         raise ValueError(f"{folder}: no run wrote {filename}")
     return dict(sorted(found.items(), key=lambda item: (not item[0].startswith("tt"), item[0])))

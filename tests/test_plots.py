@@ -34,3 +34,10 @@ def test_runs_tt_first(tmp_path):
     assert list(plots.runs(tmp_path, "loop", "loop_gain.txt")) == ["tt_cs_5p", "ff_hot_cs_5p", "ss_cold_cs_5p"]
     with pytest.raises(ValueError):
         plots.runs(tmp_path, "settling", "settling_wave.txt")
+
+
+def test_runs_leave_out_reference_sweep(tmp_path):
+    for name in ["tt_cs_5p_iref_1.2u", "tt_cs_5p", "ss_cold_cs_5p_iref_0.8u", "ss_cold_cs_5p"]:
+        (tmp_path/"loop"/name).mkdir(parents=True)
+        (tmp_path/"loop"/name/"loop_gain.txt").write_text("x")
+    assert list(plots.runs(tmp_path, "loop", "loop_gain.txt")) == ["tt_cs_5p", "ss_cold_cs_5p"]
