@@ -20,8 +20,10 @@ net charge lands on the 4 pF feedback capacitor Cf::
 The amplifier is a super class-AB OTA. A PMOS input pair, adaptively biased by
 two cross-coupled PMOS flipped voltage followers (FVF), drives an NMOS stage
 biased by two cross-coupled NMOS FVFs, and mirrors sum both paths into a push-pull
-output, so the output current rises far above the 15 uA quiescent current while
-the full-scale step slews. Cb, Cf and the two 1 pF test capacitors are built from
+output, so the output current rises far above the 12.7 uA quiescent current while
+the full-scale step slews. The input devices sit in an n-well of their own, which
+is refilled to ``vdd`` in every reset and held through the transfer, so supply
+ripple does not reach the sense node through their gate-to-well capacitance. Cb, Cf and the two 1 pF test capacitors are built from
 one 1 pF MIM unit, and ten more units load ``vout`` to set the closed-loop time
 constant for noise.
 
@@ -113,7 +115,7 @@ Supply                       1.71 to 1.89 V
 Temperature                  -20 to 85 C
 Sensor                       1 to 5 pF                   0.5 pF from each plate to ground
 Sample rate                  50 kS/s                     ``clk`` period 20 us
-``iref``                     1 uA                        sourced from ``vdd``
+``iref``                     0.8 to 1.2 uA               sourced from ``vdd``, 1 uA nominal
 ``vcm``, ``vrst``, ``vexc``  0.6, 0.9, 0.8 V             source of 200 ohm with 10 pF at the pin
 ``vthl``, ``vthh``           0.85, 0.95 V                tester window
 Clocks                       1.8 V CMOS                  100 ohm source, 2 ns edges
@@ -140,9 +142,8 @@ Signal      High from  High until  Function
 ----------------------------
 
 The electrical characteristics are given in the following table. Every figure
-comes from the CI run on a clean clone of commit 741532e, in which ``signoff run``
-ended SIGNOFF PASS on both configurations, and the CI run of commit 72b6091 wrote
-the same values. Each corner column holds the worst
+comes from the CI run on a clean clone of commit dd706f1, in which ``signoff run``
+ended SIGNOFF PASS on both configurations. Each corner column holds the worst
 figure at that corner over the row's sensor values. The source column says whether
 a figure comes from the extracted OTA and bias alone, from the extracted core
 within the schematic front end (switch network, comparator and test mux with
@@ -162,34 +163,35 @@ The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
 (gain error of -11% and +13%), not an amplifier error. The noise rows are an
 estimate from .noise of the transfer and reset phases and kT/C of the drive
 plates, because ngspice has no periodic noise analysis. Mismatch at the extreme
-corners and the corner crossings are recorded outside CI (section 11).
+corners and the corner crossings are recorded outside CI (section 12).
 
 5 Typical characteristics
 -------------------------
 
 The transfer and its deviation from the best-fit line are plotted below for the
 41-point sweep of the model at each corner, with the five conversions on
-transistors that the same run made (``make linearity_sweep`` on commit 4a74693,
-recorded in the linearity-sweep record). The model's INL is 0.008%, 0.005% and
-0.013% of vexc at tt, ss_cold and ff_hot.
+transistors that the same run made (``make linearity_sweep`` on commit 0a21490,
+recorded in the linearity-sweep record). The model's INL is 0.008%, 0.006% and
+0.012% of vexc at tt, ss_cold and ff_hot.
 
 .. image:: linearity_sweep.png
 
 The output and sense-node steps of the settling bench are plotted below, at each
-corner with Cs = 1 and 5 pF (CI run of commit 741532e).
+corner with Cs = 1 and 5 pF (CI run of commit dd706f1).
 
 .. image:: settling.png
 
 The loop gain and phase of the ``loop`` bench are plotted below, at each corner
-with Cs = 1 and 5 pF (CI run of commit 741532e).
+with Cs = 1 and 5 pF (CI run of commit dd706f1).
 
 .. image:: loop.png
 
 The noise histogram below holds 4096 conversions a corner at Cs = 5 pF and 85 C,
 drawn with a fixed seed from the model's three noise terms (``make
-noise_histogram`` on commit 90eaf97, recorded in the noise-histogram record). Its
-rms is 0.81, 0.86 and 0.75 fF at tt, ss_cold and ff_hot, against the 1 fF noise
-row. The model's terms run about 8% above the ``noise`` bench's estimate.
+noise_histogram`` on commit 0a21490, with uncommitted edits to the documents
+only, recorded in the noise-histogram record). Its rms is 0.85, 0.90 and 0.80 fF
+at tt, ss_cold and ff_hot, against the 1 fF noise row. The model's terms run
+about 8% above the ``noise`` bench's estimate.
 
 .. image:: noise_histogram.png
 
@@ -198,7 +200,81 @@ a62b0e0, and the layout script has not changed since).
 
 .. image:: core_layout.png
 
-6 Self-test
+6 Operation in an SoC
+---------------------
+
+6.1 Supply ripple
+~~~~~~~~~~~~~~~~~
+
+In the transfer the sense node is a virtual ground that only Cf restores, so any
+capacitance from ``vdd`` to ``sns`` turns supply ripple into charge. The input
+PMOS on ``sns`` (Mb, M2) therefore sit with their partners in an n-well of their
+own, ``vw``. A PMOS switch in the switch network connects ``vw`` to ``vdd`` in
+every reset and opens one inverter ahead of the sense switch, and through the
+transfer the well is held by 6.8 pF of NMOS gate capacitance behind a 5.6 Mohm
+PMOS chain from ``vdd``. At DC the well is at ``vdd``, so the input devices keep
+the threshold and headroom of a well on ``vdd``.
+
+The ``psr`` bench converts a 3 pF sensor with a 20 mV sine on ``vdd`` and compares
+the sample with the same conversion without ripple. At 50 kHz the ripple meets
+every sample at one phase, and at 1 MHz (20 times the conversion rate) it does so
+too, which bounds an unlocked DC-DC converter whose ripple drifts through every
+phase. Three phases of each give the worst phase, because the error is linear in
+the ripple. The levels, ``iref`` and the clocks stay on a clean supply. The
+small-signal gain is taken from ``vdd`` to ``vout`` with the transfer held. The
+figures of the CI run of commit dd706f1 are given in the following table.
+
+==========  ======================  =====================  ======================
+Corner      Error at 50 kHz (mV)    Error at 1 MHz (mV)    Gain at 50 kHz (dB)
+==========  ======================  =====================  ======================
+tt          0.113                   0.036                  -55.7
+ss_cold     0.099                   0.030                  -57.3
+ff_hot      0.148                   0.065                  -53.4
+==========  ======================  =====================  ======================
+
+The row ``psr_ripple`` holds the worst error at 0.2 mV, the rms noise of 1 fF.
+Ripple on the levels is not rejected. It reaches ``vout`` one to one from
+``vrst``, through the loop's noise gain from ``vcm``, and through Cs and Cb from
+``vexc``, which both drive plates sample, so the levels must come from a clean
+reference.
+
+6.2 Reference current
+~~~~~~~~~~~~~~~~~~~~~
+
+Every bias current mirrors ``iref``, and the front end takes about 14.3 times
+``iref`` at tt. Every row holds with ``iref`` from 0.8 to 1.2 uA, which covers an
+untrimmed on-chip reference. The rows at the ends of that range are given in the
+following table (CI run of commit dd706f1). The noise, Gm and gain rows are held
+at 1 uA only.
+
+==================  ==============  ===============  =============  ===========
+Row                 Limit           At 0.8 uA        At 1.2 uA      Corners
+==================  ==============  ===============  =============  ===========
+Supply current      at most 20 uA   not run          16.93 uA       tt
+Slew                at least 2      3.25 V/us        3.23 V/us      worst of 3
+Settling            at most 2 us    1.09 us          0.61 us        worst of 3
+Phase margin        at least 55     72.8 deg         65.8 deg       worst of 3
+==================  ==============  ===============  =============  ===========
+
+6.3 Sensor connection
+~~~~~~~~~~~~~~~~~~~~~
+
+The sense plate's capacitance to ground adds to the noise gain and slows the
+transfer. The benches give it 0.5 pF. ``make parasitic_sweep`` repeats the
+settling and noise rows at ss_cold with 0.5 to 5 pF on ``sns``, and every row
+holds up to 5 pF, the largest value swept (SWEEP_FIGURES).
+
+A resistance R across the sensor (a humidity film or a wet electrode that leaks)
+carries a current into the virtual ground from the opening of ``ph1e`` to the
+ADC sample, which Cf integrates::
+
+    dV = [vcm (t_adc - t_ph2) - (vexc - vcm) (t_ph2 - t_ph1e)] / (R Cf)
+
+with t_adc - t_ph2 = 9.5 us and t_ph2 - t_ph1e = 0.5 us. The output rises by
+about 14 mV at 100 Mohm and 1.4 mV at 1 Gohm, equal to a sensor larger by
+69 fF and 7 fF (LEAK_FIGURES).
+
+7 Self-test
 -----------
 
 A self-test is requested by a rising edge on ``st_start``. ``khucap_ctrl`` then
@@ -228,7 +304,7 @@ by reset must be requested again.
 Outside self-test both test plates are held at ``vss`` in both phases and the
 comparators are held reset, so ``cmp_hi`` and ``cmp_lo`` stay low.
 
-7 Production test procedure
+8 Production test procedure
 ---------------------------
 
 The self-test parks the sensor, so a part whose sensor is open still passes it. The tester therefore also reads one normal conversion
@@ -253,7 +329,7 @@ on ``atest``. The procedure is as follows.
 The ``testmux_read`` row bounds the difference between ``atest`` and ``vout`` at
 the sampling instant, for every code and corner, at 1 mV.
 
-8 Model
+9 Model
 -------
 
 A Python model (``model/``) computes the settled output, the transfer waveform
@@ -284,8 +360,8 @@ given in the following table.
 
 .. include:: table_model.rst
 
-9 Logic
--------
+10 Logic
+--------
 
 ``khucap_ctrl`` holds 18 flip-flops. It is checked by a self-checking testbench
 around a model of the front end, whose comparator decisions follow the model's
@@ -298,21 +374,21 @@ timed one Liberty view at a time (ss_100C_1v60 and ss_n40C_1v60 for the slow
 corner, ff_n40C_1v95 for the fast one). Its figures are in the electrical
 characteristics (rows ``logic_*`` and ``flow_*``).
 
-10 Area
+11 Area
 -------
 
-The areas are given in the following table.
+The areas are given in the following table (CI run of commit dd706f1).
 
 =================================  ==========  =============================================
 Part                               Area (um2)  Source
 =================================  ==========  =============================================
-``ota``                            7669        drawn cell, bounding box
-``bias``                           1774        drawn cell, bounding box
+``ota``                            10899       drawn cell, bounding box
+``bias``                           2385        drawn cell, bounding box
 Capacitors (19 MIM units)          9400        estimate, 22.2 um units, not drawn
 ``khucap_ctrl``                    980         placed standard cells with taps
 =================================  ==========  =============================================
 
-11 Limitations and items not verified
+12 Limitations and items not verified
 -------------------------------------
 
 The following were not verified, or were verified only outside CI.
@@ -337,3 +413,10 @@ The following were not verified, or were verified only outside CI.
   of the flow. LVS of the logic was not run.
 - The model's settling, slew and noise figures are printed beside the transistor
   benches but not held to them. Only the settled output is compared, within 4 mV.
+- The loop in the 400 ns gap between reset and transfer (``ph2`` low, highest
+  feedback factor) has 51.4 deg of phase margin at ss_cold with ``iref`` at
+  1.2 uA and 56.8 deg at 1 uA, run outside CI on commit dd706f1. The plates are
+  still in that gap, and no row covers it.
+- The input well's hold was simulated with the kit's junction leakage only, 6 to
+  16 pA at DC over the corners, which droops the well by less than 0.03 mV in a
+  transfer. The n-well to substrate diode is not in the extracted netlist.

@@ -15,7 +15,10 @@ noise row, the revised noise plan was reviewed twice more by calculation (DR-10 
 The built design then departed from the plan in one place, the test plates, which
 are held at vss outside self-test instead of floating, and that change was
 reviewed on its own by simulation (R4-1 to R4-3). Each finding was then simulated
-in the built circuit.
+in the built circuit. The review of the modes beyond the specification found
+DR-21 to DR-27, and this table holds those built so far, DR-26 (supply ripple)
+and DR-27 (reference range). Their figures come from the CI run on a clean clone
+of commit dd706f1.
 
 Unless a row names another run, the figures below come from ``make test`` on
 commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
@@ -161,6 +164,16 @@ The findings, their fixes and their coverage are given in the following table.
      - Cosmetic
      - This table and the design failures, note 18, record the change.
      - None needed.
+   * - DR-26
+     - Supply ripple reaches the sense node. With the wells of Mb and M2 (gates on ``sns``) on ``vdd``, ``vdd`` reached ``vout`` at -36 dB in the transfer, and 20 mV at 50 kHz moved the 3 pF sample by 0.63, 0.60 and 0.69 mV at tt, ss_cold and ff_hot.
+     - Blocks the noise budget in an SoC
+     - The input row sits on one n-well, ``vw``, refilled to ``vdd`` by a switch in every reset and held through the transfer by a 5.6 Mohm PMOS chain and 6.8 pF (design failures, notes 23 and 24). Wells on their sources were tried and refused, because Gm fell to 54 uS at ff_hot. The ripple bench takes its levels, reference and clocks from a clean supply.
+     - ``psr_ripple``: 0.113, 0.099 and 0.148 mV at tt, ss_cold and ff_hot against 0.2 mV, worst at 50 kHz. ``psr_gain``: -55.7, -57.3 and -53.4 dB at 50 kHz. Planted fault ``input_wells`` (wells back on ``vdd``) fails ``psr_ripple``. ``startup``: 0 mV at every corner.
+   * - DR-27
+     - The supply row held only at the exact reference. Every branch mirrors ``iref`` (17.6 x ``iref``), so the supply was 16.94 uA at 1.0 uA and 20.18 uA at 1.2 uA at tt.
+     - Blocks a binding row in an SoC
+     - Itp cut from 1.5 to 1.2 ``iref`` (four resistor units under each sink), and the pb branch carries Itn (0.6 ``iref``) through one diode unit instead of twice Itn through two. Most of the OTA's Gm comes from the NMOS FVF stage through the degenerated diodes, and its current Itn is kept, so Gm at ff_hot fell only from 240 to 232 uS. The OTA takes 12.7 uA and the front end 14.3 uA at tt, against 14.7 and 16.9 uA. Noise rose from 0.79 to 0.82 fF at ss_cold.
+     - ``supply_current_iref``: 16.93 uA at 1.2 uA and tt. ``slew_iref``, ``settling_iref`` and ``phase_margin_iref`` at 0.8 and 1.2 uA, every corner: 3.23 V/us, 1.09 us and 65.8 deg at worst. ``ota_gm``: 231.6 uS at ff_hot.
 
 2 Checked and found sound
 -------------------------
@@ -183,3 +196,17 @@ the extra ``vexc`` leakage at ff_hot (about 0.9 nA a plate, 0.36 uV across the
 200 ohm source), the switch's own noise during the transfer (at most 0.010 fF for
 both plates), and the loop at ss, 85 C and at ff, -20 C with Cs = 1 pF (79.5 and
 77.1 deg).
+
+The review of the SoC budgets (DR-26, DR-27) also tried these cases on commit
+be5fed2, before the changes above, and found no fault: ``iref`` at 0.7 uA at
+ss_cold (settling 0.87 and 1.03 us, slew 3.84 and 3.14 V/us at Cs = 1 and 5 pF),
+``iref`` at 1.3 uA at ff_hot (phase margin 72.4 and 77.7 deg), an open sensor
+(66.8 deg at tt), and the loop held with ``ph2`` low and Cs = 0, the 400 ns gap
+between reset and transfer with the highest feedback factor (57.5, 54.9 and
+60.9 deg at tt, ss_cold and ff_hot). Levels off by tens of millivolts, late
+levels at power-up, slow clock edges and mismatch with any of these were not
+tried. The gap case was run again on commit dd706f1 (``loop`` with ``ph2`` held
+low and Cs = 1 aF, ``signoff sim`` outside CI) and gave 56.9, 56.8 and 59.5 deg
+at 1 uA, and 52.2, 51.4 and 56.4 deg with ``iref`` at 1.2 uA. No row covers that
+state, in which the plates are still. Its margin is recorded here and in the
+limitations of the datasheet.
