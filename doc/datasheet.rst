@@ -196,7 +196,8 @@ about 8% above the ``noise`` bench's estimate.
 .. image:: noise_histogram.png
 
 The drawn OTA (left) and bias are shown below (``make layout-png`` on commit
-a62b0e0, and the layout script has not changed since).
+2ed6f11). The rows at the top of the OTA hold the input well's filter and hold
+capacitors.
 
 .. image:: core_layout.png
 

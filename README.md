@@ -13,8 +13,11 @@ complementary flipped voltage followers (FVF) moves the sensor's charge onto a
     vout = 0.9 V + 0.8 V x (Cs - 3 pF) / 4 pF
 
 into a 2 pF ADC load. A 10 pF MIM load at `vout` sets the closed-loop time constant
-near 160 ns, which keeps the noise per sample under 0.8 fF while the FVF stages
-still slew the full-scale step at 3 V/us or more. A self-test steps two 1 pF test capacitors through -1, 0 and
+near 170 ns, which keeps the noise per sample under 0.85 fF while the FVF stages
+still slew the full-scale step at 3 V/us or more. The input devices sit in a well
+that is refilled to `vdd` in every reset and held through the transfer, so 20 mV
+of supply ripple moves the sample by less than 0.15 mV, and every row holds with
+the reference current anywhere from 0.8 to 1.2 uA. A self-test steps two 1 pF test capacitors through -1, 0 and
 +1 pF, checks each level against the tester's 0.85 to 0.95 V window with two
 StrongARM latches and reports a pass flag, and an analog test mux brings internal
 nodes to a pin.
