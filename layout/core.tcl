@@ -63,9 +63,9 @@ set devices [read_devices $table]
 # take (up or down) and its guard-ringed groups. A group holds one model on one
 # bulk net, to which its ring ties the well or substrate. D is a dummy of its
 # nearest unit's size, with every terminal on the bulk net. The input row is
-# one n-well on the filtered vw, apart from the vdd well. The two halves of the
-# OTA are kept apart, and the nets that set the loop's second poles get the
-# shortest straps.
+# one n-well on vw, refilled in reset and held in the transfer, apart from the
+# vdd well. The two halves of the OTA are kept apart, and the nets that set the
+# loop's second poles get the shortest straps.
 set cells {
     ota {vdd vss inp inn out nb pb vw} {
         vw_4 vw_12 xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb vw vw_8

@@ -10,10 +10,10 @@ ota.sch                    complementary FVF class-AB OTA
 T {Typed out by xschem/gen/ota_bias.py from xschem/gen/core_devices.txt. Edit those, not this file.} -600 -915 0 0 0.25 0.25 {}
 T {PMOS FVF input stage
 ------------------------------} -340 -880 0 0 0.3 0.3 {}
-T {follower, weak inversion, well on the filtered vw} -90 -710 0 0 0.2 0.2 {}
-T {follower, weak inversion, well on the filtered vw} -90 -510 0 0 0.2 0.2 {}
-T {input, weak inversion, well on the filtered vw} -90 -310 0 0 0.2 0.2 {}
-T {input, weak inversion, well on the filtered vw} -90 -110 0 0 0.2 0.2 {}
+T {follower, weak inversion, well on vw, refilled in reset} -90 -710 0 0 0.2 0.2 {}
+T {follower, weak inversion, well on vw, refilled in reset} -90 -510 0 0 0.2 0.2 {}
+T {input, weak inversion, well on vw, refilled in reset} -90 -310 0 0 0.2 0.2 {}
+T {input, weak inversion, well on vw, refilled in reset} -90 -110 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 90 0 0 0.2 0.2 {}
 T {shunt, hvt so the follower keeps Vsd at ff_hot} -90 290 0 0 0.2 0.2 {}
 T {input well filter
