@@ -14,9 +14,9 @@ corner, where the loop is slowest.
 1 Run
 -----
 
-The figures were made by ``make parasitic_sweep`` on commit ffd6e31, which
+The figures were made by ``make parasitic_sweep`` on commit 2ed6f11, which
 ran ``signoff sim signoff/khucap.toml settling noise --corner ss_cold
---at csns=0.5p,1p,2p,3p,4p,5p`` in 120 s of wall time, on the extracted ``ota``
+--at csns=0.5p,1p,2p,3p,4p,5p`` in 259 s of wall time, on the extracted ``ota``
 and ``bias`` and the schematics of the other cells. Each row keeps the
 conditions of its own configuration: slew and settling at Cs = 1 pF (falling
 edge) and 5 pF (rising edge), noise at Cs = 5 pF and 85 C. The figures are
@@ -57,31 +57,31 @@ The figures with a 0.5 pF parasitic are given below.
      - Status
    * - slew
      - Cs 1 pF, falling edge
-     - 3.922
+     - 3.92
      - at least 2.0
      - V/us
      - holds
    * - slew
      - Cs 5 pF, rising edge
-     - 3.045
+     - 3.304
      - at least 2.0
      - V/us
      - holds
    * - settling
      - Cs 1 pF, falling edge
-     - 0.5299
+     - 0.4799
      - at most 2.0
      - us
      - holds
    * - settling
      - Cs 5 pF, rising edge
-     - 0.6256
+     - 0.7691
      - at most 2.0
      - us
      - holds
    * - noise
      - Cs 5 pF, 85 C
-     - 0.7867
+     - 0.824
      - at most 1.0
      - fF rms
      - holds
@@ -102,31 +102,31 @@ The figures with a 1 pF parasitic are given below.
      - Status
    * - slew
      - Cs 1 pF, falling edge
-     - 3.891
+     - 3.893
      - at least 2.0
      - V/us
      - holds
    * - slew
      - Cs 5 pF, rising edge
-     - 2.971
+     - 3.246
      - at least 2.0
      - V/us
      - holds
    * - settling
      - Cs 1 pF, falling edge
-     - 0.4689
+     - 0.5399
      - at most 2.0
      - us
      - holds
    * - settling
      - Cs 5 pF, rising edge
-     - 0.6222
+     - 0.7739
      - at most 2.0
      - us
      - holds
    * - noise
      - Cs 5 pF, 85 C
-     - 0.7962
+     - 0.8343
      - at most 1.0
      - fF rms
      - holds
@@ -147,31 +147,31 @@ The figures with a 2 pF parasitic are given below.
      - Status
    * - slew
      - Cs 1 pF, falling edge
-     - 3.827
+     - 3.838
      - at least 2.0
      - V/us
      - holds
    * - slew
      - Cs 5 pF, rising edge
-     - 2.829
+     - 3.127
      - at least 2.0
      - V/us
      - holds
    * - settling
      - Cs 1 pF, falling edge
-     - 0.5524
+     - 0.6488
      - at most 2.0
      - us
      - holds
    * - settling
      - Cs 5 pF, rising edge
-     - 0.5535
+     - 0.7466
      - at most 2.0
      - us
      - holds
    * - noise
      - Cs 5 pF, 85 C
-     - 0.8156
+     - 0.8553
      - at most 1.0
      - fF rms
      - holds
@@ -192,31 +192,31 @@ The figures with a 3 pF parasitic are given below.
      - Status
    * - slew
      - Cs 1 pF, falling edge
-     - 3.76
+     - 3.785
      - at least 2.0
      - V/us
      - holds
    * - slew
      - Cs 5 pF, rising edge
-     - 2.691
+     - 3.002
      - at least 2.0
      - V/us
      - holds
    * - settling
      - Cs 1 pF, falling edge
-     - 0.6213
+     - 0.7408
      - at most 2.0
      - us
      - holds
    * - settling
      - Cs 5 pF, rising edge
-     - 0.5291
+     - 0.4284
      - at most 2.0
      - us
      - holds
    * - noise
      - Cs 5 pF, 85 C
-     - 0.8351
+     - 0.8765
      - at most 1.0
      - fF rms
      - holds
@@ -237,31 +237,31 @@ The figures with a 4 pF parasitic are given below.
      - Status
    * - slew
      - Cs 1 pF, falling edge
-     - 3.686
+     - 3.732
      - at least 2.0
      - V/us
      - holds
    * - slew
      - Cs 5 pF, rising edge
-     - 2.563
+     - 2.876
      - at least 2.0
      - V/us
      - holds
    * - settling
      - Cs 1 pF, falling edge
-     - 0.6779
+     - 0.8154
      - at most 2.0
      - us
      - holds
    * - settling
      - Cs 5 pF, rising edge
-     - 0.7378
+     - 0.8011
      - at most 2.0
      - us
      - holds
    * - noise
      - Cs 5 pF, 85 C
-     - 0.8549
+     - 0.8979
      - at most 1.0
      - fF rms
      - holds
@@ -282,31 +282,31 @@ The figures with a 5 pF parasitic are given below.
      - Status
    * - slew
      - Cs 1 pF, falling edge
-     - 3.604
+     - 3.678
      - at least 2.0
      - V/us
      - holds
    * - slew
      - Cs 5 pF, rising edge
-     - 2.439
+     - 2.747
      - at least 2.0
      - V/us
      - holds
    * - settling
      - Cs 1 pF, falling edge
-     - 0.7113
+     - 0.8674
      - at most 2.0
      - us
      - holds
    * - settling
      - Cs 5 pF, rising edge
-     - 0.8637
+     - 0.9902
      - at most 2.0
      - us
      - holds
    * - noise
      - Cs 5 pF, 85 C
-     - 0.8746
+     - 0.9192
      - at most 1.0
      - fF rms
      - holds
@@ -317,4 +317,4 @@ The figures with a 5 pF parasitic are given below.
 Every row holds at every parasitic swept, up to 5 pF.
 
 At 5 pF the figure nearest its limit is noise (Cs 5 pF, 85 C),
-0.8746 fF rms against at most 1.0.
+0.9192 fF rms against at most 1.0.

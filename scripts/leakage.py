@@ -223,7 +223,7 @@ def record(text, seconds, commit, corner):
         table(["R", "vexc (V)", "Measured (mV)", "From ph1e (mV)", "From ph1 (mV)"], check_lines),
         "",
         *paragraph("The measured move differs from the term counted from the end of ``ph1e`` "
-                   f"by {min(moves):+.1f} to {max(moves):+.1f}%."),
+                   f"by {spread(moves, '+.1f')}%."),
     ]
     out += [
         "",
@@ -260,6 +260,12 @@ def record(text, seconds, commit, corner):
                   [[ohms(run["rleak_ohm"]), f"{run['vexc_v']:g}", number(run["shift_mv"]),
                     number(equivalent_ff(run))] for run in product])]
     return "\n".join(out) + "\n"
+
+
+def spread(values, form):
+    """'a to b', or 'a' alone where the two ends print alike."""
+    low, high = format(min(values), form), format(max(values), form)
+    return low if low == high else f"{low} to {high}"
 
 
 def main(argv):

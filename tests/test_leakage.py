@@ -108,3 +108,8 @@ def test_record():
 def test_main_missing_log(tmp_path, capsys):
     assert leakage.main([str(tmp_path / "sim.log"), "1", "abc1234", "tt"]) == 1
     assert "was not written" in capsys.readouterr().err
+
+
+def test_spread_prints_one_value_when_the_ends_agree():
+    assert leakage.spread([9.61, 9.64], "+.1f") == "+9.6"
+    assert leakage.spread([9.7, 9.6], "+.1f") == "+9.6 to +9.7"
