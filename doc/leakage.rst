@@ -14,9 +14,9 @@ capacitor and shifts the sampled output. This record gives the shift at a
 1 Run
 -----
 
-The figures were made by ``make leakage`` on commit 60c1336, which ran
+The figures were made by ``make leakage`` on commit 352ead2, which ran
 ``signoff sim build/leakage.toml leakage --corner tt --at rleak=...
---at vexc=...`` for R = 1 Gohm, 100 Mohm and vexc = 0.6, 0.8 V in 53 s
+--at vexc=...`` for R = 1 Gohm, 100 Mohm and vexc = 0.6, 0.8 V in 56 s
 of wall time, on the extracted ``ota`` and ``bias`` and the schematics of
 the other cells. The configuration is ``signoff/khucap.toml`` with the bench
 of ``benches/leakage.toml`` appended. Each run converts once with the leak
@@ -60,39 +60,39 @@ move the output as far, through the charge gain of the run.
      - Difference (%)
    * - 1 Gohm
      - 0.8
-     - 0.89975
-     - 0.90112
-     - 1.37
-     - 6.863
+     - 0.89972
+     - 0.90109
+     - 1.367
+     - 6.847
      - 1.4
-     - -2.11
+     - -2.34
    * - 1 Gohm
      - 0.6
-     - 0.89974
-     - 0.90113
-     - 1.398
-     - 9.335
+     - 0.89971
+     - 0.90111
+     - 1.395
+     - 9.313
      - 1.425
-     - -1.90
+     - -2.13
    * - 100 Mohm
      - 0.8
-     - 0.89975
-     - 0.91345
-     - 13.7
-     - 68.62
+     - 0.89972
+     - 0.91339
+     - 13.67
+     - 68.46
      - 14
-     - -2.12
+     - -2.36
    * - 100 Mohm
      - 0.6
-     - 0.89974
-     - 0.91371
-     - 13.98
-     - 93.34
+     - 0.89971
+     - 0.91366
+     - 13.94
+     - 93.12
      - 14.25
-     - -1.92
+     - -2.15
 
-With vexc away from vcm the formula is within 2.12% of the run, and the
-transfer term alone, vcm (t_adc - t_ph2) / (R Cf), is up to 3.84% off.
+With vexc away from vcm the formula is within 2.36% of the run, and the
+transfer term alone, vcm (t_adc - t_ph2) / (R Cf), is up to 4.07% off.
 
 The interval term is checked below. The shift of each run less that of the
 run at vexc = vcm is set beside the term counted from the end of ``ph1e``
@@ -108,7 +108,7 @@ and from the end of ``ph1``.
      - From ph1 (mV)
    * - 1 Gohm
      - 0.8
-     - -0.0275
+     - -0.0274
      - -0.025
      - -0.02
    * - 100 Mohm
@@ -118,7 +118,7 @@ and from the end of ``ph1``.
      - -0.2
 
 The measured move differs from the term counted from the end of ``ph1e`` by
-+9.6 to +10.0%.
++9.6%.
 
 The slope of the shift just before the sample is given below beside
 vcm / (R Cf), with the time of ramp by which the run falls short of the
@@ -135,41 +135,41 @@ formula.
      - Lag (ns)
    * - 1 Gohm
      - 0.8
+     - 0.1499
+     - 0.15
+     - -0.07
+     - 219
+   * - 1 Gohm
+     - 0.6
      - 0.1497
      - 0.15
      - -0.20
-     - 198
-   * - 1 Gohm
-     - 0.6
-     - 0.1498
-     - 0.15
-     - -0.13
-     - 181
+     - 203
    * - 100 Mohm
      - 0.8
      - 1.498
      - 1.5
      - -0.13
-     - 198
+     - 220
    * - 100 Mohm
      - 0.6
      - 1.497
      - 1.5
      - -0.20
-     - 182
+     - 204
 
 The slope is within 0.20% of vcm / (R Cf), so the leak current and Cf are as
-the formula takes them. The shortfall is 181 to 198 ns of ramp and differs by
+the formula takes them. The shortfall is 203 to 220 ns of ramp and differs by
 at most 1 ns between the resistances at one vexc, so the sampled output trails
 the integrated charge by that time. The charge gain of the runs is 0.99833 to
-0.9984 of its nominal vexc / 4 pF.
+0.99835 of its nominal vexc / 4 pF.
 
 4 Result
 --------
 
 The run confirms the formula of section 2, with the interval before the
-``ph2`` edge counted from the end of ``ph1e``. The sampled output falls 1.9 to
-2.1% below it, by the lag of the output.
+``ph2`` edge counted from the end of ``ph1e``. The sampled output falls 2.1 to
+2.4% below it, by the lag of the output.
 
 The shifts at vexc = 0.8 V are listed below.
 
@@ -182,9 +182,9 @@ The shifts at vexc = 0.8 V are listed below.
      - Shift as Cs (fF)
    * - 1 Gohm
      - 0.8
-     - 1.37
-     - 6.863
+     - 1.367
+     - 6.847
    * - 100 Mohm
      - 0.8
-     - 13.7
-     - 68.62
+     - 13.67
+     - 68.46
