@@ -263,7 +263,11 @@ Phase margin        at least 55     72.8 deg         65.8 deg       worst of 3
 The sense plate's capacitance to ground adds to the noise gain and slows the
 transfer. The benches give it 0.5 pF. ``make parasitic_sweep`` repeats the
 settling and noise rows at ss_cold with 0.5 to 5 pF on ``sns``, and every row
-holds up to 5 pF, the largest value swept (SWEEP_FIGURES).
+holds up to 5 pF, the largest value swept. At 5 pF the slew of the 5 pF rising
+step is 2.75 V/us, settling 0.99 us and noise 0.92 fF, the figure nearest its
+limit (``make parasitic_sweep`` on commit 2ed6f11, recorded in the
+sense-plate parasitic record). A sensor wired through a pad, about 3 pF, leaves
+3.00 V/us, 0.74 us and 0.88 fF.
 
 A resistance R across the sensor (a humidity film or a wet electrode that leaks)
 carries a current into the virtual ground from the opening of ``ph1e`` to the
@@ -272,8 +276,12 @@ ADC sample, which Cf integrates::
     dV = [vcm (t_adc - t_ph2) - (vexc - vcm) (t_ph2 - t_ph1e)] / (R Cf)
 
 with t_adc - t_ph2 = 9.5 us and t_ph2 - t_ph1e = 0.5 us. The output rises by
-about 14 mV at 100 Mohm and 1.4 mV at 1 Gohm, equal to a sensor larger by
-69 fF and 7 fF (LEAK_FIGURES).
+13.7 mV at 100 Mohm and 1.37 mV at 1 Gohm at tt, equal to a sensor larger by
+68 fF and 7 fF, 2.4% under the formula because the output trails the ramp by
+about 0.2 us (``make leakage`` on commit 352ead2, recorded in the
+leaking-sensor record). A leak below about 7 Gohm therefore moves the reading
+by more than the 1 fF noise row, and the shift grows with temperature as the film
+conducts more.
 
 7 Self-test
 -----------
@@ -401,9 +409,11 @@ The following were not verified, or were verified only outside CI.
 - Mismatch is run in CI at tt only. The extreme corners were run outside CI and
   are recorded in the mismatch record.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 1.71 V, and
-  the passives against the transistors) were run outside CI, on commit 741532e,
-  and every binding row holds there. The least margins are ``ota_gain`` at
-  60.7 dB (ff, 85 C, 1.71 V) and slew at 2.46 V/us (ff, 85 C, high RC).
+  the passives against the transistors) were run outside CI, on commit 90b38b1,
+  and every binding row holds there, with ``iref`` at 0.8 and 1.2 uA too. The
+  least margins are ``ota_gain`` at 61.4 dB and ``ota_gm`` at 213 uS (ff, 85 C,
+  1.71 V), and slew at 2.90 V/us, 2.70 V/us with ``iref`` at 0.8 uA (ff, 85 C,
+  high RC). The ripple bench was not run at the crossings.
 - The logic's timing uses one set of wire parasitics at both corners, because
   the flow's kit files hold a single extraction rule set.
 - The routed logic is not checked for DRC or LVS in CI beyond the router's own
