@@ -280,8 +280,7 @@ with t_adc - t_ph2 = 9.5 us and t_ph2 - t_ph1e = 0.5 us. The output rises by
 68 fF and 7 fF, 2.4% under the formula because the output trails the ramp by
 about 0.2 us (``make leakage`` on commit 352ead2, recorded in the
 leaking-sensor record). A leak below about 7 Gohm therefore moves the reading
-by more than the 1 fF noise row, and the shift grows with temperature as the film
-conducts more.
+by more than the 1 fF noise row.
 
 7 Self-test
 -----------
