@@ -68,7 +68,7 @@ The findings, their fixes and their coverage are given in the following table.
      - Default reltol allows 1.3 mV of solver error against a 0.2 mV band.
      - False pass or fail
      - reltol 1e-5, vntol 1e-7, chgtol 1e-16, 5 ns maximum step.
-     - ``make convergence`` at reltol 1e-6 on commit 4a74693, the drawn core with the lengthened output mirrors: settling moved at most 0.65% (tt, Cs = 1 pF), nonlinearity at most 7.9e-5 points. On commit 7bdce0b, before the mirrors were lengthened, the moves were 1.18% and 2.2e-6 points, and on the first build (commit 64fe1f7) 1.5% and 2.2e-6 points.
+     - ``make convergence`` at reltol 1e-6 on commit 36e15f7, with the input well held and the currents cut: settling moved at most 1.62% (tt, Cs = 1 pF), nonlinearity at most 3.1e-5 points. On commit 4a74693, with the lengthened output mirrors, the moves were 0.65% and 7.9e-5 points. On commit 7bdce0b, before the mirrors were lengthened, the moves were 1.18% and 2.2e-6 points, and on the first build (commit 64fe1f7) 1.5% and 2.2e-6 points.
    * - DR-7
      - Sense-node channel of the test mux leaks into ``sns`` at ff_hot.
      - Costs margin
