@@ -58,7 +58,7 @@ The findings, their fixes and their coverage are given in the following table.
      - Reset runs the OTA open loop into the vrst path, Gm R near 1.5 at ss_cold.
      - Costs margin
      - Wide ``nfet_01v8_lvt`` beside the reset gate, 313 ohm at ss_cold in a DC block run of the switch network.
-     - ``offset``: -0.35 mV at tt, 17.2 mV at 3 sigma over 20 samples. ``selftest``: 10 of 10 mismatch samples pass. ``make mismatch`` on commit 741532e, with the lengthened output mirrors: the zero step keeps 26.7 mV or more to each window edge at 3 sigma at every corner (30.8 mV on commit 67395fd), and every sample passes. ``noise``: reset term 0.13 to 0.16 fF.
+     - ``offset``: -0.35 mV at tt, 17.2 mV at 3 sigma over 20 samples. ``selftest``: 10 of 10 mismatch samples pass. ``make mismatch`` on commit 90b38b1, with the held input well and the currents cut: the zero step keeps 25.7 mV or more to each window edge at 3 sigma at every corner (26.7 mV on commit 741532e, 30.8 mV on commit 67395fd), and every sample passes. ``noise``: reset term 0.13 to 0.16 fF.
    * - DR-5
      - Noise budget without the topology's excess noise, the reset-phase term and the corner's gain.
      - Can block noise

@@ -12,11 +12,11 @@ figures come from fixed-seed samples at tt and at the two extreme corners.
 1 Run
 -----
 
-The figures were made on commit 741532e by ``signoff sim
+The figures were made on commit 90b38b1 by ``signoff sim
 build/mismatch.toml BENCH --corner tt,ss_cold,ff_hot``, run for offset and
 selftest and then for comparator as ``make mismatch`` runs it, on the
 extracted ``ota`` and ``bias`` and the schematics of the other cells, in
-2230 s of wall time.
+2955 s of wall time.
 The configuration is ``signoff/khucap.toml`` with the rows of
 ``benches/mismatch.toml`` appended. ``signoff sim`` runs the samples of a
 row at each corner named by ``--corner``, and sample k uses seed k at every
@@ -76,21 +76,21 @@ mean, sigma and 3 sigma in mV are given below.
    * - offset_mismatch
      - tt
      - 20
-     - 0.8611
-     - 6.945
-     - 20.83
+     - -4.174
+     - 6.909
+     - 20.73
    * - offset_mismatch
      - ss_cold
      - 20
-     - -65.44
-     - 6.928
-     - 20.78
+     - -70.46
+     - 6.911
+     - 20.73
    * - offset_mismatch
      - ff_hot
      - 20
-     - 80.59
-     - 7.268
-     - 21.8
+     - 75.33
+     - 7.136
+     - 21.41
 
 3 Comparator trip points
 ------------------------
@@ -116,39 +116,39 @@ given below.
    * - comparator_hi_mismatch
      - tt
      - 10
-     - 0.7006
-     - 1.687
-     - 5.06
+     - 0.8003
+     - 2.003
+     - 6.008
    * - comparator_hi_mismatch
      - ss_cold
      - 10
-     - 0.6008
-     - 1.792
-     - 5.376
+     - 0.8005
+     - 2.003
+     - 6.008
    * - comparator_hi_mismatch
      - ff_hot
      - 10
-     - 1
-     - 1.65
-     - 4.951
+     - 1.1
+     - 2.119
+     - 6.356
    * - comparator_lo_mismatch
      - tt
      - 10
-     - -0.2982
-     - 1.619
-     - 4.858
+     - 0.4018
+     - 1.524
+     - 4.572
    * - comparator_lo_mismatch
      - ss_cold
      - 10
-     - -0.5986
-     - 1.523
-     - 4.57
+     - 0.4019
+     - 1.524
+     - 4.572
    * - comparator_lo_mismatch
      - ff_hot
      - 10
-     - -0.09793
-     - 1.505
-     - 4.516
+     - 0.5021
+     - 1.764
+     - 5.293
 
 4 Self-test zero step
 ---------------------
@@ -168,23 +168,23 @@ edge, in mV.
      - To vthl
      - To vthh
    * - tt
-     - 0.90095
-     - 7.107
-     - 21.32
-     - 29.63
-     - 27.73
+     - 0.89379
+     - 5.666
+     - 17
+     - 26.79
+     - 39.21
    * - ss_cold
-     - 0.90094
-     - 7.118
-     - 21.35
-     - 29.59
-     - 27.71
+     - 0.89384
+     - 5.672
+     - 17.02
+     - 26.82
+     - 39.14
    * - ff_hot
-     - 0.90113
-     - 7.395
-     - 22.18
-     - 28.94
-     - 26.69
+     - 0.89351
+     - 5.954
+     - 17.86
+     - 25.65
+     - 38.63
 
 5 Verdicts
 ----------
@@ -203,16 +203,16 @@ listed below. The self-test verdict must hold in every sample.
      - 1 1 = pass (at least 1) at tt sample 1; 30 values from 1 to 1
    * - offset_mismatch
      - measured
-     - -19.97259 mV (no limit) at tt, 3sigma of 20 samples; 6 values from -86.225 to 102.39
+     - -24.90154 mV (no limit) at tt, 3sigma of 20 samples; 6 values from -91.196 to 96.738
    * - comparator_hi_mismatch
      - measured
-     - -4.358965 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -4.7756 to 5.9771
+     - -5.207941 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -5.256 to 7.4561
    * - comparator_lo_mismatch
      - measured
-     - -5.15627 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -5.1686 to 4.5598
+     - -4.170523 mV (no limit) at tt, 3sigma of 10 samples; 6 values from -4.7913 to 5.7954
    * - selftest_zero_window
      - met
-     - 0.9233103 V (at least 0.865, at most 0.935) at ff_hot, 3sigma of 10 samples; 6 values from 0.87894 to 0.92331
+     - 0.8756456 V (at least 0.865, at most 0.935) at ff_hot, 3sigma of 10 samples; 6 values from 0.87565 to 0.91137
 
 6 Failures
 ----------
