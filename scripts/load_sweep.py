@@ -37,8 +37,9 @@ def figures(text, bench):
 
 
 def one(runs, key):
-    """Figures of the single run whose where names key."""
-    matches = [printed for where, printed in runs.items() if key in where.split()]
+    """Figures of the single run at the nominal reference whose where names key."""
+    matches = [printed for where, printed in runs.items()
+               if key in where.split() and not any(word.startswith("iref=") for word in where.split())]
     if len(matches) != 1:
         raise ValueError(f"{len(matches)} runs match {key}")
     return matches[0]

@@ -49,3 +49,10 @@ def test_one_needs_a_single_match(key):
     runs = load_sweep.figures(OUTPUT, "settling")
     with pytest.raises(ValueError):
         load_sweep.one(runs, key)
+
+
+def test_one_leaves_out_the_reference_sweep():
+    runs = {"ss_cold cs=1p": {"settle_us": 0.5},
+            "ss_cold cs=1p iref=0.8u": {"settle_us": 0.9},
+            "ss_cold cs=1p iref=1.2u": {"settle_us": 0.3}}
+    assert load_sweep.one(runs, "cs=1p") == {"settle_us": 0.5}
