@@ -44,9 +44,9 @@ keeps 3 V/us up to about 13 pF of bench capacitance (3.19 V/us at 12 pF, 2.84 at
 (``Cw_load_plate``). At ss_cold the units read about 12% high, so with their
 parasitic they load ``vout`` like about 11.4 pF of bench capacitance. With the
 MIM load in place the CI run of commit dd706f1 gave 3.30 V/us and 0.77 us at
-ss_cold, and 0.824 fF of noise at ss, 85 C, against 3.4 V/us, 0.75 us and
+ss_cold, and 0.824 fF of noise at ss, 85 C, against 3.3 V/us, 0.75 us and
 0.83 fF read between the 10 and 12 pF rows above. The falling edge has at least
 3.4 V/us over the whole sweep.
 
-At 0 pF the settling at Cs = 1 pF is 1.18 us, because the loop with no added
-load rings longer. Every load from 4 pF up settles within 0.8 us.
+At 0 pF the settling at Cs = 1 pF is 1.18 us. Every load from 4 pF up settles
+within 0.8 us.
