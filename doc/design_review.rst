@@ -143,7 +143,7 @@ The findings, their fixes and their coverage are given in the following table.
      - The load table was taken with the test plates driven.
      - Costs margin and area
      - Sweep repeated on the revised loop, load area reported.
-     - The load sweep record, taken with the plates floating. The load is ten 1 pF MIM units, about 4900 um2, against 7186 um2 of drawn OTA and 1774 um2 of bias.
+     - The load sweep record, repeated with the plates held on commit dbd8ab3: 3 V/us on the rising edge up to about 13 pF of bench load. The load is ten 1 pF MIM units, about 4900 um2, against 10899 um2 of drawn OTA and 2385 um2 of bias.
    * - DR-20
      - The stretch claim at 140 ns did not hold.
      - Cosmetic
