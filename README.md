@@ -161,10 +161,12 @@ The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
 from .noise and kT/C, as the specification asks. The logic rows come from the
 testbench and the reset test in Icarus, and the flow rows from the stock OpenROAD
 flow, timed at the slow and fast Liberty views. Mismatch at the extreme corners,
-the corner crossings, the model's 41-point sweep and its noise histogram are
-recorded outside CI, in `doc/mismatch.rst`, `doc/crossings.rst`,
-`doc/linearity_sweep.rst` and `doc/noise_histogram.rst`. Every binding row holds
-at the five crossings. The datasheet, `doc/datasheet.rst`, gathers the figures, the
+the corner crossings, the model's 41-point sweep and its noise histogram, the
+load sweep, the sense-plate parasitic sweep and the leaking sensor are recorded
+outside CI, in `doc/mismatch.rst`, `doc/crossings.rst`, `doc/linearity_sweep.rst`,
+`doc/noise_histogram.rst`, `doc/load_sweep.rst`, `doc/parasitic_sweep.rst` and
+`doc/leakage.rst`. Every binding row holds at the five crossings, with the
+reference at 0.8 and 1.2 uA too, and with up to 5 pF on the sense plate. The datasheet, `doc/datasheet.rst`, gathers the figures, the
 curves and the tester's procedure.
 
 ## 3 Use
