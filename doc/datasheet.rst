@@ -50,9 +50,9 @@ The blocks are listed in the following table.
 ================  =====================  ================================================
 Block             View                   Contents
 ================  =====================  ================================================
-``ota``           schematic, drawn       complementary FVF OTA, push-pull output with K = 1
+``ota``           schematic, drawn       complementary FVF OTA, push-pull output with K = 1, input well ``vw``
 ``bias``          schematic, drawn       gate lines ``nb`` and ``pb`` from the 1 uA reference
-``switches``      schematic              transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, output load
+``switches``      schematic              transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, output load, ``vw`` refill
 ``strongarm``     schematic              StrongARM latch with a NAND set-reset latch
 ``testmux``       schematic              4:1 mux to ``atest``, T-switch on ``sns``, pull-down when off
 ``window``        SPICE                  two ``strongarm``, strobe gated by ``st_en``
@@ -142,7 +142,7 @@ Signal      High from  High until  Function
 ----------------------------
 
 The electrical characteristics are given in the following table. Every figure
-comes from the CI run on a clean clone of commit dd706f1, in which ``signoff run``
+comes from the CI run on a clean clone of commit 11188fc, in which ``signoff run``
 ended SIGNOFF PASS on both configurations. Each corner column holds the worst
 figure at that corner over the row's sensor values. The source column says whether
 a figure comes from the extracted OTA and bias alone, from the extracted core
@@ -177,12 +177,12 @@ recorded in the linearity-sweep record). The model's INL is 0.008%, 0.006% and
 .. image:: linearity_sweep.png
 
 The output and sense-node steps of the settling bench are plotted below, at each
-corner with Cs = 1 and 5 pF (CI run of commit dd706f1).
+corner with Cs = 1 and 5 pF (CI run of commit 11188fc).
 
 .. image:: settling.png
 
 The loop gain and phase of the ``loop`` bench are plotted below, at each corner
-with Cs = 1 and 5 pF (CI run of commit dd706f1).
+with Cs = 1 and 5 pF (CI run of commit 11188fc).
 
 .. image:: loop.png
 
@@ -223,7 +223,7 @@ too, which bounds an unlocked DC-DC converter whose ripple drifts through every
 phase. Three phases of each give the worst phase, because the error is linear in
 the ripple. The levels, ``iref`` and the clocks stay on a clean supply. The
 small-signal gain is taken from ``vdd`` to ``vout`` with the transfer held. The
-figures of the CI run of commit dd706f1 are given in the following table.
+figures of the CI run of commit 11188fc are given in the following table.
 
 ==========  ======================  =====================  ======================
 Corner      Error at 50 kHz (mV)    Error at 1 MHz (mV)    Gain at 50 kHz (dB)
@@ -245,7 +245,7 @@ reference.
 Every bias current mirrors ``iref``, and the front end takes about 14.3 times
 ``iref`` at tt. Every row holds with ``iref`` from 0.8 to 1.2 uA, which covers an
 untrimmed on-chip reference. The rows at the ends of that range are given in the
-following table (CI run of commit dd706f1). The noise, Gm and gain rows are held
+following table (CI run of commit 11188fc). The noise, Gm and gain rows are held
 at 1 uA only.
 
 ==================  ==============  ===============  =============  ===========
@@ -385,7 +385,7 @@ characteristics (rows ``logic_*`` and ``flow_*``).
 11 Area
 -------
 
-The areas are given in the following table (CI run of commit dd706f1).
+The areas are given in the following table (CI run of commit 11188fc).
 
 =================================  ==========  =============================================
 Part                               Area (um2)  Source
@@ -425,7 +425,7 @@ The following were not verified, or were verified only outside CI.
   benches but not held to them. Only the settled output is compared, within 4 mV.
 - The loop in the 400 ns gap between reset and transfer (``ph2`` low, highest
   feedback factor) has 51.4 deg of phase margin at ss_cold with ``iref`` at
-  1.2 uA and 56.8 deg at 1 uA, run outside CI on commit dd706f1. The plates are
+  1.2 uA and 56.8 deg at 1 uA, run outside CI on commit 0a21490. The plates are
   still in that gap, and no row covers it.
 - The input well's hold was simulated with the kit's junction leakage only, 6 to
   16 pA at DC over the corners, which droops the well by less than 0.03 mV in a

@@ -18,7 +18,7 @@ reviewed on its own by simulation (R4-1 to R4-3). Each finding was then simulate
 in the built circuit. The review of the modes beyond the specification found
 DR-21 to DR-27, and this table holds those built so far, DR-26 (supply ripple)
 and DR-27 (reference range). Their figures come from the CI run on a clean clone
-of commit dd706f1.
+of commit 11188fc.
 
 Unless a row names another run, the figures below come from ``make test`` on
 commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
@@ -205,7 +205,7 @@ ss_cold (settling 0.87 and 1.03 us, slew 3.84 and 3.14 V/us at Cs = 1 and 5 pF),
 between reset and transfer with the highest feedback factor (57.5, 54.9 and
 60.9 deg at tt, ss_cold and ff_hot). Levels off by tens of millivolts, late
 levels at power-up, slow clock edges and mismatch with any of these were not
-tried. The gap case was run again on commit dd706f1 (``loop`` with ``ph2`` held
+tried. The gap case was run again on commit 0a21490 (``loop`` with ``ph2`` held
 low and Cs = 1 aF, ``signoff sim`` outside CI) and gave 56.9, 56.8 and 59.5 deg
 at 1 uA, and 52.2, 51.4 and 56.4 deg with ``iref`` at 1.2 uA. No row covers that
 state, in which the plates are still. Its margin is recorded here and in the

@@ -1,4 +1,4 @@
-.. Written by scripts/results_table.py from /tmp/ci/build/signoff/khucap/report.json. Do not edit.
+.. Written by scripts/results_table.py from /tmp/ci2/build/signoff/khucap/report.json. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -409,13 +409,13 @@
      - met
      - extracted core, schematic front end
    * - psr_gain
-     - reported
+     - at most -50
      - dB
      - -55.75
      - -57.33
      - -53.45
-     - -57.33
-     - reported
+     - -53.45
+     - stretch, met
      - extracted core, schematic front end
    * - supply_current_iref
      - at most 20

@@ -1,4 +1,4 @@
-.. Written by model/__main__.py from the model bench of CI run of dd706f1. Do not edit.
+.. Written by model/__main__.py from the model bench of CI run of 11188fc. Do not edit.
 
 ===============================================================  =======  ========  ========  ========
 Figure                                                           Unit     tt        ss_cold   ff_hot

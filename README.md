@@ -81,8 +81,8 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
-come from the CI run on a clean clone of commit 741532e (`.ci/run`, exit 0 in
-694 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
+come from the CI run on a clean clone of commit 11188fc (`.ci/run`, exit 0 in
+805 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
 tables are written by `scripts/results_table.py` from that run's `report.json` and
 `values.csv`. In every run of `khucap.toml` the OTA and bias are the extracted
 netlists of their drawn layouts (`layout/core.tcl`), and the switch network,
@@ -140,7 +140,7 @@ samples at tt.
 | comparator_offset_lo | reported | mV | 0.502 | 0.5021 | 1.502 | 1.502 | reported | schematic | comparator |
 | model_gm | at least 200 | uS | 276.9 | 302.1 | 235.3 | 235.3 | met | schematic | model |
 | psr_ripple | at most 0.2 | mV | 0.1134 | 0.09885 | 0.1484 | 0.1484 | met | schematic | psr |
-| psr_gain | reported | dB | -55.75 | -57.33 | -53.45 | -57.33 | reported | schematic | psr |
+| psr_gain | at most -50 | dB | -55.75 | -57.33 | -53.45 | -53.45 | stretch, met | schematic | psr |
 | supply_current_iref | at most 20 | uA | 16.93 |  |  | 16.93 | met | schematic | power |
 | settling_iref | at most 2.0 | us | 1.091 | 1.028 | 1.08 | 1.091 | met | schematic | settling |
 | slew_iref | at least 2.0 | V/us | 4.452 | 3.229 | 4.586 | 3.229 | met | schematic | settling |
@@ -228,9 +228,7 @@ default).
 
 `.ci/run` installs its system packages, checks the machine's tools, builds the
 Python environment, and calls `make test` with a home folder of its own. On 8 cores
-a clean clone of commit 741532e took 694 s, against a budget of 30 minutes, and
-both configurations ended SIGNOFF PASS. `signoff/pending` then held only the
-`ota_gain` miss at a corner crossing, which `make crossings` on the same commit
-closed, and it is now empty. A clean clone of commit 72b6091, after the records
-and the documents, took 739 s, ended SIGNOFF PASS on both configurations and wrote
-the same values.
+a clean clone of commit 11188fc took 805 s, against a budget of 30 minutes, and
+both configurations ended SIGNOFF PASS with `signoff/pending` empty. A clean clone
+of commit dd706f1, before the records outside CI were taken, wrote the same values
+in 830 s.
