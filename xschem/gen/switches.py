@@ -105,7 +105,7 @@ sch.fet("nfet_01v8", "Msense", SENSE_W, 0.15, "sns", "ph1e_buf", "vcm", "vss",
 # transfer. The switch opens on ph1e_n, one inverter ahead of the sense switch,
 # so its kick lands while sns is still held.
 sch.fet("pfet_01v8", "Mwell", 0.42, 0.5, "vw", "ph1e_n", "vdd", "vdd",
-        "small, 3.4 pF well in 0.1 us", x0 + 1600, y2)
+        "small, refills the 6.8 pF well within the reset", x0 + 1600, y2)
 
 # ------------------------------------------------------------------------------
 # Plate switches
