@@ -10,6 +10,7 @@
 * conversion timing
 .param tper    = {1/fs}
 .param tedge   = 2n
+.param t_clk   = {0.0500*tper}
 .param t_ph1   = {0.0025*tper}
 .param t_ph1x  = {0.4800*tper}
 .param t_ph1ex = {0.4750*tper}
@@ -19,6 +20,7 @@
 .param t_stbx  = {0.9500*tper}
 .param t_adc   = {0.9750*tper}
 .csparam tper  = {tper}
+.csparam t_ph1 = {t_ph1}
 .csparam t_ph2 = {t_ph2}
 .csparam t_adc = {t_adc}
 .csparam vrst  = {vrst}
@@ -34,7 +36,7 @@ rclean  vclean  vdd 1g noisy=0
 bramp ramp 0 v = v(vclean)/{vdd}
 
 * unit clocks, 2 ns edges, 50% points at the phase times
-vu_clk  u_clk  0 pulse(0 1 0                   {tedge} {tedge} {0.5*tper-tedge}       {tper})
+vu_clk  u_clk  0 pulse(0 1 {t_clk-tedge/2}     {tedge} {tedge} {0.5*tper-tedge}       {tper})
 vu_ph1  u_ph1  0 pulse(0 1 {t_ph1-tedge/2}     {tedge} {tedge} {t_ph1x-t_ph1-tedge}   {tper})
 vu_ph1e u_ph1e 0 pulse(0 1 {t_ph1-tedge/2}     {tedge} {tedge} {t_ph1ex-t_ph1-tedge}  {tper})
 vu_ph2  u_ph2  0 pulse(0 1 {t_ph2-tedge/2}     {tedge} {tedge} {t_ph2x-t_ph2-tedge}   {tper})

@@ -1,12 +1,13 @@
 loop: charge-amplifier loop gain, Tian probe at the OTA output
 * ------------------------------------------------------------------------------
-* loop.spice                 loop gain and phase margin in transfer
+* loop.spice                 loop gain and phase margin, transfer and gap
 * ------------------------------------------------------------------------------
 
 vsup    vdd     0 {vdd}
 .param  cs  = 1p
 .param  csx = {cs}
 .param  alt = 0
+.param  gap = 0
 
 * normal conversion, self-test and mux off
 vst_en  st_en_d 0 0
@@ -19,8 +20,9 @@ vten    ten_d   0 0
 .include spice/window.spice
 .include benches/frontend.spice
 
-* transfer phase held, after the fixture's defaults
-.param  hold_ph1 = 0 hold_ph1e = 0 hold_ph2 = 1 hold_stb = 0
+* transfer phase held, after the fixture's defaults, or with gap = 1 every
+* clock low, as between the end of reset and the transfer edge
+.param  hold_ph1 = 0 hold_ph1e = 0 hold_ph2 = {1 - gap} hold_stb = 0
 
 * front end, opened at the OTA output
 xbias   vdd 0 iref nb pb bias
@@ -34,7 +36,7 @@ vprobe  ota_out vout dc 0 ac {1-alt}
 iprobe  0 vout dc 0 ac {alt}
 
 * DC hold, open above a few hertz, so sns sits at vcm and vout at its settled level
-vlevel  level   0 {vrst + vexc*(csx - 3p)/4p}
+vlevel  level   0 {vrst + (1 - gap)*vexc*(csx - 3p)/4p}
 lhold_s sns     vcm   1e12
 lhold_o vout    level 1e12
 

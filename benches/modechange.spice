@@ -40,6 +40,8 @@ adac    [d_en d_up d_dn d_done d_pass d_r5 d_r4 d_r3 d_r2 d_r1 d_r0]
 
 .control
 save vout st_en done pass xdut.xsw.ctp xdut.xsw.ctn
++    xdut.xsw.exc_hi xdut.xsw.exc_hi_n xdut.xsw.exc_lo xdut.xsw.cb_hi xdut.xsw.cb_hi_n xdut.xsw.cb_lo
++    xdut.xsw.ctp_hi xdut.xsw.ctp_hi_n xdut.xsw.ctp_lo xdut.xsw.ctn_hi xdut.xsw.ctn_hi_n xdut.xsw.ctn_lo
 let vhalf = vdd/2
 let t_1   = tper + t_adc
 let t_2   = 2*tper + t_adc
@@ -61,6 +63,18 @@ meas tran v_first find v(vout) at=$&t_1
 meas tran v_ready find v(vout) at=$&t_2
 meas tran v_after find v(vout) at=$&t_6
 
+* Instants from the first ph1 at which a plate has both sides on, through the
+* entry into self-test and the return. A switch counts as on once its gate is
+* 0.3 V away from its off rail.
+let gate_on  = 0.3
+let gate_off = vdd - 0.3
+let exc_both = (v(xdut.xsw.exc_lo) gt gate_on) * (((v(xdut.xsw.exc_hi) gt gate_on) + (v(xdut.xsw.exc_hi_n) lt gate_off)) gt 0)
+let cb_both  = (v(xdut.xsw.cb_lo)  gt gate_on) * (((v(xdut.xsw.cb_hi)  gt gate_on) + (v(xdut.xsw.cb_hi_n)  lt gate_off)) gt 0)
+let ctp_both = (v(xdut.xsw.ctp_lo) gt gate_on) * (((v(xdut.xsw.ctp_hi) gt gate_on) + (v(xdut.xsw.ctp_hi_n) lt gate_off)) gt 0)
+let ctn_both = (v(xdut.xsw.ctn_lo) gt gate_on) * (((v(xdut.xsw.ctn_hi) gt gate_on) + (v(xdut.xsw.ctn_hi_n) lt gate_off)) gt 0)
+let overlap  = ((exc_both + cb_both + ctp_both + ctn_both) gt 0) * (time ge t_ph1)
+let plate_overlap = floor(mean(overlap)*length(overlap) + 0.5)
+
 * sequence as planned, reference already settled
 let sequence_ok  = (floor(t_done/tper) eq 6) * (st_en_pre lt vhalf) * (st_en_max gt vhalf) * (v_pass gt vhalf)
 let reference_drift_mv = 1000*abs(v_ready - v_first)
@@ -70,6 +84,7 @@ echo "ctn_left_v = $&ctn_end"
 echo "vout_settled_v = $&v_ready"
 echo "vout_after_selftest_v = $&v_after"
 echo "reference_drift_mv = $&reference_drift_mv"
+echo "plate_overlap = $&plate_overlap"
 echo "sequence_ok = $&sequence_ok"
 echo "error_mv = $&error_mv"
 .endc

@@ -18,6 +18,8 @@ cxload  vout    0      {cxl}
 
 .control
 save vout sns
++    xdut.xsw.exc_hi xdut.xsw.exc_hi_n xdut.xsw.exc_lo xdut.xsw.cb_hi xdut.xsw.cb_hi_n xdut.xsw.cb_lo
++    xdut.xsw.ctp_hi xdut.xsw.ctp_hi_n xdut.xsw.ctp_lo xdut.xsw.ctn_hi xdut.xsw.ctn_hi_n xdut.xsw.ctn_lo
 set wr_singlescale
 set wr_vecnames
 let ta    = t_adc
@@ -56,11 +58,23 @@ meas tran sns_min min v(sns) from=$&te to=$&tsns
 let sns_up_mv   = 1000*(sns_max - sns_pre)
 let sns_down_mv = 1000*(sns_min - sns_pre)
 
+* Instants from the first ph1 at which a plate has both sides on. A switch
+* counts as on once its gate is 0.3 V away from its off rail.
+let gate_on  = 0.3
+let gate_off = vdd - 0.3
+let exc_both = (v(xdut.xsw.exc_lo) gt gate_on) * (((v(xdut.xsw.exc_hi) gt gate_on) + (v(xdut.xsw.exc_hi_n) lt gate_off)) gt 0)
+let cb_both  = (v(xdut.xsw.cb_lo)  gt gate_on) * (((v(xdut.xsw.cb_hi)  gt gate_on) + (v(xdut.xsw.cb_hi_n)  lt gate_off)) gt 0)
+let ctp_both = (v(xdut.xsw.ctp_lo) gt gate_on) * (((v(xdut.xsw.ctp_hi) gt gate_on) + (v(xdut.xsw.ctp_hi_n) lt gate_off)) gt 0)
+let ctn_both = (v(xdut.xsw.ctn_lo) gt gate_on) * (((v(xdut.xsw.ctn_hi) gt gate_on) + (v(xdut.xsw.ctn_hi_n) lt gate_off)) gt 0)
+let overlap  = ((exc_both + cb_both + ctp_both + ctn_both) gt 0) * (time ge t_ph1)
+let plate_overlap = floor(mean(overlap)*length(overlap) + 0.5)
+
 echo "step_v = $&step"
 echo "t20_ns = $&t20_ns"
 echo "t80_ns = $&t80_ns"
 echo "sns_up_mv = $&sns_up_mv"
 echo "sns_down_mv = $&sns_down_mv"
+echo "plate_overlap = $&plate_overlap"
 echo "settle_us = $&settle_us"
 echo "slew_v_per_us = $&slew_v_per_us"
 .endc

@@ -151,12 +151,19 @@ def nand3(sch, name, a, b, c, y_out, x, y, note="static logic"):
     logic_nmos(sch, f"M{name}_nc", stack2, c, "vss", note, x, y + 420)
 
 
-# y_out = not (a or (b and c))
-def aoi21(sch, name, a, b, c, y_out, x, y, note="static logic"):
-    pull, stack = f"{y_out}_pull", f"{y_out}_stack"
+def nor2(sch, name, a, b, y_out, x, y, note="static logic"):
+    pull = f"{y_out}_pull"
     logic_pmos(sch, f"M{name}_pa", pull, a, "vdd", note, x, y)
     logic_pmos(sch, f"M{name}_pb", y_out, b, pull, note, x, y + 140)
-    logic_pmos(sch, f"M{name}_pc", y_out, c, pull, note, x + 360, y + 140)
     logic_nmos(sch, f"M{name}_na", y_out, a, "vss", note, x, y + 280)
-    logic_nmos(sch, f"M{name}_nb", y_out, b, stack, note, x + 360, y + 280)
-    logic_nmos(sch, f"M{name}_nc", stack, c, "vss", note, x + 360, y + 420)
+    logic_nmos(sch, f"M{name}_nb", y_out, b, "vss", note, x + 360, y + 280)
+
+
+def nor3(sch, name, a, b, c, y_out, x, y, note="static logic"):
+    pull1, pull2 = f"{y_out}_pull1", f"{y_out}_pull2"
+    logic_pmos(sch, f"M{name}_pa", pull1, a, "vdd", note, x, y)
+    logic_pmos(sch, f"M{name}_pb", pull2, b, pull1, note, x, y + 140)
+    logic_pmos(sch, f"M{name}_pc", y_out, c, pull2, note, x, y + 280)
+    logic_nmos(sch, f"M{name}_na", y_out, a, "vss", note, x, y + 420)
+    logic_nmos(sch, f"M{name}_nb", y_out, b, "vss", note, x + 360, y + 420)
+    logic_nmos(sch, f"M{name}_nc", y_out, c, "vss", note, x + 720, y + 420)
