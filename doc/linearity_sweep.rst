@@ -1,4 +1,4 @@
-.. Written by model/records.py (make linearity_sweep). Do not edit.
+.. Written by model/sweep_histogram.py (make linearity_sweep). Do not edit.
 
 Linearity sweep of the model
 ============================

@@ -1,4 +1,4 @@
-.. Written by model/records.py (make noise_histogram). Do not edit.
+.. Written by model/sweep_histogram.py (make noise_histogram). Do not edit.
 
 Noise histogram of the model
 ============================

@@ -74,13 +74,13 @@ def row_limit(name):
 
 
 def transfer(arguments):
-    from model import records
+    from model import sweep_histogram
     runs, png, caption = arguments
     results, checks = {}, {}
     for corner, folder in corner_runs(runs).items():
-        p = records.load_params(folder/"params.json")
-        results[corner] = records.sweep(p)
-        checks[corner] = records.load_check(folder/"check.json")
+        p = sweep_histogram.load_params(folder/"params.json")
+        results[corner] = sweep_histogram.sweep(p)
+        checks[corner] = sweep_histogram.load_check(folder/"check.json")
         print(f"{corner}: gain error {results[corner]['gain_error_pct']:.3f} %, "
               f"INL {results[corner]['inl_pct']:.4f} %")
         print(f"{'Cs (pF)':>8} {'model (V)':>10}")
@@ -89,33 +89,33 @@ def transfer(arguments):
         print(f"{'Cs (pF)':>8} {'transistors (V)':>16}")
         for cs, vout in zip(*checks[corner]):
             print(f"{1e12*cs:8.1f} {vout:16.5f}")
-    records.plot_sweep(results, png, caption, checks)
+    sweep_histogram.plot_sweep(results, png, caption, checks)
     return 0
 
 
 def sweep(arguments):
-    from model import records
+    from model import sweep_histogram
     runs, rst, png, run = arguments
     results, checks, params = {}, {}, {}
     for corner, folder in corner_runs(runs).items():
-        params[corner] = records.load_params(folder/"params.json")
-        results[corner] = records.sweep(params[corner])
-        checks[corner] = records.load_check(folder/"check.json")
-    records.plot_sweep(results, png, f"41-point sweep of the model ({run})", checks)
-    Path(rst).write_text(records.sweep_record(results, checks, params, run, Path(png).name))
+        params[corner] = sweep_histogram.load_params(folder/"params.json")
+        results[corner] = sweep_histogram.sweep(params[corner])
+        checks[corner] = sweep_histogram.load_check(folder/"check.json")
+    sweep_histogram.plot_sweep(results, png, f"41-point sweep of the model ({run})", checks)
+    Path(rst).write_text(sweep_histogram.sweep_record(results, checks, params, run, Path(png).name))
     return 0
 
 
 def histogram(arguments):
-    from model import records
+    from model import sweep_histogram
     runs, rst, png, run = arguments
     limit = row_limit("noise")
     samples, params = {}, {}
     for corner, folder in corner_runs(runs).items():
-        params[corner] = records.load_params(folder/"params.json")
-        samples[corner] = 1e15*records.to_farads(params[corner], records.noise_samples(params[corner]))
-    records.plot_histogram(samples, limit, png, f"{records.NOISE_SAMPLES} conversions a corner ({run})")
-    Path(rst).write_text(records.histogram_record(samples, params, limit, run, Path(png).name))
+        params[corner] = sweep_histogram.load_params(folder/"params.json")
+        samples[corner] = 1e15*sweep_histogram.to_farads(params[corner], sweep_histogram.noise_samples(params[corner]))
+    sweep_histogram.plot_histogram(samples, limit, png, f"{sweep_histogram.NOISE_SAMPLES} conversions a corner ({run})")
+    Path(rst).write_text(sweep_histogram.histogram_record(samples, params, limit, run, Path(png).name))
     return 0
 
 
@@ -137,7 +137,7 @@ TABLE_FIGURES = [
 
 
 def table(arguments):
-    from model import blocks, records
+    from model import blocks, sweep_histogram
     runs, rst, run = arguments
     corners = corner_runs(runs)
     names = [name for name, _, _ in TABLE_FIGURES]
@@ -146,7 +146,7 @@ def table(arguments):
     rows = [[label, unit] + [f"{values[corner][name]:.4g}" for corner in corners]
             for name, label, unit in TABLE_FIGURES]
     Path(rst).write_text(f".. Written by model/__main__.py from the model bench of {run}. Do not edit.\n\n"
-                         + records.table(["Figure", "Unit"] + list(corners), rows) + "\n")
+                         + sweep_histogram.table(["Figure", "Unit"] + list(corners), rows) + "\n")
     return 0
 
 

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from records import limit_text, load_config, read_log, table
+from run_records import limit_text, load_config, read_log, table
 
 # blocks in the order of the record, with their benches
 BLOCKS = [

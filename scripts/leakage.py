@@ -8,7 +8,7 @@ import textwrap
 from pathlib import Path
 
 from load_sweep import figures
-from records import number, table
+from run_records import number, table
 
 CF = 4e-12
 PRINTED = ["rleak_ohm", "vcm_v", "vexc_v", "t_ph1ex_us", "t_ph1x_us", "t_ph2_us", "t_adc_us",

@@ -7,7 +7,7 @@ import argparse
 import subprocess
 import sys
 
-from records import parse_log
+from run_records import parse_log
 
 CONFIG = "signoff/khucap.toml"
 

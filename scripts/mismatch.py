@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from records import corner_of, load_config, number, read_log, read_values, table
+from run_records import corner_of, load_config, number, read_log, read_values, table
 
 SEED = re.compile(r"^\.option seed=(\d+)", re.MULTILINE)
 MISSING = "missing"

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from records import limit_text, load_config, number, read_log, read_values, table
+from run_records import limit_text, load_config, number, read_log, read_values, table
 
 ROWS = ["slew", "settling", "noise"]
 BENCHES = {"settling", "noise"}

@@ -7,7 +7,7 @@ import json
 import sys
 from pathlib import Path
 
-from records import limit_text, load_config, table as rst_table
+from run_records import limit_text, load_config, table as rst_table
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 

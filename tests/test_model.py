@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT/"tests"/"cases"/"model"
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, bench, frontend, records
+from model import blocks, bench, frontend, sweep_histogram
 
 PF = 1e-12
 
@@ -117,9 +117,9 @@ def test_plate_term_is_kt_over_c():
 
 def test_noise_samples_are_seeded_and_sized():
     p = ideal_params()
-    first = records.noise_samples(p)
-    assert np.array_equal(first, records.noise_samples(p))
-    assert records.rms(first) == pytest.approx(math.sqrt(sum(frontend.noise_terms(p, 5*PF))), rel=0.05)
+    first = sweep_histogram.noise_samples(p)
+    assert np.array_equal(first, sweep_histogram.noise_samples(p))
+    assert sweep_histogram.rms(first) == pytest.approx(math.sqrt(sum(frontend.noise_terms(p, 5*PF))), rel=0.05)
     assert len(first) == 4096
 
 
@@ -201,18 +201,18 @@ def test_worst_error_garbled_fails(model, transistors):
 
 
 def test_sweep_gain_error():
-    result = records.sweep(ideal_params())
+    result = sweep_histogram.sweep(ideal_params())
     assert len(result["cs"]) == 41
     assert result["inl_pct"] == pytest.approx(0, abs=1e-9)
     assert result["gain_error_pct"] == pytest.approx(0, abs=1e-9)
-    low = records.sweep(ideal_params(cf=4.4e-12))
+    low = sweep_histogram.sweep(ideal_params(cf=4.4e-12))
     assert low["gain_error_pct"] == pytest.approx(100*(4/4.4 - 1), rel=1e-6)
 
 
 def test_params_round_trip(tmp_path):
     path = tmp_path/"params.json"
     path.write_text(bench.params_json(ideal_params(cf=4.1e-12)))
-    assert records.load_params(path) == ideal_params(cf=4.1e-12)
+    assert sweep_histogram.load_params(path) == ideal_params(cf=4.1e-12)
 
 
 @pytest.mark.parametrize("change", [{"cf": None}, {"cf": float("nan")}, {"balance_vin": []}])
@@ -226,7 +226,7 @@ def test_params_garbled_fail(tmp_path, change):
     path = tmp_path/"params.json"
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
-        records.load_params(path)
+        sweep_histogram.load_params(path)
 
 
 def test_run_labels_and_order(tmp_path):

@@ -13,13 +13,13 @@ CONFIG = ROOT / "signoff" / "khucap.toml"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import parasitic_sweep
-import records
+import run_records
 
 
 @pytest.fixture
 def rows(monkeypatch):
     monkeypatch.chdir(ROOT)
-    return records.load_config(CONFIG)[0]
+    return run_records.load_config(CONFIG)[0]
 
 
 def row(rows, name):
@@ -60,7 +60,7 @@ def test_conditions_of(rows):
 # gathering the figures
 
 def test_gather_known_answer(rows):
-    found = parasitic_sweep.gather(records.read_values(CASES / "values.csv"), rows, "ss_cold", [0.5, 2.0])
+    found = parasitic_sweep.gather(run_records.read_values(CASES / "values.csv"), rows, "ss_cold", [0.5, 2.0])
     assert sorted(found) == [0.5, 2.0]
     assert found[0.5] == [("slew", "cs=1p", 3.3, True), ("slew", "cs=5p", 3.045, True),
                           ("settling", "cs=1p", 0.62, True), ("settling", "cs=5p", 0.6256, True),
@@ -85,13 +85,13 @@ def test_largest_holding_none():
 
 @pytest.mark.parametrize("drop", ["slew,ss_cold cs=5p csns=2p", "noise,ss_cold cs=5p csns=0.5p temp=85"])
 def test_missing_figure_fails(rows, drop):
-    values = [v for v in records.read_values(CASES / "values.csv") if f"{v[0]},{v[1]}" != drop]
+    values = [v for v in run_records.read_values(CASES / "values.csv") if f"{v[0]},{v[1]}" != drop]
     with pytest.raises(ValueError):
         parasitic_sweep.gather(values, rows, "ss_cold", [0.5, 2.0])
 
 
 def test_unswept_value_or_corner_fails(rows):
-    values = records.read_values(CASES / "values.csv")
+    values = run_records.read_values(CASES / "values.csv")
     with pytest.raises(ValueError):
         parasitic_sweep.gather(values, rows, "ss_cold", [0.5, 1.0, 2.0])
     with pytest.raises(ValueError):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_records.py            readers shared by the run records
+# test_run_records.py        readers shared by the run records
 # ------------------------------------------------------------------------------
 
 import sys
@@ -11,11 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import records
+import run_records
 
 
 def test_read_values_in_order():
-    values = records.read_values(CASES / "mismatch" / "spec" / "values.csv")
+    values = run_records.read_values(CASES / "mismatch" / "spec" / "values.csv")
     assert values[0] == ("offset", "tt", pytest.approx(-0.3044))
     assert values[1][0] == "offset_mismatch"
     assert len(values) == 19
@@ -27,23 +27,23 @@ def test_read_values_garbled(tmp_path, text):
     path = tmp_path / "values.csv"
     path.write_text(text)
     with pytest.raises(ValueError):
-        records.read_values(path)
+        run_records.read_values(path)
 
 
 def test_read_values_absent(tmp_path):
     with pytest.raises(FileNotFoundError):
-        records.read_values(tmp_path / "values.csv")
+        run_records.read_values(tmp_path / "values.csv")
 
 
 def test_corner_of():
-    assert records.corner_of("ss_cold, 3sigma of 20 samples") == "ss_cold"
-    assert records.corner_of("tt cs=1p") == "tt"
+    assert run_records.corner_of("ss_cold, 3sigma of 20 samples") == "ss_cold"
+    assert run_records.corner_of("tt cs=1p") == "tt"
     with pytest.raises(ValueError):
-        records.corner_of(" , ")
+        run_records.corner_of(" , ")
 
 
 def test_read_log():
-    statuses, runs = records.read_log(CASES / "crossings" / "crossings.log", {"ota_dc", "settling"})
+    statuses, runs = run_records.read_log(CASES / "crossings" / "crossings.log", {"ota_dc", "settling"})
     assert statuses["ota_gain"][0] == "FAILED"
     assert statuses["settling"] == ("met", "0.41 us (at most 2.0) at ss_hot cs=5p")
     assert runs[("ota_dc", "ss_hot")]["m1_vsd_v"] == "0.31"
@@ -52,7 +52,7 @@ def test_read_log():
 
 
 def test_read_log_skips_mismatch_summary():
-    statuses, runs = records.read_log(CASES / "mismatch" / "mismatch.log", {"offset"})
+    statuses, runs = run_records.read_log(CASES / "mismatch" / "mismatch.log", {"offset"})
     assert list(runs) == [("offset", "tt")]
     assert statuses["selftest_zero_window"][0] == "missed"
 
@@ -62,13 +62,13 @@ def test_load_config_with_include(tmp_path, monkeypatch):
     (tmp_path / "base.toml").write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "a"\nfigure = "b.c"\n')
     (tmp_path / "top.toml").write_text('include = "base.toml"\n[[corner]]\nname = "hot"\n'
                                        '[[spec]]\nname = "d"\nfigure = "b.e"\n')
-    rows, corners = records.load_config("top.toml")
+    rows, corners = run_records.load_config("top.toml")
     assert [r["name"] for r in rows] == ["a", "d"]
     assert [c["name"] for c in corners] == ["tt", "hot"]
 
 
 def test_table():
-    text = records.table(["A", "B"], [[1, "x"]])
+    text = run_records.table(["A", "B"], [[1, "x"]])
     assert text.splitlines()[3:] == ["   * - A", "     - B", "   * - 1", "     - x"]
 
 
@@ -76,12 +76,12 @@ def test_read_log_failed_samples(tmp_path):
     path = tmp_path / "sim.log"
     path.write_text("comparator tt mismatch: 3 of 10 runs failed: ngspice: exit code -15; see x\n"
                     "offset tt mismatch: offset_mv=-24.2..20.2(sigma 11.3)\n")
-    statuses, runs = records.read_log(path, {"comparator", "offset"})
+    statuses, runs = run_records.read_log(path, {"comparator", "offset"})
     assert statuses == {"comparator tt mismatch": ("run failed", "3 of 10 runs failed: ngspice: exit code -15; see x")}
     assert runs == {}
 
 
 def test_read_log_not_measured():
-    statuses, _ = records.read_log(CASES / "mismatch" / "mismatch.log", {"offset"})
+    statuses, _ = run_records.read_log(CASES / "mismatch" / "mismatch.log", {"offset"})
     assert statuses["comparator_spare"][0] == "not measured"
     assert statuses["selftest_mismatch"] == ("met", "1 1 = pass (at least 1) at tt")

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# records.py                 linearity sweep and noise histogram from the model
+# sweep_histogram.py         linearity sweep and noise histogram from the model
 # ------------------------------------------------------------------------------
 
 import json
@@ -177,7 +177,7 @@ def sweep_record(results, checks, params, run, png):
                                f"{1e6*p.gm:.0f}", f"{1e6*p.gm_loop:.0f}", f"{1e15*p.q_inj:.3f}",
                                f"{1e9*p.s_white:.1f}"])
     return "\n".join([
-        ".. Written by model/records.py (make linearity_sweep). Do not edit.",
+        ".. Written by model/sweep_histogram.py (make linearity_sweep). Do not edit.",
         "",
         "Linearity sweep of the model",
         "============================",
@@ -215,7 +215,7 @@ def histogram_record(samples, params, limit, run, png):
         rows.append([corner, f"{terms[0]:.3f}", f"{terms[1]:.3f}", f"{terms[2]:.3f}",
                      f"{model:.3f}", f"{sample:.3f}", "met" if sample <= limit else "missed"])
     return "\n".join([
-        ".. Written by model/records.py (make noise_histogram). Do not edit.",
+        ".. Written by model/sweep_histogram.py (make noise_histogram). Do not edit.",
         "",
         "Noise histogram of the model",
         "============================",

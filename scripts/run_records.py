@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# records.py                 readers and tables for the run records
+# run_records.py             readers and tables for the run records
 # ------------------------------------------------------------------------------
 
 import csv
