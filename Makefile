@@ -141,9 +141,10 @@ RUN  ?= commit $(COMMIT)
 
 RESULTS ?= $(BUILD)/signoff
 
+# Run as a module from the root, so that it finds the model's plotting.
 plots: venv
-	$(PYTHON) $(SCRIPTS)/plots.py settling $(SPEC) doc/settling.png "settling bench, $(RUN)"
-	$(PYTHON) $(SCRIPTS)/plots.py loop $(SPEC) doc/loop.png "loop bench, $(RUN)"
+	$(PYTHON) -m scripts.plots settling $(SPEC) doc/settling.png "settling bench, $(RUN)"
+	$(PYTHON) -m scripts.plots loop $(SPEC) doc/loop.png "loop bench, $(RUN)"
 
 # Electrical tables of the datasheet, from the reports of a whole signoff run
 tables: venv

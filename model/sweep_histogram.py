@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import frontend
+from model.plotting import finish, pyplot
 
 CS_SWEEP = np.round(np.arange(1.0, 5.0001, 0.1), 1)*1e-12
 CF_NOMINAL = 4e-12
@@ -98,20 +99,6 @@ def rms(values):
 # Plots
 # ------------------------------------------------------------------------------
 
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    return plt
-
-
-def save(plt, figure, png, caption):
-    figure.suptitle(caption, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
-
-
 def plot_sweep(results, png, caption, checks=None):
     """Transfer and INL at each corner; checks maps corner to transistor (cs, vout)."""
     plt = pyplot()
@@ -124,13 +111,7 @@ def plot_sweep(results, png, caption, checks=None):
         if checks and corner in checks:
             cs, vout = checks[corner]
             top.plot(1e12*cs, vout, "o", color=line.get_color(), label=f"transistors, {corner}")
-    top.set_ylabel("vout (V)")
-    top.legend(fontsize=7)
-    top.grid(True)
-    bottom.set_xlabel("Cs (pF)")
-    bottom.set_ylabel("vout - best fit (mV)")
-    bottom.grid(True)
-    save(plt, figure, png, caption)
+    finish(plt, figure, [top, bottom], "Cs (pF)", ["vout (V)", "vout - best fit (mV)"], png, caption)
 
 
 def plot_histogram(samples_ff, limit_ff, png, caption):
@@ -141,11 +122,8 @@ def plot_histogram(samples_ff, limit_ff, png, caption):
         axes.hist(samples, bins=bins, histtype="step", label=f"{corner}, rms {rms(samples):.3f} fF")
     axes.axvline(limit_ff, color="k", linestyle="--", linewidth=0.8)
     axes.axvline(-limit_ff, color="k", linestyle="--", linewidth=0.8, label=f"noise row, {limit_ff:g} fF rms")
-    axes.set_xlabel("noise referred to the sensor (fF)")
-    axes.set_ylabel(f"conversions of {NOISE_SAMPLES}")
-    axes.legend(fontsize=7)
-    axes.grid(True)
-    save(plt, figure, png, caption)
+    finish(plt, figure, [axes], "noise referred to the sensor (fF)", [f"conversions of {NOISE_SAMPLES}"],
+           png, caption)
 
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+from model.plotting import finish, pyplot
+
 EDGE_US = 10.0
 
 
@@ -42,20 +44,6 @@ def runs(spec, bench, filename):
     return dict(sorted(found.items(), key=lambda item: (not item[0].startswith("tt"), item[0])))
 
 
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    return plt
-
-
-def save(plt, figure, png, caption):
-    figure.suptitle(caption, fontsize=7)
-    figure.tight_layout()
-    figure.savefig(png, dpi=80)
-    plt.close(figure)
-
-
 def settling(spec, png, caption):
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
@@ -65,13 +53,8 @@ def settling(spec, png, caption):
         shifted = [time[k]*1e6 - EDGE_US for k in keep]
         top.plot(shifted, [vout[k] for k in keep], label=name.replace("_", " "))
         bottom.plot(shifted, [1e3*(sns[k] - sns[keep[0]]) for k in keep])
-    top.set_ylabel("vout (V)")
-    top.legend(fontsize=7)
-    top.grid(True)
-    bottom.set_xlabel("time from the transfer edge (us)")
-    bottom.set_ylabel("sns step (mV)")
-    bottom.grid(True)
-    save(plt, figure, png, caption)
+    finish(plt, figure, [top, bottom], "time from the transfer edge (us)", ["vout (V)", "sns step (mV)"],
+           png, caption)
 
 
 def loop(spec, png, caption):
@@ -82,18 +65,12 @@ def loop(spec, png, caption):
         top.semilogx(frequency, gain, label=name.replace("_", " "))
         bottom.semilogx(frequency, phase)
     top.axhline(0, color="k", linewidth=0.6)
-    top.set_ylabel("loop gain (dB)")
-    top.legend(fontsize=7)
-    top.grid(True)
-    bottom.set_xlabel("frequency (Hz)")
-    bottom.set_ylabel("phase (deg)")
-    bottom.grid(True)
-    save(plt, figure, png, caption)
+    finish(plt, figure, [top, bottom], "frequency (Hz)", ["loop gain (dB)", "phase (deg)"], png, caption)
 
 
 def main(argv):
     if len(argv) != 4 or argv[0] not in ("settling", "loop"):
-        print("usage: plots.py settling|loop SPEC_FOLDER PNG CAPTION", file=sys.stderr)
+        print("usage: python3 -m scripts.plots settling|loop SPEC_FOLDER PNG CAPTION", file=sys.stderr)
         return 2
     try:
         {"settling": settling, "loop": loop}[argv[0]](*argv[1:])

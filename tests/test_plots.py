@@ -9,9 +9,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT/"tests"/"cases"/"plots"
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT/"scripts"))
 
 import plots
+from model import plotting
 
 
 def test_columns_known_answer():
@@ -41,3 +43,22 @@ def test_runs_leave_out_reference_sweep(tmp_path):
         (tmp_path/"loop"/name).mkdir(parents=True)
         (tmp_path/"loop"/name/"loop_gain.txt").write_text("x")
     assert list(plots.runs(tmp_path, "loop", "loop_gain.txt")) == ["tt_cs_5p", "ss_cold_cs_5p"]
+
+
+def test_finish_writes_png(tmp_path):
+    plt = plotting.pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1)
+    top.plot([0, 1], [0, 1], label="tt")
+    bottom.plot([0, 1], [1, 0])
+    plotting.finish(plt, figure, [top, bottom], "time (us)", ["vout (V)", "sns (mV)"], tmp_path/"a.png", "caption")
+    assert (tmp_path/"a.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert top.get_ylabel() == "vout (V)" and bottom.get_ylabel() == "sns (mV)"
+    assert bottom.get_xlabel() == "time (us)" and top.get_xlabel() == ""
+
+
+def test_finish_label_count(tmp_path):
+    plt = plotting.pyplot()
+    figure, axes = plt.subplots()
+    with pytest.raises(ValueError):
+        plotting.finish(plt, figure, [axes], "x", ["a", "b"], tmp_path/"a.png", "caption")
+    plt.close(figure)
