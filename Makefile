@@ -219,7 +219,7 @@ mismatch: all venv
 CROSSINGS     := $(BUILD)/crossings.toml
 CROSSINGS_OUT := $(BUILD)/signoff/crossings
 CROSS_CORNERS := ss_hot,ff_cold,ff_hot_low_vdd,ss_low_rc,ff_high_rc
-CROSS_BENCHES := ota_dc loop settling linearity comparator testmux power
+CROSS_BENCHES := ota_dc loop settling linearity comparator testmux power psr
 
 crossings: all venv
 	grep -q '^echo "m1_vsd_v' benches/ota_dc.spice

@@ -16,6 +16,7 @@ BLOCKS = [
     ("Window comparator", "comparator"),
     ("Test mux", "testmux"),
     ("Whole front end", "power"),
+    ("Supply ripple", "psr"),
 ]
 NOT_PRINTED = "not printed"
 RUN_FAILED = "run failed"
@@ -79,8 +80,9 @@ def record(config, log_path, seconds, commit, crossing_names, blocks=BLOCKS):
         "",
         "The three corners of the specification pair slow devices with low supply,",
         "cold and high RC, and fast devices with high supply, heat and low RC. The",
-        "crossings below combine the ranges of the specification in the other ways,",
-        "and each block's shortest bench is run once at each of them.",
+        "crossings below combine the ranges of the specification in the other ways.",
+        "Each block's shortest bench and the supply-ripple bench are run once at",
+        "each of them.",
         "",
         "1 Run",
         "-----",
@@ -130,7 +132,7 @@ def record(config, log_path, seconds, commit, crossing_names, blocks=BLOCKS):
             for corner in crossing_names:
                 value = by_corner.get(corner, NOT_PRINTED)
                 if value == NOT_PRINTED:
-                    problems.append(f"{bench} {figure} {at} at {corner}: not printed")
+                    problems.append(f"{bench} {label} at {corner}: not printed")
                 line.append(value)
             lines.append(line)
         text += [f"The figures of ``{bench}`` are given below.", "",

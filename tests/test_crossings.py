@@ -15,6 +15,7 @@ import crossings
 
 BLOCKS = [("OTA and bias", "ota_dc"), ("Switches and conversion", "settling")]
 NAMES = ["ss_hot", "ff_cold"]
+PSR = BLOCKS + [("Supply ripple", "psr")]
 
 
 def record():
@@ -45,6 +46,57 @@ def test_record_known_answer():
     settle = lines.index("   * - settle_us (cs=1p)")
     assert lines[settle + 1:settle + 4] == ["     - settling at most 2.0", "     - 0.35", "     - run failed"]
     assert "settling ff_cold cs=1p: run failed" in problems
+
+
+def cells(text, figure, count):
+    lines = text.splitlines()
+    start = lines.index(f"   * - {figure}")
+    return [line.removeprefix("     - ") for line in lines[start + 1:start + 1 + count]]
+
+
+def test_record_psr_known_answer():
+    text, problems = crossings.record(CASE / "config.toml", CASE / "crossings.log", "30", "x", NAMES, PSR)
+    assert "``signoff sim build/crossings.toml ota_dc settling psr --corner" in text
+    assert "2.3 Supply ripple, ``psr``" in text
+    assert cells(text, "error_50k_mv", 3) == ["", "0.121", "0.094"]
+    assert cells(text, "error_1meg_mv", 3) == ["", "0.087", "0.139"]
+    assert cells(text, "error_mv", 3) == ["psr_ripple at most 0.2", "0.121", "0.139"]
+    assert cells(text, "gain_db", 3) == ["psr_gain at most -50", "-58.2", "-55.1"]
+    assert cells(text, "psr_ripple", 2) == ["met", "0.139 mV (at most 0.2) at ff_cold"]
+    assert not [problem for problem in problems if problem.startswith("psr")]
+
+
+def test_record_psr_crossing_order():
+    reverse = list(reversed(NAMES))
+    text, _ = crossings.record(CASE / "config.toml", CASE / "crossings.log", "30", "x", reverse, PSR)
+    assert cells(text, "error_50k_mv", 3) == ["", "0.094", "0.121"]
+    assert cells(text, "error_1meg_mv", 3) == ["", "0.139", "0.087"]
+    assert cells(text, "error_mv", 3) == ["psr_ripple at most 0.2", "0.139", "0.121"]
+
+
+def test_record_psr_garbled():
+    text, problems = crossings.record(CASE / "config.toml", CASE / "psr_garbled.log", "30", "x", NAMES,
+                                      [("Supply ripple", "psr")])
+    assert cells(text, "error_mv", 3) == ["psr_ripple at most 0.2", "0.121", "run failed"]
+    assert "psr ff_cold: run failed" in problems
+
+
+def test_record_psr_figure_missing():
+    text, problems = crossings.record(CASE / "config.toml", CASE / "psr_short.log", "30", "x", NAMES,
+                                      [("Supply ripple", "psr")])
+    assert cells(text, "error_mv", 3) == ["psr_ripple at most 0.2", "0.121", "not printed"]
+    assert "psr error_mv at ff_cold: not printed" in problems
+
+
+def test_record_psr_absent(tmp_path):
+    log = tmp_path / "crossings.log"
+    log.write_text("".join(line for line in (CASE / "crossings.log").open() if not line.startswith("psr ")))
+    _, problems = crossings.record(CASE / "config.toml", log, "30", "x", NAMES, PSR)
+    assert "psr: no run in the log" in problems
+
+
+def test_record_default_blocks_run_psr():
+    assert ("Supply ripple", "psr") in crossings.BLOCKS
 
 
 def test_record_missing_bench():

@@ -30,3 +30,13 @@ name   = "settling"
 figure = "settling.settle_us"
 max    = 2.0
 at     = {cs = ["1p", "5p"]}
+
+[[spec]]
+name   = "psr_ripple"
+figure = "psr.error_mv"
+max    = 0.2
+
+[[spec]]
+name   = "psr_gain"
+figure = "psr.gain_db"
+max    = -50

@@ -193,7 +193,7 @@ Longer runs are kept out of CI and record their results in `doc/`.
 | Command             | Action |
 |---------------------|--------|
 | `make mismatch`     | offset, comparator offsets and self-test over fixed-seed samples at tt, ss_cold and ff_hot, into `doc/mismatch.rst` |
-| `make crossings`    | each block's shortest bench at the five corner crossings, into `doc/crossings.rst` |
+| `make crossings`    | each block's shortest bench and the ripple bench at the five corner crossings, into `doc/crossings.rst` |
 | `make load_sweep`   | settling, slew and noise at ss_cold against a bench load at `vout` |
 | `make parasitic_sweep` | settling, slew and noise at ss_cold against the sense plate's parasitic to ground, 0.5 to 5 pF, into `doc/parasitic_sweep.rst` |
 | `make leakage`      | the shift of a 3 pF conversion at tt with 1 Gohm and 100 Mohm across the sensor, beside its formula, into `doc/leakage.rst` |
