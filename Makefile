@@ -16,9 +16,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists schematics layout layout-png rtl logic flow venv run convergence \
         load_sweep mismatch crossings linearity_sweep noise_histogram plots tables \
-        parasitic_sweep leakage test clean
+        parasitic_sweep leakage committed test clean
 
 all: netlists layout rtl
+
+# ------------------------------------------------------------------------------
+# Commit named by the records
+# ------------------------------------------------------------------------------
+
+# A record names the commit that made it, so every target that writes one
+# depends on committed and refuses a tree whose tracked files differ from HEAD.
+COMMIT = $(shell git rev-parse --short HEAD)
+
+committed:
+	@git diff --quiet HEAD -- . || { \
+	  echo "error: tracked files differ from commit $(COMMIT), so no record can name it:" >&2; \
+	  git status --short --untracked-files=no >&2; \
+	  echo "commit or stash the changes, then make the record again" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Netlists from xschem
@@ -60,9 +74,9 @@ $(LAYOUT)/ota.gds: layout/core.tcl xschem/gen/core_devices.txt
 	    cat $(BUILD)/layout.log; rm -f $@; exit 1; fi
 
 # PNG of both cells for the documents; PYTHON_EXE is a Python with KLayout.
-layout-png: layout
+layout-png: committed layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT)/ota.gds $(LAYOUT)/bias.gds doc/core_layout.png \
-	  "Drawn by layout/core.tcl at commit $$(git rev-parse --short HEAD), rendered by layout/render.py"
+	  "Drawn by layout/core.tcl at commit $(COMMIT), rendered by layout/render.py"
 
 # ------------------------------------------------------------------------------
 # Self-test logic
@@ -102,7 +116,8 @@ $(VENV)/.done: requirements.txt
 
 # The sensor value is checked before anything is built. The sweep comes from
 # the model, fitted at tt, beside the model bench's conversions on transistors.
-run:
+# Only that sweep is a record, so only it needs a clean tree.
+run: $(if $(strip $(CS)),,committed)
 	@python3 $(SCRIPTS)/transfer.py check "$(CS)"
 	@$(MAKE) --no-print-directory all venv
 ifeq ($(strip $(CS)),)
@@ -119,14 +134,14 @@ endif
 
 MODEL_OUT := $(BUILD)/signoff/model_records
 
-linearity_sweep: all venv
+linearity_sweep: committed all venv
 	signoff sim -j 3 signoff/khucap.toml model --out $(MODEL_OUT)/corners \
 	  > $(BUILD)/linearity_sweep.log 2>&1 || { cat $(BUILD)/linearity_sweep.log; exit 1; }
 	$(PYTHON) -m model sweep $(MODEL_OUT)/corners/spec/model doc/linearity_sweep.rst \
 	  doc/linearity_sweep.png "commit $(COMMIT)"
 
 # The noise row is judged at 85 C, so the model is fitted there.
-noise_histogram: all venv
+noise_histogram: committed all venv
 	signoff sim -j 3 signoff/khucap.toml model --at temp=85 --out $(MODEL_OUT)/hot \
 	  > $(BUILD)/noise_histogram.log 2>&1 || { cat $(BUILD)/noise_histogram.log; exit 1; }
 	$(PYTHON) -m model histogram $(MODEL_OUT)/hot/spec/model doc/noise_histogram.rst \
@@ -142,12 +157,12 @@ RUN  ?= commit $(COMMIT)
 RESULTS ?= $(BUILD)/signoff
 
 # Run as a module from the root, so that it finds the model's plotting.
-plots: venv
+plots: committed venv
 	$(PYTHON) -m scripts.plots settling $(SPEC) doc/settling.png "settling bench, $(RUN)"
 	$(PYTHON) -m scripts.plots loop $(SPEC) doc/loop.png "loop bench, $(RUN)"
 
 # Electrical tables of the datasheet, from the reports of a whole signoff run
-tables: venv
+tables: committed venv
 	for config in khucap core; do \
 	  $(PYTHON) $(SCRIPTS)/results_table.py --rst signoff/$$config.toml $(RESULTS)/$$config/report.json \
 	    $(RESULTS)/$$config/spec/values.csv signoff/pending > doc/table_$$config.rst || exit 1; \
@@ -193,15 +208,12 @@ load_sweep: all
 # Mismatch at tt and the two extreme corners
 # ------------------------------------------------------------------------------
 
-# commit of the run, marked when the tree differs from it
-COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ', with local changes')
-
 SIM_JOBS     ?= 2
 MISMATCH     := $(BUILD)/mismatch.toml
 MISMATCH_OUT := $(BUILD)/signoff/mismatch
 
 # The record is written whether or not the runs pass; it fails on missing figures.
-mismatch: all venv
+mismatch: committed all venv
 	cat signoff/khucap.toml benches/mismatch.toml > $(MISMATCH)
 	start=$$(date +%s); commit="$(COMMIT)"; \
 	  signoff sim -j $(SIM_JOBS) $(MISMATCH) offset selftest --corner tt,ss_cold,ff_hot \
@@ -221,7 +233,7 @@ CROSSINGS_OUT := $(BUILD)/signoff/crossings
 CROSS_CORNERS := ss_hot,ff_cold,ff_hot_low_vdd,ss_low_rc,ff_high_rc
 CROSS_BENCHES := ota_dc loop settling linearity comparator testmux power psr
 
-crossings: all venv
+crossings: committed all venv
 	grep -q '^echo "m1_vsd_v' benches/ota_dc.spice
 	cp signoff/khucap.toml $(CROSSINGS)
 	cat benches/crossings.toml >> $(CROSSINGS)
@@ -244,7 +256,7 @@ PARASITIC_OUT := $(BUILD)/signoff/parasitic_sweep
 
 # signoff sim exits 1 when a row fails, which is a result here; the record
 # fails on a missing figure or a failed run instead.
-parasitic_sweep: all venv
+parasitic_sweep: committed all venv
 	start=$$(date +%s); commit="$(COMMIT)"; \
 	  signoff sim -j $(SIM_JOBS) signoff/khucap.toml settling noise --corner ss_cold \
 	    --at csns=$(subst $(space),$(comma),$(PARASITICS:%=%p)) \
@@ -263,7 +275,7 @@ LEAKAGE     := $(BUILD)/leakage.toml
 LEAKAGE_OUT := $(BUILD)/signoff/leakage
 
 # vexc = vcm takes the charge before the ph2 edge out, for the formula's check.
-leakage: all venv
+leakage: committed all venv
 	cat signoff/khucap.toml benches/leakage.toml > $(LEAKAGE)
 	start=$$(date +%s); commit="$(COMMIT)"; \
 	  signoff sim -j $(SIM_JOBS) $(LEAKAGE) leakage --corner tt \

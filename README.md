@@ -188,7 +188,10 @@ The main commands are given below.
 | `make logic`        | the logic bench around the front-end model and the reset test, in Icarus through `signoff sim` |
 | `make flow`         | the stock OpenROAD flow of `khucap_ctrl` on sky130hd into `build/flow`, as the `flow` bench runs it, printing its figures |
 
-Longer runs are kept out of CI and record their results in `doc/`.
+Longer runs are kept out of CI and record their results in `doc/`. A record
+names the commit that made it, so these targets, `make run` without `CS`,
+`make plots`, `make tables` and `make layout-png` stop with an error while a
+tracked file differs from that commit.
 
 | Command             | Action |
 |---------------------|--------|
