@@ -29,8 +29,9 @@ module khucap_ctrl_reset_tb;
   // Sequencer
   // ----------------------------------------------------------------------------
 
-  logic       clk   = 1'b0;
-  logic       rst_n = 1'bx;
+  logic       clk    = 1'b0;
+  logic       strobe = 1'b0;
+  logic       rst_n  = 1'bx;
   logic       st_start = 1'bx;
   logic       known = 1'b0;
   logic       cmp_hi, cmp_lo;
@@ -51,39 +52,52 @@ module khucap_ctrl_reset_tb;
     .st_result (st_result)
   );
 
-  // Comparators give the right code of each step, and are unknown in reset and
-  // whenever st_en is low, where the sequencer must not use them. A wrong
-  // verdict is the logic bench's to find, so only the completion of each
-  // sequence is required here.
-  always_comb begin
-    if (known && st_en === 1'b1) begin
-      cmp_hi = st_up && !st_dn;
-      cmp_lo = st_up;
-    end else begin
-      cmp_hi = 1'bx;
-      cmp_lo = 1'bx;
-    end
+  // Comparators decide the right code of each step at the strobe and hold it
+  // to the next one. They are unknown in reset and whenever st_en is low,
+  // where the sequencer must not use them. A wrong verdict is the logic
+  // bench's to find, so only the completion of each sequence is required here.
+  always @(posedge strobe, st_en, known) begin
+    if (!known || st_en !== 1'b1)
+      {cmp_hi, cmp_lo} = 2'bxx;
+    else if (strobe)
+      {cmp_hi, cmp_lo} = {st_up && !st_dn, st_up};
   end
 
   // ----------------------------------------------------------------------------
-  // Clock
+  // Clock and strobe
   // ----------------------------------------------------------------------------
 
-  int cycle = 0;
+  // clk rises 0.05 T into each conversion, and the strobe runs from 0.85 T to
+  // 0.90 T after it. Cycle k starts at the k-th rising edge of clk.
+  int      cycle       = 0;
+  realtime cycle_start = 0.0;
 
   initial begin
-    #1;
+    wait (period > 0.0);
+    #(0.05*period);
     forever begin
-      cycle = cycle + 1;
-      clk   = 1'b1;
-      #(0.5*period) clk = 1'b0;
-      #(0.5*period);
+      cycle_start = $realtime;
+      cycle       = cycle + 1;
+      clk         = 1'b1;
+      #(0.50*period) clk    = 1'b0;
+      #(0.35*period) strobe = 1'b1;
+      #(0.05*period) strobe = 1'b0;
+      #(0.10*period);
     end
   end
 
+  // wait for a fraction of cycle k, counted from its clk rise
   task automatic at(input int k, input real fraction);
+    if (cycle > k) begin
+      $display("error: waiting for cycle %0d in cycle %0d", k, cycle);
+      $fatal(1);
+    end
     wait (cycle == k);
-    #(fraction*period);
+    if ($realtime > cycle_start + fraction*period) begin
+      $display("error: waiting for %g of cycle %0d, which has passed", fraction, k);
+      $fatal(1);
+    end
+    #(cycle_start + fraction*period - $realtime);
   endtask
 
   // ----------------------------------------------------------------------------

@@ -33,6 +33,7 @@ module khucap_ctrl_tb;
   // ----------------------------------------------------------------------------
 
   logic       clk    = 1'b0;
+  logic       ph1e   = 1'b1;
   logic       strobe = 1'b0;
   logic       rst_n  = 1'b0;
   logic       st_start = 1'b0;
@@ -60,7 +61,7 @@ module khucap_ctrl_tb;
   );
 
   khucap_model frontend (
-    .clk        (clk),
+    .ph1e       (ph1e),
     .strobe     (strobe),
     .st_en      (st_en),
     .st_up      (st_up),
@@ -81,9 +82,18 @@ module khucap_ctrl_tb;
   // Clock, strobe and output trace
   // ----------------------------------------------------------------------------
 
-  // Cycle k starts at the k-th rising edge of clk, and trace[k] holds the
-  // outputs a quarter period later, inside the reset phase.
+  // Cycle k starts at the k-th rising edge of clk, 0.05 T into a conversion,
+  // and trace[k] holds the outputs a quarter period later, inside the reset
+  // phase. The edges below are counted from the clk rise.
+  localparam real TRACE       = 0.25;
+  localparam real PH1E_FALL   = 0.425;
+  localparam real CLK_FALL    = 0.50;
+  localparam real STROBE_RISE = 0.85;
+  localparam real STROBE_FALL = 0.90;
+  localparam real PH1E_RISE   = 0.9525;
+
   int          cycle   = 0;
+  realtime     cycle_start = 0.0;
   int          sampled = 0;
   logic [10:0] trace [0:CYCLES];
   logic        running = 1'b0;
@@ -99,14 +109,17 @@ module khucap_ctrl_tb;
         $display("error: bench ran past %0d cycles", CYCLES);
         $fatal(1);
       end
-      cycle = cycle + 1;
-      clk   = 1'b1;
-      #(0.25*period) trace[cycle] = outputs();
+      cycle_start = $realtime;
+      cycle       = cycle + 1;
+      clk         = 1'b1;
+      #(TRACE*period) trace[cycle] = outputs();
       sampled = cycle;
-      #(0.25*period) clk = 1'b0;
-      #(0.40*period) strobe = 1'b1;
-      #(0.05*period) strobe = 1'b0;
-      #(0.05*period);
+      #((PH1E_FALL - TRACE)*period)         ph1e   = 1'b0;
+      #((CLK_FALL - PH1E_FALL)*period)      clk    = 1'b0;
+      #((STROBE_RISE - CLK_FALL)*period)    strobe = 1'b1;
+      #((STROBE_FALL - STROBE_RISE)*period) strobe = 1'b0;
+      #((PH1E_RISE - STROBE_FALL)*period)   ph1e   = 1'b1;
+      #((1.0 - PH1E_RISE)*period);
     end
   end
 
@@ -144,14 +157,18 @@ module khucap_ctrl_tb;
     else                    $display("case %s: %0d failed checks", case_name, case_failures);
   endtask
 
-  // wait for a fraction of cycle k
+  // wait for a fraction of cycle k, counted from its clk rise
   task automatic at(input int k, input real fraction);
     if (cycle > k) begin
       $display("error: case %s waits for cycle %0d in cycle %0d", case_name, k, cycle);
       $fatal(1);
     end
     wait (cycle == k);
-    #(fraction*period);
+    if ($realtime > cycle_start + fraction*period) begin
+      $display("error: case %s waits for %g of cycle %0d, which has passed", case_name, fraction, k);
+      $fatal(1);
+    end
+    #(cycle_start + fraction*period - $realtime);
   endtask
 
   task automatic expect_cycle(input int k, input logic [10:0] want);
@@ -273,8 +290,9 @@ module khucap_ctrl_tb;
     end_case();
   endtask
 
-  // rst_n low from 0.7 of the transfer period of a step (or of an idle
-  // period) over one rising edge, then a fresh request as early as allowed
+  // rst_n low from 0.7 T after the clk rise of a step (or of an idle period),
+  // inside its transfer, over one rising edge, then a fresh request as early
+  // as allowed
   task automatic reset_in_transfer(input string name, input int step);
     int a;
     int fall;

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module khucap_model (
-  input  logic       clk,
+  input  logic       ph1e,
   input  logic       strobe,
   input  logic       st_en,
   input  logic       st_up,
@@ -27,20 +27,19 @@ module khucap_model (
   localparam logic [1:0] STEP_UP   = 2'd3;
 
   // plates of the conversion under way
-  realtime    edge_time = -1.0;
-  logic [2:0] plates    = 3'bxxx;
-  logic       moved     = 1'b0;
+  logic [2:0] plates = 3'bxxx;
+  logic       moved  = 1'b0;
 
   initial spoiled = 0;
 
-  always @(posedge clk) begin
-    edge_time = $realtime;
-    moved     = 1'b0;
-  end
+  // A conversion starts with its reset.
+  always @(posedge ph1e) moved = 1'b0;
 
-  // A plate that moves after the period has started spoils that conversion.
+  // The reset switches hold sns while ph1e is high, so the logic's changes at
+  // the clk rise land there. A plate that moves once sns is free spoils the
+  // conversion.
   always @(st_en, st_up, st_dn) begin
-    if (^plates !== 1'bx && $realtime != edge_time && !moved) begin
+    if (^plates !== 1'bx && ph1e !== 1'b1 && !moved) begin
       moved   = 1'b1;
       spoiled = spoiled + 1;
     end
