@@ -7,9 +7,11 @@
 # Clock
 # ------------------------------------------------------------------------------
 
-# The real conversion clock, 50 kHz, with no relaxation. One conversion a
-# period, and the switch phases of the front end count from its rising edge.
-set period 20000.0
+# One conversion a period. Every phase of the front end is a fixed fraction of
+# the period, and clk rises 0.05 T into it, inside ph1. The front end converts
+# at up to 400 kS/s, so the logic is timed at that period, 2.5 us, where every
+# budget below is tightest in ns.
+set period 2500.0
 
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.20 [get_clocks clk]
@@ -47,10 +49,10 @@ set_load 0.020 $soc_outputs
 set_input_delay -clock clk -max [expr {0.50 * $period}] $soc_inputs
 set_input_delay -clock clk -min 0.0 $soc_inputs
 
-# The window latches are strobed from 0.90 to 0.95 of the period and have
-# resolved by its end. They are reset when st_en falls, which is counted as
-# right at the edge.
-set_input_delay -clock clk -max [expr {0.95 * $period}] $analog_inputs
+# The window latches are strobed from 0.85 to 0.90 of the period after the clk
+# rise and have resolved by the end of the strobe. They are reset when st_en
+# falls, which is counted as right at the edge.
+set_input_delay -clock clk -max [expr {0.90 * $period}] $analog_inputs
 set_input_delay -clock clk -min 0.0 $analog_inputs
 
 # rst_n is asserted at any time and released through the two-flop
@@ -64,10 +66,13 @@ set_false_path -hold -from [get_ports rst_n]
 # Outputs
 # ------------------------------------------------------------------------------
 
-# ph1 rises 50 ns after the clock edge, and the plate gates need about 10 ns
-# after a control settles, so each control must settle within 40 ns of the edge.
-# It may change as soon as the edge, since ph2 fell 200 ns before it.
-set_output_delay -clock clk -max [expr {$period - 40.0}] $analog_outputs
+# The controls move the drive plates, which must settle while the reset
+# switches still hold sns and vout. ph1e opens 0.425 of the period after the
+# clk rise. The logic gets the first 0.20 of the period, and the plates and the
+# reset loop the 0.225 left before ph1e opens (562 ns at 2.5 us).
+# A control may change right at the edge, since ph2 fell 0.06 of the period
+# before it and ph1 has been high since 0.0475 of the period before it.
+set_output_delay -clock clk -max [expr {(1.0 - 0.20) * $period}] $analog_outputs
 set_output_delay -clock clk -min 0.0 $analog_outputs
 
 # The SoC reads the flag and result with half the period left to it.
