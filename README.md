@@ -188,12 +188,15 @@ The main commands are given below.
 | `make logic`        | the logic bench around the front-end model and the reset test, in Icarus through `signoff sim` |
 | `make flow`         | the stock OpenROAD flow of `khucap_ctrl` on sky130hd into `build/flow`, as the `flow` bench runs it, printing its figures |
 
-Longer runs are kept out of CI and record their results in `doc/`.
+Longer runs are kept out of CI and record their results in `doc/`. A record
+names the commit that made it, so these targets, `make run` without `CS`,
+`make plots`, `make tables` and `make layout-png` stop with an error while a
+tracked file differs from that commit.
 
 | Command             | Action |
 |---------------------|--------|
 | `make mismatch`     | offset, comparator offsets and self-test over fixed-seed samples at tt, ss_cold and ff_hot, into `doc/mismatch.rst` |
-| `make crossings`    | each block's shortest bench at the five corner crossings, into `doc/crossings.rst` |
+| `make crossings`    | each block's shortest bench and the ripple bench at the five corner crossings, into `doc/crossings.rst` |
 | `make load_sweep`   | settling, slew and noise at ss_cold against a bench load at `vout` |
 | `make parasitic_sweep` | settling, slew and noise at ss_cold against the sense plate's parasitic to ground, 0.5 to 5 pF, into `doc/parasitic_sweep.rst` |
 | `make leakage`      | the shift of a 3 pF conversion at tt with 1 Gohm and 100 Mohm across the sensor, beside its formula, into `doc/leakage.rst` |
