@@ -487,3 +487,21 @@ chain is now sixteen 0.42/10 um devices, the same resistance as eight of
 0.42/20 um, because the kit's bin for 0.42/20 um has a negative CLM parameter at
 ss and -20 C, which stopped the ngspice runs of the ``model`` bench (they check
 model parameters, unlike the runs of ``signoff sim``).
+
+25 Deeper sense-node dip once the plates are driven through the gaps
+--------------------------------------------------------------------
+
+The first cut of the driven decode (every plate at its reset level while ``ph2``
+is low, one shared delayed copy of each input, the 12 um pull-down on the drive
+plate kept) gave a dip of 179.0 mV on ``sns`` at the rising transfer edge,
+Cs = 5 pF and ff_hot, against 178.2 mV with the floating plates (``signoff sim``
+of ``settling`` at ss_cold and ff_hot on the change, before it was committed).
+The rise at Cs = 1 pF and ss_cold fell from 179.8 to 179.1 mV. The floating
+plates used to take kicks of about -2.7 mV as the reset switches opened, so they
+stepped by about 0.797 V (``exc``) and 0.803 V (Cb). Driven, both step by the
+full 0.8 V, which deepens the 5 pF dip by about 1%. Wider p-channel devices in
+the gates that form the settled levels changed neither figure. The drive
+plate's pull-down is now 11 um, matched to Cb's high side again: the dip is
+176.7 mV at ff_hot and the rise at 1 pF stays at 179.1 mV (``signoff sim`` of
+``settling`` at ss_cold and ff_hot), with settling and slew unchanged to within
+0.5%.
