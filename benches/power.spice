@@ -1,6 +1,6 @@
 power: average supply current over a conversion
 * ------------------------------------------------------------------------------
-* power.spice                supply current at 50 kS/s
+* power.spice                supply current and energy of a conversion
 * ------------------------------------------------------------------------------
 
 vsup    vdd     0 {vdd}
@@ -21,8 +21,10 @@ tran 5n $&t1 0 10n
 meas tran isup avg i(vsup) from=$&t0 to=$&t1
 meas tran hi_max max v(cmp_hi) from=$&t0 to=$&t1
 meas tran lo_max max v(cmp_lo) from=$&t0 to=$&t1
-let idd_ua = -1e6*isup
+let idd_ua    = -1e6*isup
+let energy_pj = -1e12*isup*const.vdd*const.tper
 echo "idd_ua = $&idd_ua"
+echo "energy_pj = $&energy_pj"
 echo "cmp_hi_max_v = $&hi_max"
 echo "cmp_lo_max_v = $&lo_max"
 .endc
