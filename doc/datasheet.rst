@@ -10,7 +10,7 @@ khucap capacitive-sensor front end
 
 khucap is a switched-capacitor charge amplifier on SKY130 that converts a 1 to
 5 pF capacitive sensor into 0.5 to 1.3 V for the ADC of a sensor-node SoC, at
-50 kS/s from less than 20 uA. In the reset phase the sense node ``sns`` is held at
+50 to 400 kS/s from less than 20 uA. In the reset phase the sense node ``sns`` is held at
 ``vcm`` and the output at ``vrst``. At the transfer edge the sensor's drive plate
 falls by ``vexc`` while the 3 pF baseline capacitor Cb rises by ``vexc``, and the
 net charge lands on the 4 pF feedback capacitor Cf::
@@ -114,7 +114,7 @@ Parameter                    Value                       Note
 Supply                       1.71 to 1.89 V
 Temperature                  -20 to 85 C
 Sensor                       1 to 5 pF                   0.5 pF from each plate to ground
-Sample rate                  50 kS/s                     ``clk`` period 20 us
+Sample rate                  50 to 400 kS/s              ``clk`` period 20 to 2.5 us
 ``iref``                     0.8 to 1.2 uA               sourced from ``vdd``, 1 uA nominal
 ``vcm``, ``vrst``, ``vexc``  0.6, 0.9, 0.8 V             source of 200 ohm with 10 pF at the pin
 ``vthl``, ``vthh``           0.85, 0.95 V                tester window
@@ -123,8 +123,9 @@ ADC load on ``vout``         2 pF
 ``atest`` load               20 pF with 100 Mohm         tester pin
 ===========================  ==========================  ==========================================
 
-The phases of one conversion are given in the following table, with times from
-the rising edge of ``clk``. The ADC samples ``vout`` at 19.5 us. ``khucap_ctrl``
+The phases of one conversion at 50 kS/s are given in the following table, with
+times from the rising edge of ``clk``. Every edge is a fixed fraction of the
+period, so at a higher rate every time scales with it (section 6.4). The ADC samples ``vout`` at 19.5 us. ``khucap_ctrl``
 changes its outputs on ``clk`` only, during reset, so no mode change falls inside
 a transfer.
 
@@ -282,6 +283,46 @@ about 0.2 us (``make leakage`` on commit 352ead2, recorded in the
 leaking-sensor record). A leak below about 7 Gohm therefore moves the reading
 by more than the 1 fF noise row.
 
+6.4 Conversion rate
+~~~~~~~~~~~~~~~~~~~
+
+The front end converts at any rate from 50 to 400 kS/s with the same bias. Every
+clock edge is a fixed fraction of the period T, and the ADC samples ``vout``
+0.475 T after the transfer edge (1.19 us at 400 kS/s), while the 5 pF step
+settles within 1.09 us at every corner with ``iref`` at 0.8 uA (section 6.2).
+Rates between the two ends are not simulated.
+
+The row ``rate_error`` compares the second conversion at 400 kS/s with the same
+conversion at 50 kS/s, so the reset before the sample starts from a full
+transfer, and holds the difference at 0.4 mV (0.05% of ``vexc``). The bench
+measures the period on ``ph2`` in both runs. The rows at 400 kS/s are given in
+the following table, each the worst over Cs = 1 and 5 pF (``signoff sim`` of the
+``rate`` and ``linearity`` benches, run on the change before it was committed as
+e446ae0, extracted core, schematic switch network).
+
+=============================  ============  =========  =========  =========
+Row                            Limit         tt         ss_cold    ff_hot
+=============================  ============  =========  =========  =========
+Rate error, ``iref`` 1 uA      0.4 mV        0.008      0.003      0.009
+Rate error, ``iref`` 0.8 uA    0.4 mV        0.122      0.064      0.169
+Rate error, ``iref`` 1.2 uA    0.4 mV        0.003      0.003      0.006
+Nonlinearity at 400 kS/s       0.1 %         0.0062     0.0044     0.0109
+Nonlinearity at 50 kS/s        0.1 %         0.0068     0.0050     0.0108
+=============================  ============  =========  =========  =========
+
+The error is largest with ``iref`` at 0.8 uA and Cs = 5 pF, the case whose step
+settles slowest (section 6.2). The supply current hardly depends on the rate, so the energy of a
+conversion (supply current x ``vdd`` x T) falls with the period. The figures at
+tt are given in the following table (``signoff sim`` of the ``power`` bench, run
+on the change before it was committed as e446ae0).
+
+===========  ==============  ======================
+Rate         Supply current  Energy per conversion
+===========  ==============  ======================
+50 kS/s      14.29 uA        515 pJ
+400 kS/s     14.43 uA        64.9 pJ
+===========  ==============  ======================
+
 7 Self-test
 -----------
 
@@ -427,6 +468,9 @@ The following were not verified, or were verified only outside CI.
   feedback factor) has 51.4 deg of phase margin at ss_cold with ``iref`` at
   1.2 uA and 56.8 deg at 1 uA, run outside CI on commit 0a21490. The plates are
   still in that gap, and no row covers it.
+- At 400 kS/s only the rate error, the nonlinearity and the supply current are
+  run. Noise, ripple, start-up, recovery, the mode change and the self-test are
+  run at 50 kS/s only.
 - The input well's hold was simulated with the kit's junction leakage only, 6 to
   16 pA at DC over the corners, which droops the well by less than 0.03 mV in a
   transfer. The n-well to substrate diode is not in the extracted netlist.
