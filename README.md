@@ -5,7 +5,7 @@
 # khucap
 
 khucap is a switched-capacitor front end on SKY130 that converts a 1 to 5 pF
-capacitive sensor into 0.5 to 1.3 V for a sensor-node SoC's ADC, at 50 kS/s from
+capacitive sensor into 0.5 to 1.3 V for a sensor-node SoC's ADC, at 50 to 400 kS/s from
 under 20 uA. A charge amplifier built around a super class-AB OTA with
 complementary flipped voltage followers (FVF) moves the sensor's charge onto a
 4 pF feedback capacitor, so
