@@ -88,7 +88,7 @@ The ports of ``khucap_ctrl`` are listed in the following table.
 ===============  =========  =======================================================
 Port             Direction  Function
 ===============  =========  =======================================================
-``clk``          in         logic clock, one period a conversion, rises with ``ph1``
+``clk``          in         logic clock, one period a conversion, rises 0.05 T into ``ph1``
 ``rst_n``        in         reset, asserted asynchronously, released through two flip-flops
 ``st_start``     in         self-test request, taken on its rising edge
 ``cmp_hi``       in         from the window comparator
@@ -124,20 +124,47 @@ ADC load on ``vout``         2 pF
 ===========================  ==========================  ==========================================
 
 The phases of one conversion at 50 kS/s are given in the following table, with
-times from the rising edge of ``clk``. Every edge is a fixed fraction of the
-period, so at a higher rate every time scales with it (section 6.4). The ADC samples ``vout`` at 19.5 us. ``khucap_ctrl``
-changes its outputs on ``clk`` only, during reset, so no mode change falls inside
-a transfer.
+times from the start of the period. Every edge is a fixed fraction of the period
+T, so at a higher rate every time scales with it (section 6.4). The ADC samples
+``vout`` at 19.5 us (0.975 T). ``clk`` rises at 1 us (0.05 T), inside the reset
+phase, and ``khucap_ctrl`` changes its outputs on that edge only, so every mode
+change reaches the plates while the reset switches hold ``sns`` and ``vout``.
 
 ==========  =========  ==========  =====================================================
 Signal      High from  High until  Function
 ==========  =========  ==========  =====================================================
-``clk``     0          10 us       logic clock
-``ph1``     0.05 us    9.6 us      reset: ``vout`` to ``vrst``, drive plates to reset levels
+``clk``     1.0 us     11.0 us     logic clock
+``ph1``     0.05 us    9.6 us      reset: ``vout`` to ``vrst``
 ``ph1e``    0.05 us    9.5 us      early reset: ``sns`` to ``vcm``, opens before ``ph1``
 ``ph2``     10.0 us    19.8 us     transfer, the drive plates step on its rise
 ``strobe``  18.0 us    19.0 us     comparator clock, gated by ``st_en``
 ==========  =========  ==========  =====================================================
+
+Every drive plate is driven at all times, also in the 400 ns between the end of
+reset and the transfer edge and after ``ph2`` falls. A plate's level depends on
+``ph2`` and the self-test controls alone, with no latch, as given in the following
+table (H is ``vexc``, L is ``vss``). The plates hold their reset levels while
+``ph2`` is low and their transfer levels while it is high.
+
+==========  ============  ===============  ==========================  ==========================
+Plate       Normal reset  Normal transfer  Self-test reset             Self-test transfer
+==========  ============  ===============  ==========================  ==========================
+Cs (exc)    H             L                L                           L
+Cb          L             H                L                           L
+Ct_p        L             L                H if ``st_up``, else L      L
+Ct_n        L             L                L                           H if ``st_dn``, else L
+==========  ============  ===============  ==========================  ==========================
+
+Each of ``ph2``, ``st_en``, ``st_up`` and ``st_dn`` has one delayed copy inside the
+switch network, shared by every plate. A switch turns off as soon as an input
+moves and turns on only once the input and its copy agree, so no plate ever has
+both its switches on, and a mode change inside reset turns the old side off
+before the new side on. Every plate that turns on at a ``ph2`` edge takes the
+same delayed edge, so the drive plate and Cb still step together. The plates are
+open for 3.0 ns at tt (2.4 ns at ff_hot, 3.9 ns at ss_cold) and step 3.7 ns after
+the ``ph2`` rise, with the drive plate's low side and Cb's high side within
+0.1 ns of each other (``settling`` with gate probes added, ``signoff sim`` outside
+CI on commit d082fa9).
 
 4 Electrical characteristics
 ----------------------------
@@ -418,7 +445,7 @@ self-test levels, and by a reset test in Icarus that fails on any unknown output
 The testbench covers a passing sequence, every wrong code at each step, the two
 thresholds exchanged, ``st_start`` held high or raised again during a sequence,
 and ``rst_n`` asserted inside each transfer. The logic runs through the stock
-OpenROAD flow on sky130hd, routed on the real 20 us clock with a 5% derate and
+OpenROAD flow on sky130hd, routed on the 2.5 us clock of the fastest rate with a 5% derate and
 timed one Liberty view at a time (ss_100C_1v60 and ss_n40C_1v60 for the slow
 corner, ff_n40C_1v95 for the fast one). Its figures are in the electrical
 characteristics (rows ``logic_*`` and ``flow_*``).

@@ -17,7 +17,12 @@ near 170 ns, which keeps the noise per sample under 0.85 fF while the FVF stages
 still slew the full-scale step at 3 V/us or more. The input devices sit in a well
 that is refilled to `vdd` in every reset and held through the transfer, so 20 mV
 of supply ripple moves the sample by less than 0.15 mV, and every row holds with
-the reference current anywhere from 0.8 to 1.2 uA. A self-test steps two 1 pF test capacitors through -1, 0 and
+the reference current anywhere from 0.8 to 1.2 uA. Every drive plate is driven at
+all times, its level set by the transfer clock and the self-test controls alone,
+and every plate that turns on at a clock edge takes one shared delayed copy of
+that edge, so no plate has both switches on and the loop never sees a floating
+plate. Every edge is a fixed fraction of the period, so the same design converts
+at up to 400 kS/s, and it is checked at both ends of that range. A self-test steps two 1 pF test capacitors through -1, 0 and
 +1 pF, checks each level against the tester's 0.85 to 0.95 V window with two
 StrongARM latches and reports a pass flag, and an analog test mux brings internal
 nodes to a pin.
