@@ -501,7 +501,20 @@ plates used to take kicks of about -2.7 mV as the reset switches opened, so they
 stepped by about 0.797 V (``exc``) and 0.803 V (Cb). Driven, both step by the
 full 0.8 V, which deepens the 5 pF dip by about 1%. Wider p-channel devices in
 the gates that form the settled levels changed neither figure. The drive
-plate's pull-down is now 11 um, matched to Cb's high side again: the dip is
-176.7 mV at ff_hot and the rise at 1 pF stays at 179.1 mV (``signoff sim`` of
+plate's pull-down was cut to 11 um, matched to Cb's high side again: the dip was
+176.7 mV at ff_hot and the rise at 1 pF stayed at 179.1 mV (``signoff sim`` of
 ``settling`` at ss_cold and ff_hot), with settling and slew unchanged to within
-0.5%.
+0.5%, and the CI run on a clean clone of commit d082fa9 met every row.
+
+The corner crossings of that commit (``make crossings``) then gave a dip of
+185.2 mV at ff_cold and 181.2 mV at ss_low_rc against the 178 mV row, where the
+floating plates had given 186.4 and 183.0 mV on commit 90b38b1. Cb rises through
+the 200 ohm source of ``vexc`` and its 10 pF at the pin, while the drive plate
+falls straight to ``vss``, so with the fastest devices the drive plate runs ahead
+and ``sns`` dips by the sensor's full step before Cb catches up. The dip falls by
+about 2.5 mV for each micrometre taken off the pull-down, and the rise at 1 pF
+does not move, because it is set by Cb's own edge. With 9, 8 and 7 um the dip at
+ff_cold was 180.4, 177.7 and 174.6 mV (``signoff sim`` of ``settling`` at the
+crossings and corners). The pull-down is now 7 um, which keeps 3.4 mV to the row
+at the worst crossing. Settling at ff_hot with Cs = 5 pF rose from 0.51 to
+0.54 us, and slew and the other settling figures moved by less than 0.5%.

@@ -28,7 +28,7 @@ RESET_NMOS_W = 2
 RESET_PMOS_W = 20
 SENSE_W = 0.64
 PLATE = {                     # hi nmos lvt W, hi pmos lvt W, lo nmos W
-    "exc": (10, 4, 11),        # lo matched to Cb's high side, so the plates step together
+    "exc": (10, 4, 7),         # lo no faster than Cb rises through the vexc source
     "cb":  (10, 4, 4),
     "ctp": (3, 1, 1),
     "ctn": (3, 1, 1),
