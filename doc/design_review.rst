@@ -17,8 +17,10 @@ are held at vss outside self-test instead of floating, and that change was
 reviewed on its own by simulation (R4-1 to R4-3). Each finding was then simulated
 in the built circuit. The review of the modes beyond the specification found
 DR-21 to DR-27, and this table holds those built so far, DR-26 (supply ripple)
-and DR-27 (reference range). Their figures come from the CI run on a clean clone
-of commit 11188fc.
+and DR-27 (reference range), whose figures come from the CI run on a clean clone
+of commit 11188fc. The review of the built design in an SoC found DR-28 to DR-31
+(the plates in the gaps), whose figures come from the CI run on a clean clone of
+commit d082fa9.
 
 Unless a row names another run, the figures below come from ``make test`` on
 commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
@@ -175,6 +177,27 @@ The findings, their fixes and their coverage are given in the following table.
      - Itp cut from 1.5 to 1.2 ``iref`` (four resistor units under each sink), and the pb branch carries Itn (0.6 ``iref``) through one diode unit instead of twice Itn through two. Most of the OTA's Gm comes from the NMOS FVF stage through the degenerated diodes, and its current Itn is kept, so Gm at ff_hot fell only from 240 to 232 uS. The OTA takes 12.7 uA and the front end 14.3 uA at tt, against 14.7 and 16.9 uA. Noise rose from 0.79 to 0.82 fF at ss_cold.
      - ``supply_current_iref``: 16.93 uA at 1.2 uA and tt. ``slew_iref``, ``settling_iref`` and ``phase_margin_iref`` at 0.8 and 1.2 uA, every corner: 3.23 V/us, 1.09 us and 65.8 deg at worst. ``ota_gm``: 231.6 uS at ff_hot.
 
+   * - DR-28
+     - The plates floated while the loop was closed. In the 400 ns between the end of reset and the transfer edge, and after ``ph2`` fell, every drive plate floated, because each side turned on with its own clock. The loop then saw Cs and Cb in series with their plates' parasitics, and with ``ph2`` held low and Cs near zero it kept 51.4 deg at ss_cold with ``iref`` at 1.2 uA (``signoff sim`` outside CI on commit 0a21490). The floating plates also took kicks of about -2.7 mV as the reset switches opened.
+     - Misses the phase-margin row in one state
+     - A plate's level follows ``ph2`` and the self-test controls alone: its reset level while ``ph2`` is low and its transfer level while it is high, so no plate floats while the loop is closed.
+     - ``phase_margin_gap`` (``loop`` with every clock low, Cs = 1 and 5 pF, ``iref`` 0.8, 1 and 1.2 uA): 65.4 deg at worst (ss_cold, 1 pF, 1.2 uA) against 55.
+   * - DR-29
+     - With ``clk`` rising at 0, 50 ns before ``ph1``, a mode change would reach driven plates while ``sns`` is free, and ``st_en`` reached Cb's low side one gate ahead of its high side turning off.
+     - Blocks the both-on count
+     - ``clk`` rises at 0.05 T, inside reset, in the fixture, the logic bench, the reset test and the flow's constraints. Each plate input has a delayed copy, and a side turns on only when an input and its copy agree, so a mode change turns the old side off first.
+     - ``plate_overlap_modes`` (``modechange``, through self-test entry and exit): 0 at every corner. ``mode_change``: 0.0005 mV at worst. ``logic_bench`` and ``logic_reset``: 0.
+   * - DR-30
+     - A latch holding each plate through the gaps has a mid-rail operating point with every clock low, which ngspice keeps, so both switches of a plate conduct and the gap's .ac sees a circuit that does not exist.
+     - Blocks ``phase_margin_gap``
+     - No latch. The plate decode is static logic of ``ph2``, the controls and their delayed copies.
+     - ``phase_margin_gap`` runs from an operating point with every clock low; ``plate_overlap``: 0 at every corner.
+   * - DR-31
+     - Separate break-before-make delays on each plate would reopen DR-15: a 1 ns skew between the drive plate and Cb moved ``sns`` by hundreds of millivolts (design failures, note 13).
+     - Costs slew and settling margin
+     - Every turn-off takes the plain edge and every turn-on the settled level behind one delayed copy of each input, shared by the array. The plates are open 2.4 to 3.9 ns, and the drive plate's low side and Cb's high side turn on within 0.1 ns of each other (``settling`` with gate probes, outside CI on commit d082fa9). The drive plate's pull-down was cut from 12 to 7 um, so it falls no faster than Cb rises through the ``vexc`` source, which keeps the dip within its old figure at the corners and the crossings (design failures, note 25).
+     - ``sns_excursion_up``: 179.1 mV at ss_cold, 1 pF, against 180. ``sns_excursion_down``: -176.7 mV at ff_hot, 5 pF, against -178. ``slew``: 3.32 V/us; ``settling``: 0.82 us. Planted fault ``plate_plain_edge`` (the drive plate's low side on the plain ``ph2`` edge) fails ``plate_overlap`` with 75 to 77 instants.
+
 2 Checked and found sound
 -------------------------
 
@@ -207,6 +230,6 @@ between reset and transfer with the highest feedback factor (57.5, 54.9 and
 levels at power-up, slow clock edges and mismatch with any of these were not
 tried. The gap case was run again on commit 0a21490 (``loop`` with ``ph2`` held
 low and Cs = 1 aF, ``signoff sim`` outside CI) and gave 56.9, 56.8 and 59.5 deg
-at 1 uA, and 52.2, 51.4 and 56.4 deg with ``iref`` at 1.2 uA. No row covers that
-state, in which the plates are still. Its margin is recorded here and in the
-limitations of the datasheet.
+at 1 uA, and 52.2, 51.4 and 56.4 deg with ``iref`` at 1.2 uA. That state, with
+the plates still, is gone since DR-28: the plates are driven in the gap, and the
+row ``phase_margin_gap`` covers it.
