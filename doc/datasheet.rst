@@ -198,7 +198,7 @@ corners and the corner crossings are recorded outside CI (section 12).
 
 The transfer and its deviation from the best-fit line are plotted below for the
 41-point sweep of the model at each corner, with the five conversions on
-transistors that the same run made (``make linearity_sweep`` on commit 0a21490,
+transistors that the same run made (``make linearity_sweep`` on commit f215e67,
 recorded in the linearity-sweep record). The model's INL is 0.008%, 0.006% and
 0.012% of vexc at tt, ss_cold and ff_hot.
 
@@ -216,8 +216,8 @@ with Cs = 1 and 5 pF (CI run of commit 11188fc).
 
 The noise histogram below holds 4096 conversions a corner at Cs = 5 pF and 85 C,
 drawn with a fixed seed from the model's three noise terms (``make
-noise_histogram`` on commit 0a21490, with uncommitted edits to the documents
-only, recorded in the noise-histogram record). Its rms is 0.85, 0.90 and 0.80 fF
+noise_histogram`` on commit f215e67, recorded in the noise-histogram record).
+Its rms is 0.85, 0.90 and 0.80 fF
 at tt, ss_cold and ff_hot, against the 1 fF noise row. The model's terms run
 about 8% above the ``noise`` bench's estimate.
 

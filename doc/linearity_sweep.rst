@@ -3,7 +3,7 @@
 Linearity sweep of the model
 ============================
 
-This record was made by ``make linearity_sweep`` on commit 0a21490.
+This record was made by ``make linearity_sweep`` on commit f215e67.
 The model's settled output was computed at 41 sensor values, 1 to 5 pF in 0.1 pF
 steps, at each corner, with the parameters that the model bench took from block
 simulations at that corner. INL is the largest distance from the best-fit line as

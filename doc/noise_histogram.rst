@@ -3,7 +3,7 @@
 Noise histogram of the model
 ============================
 
-This record was made by ``make noise_histogram`` on commit 0a21490, with local changes.
+This record was made by ``make noise_histogram`` on commit f215e67.
 At each corner the model bench ran at 85 C, as the noise row does, and
 4096 conversions at Cs = 5 pF were drawn with seed 1, one
 normal draw for each of the transfer, reset and plate terms, sized by the model's
