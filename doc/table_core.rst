@@ -1,4 +1,4 @@
-.. Written by scripts/results_table.py from /tmp/ci2/build/signoff/core/report.json. Do not edit.
+.. Written by scripts/results_table.py from /tmp/ci/build/signoff/core/report.json. Do not edit.
 
 .. list-table::
    :header-rows: 1

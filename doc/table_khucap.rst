@@ -1,4 +1,4 @@
-.. Written by scripts/results_table.py from /tmp/ci2/build/signoff/khucap/report.json. Do not edit.
+.. Written by scripts/results_table.py from /tmp/ci/build/signoff/khucap/report.json. Do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -17,26 +17,26 @@
      - % of 0.8 V
      - 0.006811
      - 0.004974
-     - 0.01079
-     - 0.01079
+     - 0.01081
+     - 0.01081
      - met
      - extracted core, schematic front end
    * - settling
      - at most 2.0
      - us
-     - 0.8189
-     - 0.7691
-     - 0.5801
-     - 0.8189
+     - 0.8191
+     - 0.7709
+     - 0.5837
+     - 0.8191
      - met
      - extracted core, schematic front end
    * - slew
      - at least 2.0
      - V/us
-     - 4.684
-     - 3.304
-     - 4.965
-     - 3.304
+     - 4.688
+     - 3.311
+     - 4.972
+     - 3.311
      - met
      - extracted core, schematic front end
    * - phase_margin
@@ -52,9 +52,9 @@
      - at most 1.0
      - fF rms
      - 0.7825
-     - 0.824
+     - 0.8239
      - 0.7362
-     - 0.824
+     - 0.8239
      - met
      - extracted core, schematic front end
    * - supply_current
@@ -168,37 +168,37 @@
    * - flow_setup_slow
      - at least 0
      - ns
-     - 4.878
+     - 4.881
      - 
      - 
-     - 4.878
+     - 4.881
      - met
      - routed logic
    * - flow_hold_slow
      - at least 0
      - ns
-     - 0.6394
+     - 0.1359
      - 
      - 
-     - 0.6394
+     - 0.1359
      - met
      - routed logic
    * - flow_setup_fast
      - at least 0
      - ns
-     - 4.937
+     - 4.938
      - 
      - 
-     - 4.937
+     - 4.938
      - met
      - routed logic
    * - flow_hold_fast
      - at least 0
      - ns
-     - 0.1619
+     - 0.0862
      - 
      - 
-     - 0.1619
+     - 0.0862
      - met
      - routed logic
    * - gain_error_corners
@@ -225,16 +225,16 @@
      - 
      - 
      - 
-     - -24.9 (3sigma, 20 samples at tt)
+     - -24.79 (3sigma, 20 samples at tt)
      - reported
      - extracted core, schematic front end
    * - logic_area
      - reported
      - um2
-     - 979.7
+     - 969.7
      - 
      - 
-     - 979.7
+     - 969.7
      - reported
      - routed logic
    * - ota_current_stretch
@@ -250,9 +250,9 @@
      - at most 0.7
      - fF rms
      - 0.7825
-     - 0.824
+     - 0.8239
      - 0.7362
-     - 0.824
+     - 0.8239
      - stretch, missed
      - extracted core, schematic front end
    * - testmux_read
@@ -276,19 +276,19 @@
    * - comparator_idle_hi
      - at most 0.1
      - V
-     - 9.95e-06
-     - 6.966e-06
-     - 1.176e-05
-     - 1.176e-05
+     - 1.101e-06
+     - 9.498e-07
+     - 1.255e-06
+     - 1.255e-06
      - met
      - extracted core, schematic front end
    * - comparator_idle_lo
      - at most 0.1
      - V
-     - 9.95e-06
-     - 6.966e-06
-     - 1.176e-05
-     - 1.176e-05
+     - 1.101e-06
+     - 9.498e-07
+     - 1.255e-06
+     - 1.255e-06
      - met
      - extracted core, schematic front end
    * - ota_x_headroom
@@ -332,8 +332,8 @@
      - mV
      - 0.0001
      - 0
-     - 0.0004
-     - 0.0004
+     - 0.0005
+     - 0.0005
      - met
      - extracted core, schematic front end
    * - mode_change_sequence
@@ -404,8 +404,8 @@
      - mV
      - 0.1134
      - 0.09885
-     - 0.1484
-     - 0.1484
+     - 0.1485
+     - 0.1485
      - met
      - extracted core, schematic front end
    * - psr_gain
@@ -430,18 +430,18 @@
      - at most 2.0
      - us
      - 1.091
-     - 1.028
-     - 1.08
+     - 1.031
+     - 1.091
      - 1.091
      - met
      - extracted core, schematic front end
    * - slew_iref
      - at least 2.0
      - V/us
-     - 4.452
-     - 3.229
-     - 4.586
-     - 3.229
+     - 4.461
+     - 3.237
+     - 4.594
+     - 3.237
      - met
      - extracted core, schematic front end
    * - phase_margin_iref
@@ -449,7 +449,115 @@
      - deg
      - 66.29
      - 65.79
-     - 69.24
+     - 69.25
      - 65.79
+     - met
+     - extracted core, schematic front end
+   * - rate_error
+     - at most 0.4
+     - mV
+     - 0.009
+     - 0.0028
+     - 0.01
+     - 0.01
+     - met
+     - extracted core, schematic front end
+   * - rate_error_iref
+     - at most 0.4
+     - mV
+     - 0.122
+     - 0.064
+     - 0.179
+     - 0.179
+     - met
+     - extracted core, schematic front end
+   * - nonlinearity_fast
+     - at most 0.1
+     - % of 0.8 V
+     - 0.006134
+     - 0.004384
+     - 0.01101
+     - 0.01101
+     - met
+     - extracted core, schematic front end
+   * - supply_current_fast
+     - reported
+     - uA
+     - 14.44
+     - 
+     - 
+     - 14.44
+     - reported
+     - extracted core, schematic front end
+   * - energy
+     - reported
+     - pJ
+     - 514.6
+     - 
+     - 
+     - 514.6
+     - reported
+     - extracted core, schematic front end
+   * - energy_fast
+     - reported
+     - pJ
+     - 64.98
+     - 
+     - 
+     - 64.98
+     - reported
+     - extracted core, schematic front end
+   * - phase_margin_gap
+     - at least 55
+     - deg
+     - 66.04
+     - 65.43
+     - 69.06
+     - 65.43
+     - met
+     - extracted core, schematic front end
+   * - plate_overlap
+     - at most 0
+     - count
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - extracted core, schematic front end
+   * - plate_overlap_modes
+     - at most 0
+     - count
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - extracted core, schematic front end
+   * - sns_excursion_up
+     - at most 180
+     - mV
+     - 166.4
+     - 179.1
+     - 151.8
+     - 179.1
+     - met
+     - extracted core, schematic front end
+   * - sns_excursion_down
+     - at least -178
+     - mV
+     - -141.4
+     - -118.9
+     - -165.2
+     - -165.2
+     - met
+     - extracted core, schematic front end
+   * - sns_excursion_down_cold
+     - at least -178
+     - mV
+     - 
+     - 
+     - -174.6
+     - -174.6
      - met
      - extracted core, schematic front end

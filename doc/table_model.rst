@@ -1,4 +1,4 @@
-.. Written by model/__main__.py from the model bench of CI run of 11188fc. Do not edit.
+.. Written by model/__main__.py from the model bench of CI run on a clean clone of commit f215e67. Do not edit.
 
 ===============================================================  =======  ========  ========  ========
 Figure                                                           Unit     tt        ss_cold   ff_hot
@@ -11,7 +11,7 @@ Closed-loop time constant, Cs = 5 pF                             ns       144.8 
 Settling to 0.05%, Cs = 5 pF                                     us       0.8495    0.835     1
 Slew, 20 to 80%, Cs = 5 pF                                       V/us     4.988     3.177     4.946
 Charge injected into sns when ph1e opens                         fC       -0.4366   -0.3667   -0.5108
-Charge injected into vout when ph1 opens, which the OTA removes  fC       -22.53    -21.81    -22.87
+Charge injected into vout when ph1 opens, which the OTA removes  fC       -16.48    -15.15    -18.25
 OTA input noise density at 1 MHz                                 nV/rtHz  28.31     24.63     32.59
 Noise a sample, Cs = 5 pF, at the corner's temperature           fF rms   0.7967    0.7739    0.7928
 Cf                                                               pF       4         4.498     3.53
