@@ -161,16 +161,16 @@ moves and turns on only once the input and its copy agree, so no plate ever has
 both its switches on, and a mode change inside reset turns the old side off
 before the new side on. Every plate that turns on at a ``ph2`` edge takes the
 same delayed edge, so the drive plate and Cb still step together. The plates are
-open for 3.0 ns at tt (2.4 ns at ff_hot, 3.9 ns at ss_cold) and step 3.7 ns after
+open for 2.9 ns at tt (2.3 ns at ff_hot, 3.8 ns at ss_cold) and step 3.6 ns after
 the ``ph2`` rise, with the drive plate's low side and Cb's high side within
-0.1 ns of each other (``settling`` with gate probes added, ``signoff sim`` outside
-CI on commit d082fa9).
+0.2 ns of each other (``settling`` with gate probes added, ``signoff sim`` outside
+CI on the switch network of commit f215e67).
 
 4 Electrical characteristics
 ----------------------------
 
 The electrical characteristics are given in the following table. Every figure
-comes from the CI run on a clean clone of commit 11188fc, in which ``signoff run``
+comes from the CI run on a clean clone of commit f215e67, in which ``signoff run``
 ended SIGNOFF PASS on both configurations. Each corner column holds the worst
 figure at that corner over the row's sensor values. The source column says whether
 a figure comes from the extracted OTA and bias alone, from the extracted core
@@ -205,12 +205,13 @@ recorded in the linearity-sweep record). The model's INL is 0.008%, 0.006% and
 .. image:: linearity_sweep.png
 
 The output and sense-node steps of the settling bench are plotted below, at each
-corner with Cs = 1 and 5 pF (CI run of commit 11188fc).
+corner with Cs = 1 and 5 pF, and at the ff_cold crossing with 5 pF, where the
+sense node dips furthest (CI run of commit f215e67).
 
 .. image:: settling.png
 
 The loop gain and phase of the ``loop`` bench are plotted below, at each corner
-with Cs = 1 and 5 pF (CI run of commit 11188fc).
+with Cs = 1 and 5 pF in the transfer (CI run of commit f215e67).
 
 .. image:: loop.png
 
@@ -251,7 +252,7 @@ too, which bounds an unlocked DC-DC converter whose ripple drifts through every
 phase. Three phases of each give the worst phase, because the error is linear in
 the ripple. The levels, ``iref`` and the clocks stay on a clean supply. The
 small-signal gain is taken from ``vdd`` to ``vout`` with the transfer held. The
-figures of the CI run of commit 11188fc are given in the following table.
+figures of the CI run of commit f215e67 are given in the following table.
 
 ==========  ======================  =====================  ======================
 Corner      Error at 50 kHz (mV)    Error at 1 MHz (mV)    Gain at 50 kHz (dB)
@@ -273,17 +274,22 @@ reference.
 Every bias current mirrors ``iref``, and the front end takes about 14.3 times
 ``iref`` at tt. Every row holds with ``iref`` from 0.8 to 1.2 uA, which covers an
 untrimmed on-chip reference. The rows at the ends of that range are given in the
-following table (CI run of commit 11188fc). The noise, Gm and gain rows are held
+following table (CI run of commit f215e67). The noise, Gm and gain rows are held
 at 1 uA only.
 
 ==================  ==============  ===============  =============  ===========
 Row                 Limit           At 0.8 uA        At 1.2 uA      Corners
 ==================  ==============  ===============  =============  ===========
 Supply current      at most 20 uA   not run          16.93 uA       tt
-Slew                at least 2      3.25 V/us        3.23 V/us      worst of 3
-Settling            at most 2 us    1.09 us          0.61 us        worst of 3
+Slew                at least 2      3.26 V/us        3.24 V/us      worst of 3
+Settling            at most 2 us    1.09 us          0.62 us        worst of 3
 Phase margin        at least 55     72.8 deg         65.8 deg       worst of 3
+Phase margin, gap   at least 55     72.6 deg         65.4 deg       worst of 3
 ==================  ==============  ===============  =============  ===========
+
+The gap row holds every clock low, as in the 400 ns between the end of reset and
+the transfer edge, with the plates at their reset levels (section 3). At 1 uA it
+gives 69.1 deg at worst.
 
 6.3 Sensor connection
 ~~~~~~~~~~~~~~~~~~~~~
@@ -323,31 +329,31 @@ The row ``rate_error`` compares the second conversion at 400 kS/s with the same
 conversion at 50 kS/s, so the reset before the sample starts from a full
 transfer, and holds the difference at 0.4 mV (0.05% of ``vexc``). The bench
 measures the period on ``ph2`` in both runs. The rows at 400 kS/s are given in
-the following table, each the worst over Cs = 1 and 5 pF (``signoff sim`` of the
-``rate`` and ``linearity`` benches, run on the change before it was committed as
-e446ae0, extracted core, schematic switch network).
+the following table, each the worst over Cs = 1 and 5 pF (CI run of commit
+f215e67).
 
 =============================  ============  =========  =========  =========
 Row                            Limit         tt         ss_cold    ff_hot
 =============================  ============  =========  =========  =========
-Rate error, ``iref`` 1 uA      0.4 mV        0.008      0.003      0.009
-Rate error, ``iref`` 0.8 uA    0.4 mV        0.122      0.064      0.169
+Rate error, ``iref`` 1 uA      0.4 mV        0.009      0.003      0.010
+Rate error, ``iref`` 0.8 uA    0.4 mV        0.122      0.064      0.179
 Rate error, ``iref`` 1.2 uA    0.4 mV        0.003      0.003      0.006
-Nonlinearity at 400 kS/s       0.1 %         0.0062     0.0044     0.0109
+Nonlinearity at 400 kS/s       0.1 %         0.0061     0.0044     0.0110
 Nonlinearity at 50 kS/s        0.1 %         0.0068     0.0050     0.0108
 =============================  ============  =========  =========  =========
 
 The error is largest with ``iref`` at 0.8 uA and Cs = 5 pF, the case whose step
-settles slowest (section 6.2). The supply current hardly depends on the rate, so the energy of a
-conversion (supply current x ``vdd`` x T) falls with the period. The figures at
-tt are given in the following table (``signoff sim`` of the ``power`` bench, run
-on the change before it was committed as e446ae0).
+settles slowest (section 6.2). The supply current hardly depends on the rate, so
+the energy of a conversion (supply current x ``vdd`` x T) falls with the period.
+The figures at tt are given in the following table (rows ``supply_current``,
+``supply_current_fast``, ``energy`` and ``energy_fast``, CI run of commit
+f215e67).
 
 ===========  ==============  ======================
 Rate         Supply current  Energy per conversion
 ===========  ==============  ======================
 50 kS/s      14.29 uA        515 pJ
-400 kS/s     14.43 uA        64.9 pJ
+400 kS/s     14.44 uA        65.0 pJ
 ===========  ==============  ======================
 
 7 Self-test
@@ -453,7 +459,7 @@ characteristics (rows ``logic_*`` and ``flow_*``).
 11 Area
 -------
 
-The areas are given in the following table (CI run of commit 11188fc).
+The areas are given in the following table (CI run of commit f215e67).
 
 =================================  ==========  =============================================
 Part                               Area (um2)  Source
@@ -461,7 +467,7 @@ Part                               Area (um2)  Source
 ``ota``                            10899       drawn cell, bounding box
 ``bias``                           2385        drawn cell, bounding box
 Capacitors (19 MIM units)          9400        estimate, 22.2 um units, not drawn
-``khucap_ctrl``                    980         placed standard cells with taps
+``khucap_ctrl``                    970         placed standard cells with taps
 =================================  ==========  =============================================
 
 12 Limitations and items not verified
@@ -476,11 +482,13 @@ The following were not verified, or were verified only outside CI.
 - Mismatch is run in CI at tt only. The extreme corners were run outside CI and
   are recorded in the mismatch record.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 1.71 V, and
-  the passives against the transistors) were run outside CI, on commit 90b38b1,
+  the passives against the transistors) were run outside CI, on commit f215e67,
   and every binding row holds there, with ``iref`` at 0.8 and 1.2 uA too. The
   least margins are ``ota_gain`` at 61.4 dB and ``ota_gm`` at 213 uS (ff, 85 C,
-  1.71 V), and slew at 2.90 V/us, 2.70 V/us with ``iref`` at 0.8 uA (ff, 85 C,
-  high RC). The ripple bench was not run at the crossings.
+  1.71 V), and slew at 2.92 V/us, 2.72 V/us with ``iref`` at 0.8 uA (ff, 85 C,
+  high RC). The ripple bench gives 0.154 mV at worst there (ff_cold), and the
+  sense node dips by 174.6 mV at ff_cold, which is kept as the row
+  ``sns_excursion_down_cold``.
 - The logic's timing uses one set of wire parasitics at both corners, because
   the flow's kit files hold a single extraction rule set.
 - The routed logic is not checked for DRC or LVS in CI beyond the router's own
@@ -491,10 +499,10 @@ The following were not verified, or were verified only outside CI.
   of the flow. LVS of the logic was not run.
 - The model's settling, slew and noise figures are printed beside the transistor
   benches but not held to them. Only the settled output is compared, within 4 mV.
-- The loop in the 400 ns gap between reset and transfer (``ph2`` low, highest
-  feedback factor) has 51.4 deg of phase margin at ss_cold with ``iref`` at
-  1.2 uA and 56.8 deg at 1 uA, run outside CI on commit 0a21490. The plates are
-  still in that gap, and no row covers it.
+- The mismatch run, the load sweep, the sense-plate parasitic sweep, the
+  leaking-sensor run and the convergence run were made before the plates were
+  driven through the gaps, on the commits that their records name, and were not
+  repeated on the present decode.
 - At 400 kS/s only the rate error, the nonlinearity and the supply current are
   run. Noise, ripple, start-up, recovery, the mode change and the self-test are
   run at 50 kS/s only.

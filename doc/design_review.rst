@@ -20,7 +20,7 @@ DR-21 to DR-27, and this table holds those built so far, DR-26 (supply ripple)
 and DR-27 (reference range), whose figures come from the CI run on a clean clone
 of commit 11188fc. The review of the built design in an SoC found DR-28 to DR-31
 (the plates in the gaps), whose figures come from the CI run on a clean clone of
-commit d082fa9.
+commit f215e67.
 
 Unless a row names another run, the figures below come from ``make test`` on
 commit 57ab824, which ran ``signoff run`` on ``signoff/khucap.toml`` and
@@ -195,8 +195,8 @@ The findings, their fixes and their coverage are given in the following table.
    * - DR-31
      - Separate break-before-make delays on each plate would reopen DR-15: a 1 ns skew between the drive plate and Cb moved ``sns`` by hundreds of millivolts (design failures, note 13).
      - Costs slew and settling margin
-     - Every turn-off takes the plain edge and every turn-on the settled level behind one delayed copy of each input, shared by the array. The plates are open 2.4 to 3.9 ns, and the drive plate's low side and Cb's high side turn on within 0.1 ns of each other (``settling`` with gate probes, outside CI on commit d082fa9). The drive plate's pull-down was cut from 12 to 7 um, so it falls no faster than Cb rises through the ``vexc`` source, which keeps the dip within its old figure at the corners and the crossings (design failures, note 25).
-     - ``sns_excursion_up``: 179.1 mV at ss_cold, 1 pF, against 180. ``sns_excursion_down``: -176.7 mV at ff_hot, 5 pF, against -178. ``slew``: 3.32 V/us; ``settling``: 0.82 us. Planted fault ``plate_plain_edge`` (the drive plate's low side on the plain ``ph2`` edge) fails ``plate_overlap`` with 75 to 77 instants.
+     - Every turn-off takes the plain edge and every turn-on the settled level behind one delayed copy of each input, shared by the array. The plates are open 2.3 to 3.8 ns, and the drive plate's low side and Cb's high side turn on within 0.2 ns of each other (``settling`` with gate probes, outside CI on the switch network of commit f215e67). The drive plate's pull-down was cut from 12 to 7 um, so it falls no faster than Cb rises through the ``vexc`` source, which keeps the dip within its old figure at the corners and the crossings (design failures, note 25).
+     - ``sns_excursion_up``: 179.1 mV at ss_cold, 1 pF, against 180. ``sns_excursion_down``: -165.2 mV at ff_hot, 5 pF, and ``sns_excursion_down_cold``: -174.6 mV at the ff_cold crossing, against -178. ``slew``: 3.31 V/us; ``settling``: 0.82 us. Planted fault ``plate_plain_edge`` (the drive plate's low side on the plain ``ph2`` edge) fails ``plate_overlap`` with 74 to 82 instants.
 
 2 Checked and found sound
 -------------------------

@@ -86,8 +86,9 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
-come from the CI run on a clean clone of commit 11188fc (`.ci/run`, exit 0 in
-805 s), in which `signoff run` ended SIGNOFF PASS on both configurations. The
+come from the CI run on a clean clone of commit f215e67 (`.ci/run`, exit 0 in
+1977 s while the corner crossings ran beside it), in which `signoff run` ended
+SIGNOFF PASS on both configurations. The
 tables are written by `scripts/results_table.py` from that run's `report.json` and
 `values.csv`. In every run of `khucap.toml` the OTA and bias are the extracted
 netlists of their drawn layouts (`layout/core.tcl`), and the switch network,
@@ -101,11 +102,11 @@ samples at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| nonlinearity | at most 0.1 | % of 0.8 V | 0.006811 | 0.004974 | 0.01079 | 0.01079 | met | schematic | linearity |
-| settling | at most 2.0 | us | 0.8189 | 0.7691 | 0.5801 | 0.8189 | met | schematic | settling |
-| slew | at least 2.0 | V/us | 4.684 | 3.304 | 4.965 | 3.304 | met | schematic | settling |
+| nonlinearity | at most 0.1 | % of 0.8 V | 0.006811 | 0.004974 | 0.01081 | 0.01081 | met | schematic | linearity |
+| settling | at most 2.0 | us | 0.8191 | 0.7709 | 0.5837 | 0.8191 | met | schematic | settling |
+| slew | at least 2.0 | V/us | 4.688 | 3.311 | 4.972 | 3.311 | met | schematic | settling |
 | phase_margin | at least 55 | deg | 69.48 | 69.44 | 71.3 | 69.44 | met | schematic | loop |
-| noise | at most 1.0 | fF rms | 0.7825 | 0.824 | 0.7362 | 0.824 | met | schematic | noise |
+| noise | at most 1.0 | fF rms | 0.7825 | 0.8239 | 0.7362 | 0.8239 | met | schematic | noise |
 | supply_current | at most 20 | uA | 14.29 |  |  | 14.29 | met | schematic | power |
 | selftest | at least 1 | 1 = pass | 1 | 1 | 1 | 1 | met | schematic | selftest |
 | selftest_cycles | at most 64 | clock cycles | 4 | 4 | 4 | 4 | met | schematic | selftest |
@@ -118,25 +119,25 @@ samples at tt.
 | logic_bench | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | logic_reset | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | flow_violations | at most 0 | count | 0 |  |  | 0 | met | configured | flow |
-| flow_setup_slow | at least 0 | ns | 4.878 |  |  | 4.878 | met | configured | flow |
-| flow_hold_slow | at least 0 | ns | 0.6394 |  |  | 0.6394 | met | configured | flow |
-| flow_setup_fast | at least 0 | ns | 4.937 |  |  | 4.937 | met | configured | flow |
-| flow_hold_fast | at least 0 | ns | 0.1619 |  |  | 0.1619 | met | configured | flow |
+| flow_setup_slow | at least 0 | ns | 4.881 |  |  | 4.881 | met | configured | flow |
+| flow_hold_slow | at least 0 | ns | 0.1359 |  |  | 0.1359 | met | configured | flow |
+| flow_setup_fast | at least 0 | ns | 4.938 |  |  | 4.938 | met | configured | flow |
+| flow_hold_fast | at least 0 | ns | 0.0862 |  |  | 0.0862 | met | configured | flow |
 | gain_error_corners | reported | % | -0.1541 | -11.19 | 13.11 | 13.11 | reported | schematic | linearity |
 | offset | reported | mV | -0.2768 | -66.57 | 79.41 | 79.41 | reported | schematic | offset |
-| offset_mismatch | reported | mV |  |  |  | -24.9 (3sigma, 20 samples at tt) | reported | schematic | offset |
-| logic_area | reported | um2 | 979.7 |  |  | 979.7 | reported | configured | flow |
+| offset_mismatch | reported | mV |  |  |  | -24.79 (3sigma, 20 samples at tt) | reported | schematic | offset |
+| logic_area | reported | um2 | 969.7 |  |  | 969.7 | reported | configured | flow |
 | ota_current_stretch | at most 6 | uA | 12.66 |  |  | 12.66 | stretch, missed | configured | ota_dc |
-| noise_stretch | at most 0.7 | fF rms | 0.7825 | 0.824 | 0.7362 | 0.824 | stretch, missed | schematic | noise |
+| noise_stretch | at most 0.7 | fF rms | 0.7825 | 0.8239 | 0.7362 | 0.8239 | stretch, missed | schematic | noise |
 | testmux_read | at most 1.0 | mV | 0.0675 | 0.1658 | 0.0492 | 0.1658 | met | schematic | testmux |
 | testmux_off | at most 10 | mV | 9.918e-06 | 6.41e-06 | 0.0004384 | 0.0004384 | met | schematic | testmux |
-| comparator_idle_hi | at most 0.1 | V | 9.95e-06 | 6.966e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
-| comparator_idle_lo | at most 0.1 | V | 9.95e-06 | 6.966e-06 | 1.176e-05 | 1.176e-05 | met | schematic | power |
+| comparator_idle_hi | at most 0.1 | V | 1.101e-06 | 9.498e-07 | 1.255e-06 | 1.255e-06 | met | schematic | power |
+| comparator_idle_lo | at most 0.1 | V | 1.101e-06 | 9.498e-07 | 1.255e-06 | 1.255e-06 | met | schematic | power |
 | ota_x_headroom | at least 0.2 | V | 0.6254 | 0.4069 | 0.8568 | 0.4069 | met | configured | ota_dc |
 | ota_y_headroom | at least 0.15 | V | 0.3137 | 0.2941 | 0.339 | 0.2941 | met | configured | ota_dc |
 | ota_gm | at least 200 | uS | 271.9 | 294 | 231.6 | 231.6 | met | configured | ota_dc |
 | ota_gain | at least 60 | dB | 65.31 | 64.5 | 64.53 | 64.5 | met | configured | ota_dc |
-| mode_change | at most 0.2 | mV | 0.0001 | 0 | 0.0004 | 0.0004 | met | schematic | modechange |
+| mode_change | at most 0.2 | mV | 0.0001 | 0 | 0.0005 | 0.0005 | met | schematic | modechange |
 | mode_change_sequence | at least 1 | 1 = as planned | 1 | 1 | 1 | 1 | met | schematic | modechange |
 | recovery | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | recovery |
 | recovery_open | reported | V | 0.3005 | 0.3005 | 0.3006 | 0.3006 | reported | schematic | recovery |
@@ -144,12 +145,24 @@ samples at tt.
 | comparator_offset_hi | reported | mV | 1.5 | 0.5004 | 1.501 | 1.501 | reported | schematic | comparator |
 | comparator_offset_lo | reported | mV | 0.502 | 0.5021 | 1.502 | 1.502 | reported | schematic | comparator |
 | model_gm | at least 200 | uS | 276.9 | 302.1 | 235.3 | 235.3 | met | schematic | model |
-| psr_ripple | at most 0.2 | mV | 0.1134 | 0.09885 | 0.1484 | 0.1484 | met | schematic | psr |
+| psr_ripple | at most 0.2 | mV | 0.1134 | 0.09885 | 0.1485 | 0.1485 | met | schematic | psr |
 | psr_gain | at most -50 | dB | -55.75 | -57.33 | -53.45 | -53.45 | stretch, met | schematic | psr |
 | supply_current_iref | at most 20 | uA | 16.93 |  |  | 16.93 | met | schematic | power |
-| settling_iref | at most 2.0 | us | 1.091 | 1.028 | 1.08 | 1.091 | met | schematic | settling |
-| slew_iref | at least 2.0 | V/us | 4.452 | 3.229 | 4.586 | 3.229 | met | schematic | settling |
-| phase_margin_iref | at least 55 | deg | 66.29 | 65.79 | 69.24 | 65.79 | met | schematic | loop |
+| settling_iref | at most 2.0 | us | 1.091 | 1.031 | 1.091 | 1.091 | met | schematic | settling |
+| slew_iref | at least 2.0 | V/us | 4.461 | 3.237 | 4.594 | 3.237 | met | schematic | settling |
+| phase_margin_iref | at least 55 | deg | 66.29 | 65.79 | 69.25 | 65.79 | met | schematic | loop |
+| rate_error | at most 0.4 | mV | 0.009 | 0.0028 | 0.01 | 0.01 | met | schematic | rate |
+| rate_error_iref | at most 0.4 | mV | 0.122 | 0.064 | 0.179 | 0.179 | met | schematic | rate |
+| nonlinearity_fast | at most 0.1 | % of 0.8 V | 0.006134 | 0.004384 | 0.01101 | 0.01101 | met | schematic | linearity |
+| supply_current_fast | reported | uA | 14.44 |  |  | 14.44 | reported | schematic | power |
+| energy | reported | pJ | 514.6 |  |  | 514.6 | reported | schematic | power |
+| energy_fast | reported | pJ | 64.98 |  |  | 64.98 | reported | schematic | power |
+| phase_margin_gap | at least 55 | deg | 66.04 | 65.43 | 69.06 | 65.43 | met | schematic | loop |
+| plate_overlap | at most 0 | count | 0 | 0 | 0 | 0 | met | schematic | settling |
+| plate_overlap_modes | at most 0 | count | 0 | 0 | 0 | 0 | met | schematic | modechange |
+| sns_excursion_up | at most 180 | mV | 166.4 | 179.1 | 151.8 | 179.1 | met | schematic | settling |
+| sns_excursion_down | at least -178 | mV | -141.4 | -118.9 | -165.2 | -165.2 | met | schematic | settling |
+| sns_excursion_down_cold | at least -178 | mV |  |  | -174.6 | -174.6 | met | schematic | settling |
 
 The drawn core is judged on its own in `signoff/core.toml`, with DRC and LVS of
 both cells (both clean in that run) and the loop of the extracted pair with the
@@ -236,7 +249,8 @@ default).
 
 `.ci/run` installs its system packages, checks the machine's tools, builds the
 Python environment, and calls `make test` with a home folder of its own. On 8 cores
-a clean clone of commit 11188fc took 805 s, against a budget of 30 minutes, and
-both configurations ended SIGNOFF PASS with `signoff/pending` empty. A clean clone
-of commit dd706f1, before the records outside CI were taken, wrote the same values
-in 830 s.
+a clean clone of commit f215e67 took 1977 s, with `make crossings` running on
+two of the cores beside it, and both configurations ended SIGNOFF PASS with
+`signoff/pending` empty. Alone on the machine, the last clean clone before the
+driven plates and the rate rows (commit 11188fc) took 805 s. The budget is
+30 minutes.
