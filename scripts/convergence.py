@@ -2,9 +2,9 @@
 # convergence.py             figure moves between two solver tolerances
 # ------------------------------------------------------------------------------
 
-import csv
-import math
 import sys
+
+import run_records
 
 # row: (kind of move, bound)
 BOUNDS = {
@@ -15,17 +15,7 @@ BOUNDS = {
 
 def read_values(path):
     """Return {(row, where): value} from a values.csv table."""
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: no row, where and value columns")
-        values = {}
-        for line in reader:
-            value = float(line["value"])
-            if not math.isfinite(value):
-                raise ValueError(f"{path}: non-finite value for {line['row']} at {line['where']}")
-            values[(line["row"], line["where"])] = value
-    return values
+    return {(row, where): value for row, where, value in run_records.read_values(path)}
 
 
 def moves(base, tight):
