@@ -12,4 +12,4 @@ vten    ten_d   0 0
 
 * front end
 xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
-+       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
++       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest pd khucap

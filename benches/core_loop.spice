@@ -15,8 +15,8 @@ cvcm    vcm     0     10p
 iiref   vdd     iref  {iref}
 
 * core, with the OTA's well on its own filter as in the transfer (vw open)
-xbias   vdd 0 iref nb pb bias
-xota    vdd 0 vcm sns ota_out nb pb vw ota
+xbias   vdd 0 iref nb pb 0 pd_n bias
+xota    vdd 0 vcm sns ota_out nb pb vw 0 pd_n ota
 
 * feedback capacitor Cf, four 1 pF units, and its bottom plate at vout
 xcf1    sns vout sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1

@@ -25,11 +25,11 @@ vten    ten_d   0 0
 .param  hold_ph1 = 0 hold_ph1e = 0 hold_ph2 = {1 - gap} hold_stb = 0
 
 * front end, opened at the OTA output
-xbias   vdd 0 iref nb pb bias
-xota    vdd 0 vcm sns ota_out nb pb vw ota
-xsw     vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout vw switches
-xwin    vdd 0 vout vthh vthl strobe st_en cmp_hi cmp_lo window
-xmux    vdd 0 vout sns nb pb vcm tsel0 tsel1 ten atest testmux
+xbias   vdd 0 iref nb pb 0 pd_n bias
+xota    vdd 0 vcm sns ota_out nb pb vw 0 pd_n ota
+xsw     vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout vw 0 switches
+xwin    vdd 0 vout vthh vthl strobe st_en cmp_hi cmp_lo 0 window
+xmux    vdd 0 vout sns nb pb vcm tsel0 tsel1 ten atest 0 testmux
 
 * Tian probe, voltage run (alt = 0) and current run (alt = 1)
 vprobe  ota_out vout dc 0 ac {1-alt}

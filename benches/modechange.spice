@@ -17,7 +17,7 @@ vten    ten_d   0 0
 
 * front end
 xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
-+       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
++       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest pd khucap
 
 * Settled start: the operating point is taken with the sense node at vcm, as at
 * the end of a reset, instead of with the sense switch open.

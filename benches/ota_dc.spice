@@ -11,7 +11,7 @@ vsup    vdd     0 {vdd}
 
 * bias from the 1 uA reference
 biref   vdd     iref i = {iref}
-xbias   vdd 0 iref nb pb bias
+xbias   vdd 0 iref nb pb 0 pd_n bias
 
 * OTA with its own supply ammeter, output held by the bench, and its well
 * on the OTA's own filter as in the transfer (vw open)
@@ -19,7 +19,7 @@ vmeter  vdd     vdd_ota 0
 vinp    inp     0 {vcm}
 vinn    inn     0 {vcm - vid}
 vout    out     0 {vhold}
-xota    vdd_ota 0 inp inn out nb pb vw ota
+xota    vdd_ota 0 inp inn out nb pb vw 0 pd_n ota
 
 .control
 save all

@@ -17,7 +17,7 @@ vten    ten_d   0 0
 
 * front end
 xdut    vdd 0 iref vcm vrst vexc exc sns vout ph1 ph1e ph2 strobe vthl vthh
-+       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest khucap
++       st_en st_up st_dn cmp_hi cmp_lo tsel0 tsel1 ten atest pd khucap
 
 * tester: reset released in the first period, start request in the fourth
 vrstn   rst_n    0 pwl(0 0 {0.25*tper} 0 {0.25*tper + 2n} {vdd})

@@ -111,11 +111,11 @@ OTA_DECK = """
 .csparam vcm  = {vcm}
 .csparam vrst = {vrst}
 iiref  vdd  iref {iref}
-xbias  vdd  0    iref nb pb bias
+xbias  vdd  0    iref nb pb 0 pd_n bias
 vinp   inp  0    {vcm}
 vinn   inn  0    dc {vcm} ac 0
 vout   out  0    dc {vrst}
-xota   vdd  0    inp inn out nb pb vw ota
+xota   vdd  0    inp inn out nb pb vw 0 pd_n ota
 
 .control
 set wr_singlescale
@@ -220,7 +220,7 @@ csens  exc    sns {cs_inj}
 cexc   exc    0 0.5p
 cstray sns    0 {cs_inj > 0 ? 0.5p : 0}
 
-xsw    vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout vw switches
+xsw    vdd 0 ph1 ph1e ph2 st_en st_up st_dn vcm vrst vexc exc sns vout vw 0 switches
 
 .control
 set noaskquit
@@ -319,9 +319,9 @@ def switch_block(folder, corner):
 
 LOOP_DECK = """
 iiref  vdd  iref {iref}
-xbias  vdd  0    iref nb pb bias
+xbias  vdd  0    iref nb pb 0 pd_n bias
 vinp   inp  0    dc {vcm} ac 1
-xota   vdd  0    inp sns vout nb pb vw ota
+xota   vdd  0    inp sns vout nb pb vw 0 pd_n ota
 
 * transfer-phase capacitors from the switch block, sensor at {cs} F
 csns   sns  0    {c_sns_ground}

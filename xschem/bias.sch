@@ -28,11 +28,20 @@ T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 5 of 7} -90 2090 0 0 0.2 0
 T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 6 of 7} -90 2290 0 0 0.2 0.2 {}
 T {pb branch degeneration, Ipb = Itn = 0.6 iref, unit 7 of 7} -90 2490 0 0 0.2 0.2 {}
 T {nb line from the iref diode, no DC current, filters its noise} -90 2690 0 0 0.2 0.2 {}
+T {power-down
+------------------------------} 300 -880 0 0 0.3 0.3 {}
+T {pd_n for the OTA's pull-ups, light load} 550 -710 0 0 0.2 0.2 {}
+T {pd_n for the OTA's pull-ups, L 0.25 for ff_hot leakage} 550 -510 0 0 0.2 0.2 {}
+T {iref diode's gate to vss, sinks iref at a few mV if it is left on} 550 -310 0 0 0.2 0.2 {}
+T {nb to vss, sinks off} 550 -110 0 0 0.2 0.2 {}
+T {pb to vdd, sources off, L 0.25 for ff_hot leakage} 550 90 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=iref}
 C {opin.sym} -560 -620 0 0 {name=p4 lab=nb}
 C {opin.sym} -560 -560 0 0 {name=p5 lab=pb}
+C {ipin.sym} -560 -500 0 0 {name=p6 lab=pd}
+C {opin.sym} -560 -440 0 0 {name=p7 lab=pd_n}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -700 0 0 {name=Mnb1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -700 0 0 {name=l1 lab=iref}
 N -280 -730 -280 -760 {}
@@ -149,3 +158,43 @@ C {lab_pin.sym} -300 2640 0 1 {name=l56 lab=iref}
 N -300 2730 -300 2760 {}
 C {lab_pin.sym} -300 2760 0 1 {name=l57 lab=nb}
 C {lab_pin.sym} -320 2700 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -700 0 0 {name=Mpdi_n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -700 0 0 {name=l59 lab=pd}
+N 360 -730 360 -760 {}
+C {lab_pin.sym} 360 -760 0 1 {name=l60 lab=pd_n}
+N 360 -670 360 -640 {}
+C {lab_pin.sym} 360 -640 0 1 {name=l61 lab=vss}
+N 360 -700 490 -700 {}
+C {lab_pin.sym} 490 -700 0 1 {name=l62 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -500 0 0 {name=Mpdi_p W=0.84 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -500 0 0 {name=l63 lab=pd}
+N 360 -530 360 -560 {}
+C {lab_pin.sym} 360 -560 0 1 {name=l64 lab=vdd}
+N 360 -470 360 -440 {}
+C {lab_pin.sym} 360 -440 0 1 {name=l65 lab=pd_n}
+N 360 -500 490 -500 {}
+C {lab_pin.sym} 490 -500 0 1 {name=l66 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -300 0 0 {name=Mpdr W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -300 0 0 {name=l67 lab=pd}
+N 360 -330 360 -360 {}
+C {lab_pin.sym} 360 -360 0 1 {name=l68 lab=iref}
+N 360 -270 360 -240 {}
+C {lab_pin.sym} 360 -240 0 1 {name=l69 lab=vss}
+N 360 -300 490 -300 {}
+C {lab_pin.sym} 490 -300 0 1 {name=l70 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -100 0 0 {name=Mpdn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -100 0 0 {name=l71 lab=pd}
+N 360 -130 360 -160 {}
+C {lab_pin.sym} 360 -160 0 1 {name=l72 lab=nb}
+N 360 -70 360 -40 {}
+C {lab_pin.sym} 360 -40 0 1 {name=l73 lab=vss}
+N 360 -100 490 -100 {}
+C {lab_pin.sym} 490 -100 0 1 {name=l74 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 0 {name=Mpdp W=0.42 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 100 0 0 {name=l75 lab=pd_n}
+N 360 70 360 40 {}
+C {lab_pin.sym} 360 40 0 1 {name=l76 lab=vdd}
+N 360 130 360 160 {}
+C {lab_pin.sym} 360 160 0 1 {name=l77 lab=pb}
+N 360 100 490 100 {}
+C {lab_pin.sym} 490 100 0 1 {name=l78 lab=vdd}

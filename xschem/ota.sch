@@ -94,6 +94,12 @@ T {1:1 copy of P1} 3110 -710 0 0 0.2 0.2 {}
 T {pull-down diode, not degenerated for the falling slew} 3110 -510 0 0 0.2 0.2 {}
 T {pull-up, 1:1 copy of P2, L 3 for gain} 3110 -310 0 0 0.2 0.2 {}
 T {pull-down, 1:1 copy of Nd, L 4 for gain} 3110 -110 0 0 0.2 0.2 {}
+T {power-down
+------------------------------} 3500 -880 0 0 0.3 0.3 {}
+T {shunt header, opens the shunt loop in power-down, 0.5 kohm against Msa's 1/gm, L 0.25 for ff_hot leakage} 3750 -710 0 0 0.2 0.2 {}
+T {shunt header, opens the shunt loop in power-down, 0.5 kohm against Msb's 1/gm, L 0.25 for ff_hot leakage} 3750 -510 0 0 0.2 0.2 {}
+T {holds Pm off in power-down, small on the summing node, L 0.25 for ff_hot leakage} 3750 -310 0 0 0.2 0.2 {}
+T {holds Mu1 off in power-down, so the vout pull-down meets no pull-up} 3750 -110 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=inp}
@@ -102,6 +108,8 @@ C {opin.sym} -560 -560 0 0 {name=p5 lab=out}
 C {ipin.sym} -560 -500 0 0 {name=p6 lab=nb}
 C {ipin.sym} -560 -440 0 0 {name=p7 lab=pb}
 C {iopin.sym} -560 -380 0 0 {name=p8 lab=vw}
+C {ipin.sym} -560 -320 0 0 {name=p9 lab=pd}
+C {ipin.sym} -560 -260 0 0 {name=p10 lab=pd_n}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -700 0 0 {name=Ma W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -320 -700 0 0 {name=l1 lab=inp}
 N -280 -730 -280 -760 {}
@@ -137,7 +145,7 @@ C {lab_pin.sym} -150 -100 0 1 {name=l16 lab=vw}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=Msa W=4 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -320 100 0 0 {name=l17 lab=fa}
 N -280 70 -280 40 {}
-C {lab_pin.sym} -280 40 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} -280 40 0 1 {name=l18 lab=sa}
 N -280 130 -280 160 {}
 C {lab_pin.sym} -280 160 0 1 {name=l19 lab=xa}
 N -280 100 -150 100 {}
@@ -145,7 +153,7 @@ C {lab_pin.sym} -150 100 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 300 0 0 {name=Msb W=4 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -320 300 0 0 {name=l21 lab=fb}
 N -280 270 -280 240 {}
-C {lab_pin.sym} -280 240 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} -280 240 0 1 {name=l22 lab=sb}
 N -280 330 -280 360 {}
 C {lab_pin.sym} -280 360 0 1 {name=l23 lab=xb}
 N -280 300 -150 300 {}
@@ -654,3 +662,35 @@ N 2920 -70 2920 -40 {}
 C {lab_pin.sym} 2920 -40 0 1 {name=l275 lab=vss}
 N 2920 -100 3050 -100 {}
 C {lab_pin.sym} 3050 -100 0 1 {name=l276 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -700 0 0 {name=Mena W=4 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -700 0 0 {name=l277 lab=pd}
+N 3560 -730 3560 -760 {}
+C {lab_pin.sym} 3560 -760 0 1 {name=l278 lab=vdd}
+N 3560 -670 3560 -640 {}
+C {lab_pin.sym} 3560 -640 0 1 {name=l279 lab=sa}
+N 3560 -700 3690 -700 {}
+C {lab_pin.sym} 3690 -700 0 1 {name=l280 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -500 0 0 {name=Menb W=4 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -500 0 0 {name=l281 lab=pd}
+N 3560 -530 3560 -560 {}
+C {lab_pin.sym} 3560 -560 0 1 {name=l282 lab=vdd}
+N 3560 -470 3560 -440 {}
+C {lab_pin.sym} 3560 -440 0 1 {name=l283 lab=sb}
+N 3560 -500 3690 -500 {}
+C {lab_pin.sym} 3690 -500 0 1 {name=l284 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -300 0 0 {name=Mps1 W=0.42 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -300 0 0 {name=l285 lab=pd_n}
+N 3560 -330 3560 -360 {}
+C {lab_pin.sym} 3560 -360 0 1 {name=l286 lab=vdd}
+N 3560 -270 3560 -240 {}
+C {lab_pin.sym} 3560 -240 0 1 {name=l287 lab=s1}
+N 3560 -300 3690 -300 {}
+C {lab_pin.sym} 3690 -300 0 1 {name=l288 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 -100 0 0 {name=Mps2 W=0.42 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -100 0 0 {name=l289 lab=pd_n}
+N 3560 -130 3560 -160 {}
+C {lab_pin.sym} 3560 -160 0 1 {name=l290 lab=vdd}
+N 3560 -70 3560 -40 {}
+C {lab_pin.sym} 3560 -40 0 1 {name=l291 lab=s2}
+N 3560 -100 3690 -100 {}
+C {lab_pin.sym} 3690 -100 0 1 {name=l292 lab=vdd}

@@ -90,11 +90,13 @@ OTA_PINS = [
     ("iopin", "vdd"), ("iopin", "vss"),
     ("ipin", "inp"), ("ipin", "inn"), ("opin", "out"),
     ("ipin", "nb"), ("ipin", "pb"), ("iopin", "vw"),
+    ("ipin", "pd"), ("ipin", "pd_n"),
 ]
 
 BIAS_PINS = [
     ("iopin", "vdd"), ("iopin", "vss"),
     ("ipin", "iref"), ("opin", "nb"), ("opin", "pb"),
+    ("ipin", "pd"), ("opin", "pd_n"),
 ]
 
 CELLS = [

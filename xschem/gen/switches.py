@@ -19,6 +19,7 @@ for kind, net in [
     ("ipin", "st_en"), ("ipin", "st_up"), ("ipin", "st_dn"),
     ("ipin", "vcm"), ("ipin", "vrst"), ("ipin", "vexc"),
     ("opin", "exc"), ("iopin", "sns"), ("iopin", "vout"), ("iopin", "vw"),
+    ("ipin", "pd"),
 ]:
     sch.pin(kind, net)
 
@@ -38,13 +39,16 @@ PLATE = {                     # hi nmos lvt W, hi pmos lvt W, lo nmos W
 # Clock buffers
 # ------------------------------------------------------------------------------
 
+# The reset clocks are gated by pd's settled low level, so in power-down no
+# reset switch closes against the pull-downs, and on wake-up the pull-downs
+# open before the reset switches close.
 x0, y0 = 0, 0
 sch.title("clock buffers", x0, y0 - 120)
-inverter(sch, "ph1_inv1", "ph1", "ph1_n", x0, y0)
-inverter(sch, "ph1_inv2", "ph1_n", "ph1_buf", x0 + 400, y0, nmos_width=1, pmos_width=2,
+nand2(sch, "ph1_nand", "ph1", "pd_low", "ph1_n", x0, y0)
+inverter(sch, "ph1_inv2", "ph1_n", "ph1_buf", x0 + 800, y0, nmos_width=1, pmos_width=2,
          note="drives 32 um of reset gate")
-inverter(sch, "ph1e_inv1", "ph1e", "ph1e_n", x0 + 800, y0)
-inverter(sch, "ph1e_inv2", "ph1e_n", "ph1e_buf", x0 + 1200, y0)
+nand2(sch, "ph1e_nand", "ph1e", "pd_low", "ph1e_n", x0 + 1200, y0)
+inverter(sch, "ph1e_inv2", "ph1e_n", "ph1e_buf", x0 + 2000, y0)
 
 # ------------------------------------------------------------------------------
 # Delayed copies and settled levels
@@ -54,14 +58,25 @@ inverter(sch, "ph1e_inv2", "ph1e_n", "ph1e_buf", x0 + 1200, y0)
 # turns on only once an input and its copy agree, and off as soon as the
 # input moves, so no plate has both sides on and every plate that turns on at
 # a ph2 edge takes the same delayed edge.
+#
+# pd enters ahead of the copies: in power-down ph2, st_up and st_dn read low
+# and st_en high, which takes every plate to vss through the same decode.
 DELAY_L = 1.5
-CONTROLS = ["ph2", "st_en", "st_up", "st_dn"]
+CONTROLS = ["pd", "ph2", "st_en", "st_up", "st_dn"]
+GATED = {"ph2": nand2, "st_en": nor2, "st_up": nand2, "st_dn": nand2}
 
 y1 = 400
 sch.title("delayed copies and settled levels", x0, y1 - 120)
 for i, net in enumerate(CONTROLS):
     y = y1 + i * 500
-    inverter(sch, f"{net}_inv", net, f"{net}_n", x0, y)
+    if net in GATED:
+        gate = "pd" if GATED[net] is nor2 else "pd_n"
+        GATED[net](sch, f"{net}_gate", net, gate, f"{net}_n", x0 - 800, y)
+        inverter(sch, f"{net}_g_inv", f"{net}_n", f"{net}_g", x0, y)
+        level = f"{net}_g"
+    else:
+        inverter(sch, f"{net}_inv", net, f"{net}_n", x0, y)
+        level = net
     for k, (a, y_out) in enumerate([(f"{net}_n", f"{net}_slow"), (f"{net}_slow", f"{net}_slow_n")]):
         sch.fet("pfet_01v8", f"M{net}_delay{k}_p", 0.42, DELAY_L, y_out, a, "vdd", "vdd",
                 "long, about 3 ns a chain at tt", x0 + 400 + k * 400, y)
@@ -70,7 +85,7 @@ for i, net in enumerate(CONTROLS):
     inverter(sch, f"{net}_d_inv", f"{net}_slow_n", f"{net}_d", x0 + 1200, y)
     inverter(sch, f"{net}_d_n_inv", f"{net}_d", f"{net}_d_n", x0 + 1600, y)
     nor2(sch, f"{net}_high_nor", f"{net}_n", f"{net}_d_n", f"{net}_high", x0 + 2000, y)
-    nor2(sch, f"{net}_low_nor", net, f"{net}_d", f"{net}_low", x0 + 2800, y)
+    nor2(sch, f"{net}_low_nor", level, f"{net}_d", f"{net}_low", x0 + 2800, y)
 
 # ------------------------------------------------------------------------------
 # Plate decode
@@ -86,7 +101,7 @@ DECODE = {                    # high side when all settled, low side when any se
     "ctn": (["ph2_high", "st_en_high", "st_dn_high"], ["ph2_low", "st_en_low", "st_dn_low"]),
 }
 
-y2 = 2600
+y2 = 3100
 sch.title("plate decode", x0, y2 - 120)
 for i, (plate, (hi_in, lo_in)) in enumerate(DECODE.items()):
     x = x0 + i * 1800
@@ -101,7 +116,7 @@ for i, (plate, (hi_in, lo_in)) in enumerate(DECODE.items()):
 # Reset switches
 # ------------------------------------------------------------------------------
 
-y3 = 3500
+y3 = 4000
 sch.title("reset switches", x0, y3 - 120)
 sch.fet("nfet_01v8_lvt", "Mrst_lvt", RESET_LVT_W, 0.15, "vout", "ph1_buf", "vrst", "vss",
         "Ron below 800 ohm at 0.9 V, ss_cold", x0, y3)
@@ -118,11 +133,17 @@ sch.fet("nfet_01v8", "Msense", SENSE_W, 0.15, "sns", "ph1e_buf", "vcm", "vss",
 sch.fet("pfet_01v8", "Mwell", 0.42, 0.5, "vw", "ph1e_n", "vdd", "vdd",
         "small, refills the 6.8 pF well within the reset", x0 + 1600, y3)
 
+# power-down pull-downs, on pd's settled high level
+sch.fet("nfet_01v8", "Mpd_vout", 1, 0.15, "vout", "pd_high", "vss", "vss",
+        "vout to vss, 20 ns into the 12 pF load", x0 + 2000, y3)
+sch.fet("nfet_01v8", "Mpd_sns", 0.42, 0.5, "sns", "pd_high", "vss", "vss",
+        "sns to vss, L 0.5 for ff_hot leakage, below 1 fF on sns", x0 + 2400, y3)
+
 # ------------------------------------------------------------------------------
 # Plate switches
 # ------------------------------------------------------------------------------
 
-y4 = 3800
+y4 = 4300
 sch.title("plate switches", x0, y4 - 120)
 for i, (plate, (high_nmos_w, high_pmos_w, low_w)) in enumerate(PLATE.items()):
     x = x0 + i * 1200
@@ -138,7 +159,7 @@ for i, (plate, (high_nmos_w, high_pmos_w, low_w)) in enumerate(PLATE.items()):
 # Capacitors
 # ------------------------------------------------------------------------------
 
-y5 = 4300
+y5 = 4800
 sch.title("capacitors, 1 pF unit", x0, y5 - 120)
 units = [("Cf", "vout", 4), ("Cb", "cb", 3), ("Ctp", "ctp", 1), ("Ctn", "ctn", 1)]
 x = x0
@@ -158,7 +179,7 @@ for unit in range(1, LOAD_UNITS + 1):
 # Wire loads
 # ------------------------------------------------------------------------------
 
-y6 = 4750
+y6 = 5250
 sch.title("wire loads", x0, y6 - 120)
 loads = [
     ("Cw_vout_plate", "vout", "80f", "MIM bottom plate, wire load"),
@@ -178,7 +199,7 @@ loads = [
 gate_nets = ["ph1_n", "ph1_buf", "ph1e_n", "ph1e_buf"]
 for net in CONTROLS:
     gate_nets += [f"{net}_n", f"{net}_slow", f"{net}_slow_n", f"{net}_d", f"{net}_d_n",
-                  f"{net}_high", f"{net}_low"]
+                  f"{net}_high", f"{net}_low"] + ([f"{net}_g"] if net in GATED else [])
 for plate in PLATE:
     gate_nets += [f"{plate}_hi_n", f"{plate}_hi", f"{plate}_lo_n", f"{plate}_lo"]
 loads += [(f"Cw_{net}", net, "2f", "wire load") for net in gate_nets]

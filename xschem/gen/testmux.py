@@ -5,7 +5,7 @@
 
 import sys
 
-from schgen import Schematic, inverter, nand3, output_folder
+from schgen import Schematic, inverter, nand2, nand3, output_folder
 
 folder = output_folder(sys.argv)
 sch = Schematic("testmux.sch", "analog test multiplexer to atest", "xschem/gen/testmux.py")
@@ -15,7 +15,7 @@ for kind, net in [
     ("iopin", "vdd"), ("iopin", "vss"),
     ("ipin", "vout"), ("ipin", "sns"), ("ipin", "nb"), ("ipin", "pb"), ("ipin", "vcm"),
     ("ipin", "tsel0"), ("ipin", "tsel1"), ("ipin", "ten"),
-    ("opin", "atest"),
+    ("opin", "atest"), ("ipin", "pd"),
 ]:
     sch.pin(kind, net)
 
@@ -27,7 +27,11 @@ x0, y0 = 0, 0
 sch.title("select decoder", x0, y0 - 120)
 inverter(sch, "tsel0_inv", "tsel0", "tsel0_n", x0, y0)
 inverter(sch, "tsel1_inv", "tsel1", "tsel1_n", x0 + 400, y0)
-inverter(sch, "ten_inv", "ten", "ten_n", x0 + 800, y0)
+
+# enable, dropped in power-down
+inverter(sch, "pd_inv", "pd", "pd_n", x0 + 800, y0)
+nand2(sch, "ten_nand", "ten", "pd_n", "ten_n", x0 + 1200, y0)
+inverter(sch, "ten_inv", "ten_n", "ten_g", x0 + 2000, y0)
 
 CODES = [
     ("vout", "tsel1_n", "tsel0_n"),
@@ -39,7 +43,7 @@ y1 = 500
 for i, (node, s1, s0) in enumerate(CODES):
     x = x0 + i * 1300
     sch.text(f"code {i}, {node}", x - 40, y1 - 80)
-    nand3(sch, f"sel_{node}_nand", "ten", s1, s0, f"sel_{node}_n", x, y1)
+    nand3(sch, f"sel_{node}_nand", "ten_g", s1, s0, f"sel_{node}_n", x, y1)
     inverter(sch, f"sel_{node}_inv", f"sel_{node}_n", f"sel_{node}", x, y1 + 640)
 
 # ------------------------------------------------------------------------------
@@ -75,7 +79,7 @@ sch.fet("nfet_01v8", "Mpull", 0.84, 0.15, "atest", "ten_n", "vss", "vss",
 y3 = 2200
 sch.title("wire loads", x0, y3 - 120)
 loads = [("Cw_atest", "atest", "10f"), ("Cw_sns_mid", "sns_mid", "1f")]
-for net in ("tsel0_n", "tsel1_n", "ten_n"):
+for net in ("tsel0_n", "tsel1_n", "ten_n", "ten_g", "pd_n"):
     loads.append((f"Cw_{net}", net, "2f"))
 for node, _, _ in CODES:
     loads += [(f"Cw_sel_{node}_n", f"sel_{node}_n", "2f"), (f"Cw_sel_{node}", f"sel_{node}", "2f")]
