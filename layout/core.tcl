@@ -65,12 +65,13 @@ set devices [read_devices $table]
 # nearest unit's size, with every terminal on the bulk net. The input row is
 # one n-well on vw, refilled in reset and held in the transfer, apart from the
 # vdd well. The two halves of the OTA are kept apart, and the nets that set the
-# loop's second poles get the shortest straps.
+# loop's second poles get the shortest straps. The power-down headers Mena and
+# Menb flank the shunt group, because sa and sb lie inside the shunt loops.
 set cells {
-    ota {vdd vss inp inn out nb pb vw} {
-        vw_4 vw_12 xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pb inn vdd g4 fb kb s2 r4 r8 hb yb xb vw vw_8
+    ota {vdd vss inp inn out nb pb vw pd pd_n} {
+        vw_4 vw_12 xa ya ha r7 r3 s1 ka fa g3 vss inp nb nd out pd pb pd_n inn vdd g4 fb kb s2 r4 r8 hb yb xb vw vw_8
     } {
-        g3 vss vdd g4 fa fb s1 nd s2 ha hb r3 r4 r7 r8 ka kb ya yb xa xb out inp inn nb pb
+        sa sb g3 vss vdd g4 fa fb s1 nd s2 ha hb r3 r4 r7 r8 ka kb ya yb xa xb out inp inn nb pb pd pd_n
     } {
         up   {{D R7_1 R3_1 R4_1 R8_1 R7_2 R3_2 R4_2 R8_2 R7_3 R3_3 R4_3 R8_3 D}}
         down {{D Pm P1 P1 Pm Mu1 P2 P2 Mu1 D}}
@@ -78,7 +79,8 @@ set cells {
         down {{D M7 M3 M4 M8 D}}
         down {{D M5 M19 M20 M6 M6 M20 M19 M5 D} {D Mta Mtb Mtb Mta D}}
         down {{D Ma Mb M1 M2 M2 M1 Mb Ma D}}
-        down {{D Mqa Mqb D} {D Msa Msb Msb Msa D}}
+        down {{D Mena Mena D} {D Msa Msb Msb Msa D} {D Menb Menb D}}
+        down {{D Mps1 D} {D Mqa Mqb D} {D Mps2 D}}
         down {{D Mka1 Mkb1 Mkb2 Mka2 Mka3 Mkb3 D}}
         down {{D Rka_1 Rkb_1 Rka_2 Rkb_2 Rka_3 Rkb_3 Rka_4 Rkb_4 D}}
         up   {{Mwc1 Mwc2 Mwc3 Mwc4}}
@@ -88,14 +90,14 @@ set cells {
         up   {{Mwr9 Mwr10 Mwr11 Mwr12}}
         up   {{Mwr13 Mwr14 Mwr15 Mwr16}}
     }
-    bias {vdd vss iref nb pb} {
-        rnb rn iref vss nb vdd pb
+    bias {vdd vss iref nb pb pd pd_n} {
+        rnb rn iref pd vss nb vdd pd_n pb
     } {
-        iref pb nb rnb rn vss vdd
+        iref pb nb rnb rn vss vdd pd pd_n
     } {
         up   {{D Rnb_1 Rn_1 Rnb_2 Rn_2 Rnb_3 Rn_3 Rnb_4 Rn_4 Rnb_5 Rn_5 Rnb_6 Rn_6 Rf Rn_7 D}}
-        down {{D Mnb1 Mn1 Mnb2 D}}
-        up   {{D Mp1 D}}
+        down {{D Mnb1 Mn1 Mnb2 D} {D Mpdi_n Mpdr Mpdn D}}
+        up   {{D Mp1 D} {D Mpdi_p Mpdp D}}
     }
 }
 
