@@ -33,6 +33,7 @@ module khucap_ctrl_reset_tb;
   logic       strobe = 1'b0;
   logic       rst_n  = 1'bx;
   logic       st_start = 1'bx;
+  logic       pd     = 1'bx;
   logic       known = 1'b0;
   logic       cmp_hi, cmp_lo;
   logic       st_en, st_up, st_dn, st_done, st_pass;
@@ -44,6 +45,7 @@ module khucap_ctrl_reset_tb;
     .st_start  (st_start),
     .cmp_hi    (cmp_hi),
     .cmp_lo    (cmp_lo),
+    .pd        (pd),
     .st_en     (st_en),
     .st_up     (st_up),
     .st_dn     (st_dn),
@@ -138,16 +140,28 @@ module khucap_ctrl_reset_tb;
   int dones = 0;
   always @(posedge st_done) dones++;
 
+  // pd is unknown with the other inputs while rst_n is low, and driven low
+  // when rst_n rises, as the SoC does once its own supply is up.
   task automatic reset_with_unknown_inputs(input int fall, input int cycles);
     at(fall, 0.7);
     rst_n    = 1'b0;
     known    = 1'b0;
     st_start = 1'bx;
+    pd       = 1'bx;
     #1 checking = 1'b1;
     at(fall + cycles, 0.25);
     rst_n    = 1'b1;
     known    = 1'b1;
     st_start = 1'b0;
+    pd       = 1'b0;
+  endtask
+
+  // pd over two edges from inside a transfer, the clock running
+  task automatic power_down(input int rise);
+    at(rise, 0.7);
+    pd = 1'b1;
+    at(rise + 2, 0.7);
+    pd = 1'b0;
   endtask
 
   task automatic request(input int k);
@@ -176,6 +190,16 @@ module khucap_ctrl_reset_tb;
     at(28, 0.5);
     if (dones != 2) begin
       $display("error: sequence after the second reset not completed (done %0d times)", dones);
+      $fatal(1);
+    end
+
+    // power-down inside the 0 pF transfer, then a fresh request
+    request(30);
+    power_down(32);
+    request(36);
+    at(42, 0.5);
+    if (dones != 3) begin
+      $display("error: sequence after power-down not completed (done %0d times)", dones);
       $fatal(1);
     end
 

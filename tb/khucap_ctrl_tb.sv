@@ -37,6 +37,7 @@ module khucap_ctrl_tb;
   logic       strobe = 1'b0;
   logic       rst_n  = 1'b0;
   logic       st_start = 1'b0;
+  logic       pd     = 1'b0;
   logic       cmp_hi, cmp_lo;
   logic       st_en, st_up, st_dn, st_done, st_pass;
   logic [5:0] st_result;
@@ -52,6 +53,7 @@ module khucap_ctrl_tb;
     .st_start  (st_start),
     .cmp_hi    (cmp_hi),
     .cmp_lo    (cmp_lo),
+    .pd        (pd),
     .st_en     (st_en),
     .st_up     (st_up),
     .st_dn     (st_dn),
@@ -66,6 +68,7 @@ module khucap_ctrl_tb;
     .st_en      (st_en),
     .st_up      (st_up),
     .st_dn      (st_dn),
+    .pd         (pd),
     .vout_down  (vout_down),
     .vout_zero  (vout_zero),
     .vout_up    (vout_up),
@@ -84,7 +87,8 @@ module khucap_ctrl_tb;
 
   // Cycle k starts at the k-th rising edge of clk, 0.05 T into a conversion,
   // and trace[k] holds the outputs a quarter period later, inside the reset
-  // phase. The edges below are counted from the clk rise.
+  // phase. The edges below are counted from the clk rise. A stop holds every
+  // clock low from the next clk rise, and a restart brings ph1e back first.
   localparam real TRACE       = 0.25;
   localparam real PH1E_FALL   = 0.425;
   localparam real CLK_FALL    = 0.50;
@@ -97,6 +101,7 @@ module khucap_ctrl_tb;
   int          sampled = 0;
   logic [10:0] trace [0:CYCLES];
   logic        running = 1'b0;
+  logic        clocks_on = 1'b1;
 
   function automatic logic [10:0] outputs();
     return {st_en, st_up, st_dn, st_done, st_pass, st_result};
@@ -108,6 +113,12 @@ module khucap_ctrl_tb;
       if (cycle == CYCLES) begin
         $display("error: bench ran past %0d cycles", CYCLES);
         $fatal(1);
+      end
+      if (!clocks_on) begin
+        ph1e = 1'b0;
+        wait (clocks_on);
+        ph1e = 1'b1;
+        #((1.0 - PH1E_RISE)*period);
       end
       cycle_start = $realtime;
       cycle       = cycle + 1;
@@ -124,7 +135,9 @@ module khucap_ctrl_tb;
   end
 
   int sequences = 0;
-  always @(posedge st_en) sequences++;
+  int dones     = 0;
+  always @(posedge st_en)   sequences++;
+  always @(posedge st_done) dones++;
 
   // ----------------------------------------------------------------------------
   // Checks
@@ -343,6 +356,106 @@ module khucap_ctrl_tb;
     end_case();
   endtask
 
+  // pd raised 0.7 T after the clk rise of a step (or of an idle period),
+  // inside its transfer. With the clock running it is held over PD_EDGES
+  // rising edges. With the clock stopped, every clock stops before the next
+  // edge and restarts as pd falls, STOP_SAMPLES quarter periods later. In
+  // idle, st_start rises in power-down and is held past its release.
+  localparam int PD_EDGES     = 4;
+  localparam int STOP_SAMPLES = 16;
+
+  task automatic expect_now(input string when, input logic [10:0] want);
+    if ({outputs(), cmp_hi, cmp_lo} !== {want, 2'b00})
+      fail($sformatf("%s: outputs %b and comparators %b%b, expected %b and 00",
+                     when, outputs(), cmp_hi, cmp_lo, want));
+  endtask
+
+  task automatic power_down(input string name, input int step, input logic stop);
+    int          a;
+    int          rise;
+    int          free;
+    logic [10:0] partial;
+    logic [10:0] held;
+    logic [10:0] after;
+    int          sequences_before;
+    int          spoiled_before;
+    int          dones_before;
+    begin_case(name);
+    sequences_before = sequences;
+    spoiled_before   = spoiled;
+    dones_before     = dones;
+
+    if (step > 0) begin
+      a = cycle + 2;
+      at(a - 1, 0.5);
+      st_start = 1'b1;
+      at(a, 0.5);
+      st_start = 1'b0;
+      expect_cycle(a - 1, {3'b000, last_done, last_pass, last_result});
+      for (int offset = 0; offset < step; offset++)
+        expect_cycle(a + offset, step_outputs(offset, GOOD, 1'b1));
+      rise        = a + step - 1;
+      partial     = step_outputs(step - 1, GOOD, 1'b1);
+      held        = {5'b00000, partial[5:0]};
+      after       = 11'b0;
+      last_done   = 1'b0;
+      last_pass   = 1'b0;
+      last_result = 6'b0;
+    end else begin
+      rise  = cycle + 1;
+      held  = {3'b000, last_done, last_pass, last_result};
+      after = held;
+    end
+
+    at(rise, 0.7);
+    pd = 1'b1;
+    #1 expect_now("1 ns after pd rose", held);
+
+    if (stop) begin
+      at(rise, 0.8);
+      clocks_on = 1'b0;
+    end
+    if (step == 0) begin
+      at(rise, 0.9);
+      st_start = 1'b1;
+    end
+
+    if (stop) begin
+      for (int k = 0; k < STOP_SAMPLES; k++) begin
+        #(0.25*period) expect_now($sformatf("%0d T into the stop", k + 1), held);
+      end
+      pd        = 1'b0;
+      clocks_on = 1'b1;
+      free      = rise + 3;
+    end else begin
+      at(rise + PD_EDGES, 0.7);
+      pd   = 1'b0;
+      free = rise + PD_EDGES + 3;
+    end
+
+    // The sequencer leaves power-down at the second rising edge after pd
+    // falls, and takes a request from the third.
+    if (step == 0) begin
+      at(free + 1, 0.5);
+      st_start = 1'b0;
+      a = free + 3;
+    end else begin
+      a = free;
+    end
+    at(a - 1, 0.5);
+    st_start = 1'b1;
+    at(a, 0.5);
+    st_start = 1'b0;
+    for (int k = rise + 1; k < a - 1; k++)
+      expect_cycle(k, after);
+    expect_sequence(a, GOOD, 1'b1, 2);
+
+    expect_count("sequences", sequences - sequences_before, step > 0 ? 2 : 1);
+    expect_count("spoiled conversions", spoiled - spoiled_before, step > 0 ? 1 : 0);
+    expect_count("st_done rises", dones - dones_before, 1);
+    end_case();
+  endtask
+
   // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
@@ -394,6 +507,15 @@ module khucap_ctrl_tb;
     reset_in_transfer("reset_in_zero_transfer", 2);
     reset_in_transfer("reset_in_up_transfer",   3);
     reset_in_transfer("reset_in_normal_transfer", 0);
+
+    // pd in idle and inside each step, clock running or stopped
+    power_down("pd_in_idle",                0, 1'b0);
+    power_down("pd_in_idle_clock_stopped",  0, 1'b1);
+    power_down("pd_in_down_step_clock_stopped", 1, 1'b1);
+    power_down("pd_in_zero_step",           2, 1'b0);
+    power_down("pd_in_zero_step_clock_stopped", 2, 1'b1);
+    power_down("pd_in_up_step",             3, 1'b0);
+    power_down("pd_in_up_step_clock_stopped", 3, 1'b1);
 
     $display("failures = %0d", failures);
     $finish;

@@ -10,6 +10,7 @@ module khucap_model (
   input  logic       st_en,
   input  logic       st_up,
   input  logic       st_dn,
+  input  logic       pd,
   input  real        vout_down,
   input  real        vout_zero,
   input  real        vout_up,
@@ -60,15 +61,15 @@ module khucap_model (
     endcase
   endfunction
 
-  // latches held reset while st_en is low
-  always @(st_en) begin
-    if (st_en === 1'b0)      {cmp_hi, cmp_lo} = 2'b00;
-    else if (st_en !== 1'b1) {cmp_hi, cmp_lo} = 2'bxx;
+  // latches held reset while st_en is low or in power-down
+  always @(st_en, pd) begin
+    if (st_en === 1'b0 || pd === 1'b1)      {cmp_hi, cmp_lo} = 2'b00;
+    else if (st_en !== 1'b1 || pd !== 1'b0) {cmp_hi, cmp_lo} = 2'bxx;
   end
 
   // decisions at the strobe
   always @(posedge strobe) begin
-    if (st_en === 1'b1) begin
+    if (st_en === 1'b1 && pd === 1'b0) begin
       if (moved || ^{st_up, st_dn} === 1'bx)
         {cmp_hi, cmp_lo} = 2'bxx;
       else if (fault_step != 2'd0 && fault_step == step_of(st_up, st_dn))
