@@ -24,8 +24,8 @@ vrstn   rst_n    0 pwl(0 0 {0.25*tper} 0 {0.25*tper + 2n} {vdd})
 vstart  st_start 0 pwl(0 0 {3.5*tper} 0 {3.5*tper + 2n} {vdd} {4.5*tper} {vdd} {4.5*tper + 2n} 0)
 
 * sequencer, Icarus through d_cosim
-aadc    [clk rst_n st_start cmp_hi cmp_lo] [d_clk d_rst_n d_start d_hi d_lo] to_logic
-actl    [d_clk d_rst_n d_start d_hi d_lo]
+aadc    [clk rst_n st_start cmp_hi cmp_lo pd] [d_clk d_rst_n d_start d_hi d_lo d_pd] to_logic
+actl    [d_clk d_rst_n d_start d_hi d_lo d_pd]
 +       [d_en d_up d_dn d_done d_pass d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] sequencer
 adac    [d_en d_up d_dn d_done d_pass d_r5 d_r4 d_r3 d_r2 d_r1 d_r0]
 +       [st_en_d st_up_d st_dn_d done pass r5 r4 r3 r2 r1 r0] from_logic
