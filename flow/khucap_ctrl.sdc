@@ -31,7 +31,7 @@ set analog_outputs [get_ports {st_en st_up st_dn}]
 set soc_outputs    [get_ports {st_done st_pass st_result[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_2 [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n st_start}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {rst_n st_start pd}]
 
 # The window latches drive about as weakly as the smallest inverter.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 $analog_inputs
@@ -55,12 +55,13 @@ set_input_delay -clock clk -min 0.0 $soc_inputs
 set_input_delay -clock clk -max [expr {0.90 * $period}] $analog_inputs
 set_input_delay -clock clk -min 0.0 $analog_inputs
 
-# rst_n is asserted at any time and released through the two-flop
-# synchroniser, so its paths are bounded without a hold check. The 5 ns bound
-# only keeps the reset wire short, and it sets the worst setup slack.
-set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay -ignore_clock_latency -from [get_ports rst_n] 5.0
-set_false_path -hold -from [get_ports rst_n]
+# rst_n and pd are asserted at any time and released through their two-flop
+# synchronisers, so their paths are bounded without a hold check. The 5 ns
+# bound only keeps the wires short, and it sets the worst setup slack.
+set async_inputs [get_ports {rst_n pd}]
+set_input_delay -clock clk 0.0 $async_inputs
+set_max_delay -ignore_clock_latency -from $async_inputs 5.0
+set_false_path -hold -from $async_inputs
 
 # ------------------------------------------------------------------------------
 # Outputs
