@@ -14,11 +14,11 @@ LAYOUT  := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists schematics layout layout-png rtl logic flow venv run convergence \
+.PHONY: all netlists schematics layout layout-png rtl gates logic flow venv run convergence \
         load_sweep mismatch crossings linearity_sweep noise_histogram plots tables \
         parasitic_sweep leakage committed test clean
 
-all: netlists layout rtl
+all: netlists layout rtl gates
 
 # ------------------------------------------------------------------------------
 # Commit named by the records
@@ -87,6 +87,31 @@ rtl: $(VVP)
 $(VVP): rtl/khucap_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Self-test logic as sky130_fd_sc_hd transistors, for the sleep benches
+# ------------------------------------------------------------------------------
+
+SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+GATES_LIB  := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+GATES_JSON := $(BUILD)/rtl/khucap_ctrl_gates.json
+GATES      := $(BUILD)/rtl/khucap_ctrl_gates.spice
+
+# The flow's own dont-use cells are kept out, and read_liberty -lib gives the
+# JSON the pin directions that the generator checks.
+GATES_DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*' -dont_use 'sky130_fd_sc_hd__probe*'
+
+gates: $(GATES)
+
+$(GATES_JSON): rtl/khucap_ctrl.sv
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/gates.yosys.log -p "read_liberty -lib $(GATES_LIB); \
+	  read_verilog -sv $<; synth -top khucap_ctrl -flatten; \
+	  dfflibmap $(GATES_DONT_USE) -liberty $(GATES_LIB); abc $(GATES_DONT_USE) -liberty $(GATES_LIB); \
+	  opt_clean -purge; stat -liberty $(GATES_LIB); write_json $@"
+
+$(GATES): $(GATES_JSON) scripts/gates_spice.py
+	python3 -B scripts/gates_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
 
 # logic bench around the front-end model, and the reset test
 logic: all
