@@ -93,6 +93,7 @@ Port             Direction  Function
 ``st_start``     in         self-test request, taken on its rising edge
 ``cmp_hi``       in         from the window comparator
 ``cmp_lo``       in         from the window comparator
+``pd``           in         power-down, asserted asynchronously, released through two flip-flops
 ``st_en``        out        self-test mode
 ``st_up``        out        drive Ct_p in the next reset
 ``st_dn``        out        drive Ct_n in the next transfer
@@ -445,12 +446,20 @@ given in the following table.
 10 Logic
 --------
 
-``khucap_ctrl`` holds 18 flip-flops. It is checked by a self-checking testbench
-around a model of the front end, whose comparator decisions follow the model's
-self-test levels, and by a reset test in Icarus that fails on any unknown output.
+``khucap_ctrl`` holds 20 flip-flops. While ``pd`` is high, a self-test in
+progress is abandoned without raising ``st_done`` and its partial result is
+cleared at the next clock edge, while the result of a finished sequence is
+kept. ``st_en``, ``st_up`` and ``st_dn`` fall asynchronously with ``pd``, so the
+clock may be stopped. A request after power-down needs a new rising edge of
+``st_start``, taken from the third clock edge after ``pd`` falls.
+
+The logic is checked by a self-checking testbench around a model of the front
+end, whose comparator decisions follow the model's self-test levels, and by a
+reset test in Icarus that fails on any unknown output.
 The testbench covers a passing sequence, every wrong code at each step, the two
 thresholds exchanged, ``st_start`` held high or raised again during a sequence,
-and ``rst_n`` asserted inside each transfer. The logic runs through the stock
+``rst_n`` asserted inside each transfer, and ``pd`` raised in idle and inside
+each step with the clock running or stopped. The logic runs through the stock
 OpenROAD flow on sky130hd, routed on the 2.5 us clock of the fastest rate with a 5% derate and
 timed one Liberty view at a time (ss_100C_1v60 and ss_n40C_1v60 for the slow
 corner, ff_n40C_1v95 for the fast one). Its figures are in the electrical

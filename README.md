@@ -199,10 +199,11 @@ The main commands are given below.
 
 | Command             | Action |
 |---------------------|--------|
-| `make`              | netlists, the layout of the core into `build/layout`, the logic |
+| `make`              | netlists, the layout of the core into `build/layout`, the logic and its gate netlist |
 | `make run`          | the model bench at typical, then the model's 41-point transfer beside its five conversions on transistors, printed and plotted in `doc/transfer_tt.png` |
 | `make run CS=2.5`   | one conversion with a 2.5 pF sensor (0.5 to 6 pF) |
 | `make test`         | pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make gates`        | `khucap_ctrl` through Yosys to sky130_fd_sc_hd cells, then `build/rtl/khucap_ctrl_gates.spice`, their transistors as one subcircuit for the sleep benches |
 | `make logic`        | the logic bench around the front-end model and the reset test, in Icarus through `signoff sim` |
 | `make flow`         | the stock OpenROAD flow of `khucap_ctrl` on sky130hd into `build/flow`, as the `flow` bench runs it, printing its figures |
 
