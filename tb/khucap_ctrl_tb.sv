@@ -422,7 +422,7 @@ module khucap_ctrl_tb;
 
     if (stop) begin
       for (int k = 0; k < STOP_SAMPLES; k++) begin
-        #(0.25*period) expect_now($sformatf("%0d T into the stop", k + 1), held);
+        #(0.25*period) expect_now($sformatf("%0d quarter periods into the stop", k + 1), held);
       end
       pd        = 1'b0;
       clocks_on = 1'b1;
@@ -509,13 +509,13 @@ module khucap_ctrl_tb;
     reset_in_transfer("reset_in_normal_transfer", 0);
 
     // pd in idle and inside each step, clock running or stopped
-    power_down("pd_in_idle",                0, 1'b0);
-    power_down("pd_in_idle_clock_stopped",  0, 1'b1);
+    power_down("pd_in_idle",                    0, 1'b0);
+    power_down("pd_in_idle_clock_stopped",      0, 1'b1);
     power_down("pd_in_down_step_clock_stopped", 1, 1'b1);
-    power_down("pd_in_zero_step",           2, 1'b0);
+    power_down("pd_in_zero_step",               2, 1'b0);
     power_down("pd_in_zero_step_clock_stopped", 2, 1'b1);
-    power_down("pd_in_up_step",             3, 1'b0);
-    power_down("pd_in_up_step_clock_stopped", 3, 1'b1);
+    power_down("pd_in_up_step",                 3, 1'b0);
+    power_down("pd_in_up_step_clock_stopped",   3, 1'b1);
 
     $display("failures = %0d", failures);
     $finish;
