@@ -15,7 +15,7 @@ sleep: supply current in power-down, clocks stopped, levels and iref off
 save vsup#branch vlogic#branch vout sns exc xdut.xsw.cb
 let t0    = t_sleep + tper
 let t1    = t_sleep + 2*tper
-tran 5n $&t1 0 5n
+tran 5n $&t1 0 100n
 
 * one period after pd rose, as a transient average
 meas tran isup avg i(vsup) from=$&t0 to=$&t1

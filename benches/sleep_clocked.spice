@@ -14,7 +14,7 @@ sleep_clocked: supply current in power-down, clocks, iref and levels running
 save vsup#branch vlogic#branch vcm vcm_s vrst vrst_s vexc vexc_s vthl vthl_s vthh vthh_s vout
 let t0    = t_sleep + tper
 let t1    = t_sleep + 2*tper
-tran 5n $&t1 0 5n
+tran 5n $&t1 0 100n
 
 * One period after pd rose. A level's current is the one through its 200 ohm,
 * whose 10 pF averages out over the period.

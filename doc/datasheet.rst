@@ -51,11 +51,11 @@ The blocks are listed in the following table.
 Block             View                   Contents
 ================  =====================  ================================================
 ``ota``           schematic, drawn       complementary FVF OTA, push-pull output with K = 1, input well ``vw``
-``bias``          schematic, drawn       gate lines ``nb`` and ``pb`` from the 1 uA reference
+``bias``          schematic, drawn       gate lines ``nb`` and ``pb`` from the 1 uA reference, their power-down
 ``switches``      schematic              transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, output load, ``vw`` refill
 ``strongarm``     schematic              StrongARM latch with a NAND set-reset latch
 ``testmux``       schematic              4:1 mux to ``atest``, T-switch on ``sns``, pull-down when off
-``window``        SPICE                  two ``strongarm``, strobe gated by ``st_en``
+``window``        SPICE                  two ``strongarm``, strobe gated by ``st_en`` and ``pd``
 ``khucap``        SPICE                  top level
 ``khucap_ctrl``   SystemVerilog          self-test sequencer, placed and routed on sky130hd
 ================  =====================  ================================================
@@ -81,6 +81,7 @@ Pin                               Direction  Function
 ``cmp_hi``, ``cmp_lo``            out        latched decisions ``vout > vthh`` and ``vout > vthl``
 ``tsel0``, ``tsel1``, ``ten``     in         test mux select and enable
 ``atest``                         out        test pin: code 0 ``vout``, 1 ``sns``, 2 ``nb``, 3 ``pb``
+``pd``                            in         power-down, active high, asynchronous (section 6.5)
 ================================  =========  ==============================================
 
 The ports of ``khucap_ctrl`` are listed in the following table.
@@ -157,7 +158,9 @@ Ct_n        L             L                L                           H if ``st
 ==========  ============  ===============  ==========================  ==========================
 
 Each of ``ph2``, ``st_en``, ``st_up`` and ``st_dn`` has one delayed copy inside the
-switch network, shared by every plate. A switch turns off as soon as an input
+switch network, shared by every plate. ``pd`` enters ahead of the copies, so in
+power-down ``ph2``, ``st_up`` and ``st_dn`` read low and ``st_en`` reads high, which
+takes every plate to L through the same decode (section 6.5). A switch turns off as soon as an input
 moves and turns on only once the input and its copy agree, so no plate ever has
 both its switches on, and a mode change inside reset turns the old side off
 before the new side on. Every plate that turns on at a ``ph2`` edge takes the

@@ -518,3 +518,22 @@ ff_cold was 180.4, 177.7 and 174.6 mV (``signoff sim`` of ``settling`` at the
 crossings and corners). The pull-down is now 7 um, which keeps 3.4 mV to the row
 at the worst crossing. Settling at ff_hot with Cs = 5 pF rose from 0.51 to
 0.54 us, and slew and the other settling figures moved by less than 0.5%.
+
+26 The OTA's shunt loops kept running with the bias off
+--------------------------------------------------------
+
+The first power-down took only the bias lines off (``nb`` to ``vss``, ``pb``
+to ``vdd``). With the FVF sinks off, each follower Ma and its shunt Msa form a
+diode-connected pair, because ``fa`` follows ``xa`` through Ma, and that diode
+feeds the input device M2 into the diode M4. The OTA then drew 2.24 uA at tt,
+with ``fa`` and ``xa`` at 0.72 V and ``vout`` held at 0 (a scratch ngspice run
+of the OTA schematic with its bias pins forced, outside CI). Pulling ``fa`` and
+``fb`` to ``vdd`` to turn the shunts off made it worse, 331 uA, because Ma,
+with its gate on ``vcm``, then carries ``vdd`` from ``fa`` to ``xa`` and on
+into the diodes. The loop is now opened at its source: a 4/0.25 um PMOS header
+sits between ``vdd`` and each shunt, off in power-down, and two small pull-ups
+hold ``s1`` and ``s2`` at ``vdd`` so that Pm and Mu1 are off and the ``vout``
+pull-down meets no pull-up (with the headers alone ``s2`` sat at 1.23 V). The
+OTA then drew 0.16 nA in the same run. In normal operation the header adds
+1.2 kohm in series with each shunt, whose 1/gm is 35 kohm, and drops 2.7 mV
+(operating point at tt, outside CI).

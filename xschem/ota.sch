@@ -96,8 +96,8 @@ T {pull-up, 1:1 copy of P2, L 3 for gain} 3110 -310 0 0 0.2 0.2 {}
 T {pull-down, 1:1 copy of Nd, L 4 for gain} 3110 -110 0 0 0.2 0.2 {}
 T {power-down
 ------------------------------} 3500 -880 0 0 0.3 0.3 {}
-T {shunt header, opens the shunt loop in power-down, 0.5 kohm against Msa's 1/gm, L 0.25 for ff_hot leakage} 3750 -710 0 0 0.2 0.2 {}
-T {shunt header, opens the shunt loop in power-down, 0.5 kohm against Msb's 1/gm, L 0.25 for ff_hot leakage} 3750 -510 0 0 0.2 0.2 {}
+T {shunt header, opens the shunt loop in power-down, 1.2 kohm against Msa's 35 kohm 1/gm, L 0.25 for ff_hot leakage} 3750 -710 0 0 0.2 0.2 {}
+T {shunt header, opens the shunt loop in power-down, 1.2 kohm against Msb's 35 kohm 1/gm, L 0.25 for ff_hot leakage} 3750 -510 0 0 0.2 0.2 {}
 T {holds Pm off in power-down, small on the summing node, L 0.25 for ff_hot leakage} 3750 -310 0 0 0.2 0.2 {}
 T {holds Mu1 off in power-down, so the vout pull-down meets no pull-up} 3750 -110 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}

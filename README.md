@@ -22,7 +22,10 @@ all times, its level set by the transfer clock and the self-test controls alone,
 and every plate that turns on at a clock edge takes one shared delayed copy of
 that edge, so no plate has both switches on and the loop never sees a floating
 plate. Every edge is a fixed fraction of the period, so the same design converts
-at up to 400 kS/s, and it is checked at both ends of that range. A self-test steps two 1 pF test capacitors through -1, 0 and
+at up to 400 kS/s, and it is checked at both ends of that range. A power-down
+pin takes every bias branch off and every plate and the output to `vss`, so the
+front end sleeps at a few nanoamperes and its first conversion after waking is
+valid. A self-test steps two 1 pF test capacitors through -1, 0 and
 +1 pF, checks each level against the tester's 0.85 to 0.95 V window with two
 StrongARM latches and reports a pass flag, and an analog test mux brings internal
 nodes to a pin.
@@ -56,12 +59,12 @@ The cells and their views are listed below.
 
 | Cell         | View                   | Contents |
 |--------------|------------------------|----------|
-| `ota`        | xschem leaf, drawn     | complementary FVF OTA, K = 1 push-pull output, degenerated NMOS diodes and sinks, input well on its own held node `vw` |
-| `bias`       | xschem leaf, drawn     | gate lines `nb`, `pb` from the 1 uA reference |
+| `ota`        | xschem leaf, drawn     | complementary FVF OTA, K = 1 push-pull output, degenerated NMOS diodes and sinks, input well on its own held node `vw`, headers that open the shunt loops in power-down |
+| `bias`       | xschem leaf, drawn     | gate lines `nb`, `pb` from the 1 uA reference, their power-down and `pd_n` for the OTA |
 | `switches`   | xschem leaf            | transmission gates, drivers, plate decode, Cf, Cb, Ct_p, Ct_n, the 10 pF load, the switch that refills `vw` in reset |
 | `strongarm`  | xschem leaf            | StrongARM latch with NAND set-reset latch held reset by `en` |
 | `testmux`    | xschem leaf            | 4:1 mux to `atest` with T-switch on `sns`, pull-down when off |
-| `window`     | SPICE                  | two `strongarm`, strobe gated by `st_en` |
+| `window`     | SPICE                  | two `strongarm`, strobe gated by `st_en` and `pd` |
 | `khucap`     | SPICE                  | top level |
 | `khucap_ctrl`| SystemVerilog          | self-test sequencer |
 
@@ -81,6 +84,7 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 | `cmp_hi`, `cmp_lo`             | out       | latched decisions `vout > vthh`, `vout > vthl` |
 | `tsel0`, `tsel1`, `ten`        | in        | test mux select and enable |
 | `atest`                        | out       | test pin: code 0 `vout`, 1 `sns`, 2 `nb`, 3 `pb` |
+| `pd`                           | in        | power-down, active high, asynchronous |
 
 ## 2 Results
 
