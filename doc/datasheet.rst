@@ -164,11 +164,12 @@ takes every plate to L through the same decode (section 6.5). A switch turns off
 moves and turns on only once the input and its copy agree, so no plate ever has
 both its switches on, and a mode change inside reset turns the old side off
 before the new side on. Every plate that turns on at a ``ph2`` edge takes the
-same delayed edge, so the drive plate and Cb still step together. The plates are
-open for 2.9 ns at tt (2.3 ns at ff_hot, 3.8 ns at ss_cold) and step 3.6 ns after
-the ``ph2`` rise, with the drive plate's low side and Cb's high side within
-0.2 ns of each other (``settling`` with gate probes added, ``signoff sim`` outside
-CI on the switch network of commit f215e67).
+same delayed edge, so the drive plate and Cb still step together. At the
+``ph2`` rise the drive plate is open for 2.7 ns at tt (2.2 ns at ff_hot, 3.5 ns at
+ss_cold) and Cb for 0.1 ns longer. Both step 3.8 ns after the ``ph2`` rise
+(3.0 ns at ff_hot, 4.9 ns at ss_cold), with the drive plate's low side and Cb's high side within
+0.2 ns of each other (``settling`` with gate probes added at the half-supply
+crossings, ``signoff sim`` outside CI on the switch network of commit 81beba5).
 
 4 Electrical characteristics
 ----------------------------
@@ -229,8 +230,10 @@ about 8% above the ``noise`` bench's estimate.
 .. image:: noise_histogram.png
 
 The drawn OTA (left) and bias are shown below (``make layout-png`` on commit
-2ed6f11). The rows at the top of the OTA hold the input well's filter and hold
-capacitors.
+81beba5). The rows at the top of the OTA hold the input well's filter and hold
+capacitors. The power-down headers flank the shunt devices, with the pull-ups
+of ``s1`` and ``s2`` in the row below them, and the bias's power-down devices
+sit beside its mirror and its ``pb`` diode.
 
 .. image:: core_layout.png
 
@@ -359,6 +362,72 @@ Rate         Supply current  Energy per conversion
 50 kS/s      14.29 uA        515 pJ
 400 kS/s     14.44 uA        65.0 pJ
 ===========  ==============  ======================
+
+6.5 Power-down
+~~~~~~~~~~~~~~
+
+A sensor node converts a few times a second and sleeps in between, so ``pd``
+takes the front end from 14.3 uA to a few nanoamperes and back to a valid
+conversion in one period. While ``pd`` is high every bias current is off:
+the gate of the ``iref`` diode and ``nb`` are held at ``vss``, so the ``pb``
+branch carries no current and ``pb`` rests on its diode near ``vdd`` (design
+failures, note 27). A header between ``vdd`` and the shunt of each PMOS FVF opens too,
+because with its sink off a follower and its shunt form a diode that would keep
+the input stage running (design failures, note 26). Every plate and ``vout`` are
+pulled to ``vss``, so the ADC never sees a floating input, and a small switch
+holds ``sns`` at ``vss``. The comparators are held in reset and the test mux is
+off.
+
+Inside the switch network ``pd`` gates ``ph1``, ``ph1e`` and ``ph2``, and in the
+window comparator it gates ``strobe``, so a running clock closes no switch.
+``pd`` enters the plate decode ahead of the delayed copies (section 3), the
+pull-downs turn on only once ``pd`` and its copy are both high, and the reset
+switches close only once both are low again. No reset switch therefore closes
+against a pull-down, and no plate has both its switches on as ``pd`` rises or
+falls.
+
+``pd`` may rise at any time, and a conversion in progress is then lost. While
+``pd`` is high the SoC may hold the clocks low and turn off ``iref`` and the five
+levels (``vcm``, ``vrst``, ``vexc``, ``vthl`` and ``vthh``). It must turn them on
+again no later than the falling edge of ``pd``, which should coincide with the
+rising edge of ``ph1`` at the start of a period, and the conversion of that
+period is valid. ``khucap_ctrl`` takes ``pd`` as well (section 10).
+
+The power-down figures are given in the following table (CI run of commit
+81beba5). With the levels off, the clocks are held low and ``iref`` and the
+levels are off. With the levels on, the clocks, ``iref`` and the levels keep
+running, and the figure is the current from ``vdd`` and every level source
+together, less ``iref`` itself. The sleep currents are transient averages over
+one period, starting one period after ``pd`` rose inside a transfer, and
+include ``khucap_ctrl`` as the transistors of its synthesised netlist. The
+kit's cell netlists give no junction areas, so the logic's junction leakage is
+left out. Only the tt column is held to a limit. The wake-up error is the worst
+over Cs = 1 and 5 pF, in mV, with the levels and ``iref`` turned on at the edge
+at which ``pd`` falls, and the both-on count covers ``pd`` rising and falling.
+
+============================================  ========  ========  ========  =======
+Figure (row)                                  Limit     tt        ss_cold   ff_hot
+============================================  ========  ========  ========  =======
+Sleep, levels off (``sleep_current``)         50 nA     6.6 nA    2.9 nA    384 nA
+Sleep, levels on (``sleep_current_clocked``)  1 uA      0.017 uA  0.011 uA  0.43 uA
+Logic's share, levels on                      reported  11.5 nA   9.2 nA    31.3 nA
+Wake-up error (``wake_up``)                   0.4 mV    0.0001    0.0001    0.0001
+Both-on count (``plate_overlap_pd``)          0         0         0         0
+Energy to first sample (``energy_wake``)      reported  515 pJ    455 pJ    584 pJ
+============================================  ========  ========  ========  =======
+
+The energy of a single-shot conversion is taken from the supply current of the
+``wakeup`` bench, integrated from the falling edge of ``pd`` to the ADC sample
+0.97 T later at 50 kS/s. At ten conversions a second the front end then
+averages 10 x 515 pJ + 1.8 V x 6.6 nA, about 17 nW at tt, of which 12 nW is
+the sleep current. The ADC and the sources of ``iref`` and the levels are not
+included.
+
+The ``wakeup`` bench sleeps for 45 us between a conversion and the wake-up.
+Inside the OTA some nodes have no path to a rail while the bias is off and
+drift on their leakage for far longer than that. A run with a 1 ms sleep (tt,
+50 ns time step, OTA and bias as schematics, ``signoff sim`` outside CI on commit
+81beba5) gave the same first conversion within 0.1 uV.
 
 7 Self-test
 -----------

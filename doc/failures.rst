@@ -537,3 +537,22 @@ pull-down meets no pull-up (with the headers alone ``s2`` sat at 1.23 V). The
 OTA then drew 0.16 nA in the same run. In normal operation the header adds
 1.2 kohm in series with each shunt, whose 1/gm is 35 kohm, and drops 2.7 mV
 (operating point at tt, outside CI).
+
+27 The pb pull-up leaked through the test mux at ff_hot
+-------------------------------------------------------
+
+The first cut also pulled ``pb`` to ``vdd`` in power-down. The sleep bench then
+gave 384 nA at ff_hot against 6.6 nA at tt, and a run with an ammeter on each
+block's supply put 369 nA of it in the bias (``signoff sim`` at ff_hot outside
+CI, on commit 81beba5). The current left through the test mux: its ``pb``
+channel has an lvt PMOS whose gate sits at ``vdd`` while the channel is off, and
+with ``pb`` at ``vdd`` it had 1.89 V across it down to the ``atest`` pull-down and
+no gate drive to hold it off (0.59 uA in an operating point of the bias and
+mux alone). In normal operation ``pb`` sits near 0.8 V and the same device
+leaks 78 pA. The pull-up was removed. With the gate of the ``iref`` diode at
+``vss`` the ``pb`` branch carries no current, so ``pb`` rests on its diode at
+1.37 V at ff_hot and the sources Mqa and Mqb copy only the diode's leakage. The
+bias and the mux then drew 0.78 nA at ff_hot in the same operating point, and
+the sleep bench gave 3.9 nA at tt and 12.6 nA at ff_hot, of which 7.9 nA is
+the logic (``signoff sim`` of ``sleep`` at every corner, outside CI, on the
+change before it was committed).

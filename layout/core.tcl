@@ -97,7 +97,7 @@ set cells {
     } {
         up   {{D Rnb_1 Rn_1 Rnb_2 Rn_2 Rnb_3 Rn_3 Rnb_4 Rn_4 Rnb_5 Rn_5 Rnb_6 Rn_6 Rf Rn_7 D}}
         down {{D Mnb1 Mn1 Mnb2 D} {D Mpdi_n Mpdr Mpdn D}}
-        up   {{D Mp1 D} {D Mpdi_p Mpdp D}}
+        up   {{D Mp1 D} {D Mpdi_p D}}
     }
 }
 

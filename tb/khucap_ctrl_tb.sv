@@ -303,6 +303,21 @@ module khucap_ctrl_tb;
     end_case();
   endtask
 
+  // a good sequence requested and checked up to the given step, whose clk
+  // rise is returned
+  task automatic run_to_step(input int step, output int step_edge);
+    int a;
+    a = cycle + 2;
+    at(a - 1, 0.5);
+    st_start = 1'b1;
+    at(a, 0.5);
+    st_start = 1'b0;
+    expect_cycle(a - 1, {3'b000, last_done, last_pass, last_result});
+    for (int offset = 0; offset < step; offset++)
+      expect_cycle(a + offset, step_outputs(offset, GOOD, 1'b1));
+    step_edge = a + step - 1;
+  endtask
+
   // rst_n low from 0.7 T after the clk rise of a step (or of an idle period),
   // inside its transfer, over one rising edge, then a fresh request as early
   // as allowed
@@ -317,15 +332,7 @@ module khucap_ctrl_tb;
     spoiled_before   = spoiled;
 
     if (step > 0) begin
-      a = cycle + 2;
-      at(a - 1, 0.5);
-      st_start = 1'b1;
-      at(a, 0.5);
-      st_start = 1'b0;
-      expect_cycle(a - 1, {3'b000, last_done, last_pass, last_result});
-      for (int offset = 0; offset < step; offset++)
-        expect_cycle(a + offset, step_outputs(offset, GOOD, 1'b1));
-      fall = a + step - 1;
+      run_to_step(step, fall);
     end else begin
       fall = cycle + 1;
     end
@@ -386,15 +393,7 @@ module khucap_ctrl_tb;
     dones_before     = dones;
 
     if (step > 0) begin
-      a = cycle + 2;
-      at(a - 1, 0.5);
-      st_start = 1'b1;
-      at(a, 0.5);
-      st_start = 1'b0;
-      expect_cycle(a - 1, {3'b000, last_done, last_pass, last_result});
-      for (int offset = 0; offset < step; offset++)
-        expect_cycle(a + offset, step_outputs(offset, GOOD, 1'b1));
-      rise        = a + step - 1;
+      run_to_step(step, rise);
       partial     = step_outputs(step - 1, GOOD, 1'b1);
       held        = {5'b00000, partial[5:0]};
       after       = 11'b0;
@@ -511,6 +510,7 @@ module khucap_ctrl_tb;
     // pd in idle and inside each step, clock running or stopped
     power_down("pd_in_idle",                    0, 1'b0);
     power_down("pd_in_idle_clock_stopped",      0, 1'b1);
+    power_down("pd_in_down_step",               1, 1'b0);
     power_down("pd_in_down_step_clock_stopped", 1, 1'b1);
     power_down("pd_in_zero_step",               2, 1'b0);
     power_down("pd_in_zero_step_clock_stopped", 2, 1'b1);

@@ -34,7 +34,6 @@ T {pd_n for the OTA's pull-ups, light load} 550 -710 0 0 0.2 0.2 {}
 T {pd_n for the OTA's pull-ups, L 0.25 for ff_hot leakage} 550 -510 0 0 0.2 0.2 {}
 T {iref diode's gate to vss, sinks iref at a few mV if it is left on} 550 -310 0 0 0.2 0.2 {}
 T {nb to vss, sinks off} 550 -110 0 0 0.2 0.2 {}
-T {pb to vdd, sources off, L 0.25 for ff_hot leakage} 550 90 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -800 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -740 0 0 {name=p2 lab=vss}
 C {ipin.sym} -560 -680 0 0 {name=p3 lab=iref}
@@ -190,11 +189,3 @@ N 360 -70 360 -40 {}
 C {lab_pin.sym} 360 -40 0 1 {name=l73 lab=vss}
 N 360 -100 490 -100 {}
 C {lab_pin.sym} 490 -100 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 0 {name=Mpdp W=0.42 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 100 0 0 {name=l75 lab=pd_n}
-N 360 70 360 40 {}
-C {lab_pin.sym} 360 40 0 1 {name=l76 lab=vdd}
-N 360 130 360 160 {}
-C {lab_pin.sym} 360 160 0 1 {name=l77 lab=pb}
-N 360 100 490 100 {}
-C {lab_pin.sym} 490 100 0 1 {name=l78 lab=vdd}
