@@ -230,7 +230,7 @@ about 8% above the ``noise`` bench's estimate.
 .. image:: noise_histogram.png
 
 The drawn OTA (left) and bias are shown below (``make layout-png`` on commit
-81beba5). The rows at the top of the OTA hold the input well's filter and hold
+47c639c). The rows at the top of the OTA hold the input well's filter and hold
 capacitors. The power-down headers flank the shunt devices, with the pull-ups
 of ``s1`` and ``s2`` in the row below them, and the bias's power-down devices
 sit beside its mirror and its ``pb`` diode.
