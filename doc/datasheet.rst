@@ -563,13 +563,14 @@ The following were not verified, or were verified only outside CI.
 - Mismatch is run in CI at tt only. The extreme corners were run outside CI and
   are recorded in the mismatch record.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 1.71 V, and
-  the passives against the transistors) were run outside CI, on commit f215e67,
-  and every binding row holds there, with ``iref`` at 0.8 and 1.2 uA too. The
-  least margins are ``ota_gain`` at 61.4 dB and ``ota_gm`` at 213 uS (ff, 85 C,
-  1.71 V), and slew at 2.92 V/us, 2.72 V/us with ``iref`` at 0.8 uA (ff, 85 C,
-  high RC). The ripple bench gives 0.154 mV at worst there (ff_cold), and the
-  sense node dips by 174.6 mV at ff_cold, which is kept as the row
-  ``sns_excursion_down_cold``.
+  the passives against the transistors) were run outside CI, on commit 82786ee,
+  with the power-down devices in place but before the sense node's pull-down
+  was lengthened from 0.5 to 4 um, and every binding row holds there, with
+  ``iref`` at 0.8 and 1.2 uA too. The least margins are ``ota_gain`` at 61.4 dB
+  and ``ota_gm`` at 212 uS (ff, 85 C, 1.71 V), and slew at 2.91 V/us (ss, 85 C),
+  2.73 V/us with ``iref`` at 0.8 uA (ff, 85 C, high RC). The ripple bench gives
+  0.154 mV at worst there (ff_cold), and the sense node dips by 174.6 mV at
+  ff_cold, which is kept as the row ``sns_excursion_down_cold``.
 - The logic's timing uses one set of wire parasitics at both corners, because
   the flow's kit files hold a single extraction rule set.
 - The routed logic is not checked for DRC or LVS in CI beyond the router's own
@@ -582,8 +583,16 @@ The following were not verified, or were verified only outside CI.
   benches but not held to them. Only the settled output is compared, within 4 mV.
 - The mismatch run, the load sweep, the sense-plate parasitic sweep, the
   leaking-sensor run and the convergence run were made before the plates were
-  driven through the gaps, on the commits that their records name, and were not
-  repeated on the present decode.
+  driven through the gaps and before the power-down was added, on the commits
+  that their records name, and were not repeated on the present design.
+- The sleep benches include ``khucap_ctrl`` as the transistors of a netlist
+  that Yosys synthesises at the tt Liberty view, not as the routed netlist of
+  the flow, whose buffers are left out. The kit's cell netlists give no junction
+  areas, so the logic's junction leakage is left out too.
+- Wake-up is run in CI from a 45 us sleep with the clocks stopped and the levels
+  and ``iref`` off, at 50 kS/s. A 1 ms sleep was run at tt only, outside CI. A
+  wake-up with the clocks and levels left running, and power-down at 400 kS/s,
+  were not run.
 - At 400 kS/s only the rate error, the nonlinearity and the supply current are
   run. Noise, ripple, start-up, recovery, the mode change and the self-test are
   run at 50 kS/s only.

@@ -556,3 +556,17 @@ bias and the mux then drew 0.78 nA at ff_hot in the same operating point, and
 the sleep bench gave 3.9 nA at tt and 12.6 nA at ff_hot, of which 7.9 nA is
 the logic (``signoff sim`` of ``sleep`` at every corner, outside CI, on the
 change before it was committed).
+
+28 The sense node's pull-down raised the noise estimate at 85 C
+----------------------------------------------------------------
+
+The CI run on a clean clone of commit 47c639c met every row, but the noise row
+rose from 0.736 to 0.866 fF at ff_hot (0.783 to 0.830 at tt), and the part
+below 100 kHz from about 0.32 to 0.55 fF. The noise bench takes the transfer
+phase's noise from .noise down to 1 Hz, where any current into the virtual
+ground is integrated on Cf, and the new 0.42/0.5 um pull-down on ``sns`` leaks
+at 85 C even when off. Without the pull-down the bench gave 0.7365 fF at
+ff_hot, and with it lengthened to 4 um 0.7392 fF (``signoff sim`` of ``noise``
+at ff_hot outside CI, on commit 82786ee with the netlist edited). The pull-down
+is now 4 um long. Its drain on ``sns`` is unchanged, and it still pulls the
+node to ``vss`` within the power-down.

@@ -136,8 +136,8 @@ sch.fet("pfet_01v8", "Mwell", 0.42, 0.5, "vw", "ph1e_n", "vdd", "vdd",
 # power-down pull-downs, on pd's settled high level
 sch.fet("nfet_01v8", "Mpd_vout", 1, 0.15, "vout", "pd_high", "vss", "vss",
         "vout to vss, 20 ns into the 12 pF load", x0 + 2000, y3)
-sch.fet("nfet_01v8", "Mpd_sns", 0.42, 0.5, "sns", "pd_high", "vss", "vss",
-        "sns to vss, L 0.5 for ff_hot leakage, below 1 fF on sns", x0 + 2400, y3)
+sch.fet("nfet_01v8", "Mpd_sns", 0.42, 4, "sns", "pd_high", "vss", "vss",
+        "sns to vss, below 1 fF on sns, L 4 so its leakage adds no noise at 85 C", x0 + 2400, y3)
 
 # ------------------------------------------------------------------------------
 # Plate switches
