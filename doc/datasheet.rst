@@ -394,7 +394,7 @@ rising edge of ``ph1`` at the start of a period, and the conversion of that
 period is valid. ``khucap_ctrl`` takes ``pd`` as well (section 10).
 
 The power-down figures are given in the following table (CI run of commit
-81beba5). With the levels off, the clocks are held low and ``iref`` and the
+362fa67). With the levels off, the clocks are held low and ``iref`` and the
 levels are off. With the levels on, the clocks, ``iref`` and the levels keep
 running, and the figure is the current from ``vdd`` and every level source
 together, less ``iref`` itself. The sleep currents are transient averages over
@@ -402,32 +402,35 @@ one period, starting one period after ``pd`` rose inside a transfer, and
 include ``khucap_ctrl`` as the transistors of its synthesised netlist. The
 kit's cell netlists give no junction areas, so the logic's junction leakage is
 left out. Only the tt column is held to a limit. The wake-up error is the worst
-over Cs = 1 and 5 pF, in mV, with the levels and ``iref`` turned on at the edge
-at which ``pd`` falls, and the both-on count covers ``pd`` rising and falling.
+over Cs = 1 and 5 pF, in mV as printed to 0.1 uV, with the levels and ``iref``
+turned on at the edge at which ``pd`` falls, and the both-on count covers ``pd``
+rising and falling.
 
-============================================  ========  ========  ========  =======
-Figure (row)                                  Limit     tt        ss_cold   ff_hot
-============================================  ========  ========  ========  =======
-Sleep, levels off (``sleep_current``)         50 nA     6.6 nA    2.9 nA    384 nA
-Sleep, levels on (``sleep_current_clocked``)  1 uA      0.017 uA  0.011 uA  0.43 uA
-Logic's share, levels on                      reported  11.5 nA   9.2 nA    31.3 nA
-Wake-up error (``wake_up``)                   0.4 mV    0.0001    0.0001    0.0001
-Both-on count (``plate_overlap_pd``)          0         0         0         0
-Energy to first sample (``energy_wake``)      reported  515 pJ    455 pJ    584 pJ
-============================================  ========  ========  ========  =======
+============================================  ========  =======  =======  =======
+Figure (row)                                  Limit     tt       ss_cold  ff_hot
+============================================  ========  =======  =======  =======
+Sleep, levels off (``sleep_current``)         50 nA     3.9 nA   3.6 nA   12.6 nA
+Sleep, levels on (``sleep_current_clocked``)  1 uA      14.1 nA  11.4 nA  57.6 nA
+Logic's share, levels off                     reported  0.94 nA  0.76 nA  7.9 nA
+Logic's share, levels on                      reported  11.6 nA  9.2 nA   31.3 nA
+Wake-up error (``wake_up``)                   0.4 mV    0        0.0001   0
+Both-on count (``plate_overlap_pd``)          0         0        0        0
+Energy to first sample (``energy_wake``)      reported  516 pJ   455 pJ   585 pJ
+============================================  ========  =======  =======  =======
 
 The energy of a single-shot conversion is taken from the supply current of the
 ``wakeup`` bench, integrated from the falling edge of ``pd`` to the ADC sample
 0.97 T later at 50 kS/s. At ten conversions a second the front end then
-averages 10 x 515 pJ + 1.8 V x 6.6 nA, about 17 nW at tt, of which 12 nW is
+averages 10 x 516 pJ + 1.8 V x 3.9 nA, about 12 nW at tt, of which 7 nW is
 the sleep current. The ADC and the sources of ``iref`` and the levels are not
 included.
 
 The ``wakeup`` bench sleeps for 45 us between a conversion and the wake-up.
 Inside the OTA some nodes have no path to a rail while the bias is off and
 drift on their leakage for far longer than that. A run with a 1 ms sleep (tt,
-50 ns time step, OTA and bias as schematics, ``signoff sim`` outside CI on commit
-81beba5) gave the same first conversion within 0.1 uV.
+50 ns time step), and a run with the clocks, ``iref`` and the levels left
+running through the sleep, gave the same first conversion within 0.1 uV
+(``signoff sim`` outside CI on commit 362fa67, OTA and bias as schematics).
 
 7 Self-test
 -----------
@@ -590,9 +593,10 @@ The following were not verified, or were verified only outside CI.
   the flow, whose buffers are left out. The kit's cell netlists give no junction
   areas, so the logic's junction leakage is left out too.
 - Wake-up is run in CI from a 45 us sleep with the clocks stopped and the levels
-  and ``iref`` off, at 50 kS/s. A 1 ms sleep was run at tt only, outside CI. A
-  wake-up with the clocks and levels left running, and power-down at 400 kS/s,
-  were not run.
+  and ``iref`` off, at 50 kS/s. A 1 ms sleep, and a sleep with the clocks,
+  ``iref`` and the levels left running, were run at tt only, outside CI, and
+  gave the same first conversion within 0.1 uV. Power-down at 400 kS/s was not
+  run.
 - At 400 kS/s only the rate error, the nonlinearity and the supply current are
   run. Noise, ripple, start-up, recovery, the mode change and the self-test are
   run at 50 kS/s only.

@@ -19,7 +19,7 @@ in the built circuit. The review of the modes beyond the specification found
 DR-21 to DR-27, and this table holds those built so far: DR-26 (supply ripple)
 and DR-27 (reference range), whose figures come from the CI run on a clean clone
 of commit 11188fc, and DR-21 (power-down), whose figures come from the CI run on
-a clean clone of commit 81beba5. The review of the built design in an SoC found DR-28 to DR-31
+a clean clone of commit 362fa67. The review of the built design in an SoC found DR-28 to DR-31
 (the plates in the gaps), whose figures come from the CI run on a clean clone of
 commit f215e67.
 
@@ -171,7 +171,7 @@ The findings, their fixes and their coverage are given in the following table.
      - Power-down with the clocks running. A running ``ph1`` would close the ``vrst`` path against the ``vout`` pull-down, and the reset comparators, read as decisions, would walk the baseline code of the tracking loop away.
      - Blocks the sleep current and the code-keeping goal
      - ``pd`` gates ``ph1``, ``ph1e`` and ``ph2`` inside the switch network and ``strobe`` in the window comparator, and the reset switches close only after ``pd`` and its delayed copy are both low, so only after the pull-downs are off. ``pd`` enters ``khucap_ctrl`` through a synchroniser that it sets asynchronously, which abandons a self-test without raising ``st_done``. The baseline code, its count, ``cmp_en`` and the skipped first conversion belong to the tracking loop, which is not built yet, so that part of the fix stays open with it.
-     - ``sleep_current_clocked`` (``pd`` high, clocks, ``iref`` and levels running, less ``iref``): 16.8 nA at tt against 1 uA, 0.43 uA at ff_hot (reported). ``sleep_current``: 6.6 nA at tt against 50 nA. ``logic_bench``: 0, with ``pd`` raised in idle and inside each self-test step, clock running and stopped. ``wake_up``: 0.0001 mV at every corner against 0.4 mV. ``plate_overlap_pd``: 0. Planted fault ``shunt_awake`` (one OTA shunt header left on) fails ``sleep_current``.
+     - ``sleep_current_clocked`` (``pd`` high, clocks, ``iref`` and levels running, less ``iref``): 14.1 nA at tt against 1 uA, 57.6 nA at ff_hot (reported). ``sleep_current``: 3.9 nA at tt against 50 nA, 12.6 nA at ff_hot (reported). ``logic_bench``: 0, with ``pd`` raised in idle and inside each self-test step, clock running and stopped. ``wake_up``: 0.0001 mV at worst against 0.4 mV. ``plate_overlap_pd``: 0. Planted fault ``shunt_awake`` (one OTA shunt header left on) fails ``sleep_current``.
    * - DR-26
      - Supply ripple reaches the sense node. With the wells of Mb and M2 (gates on ``sns``) on ``vdd``, ``vdd`` reached ``vout`` at -36 dB in the transfer, and 20 mV at 50 kHz moved the 3 pF sample by 0.63, 0.60 and 0.69 mV at tt, ss_cold and ff_hot.
      - Blocks the noise budget in an SoC
