@@ -15,10 +15,10 @@
    * - phase_margin
      - at least 55
      - deg
-     - 69.14
-     - 68.92
-     - 71.09
-     - 68.92
+     - 68.95
+     - 68.74
+     - 70.89
+     - 68.74
      - met
      - extracted core
    * - ota_area
@@ -27,7 +27,7 @@
      - 
      - 
      - 
-     - 1.09e+04 (drawn cell)
+     - 1.137e+04 (drawn cell)
      - reported
      - extracted core
    * - bias_area
@@ -36,6 +36,6 @@
      - 
      - 
      - 
-     - 2385 (drawn cell)
+     - 2537 (drawn cell)
      - reported
      - extracted core

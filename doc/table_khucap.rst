@@ -15,46 +15,46 @@
    * - nonlinearity
      - at most 0.1
      - % of 0.8 V
-     - 0.006811
-     - 0.004974
-     - 0.01081
-     - 0.01081
+     - 0.006831
+     - 0.005029
+     - 0.01082
+     - 0.01082
      - met
      - extracted core, schematic front end
    * - settling
      - at most 2.0
      - us
-     - 0.8191
-     - 0.7709
-     - 0.5837
-     - 0.8191
+     - 0.8259
+     - 0.7808
+     - 0.5778
+     - 0.8259
      - met
      - extracted core, schematic front end
    * - slew
      - at least 2.0
      - V/us
-     - 4.688
-     - 3.311
-     - 4.972
-     - 3.311
+     - 4.667
+     - 3.309
+     - 4.952
+     - 3.309
      - met
      - extracted core, schematic front end
    * - phase_margin
      - at least 55
      - deg
-     - 69.48
-     - 69.44
-     - 71.3
-     - 69.44
+     - 69.3
+     - 69.25
+     - 71.11
+     - 69.25
      - met
      - extracted core, schematic front end
    * - noise
      - at most 1.0
      - fF rms
-     - 0.7825
-     - 0.8239
-     - 0.7362
-     - 0.8239
+     - 0.7835
+     - 0.8244
+     - 0.7392
+     - 0.8244
      - met
      - extracted core, schematic front end
    * - supply_current
@@ -96,10 +96,10 @@
    * - gain_error
      - -2 to 2
      - %
-     - -0.1541
+     - -0.1543
      - 
      - 
-     - -0.1541
+     - -0.1543
      - met
      - extracted core, schematic front end
    * - conversion_tt
@@ -132,10 +132,10 @@
    * - model_agreement
      - at most 4
      - mV
-     - 0.006861
-     - 0.007458
-     - 0.004948
-     - 0.007458
+     - 0.007975
+     - 0.007853
+     - 0.009619
+     - 0.009619
      - met
      - model
    * - logic_bench
@@ -168,44 +168,44 @@
    * - flow_setup_slow
      - at least 0
      - ns
-     - 4.881
+     - 4.104
      - 
      - 
-     - 4.881
+     - 4.104
      - met
      - routed logic
    * - flow_hold_slow
      - at least 0
      - ns
-     - 0.1359
+     - 0.2263
      - 
      - 
-     - 0.1359
+     - 0.2263
      - met
      - routed logic
    * - flow_setup_fast
      - at least 0
      - ns
-     - 4.938
+     - 4.731
      - 
      - 
-     - 4.938
+     - 4.731
      - met
      - routed logic
    * - flow_hold_fast
      - at least 0
      - ns
-     - 0.0862
+     - 0.1545
      - 
      - 
-     - 0.0862
+     - 0.1545
      - met
      - routed logic
    * - gain_error_corners
      - reported
      - %
-     - -0.1541
-     - -11.19
+     - -0.1543
+     - -11.2
      - 13.11
      - 13.11
      - reported
@@ -213,7 +213,7 @@
    * - offset
      - reported
      - mV
-     - -0.2768
+     - -0.2757
      - -66.57
      - 79.41
      - 79.41
@@ -225,43 +225,43 @@
      - 
      - 
      - 
-     - -24.79 (3sigma, 20 samples at tt)
+     - 19.08 (3sigma, 20 samples at tt)
      - reported
      - extracted core, schematic front end
    * - logic_area
      - reported
      - um2
-     - 969.7
+     - 1102
      - 
      - 
-     - 969.7
+     - 1102
      - reported
      - routed logic
    * - ota_current_stretch
      - at most 6
      - uA
-     - 12.66
+     - 12.65
      - 
      - 
-     - 12.66
+     - 12.65
      - stretch, missed
      - extracted core
    * - noise_stretch
      - at most 0.7
      - fF rms
-     - 0.7825
-     - 0.8239
-     - 0.7362
-     - 0.8239
+     - 0.7835
+     - 0.8244
+     - 0.7392
+     - 0.8244
      - stretch, missed
      - extracted core, schematic front end
    * - testmux_read
      - at most 1.0
      - mV
      - 0.0675
-     - 0.1658
+     - 0.1657
      - 0.0492
-     - 0.1658
+     - 0.1657
      - met
      - extracted core, schematic front end
    * - testmux_off
@@ -276,62 +276,62 @@
    * - comparator_idle_hi
      - at most 0.1
      - V
-     - 1.101e-06
-     - 9.498e-07
-     - 1.255e-06
-     - 1.255e-06
+     - 1.153e-06
+     - 9.987e-07
+     - 1.326e-06
+     - 1.326e-06
      - met
      - extracted core, schematic front end
    * - comparator_idle_lo
      - at most 0.1
      - V
-     - 1.101e-06
-     - 9.498e-07
-     - 1.255e-06
-     - 1.255e-06
+     - 1.153e-06
+     - 9.987e-07
+     - 1.326e-06
+     - 1.326e-06
      - met
      - extracted core, schematic front end
    * - ota_x_headroom
      - at least 0.2
      - V
      - 0.6254
-     - 0.4069
-     - 0.8568
-     - 0.4069
+     - 0.407
+     - 0.857
+     - 0.407
      - met
      - extracted core
    * - ota_y_headroom
      - at least 0.15
      - V
-     - 0.3137
-     - 0.2941
-     - 0.339
-     - 0.2941
+     - 0.3134
+     - 0.2938
+     - 0.3384
+     - 0.2938
      - met
      - extracted core
    * - ota_gm
      - at least 200
      - uS
-     - 271.9
-     - 294
-     - 231.6
-     - 231.6
+     - 271.5
+     - 293.5
+     - 231.4
+     - 231.4
      - met
      - extracted core
    * - ota_gain
      - at least 60
      - dB
      - 65.31
-     - 64.5
+     - 64.49
      - 64.53
-     - 64.5
+     - 64.49
      - met
      - extracted core
    * - mode_change
      - at most 0.2
      - mV
      - 0.0001
-     - 0
+     - 0.0001
      - 0.0005
      - 0.0005
      - met
@@ -375,37 +375,37 @@
    * - comparator_offset_hi
      - reported
      - mV
-     - 1.5
-     - 0.5004
      - 1.501
-     - 1.501
+     - 0.5006
+     - 1.502
+     - 1.502
      - reported
      - extracted core, schematic front end
    * - comparator_offset_lo
      - reported
      - mV
-     - 0.502
-     - 0.5021
-     - 1.502
-     - 1.502
+     - 0.5041
+     - 0.504
+     - 1.505
+     - 1.505
      - reported
      - extracted core, schematic front end
    * - model_gm
      - at least 200
      - uS
-     - 276.9
-     - 302.1
-     - 235.3
-     - 235.3
+     - 276.5
+     - 301.5
+     - 235.1
+     - 235.1
      - met
      - model
    * - psr_ripple
      - at most 0.2
      - mV
-     - 0.1134
-     - 0.09885
-     - 0.1485
-     - 0.1485
+     - 0.1133
+     - 0.09867
+     - 0.1473
+     - 0.1473
      - met
      - extracted core, schematic front end
    * - psr_gain
@@ -413,71 +413,71 @@
      - dB
      - -55.75
      - -57.33
-     - -53.45
-     - -53.45
+     - -53.49
+     - -53.49
      - stretch, met
      - extracted core, schematic front end
    * - supply_current_iref
      - at most 20
      - uA
-     - 16.93
+     - 16.92
      - 
      - 
-     - 16.93
+     - 16.92
      - met
      - extracted core, schematic front end
    * - settling_iref
      - at most 2.0
      - us
-     - 1.091
-     - 1.031
-     - 1.091
-     - 1.091
+     - 1.101
+     - 1.046
+     - 1.061
+     - 1.101
      - met
      - extracted core, schematic front end
    * - slew_iref
      - at least 2.0
      - V/us
-     - 4.461
-     - 3.237
-     - 4.594
-     - 3.237
+     - 4.426
+     - 3.245
+     - 4.563
+     - 3.245
      - met
      - extracted core, schematic front end
    * - phase_margin_iref
      - at least 55
      - deg
-     - 66.29
-     - 65.79
-     - 69.25
-     - 65.79
+     - 66.08
+     - 65.56
+     - 69.03
+     - 65.56
      - met
      - extracted core, schematic front end
    * - rate_error
      - at most 0.4
      - mV
-     - 0.009
-     - 0.0028
-     - 0.01
-     - 0.01
+     - 0.008
+     - 0.0041
+     - 0.011
+     - 0.011
      - met
      - extracted core, schematic front end
    * - rate_error_iref
      - at most 0.4
      - mV
-     - 0.122
-     - 0.064
-     - 0.179
-     - 0.179
+     - 0.131
+     - 0.07
+     - 0.159
+     - 0.159
      - met
      - extracted core, schematic front end
    * - nonlinearity_fast
      - at most 0.1
      - % of 0.8 V
-     - 0.006134
-     - 0.004384
-     - 0.01101
-     - 0.01101
+     - 0.006162
+     - 0.00438
+     - 0.01082
+     - 0.01082
      - met
      - extracted core, schematic front end
    * - supply_current_fast
@@ -492,28 +492,28 @@
    * - energy
      - reported
      - pJ
-     - 514.6
+     - 514.3
      - 
      - 
-     - 514.6
+     - 514.3
      - reported
      - extracted core, schematic front end
    * - energy_fast
      - reported
      - pJ
-     - 64.98
+     - 64.96
      - 
      - 
-     - 64.98
+     - 64.96
      - reported
      - extracted core, schematic front end
    * - phase_margin_gap
      - at least 55
      - deg
-     - 66.04
-     - 65.43
-     - 69.06
-     - 65.43
+     - 65.84
+     - 65.19
+     - 68.85
+     - 65.19
      - met
      - extracted core, schematic front end
    * - plate_overlap
@@ -559,5 +559,77 @@
      - 
      - -174.6
      - -174.6
+     - met
+     - extracted core, schematic front end
+   * - sleep_current
+     - at most 50
+     - nA
+     - 3.905
+     - 
+     - 
+     - 3.905
+     - met
+     - extracted core, schematic front end
+   * - sleep_current_corners
+     - reported
+     - nA
+     - 
+     - 3.588
+     - 12.59
+     - 12.59
+     - reported
+     - extracted core, schematic front end
+   * - sleep_current_clocked
+     - at most 1
+     - uA
+     - 0.01406
+     - 
+     - 
+     - 0.01406
+     - met
+     - extracted core, schematic front end
+   * - sleep_current_clocked_corners
+     - reported
+     - uA
+     - 
+     - 0.01142
+     - 0.0576
+     - 0.0576
+     - reported
+     - extracted core, schematic front end
+   * - logic_current_clocked
+     - reported
+     - nA
+     - 11.55
+     - 9.171
+     - 31.29
+     - 31.29
+     - reported
+     - extracted core, schematic front end
+   * - wake_up
+     - at most 0.4
+     - mV
+     - 0
+     - 0.0001
+     - 0
+     - 0.0001
+     - met
+     - extracted core, schematic front end
+   * - energy_wake
+     - reported
+     - pJ
+     - 515.7
+     - 455.4
+     - 584.7
+     - 584.7
+     - reported
+     - extracted core, schematic front end
+   * - plate_overlap_pd
+     - at most 0
+     - count
+     - 0
+     - 0
+     - 0
+     - 0
      - met
      - extracted core, schematic front end
