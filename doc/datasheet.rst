@@ -175,7 +175,7 @@ crossings, ``signoff sim`` outside CI on the switch network of commit 81beba5).
 ----------------------------
 
 The electrical characteristics are given in the following table. Every figure
-comes from the CI run on a clean clone of commit f215e67, in which ``signoff run``
+comes from the CI run on a clean clone of commit 362fa67, in which ``signoff run``
 ended SIGNOFF PASS on both configurations. Each corner column holds the worst
 figure at that corner over the row's sensor values. The source column says whether
 a figure comes from the extracted OTA and bias alone, from the extracted core
@@ -211,12 +211,12 @@ recorded in the linearity-sweep record). The model's INL is 0.008%, 0.006% and
 
 The output and sense-node steps of the settling bench are plotted below, at each
 corner with Cs = 1 and 5 pF, and at the ff_cold crossing with 5 pF, where the
-sense node dips furthest (CI run of commit f215e67).
+sense node dips furthest (CI run of commit 362fa67).
 
 .. image:: settling.png
 
 The loop gain and phase of the ``loop`` bench are plotted below, at each corner
-with Cs = 1 and 5 pF in the transfer (CI run of commit f215e67).
+with Cs = 1 and 5 pF in the transfer (CI run of commit 362fa67).
 
 .. image:: loop.png
 
@@ -259,14 +259,14 @@ too, which bounds an unlocked DC-DC converter whose ripple drifts through every
 phase. Three phases of each give the worst phase, because the error is linear in
 the ripple. The levels, ``iref`` and the clocks stay on a clean supply. The
 small-signal gain is taken from ``vdd`` to ``vout`` with the transfer held. The
-figures of the CI run of commit f215e67 are given in the following table.
+figures of the CI run of commit 362fa67 are given in the following table.
 
 ==========  ======================  =====================  ======================
 Corner      Error at 50 kHz (mV)    Error at 1 MHz (mV)    Gain at 50 kHz (dB)
 ==========  ======================  =====================  ======================
-tt          0.113                   0.036                  -55.7
-ss_cold     0.099                   0.030                  -57.3
-ff_hot      0.148                   0.065                  -53.4
+tt          0.113                   0.035                  -55.7
+ss_cold     0.099                   0.028                  -57.3
+ff_hot      0.147                   0.066                  -53.5
 ==========  ======================  =====================  ======================
 
 The row ``psr_ripple`` holds the worst error at 0.2 mV, the rms noise of 1 fF.
@@ -281,22 +281,22 @@ reference.
 Every bias current mirrors ``iref``, and the front end takes about 14.3 times
 ``iref`` at tt. Every row holds with ``iref`` from 0.8 to 1.2 uA, which covers an
 untrimmed on-chip reference. The rows at the ends of that range are given in the
-following table (CI run of commit f215e67). The noise, Gm and gain rows are held
+following table (CI run of commit 362fa67). The noise, Gm and gain rows are held
 at 1 uA only.
 
 ==================  ==============  ===============  =============  ===========
 Row                 Limit           At 0.8 uA        At 1.2 uA      Corners
 ==================  ==============  ===============  =============  ===========
-Supply current      at most 20 uA   not run          16.93 uA       tt
-Slew                at least 2      3.26 V/us        3.24 V/us      worst of 3
-Settling            at most 2 us    1.09 us          0.62 us        worst of 3
-Phase margin        at least 55     72.8 deg         65.8 deg       worst of 3
-Phase margin, gap   at least 55     72.6 deg         65.4 deg       worst of 3
+Supply current      at most 20 uA   not run          16.92 uA       tt
+Slew                at least 2      3.25 V/us        3.25 V/us      worst of 3
+Settling            at most 2 us    1.10 us          0.62 us        worst of 3
+Phase margin        at least 55     72.7 deg         65.6 deg       worst of 3
+Phase margin, gap   at least 55     72.5 deg         65.2 deg       worst of 3
 ==================  ==============  ===============  =============  ===========
 
 The gap row holds every clock low, as in the 400 ns between the end of reset and
 the transfer edge, with the plates at their reset levels (section 3). At 1 uA it
-gives 69.1 deg at worst.
+gives 68.9 deg at worst.
 
 6.3 Sensor connection
 ~~~~~~~~~~~~~~~~~~~~~
@@ -329,7 +329,7 @@ by more than the 1 fF noise row.
 The front end converts at any rate from 50 to 400 kS/s with the same bias. Every
 clock edge is a fixed fraction of the period T, and the ADC samples ``vout``
 0.475 T after the transfer edge (1.19 us at 400 kS/s), while the 5 pF step
-settles within 1.09 us at every corner with ``iref`` at 0.8 uA (section 6.2).
+settles within 1.10 us at every corner with ``iref`` at 0.8 uA (section 6.2).
 Rates between the two ends are not simulated.
 
 The row ``rate_error`` compares the second conversion at 400 kS/s with the same
@@ -337,15 +337,15 @@ conversion at 50 kS/s, so the reset before the sample starts from a full
 transfer, and holds the difference at 0.4 mV (0.05% of ``vexc``). The bench
 measures the period on ``ph2`` in both runs. The rows at 400 kS/s are given in
 the following table, each the worst over Cs = 1 and 5 pF (CI run of commit
-f215e67).
+362fa67).
 
 =============================  ============  =========  =========  =========
 Row                            Limit         tt         ss_cold    ff_hot
 =============================  ============  =========  =========  =========
-Rate error, ``iref`` 1 uA      0.4 mV        0.009      0.003      0.010
-Rate error, ``iref`` 0.8 uA    0.4 mV        0.122      0.064      0.179
-Rate error, ``iref`` 1.2 uA    0.4 mV        0.003      0.003      0.006
-Nonlinearity at 400 kS/s       0.1 %         0.0061     0.0044     0.0110
+Rate error, ``iref`` 1 uA      0.4 mV        0.008      0.004      0.011
+Rate error, ``iref`` 0.8 uA    0.4 mV        0.131      0.070      0.159
+Rate error, ``iref`` 1.2 uA    0.4 mV        0.005      0.004      0.011
+Nonlinearity at 400 kS/s       0.1 %         0.0062     0.0044     0.0108
 Nonlinearity at 50 kS/s        0.1 %         0.0068     0.0050     0.0108
 =============================  ============  =========  =========  =========
 
@@ -354,12 +354,12 @@ settles slowest (section 6.2). The supply current hardly depends on the rate, so
 the energy of a conversion (supply current x ``vdd`` x T) falls with the period.
 The figures at tt are given in the following table (rows ``supply_current``,
 ``supply_current_fast``, ``energy`` and ``energy_fast``, CI run of commit
-f215e67).
+362fa67).
 
 ===========  ==============  ======================
 Rate         Supply current  Energy per conversion
 ===========  ==============  ======================
-50 kS/s      14.29 uA        515 pJ
+50 kS/s      14.29 uA        514 pJ
 400 kS/s     14.44 uA        65.0 pJ
 ===========  ==============  ======================
 
@@ -543,15 +543,15 @@ characteristics (rows ``logic_*`` and ``flow_*``).
 11 Area
 -------
 
-The areas are given in the following table (CI run of commit f215e67).
+The areas are given in the following table (CI run of commit 362fa67).
 
 =================================  ==========  =============================================
 Part                               Area (um2)  Source
 =================================  ==========  =============================================
-``ota``                            10899       drawn cell, bounding box
-``bias``                           2385        drawn cell, bounding box
+``ota``                            11374       drawn cell, bounding box
+``bias``                           2537        drawn cell, bounding box
 Capacitors (19 MIM units)          9400        estimate, 22.2 um units, not drawn
-``khucap_ctrl``                    970         placed standard cells with taps
+``khucap_ctrl``                    1102        placed standard cells with taps
 =================================  ==========  =============================================
 
 12 Limitations and items not verified
@@ -587,7 +587,9 @@ The following were not verified, or were verified only outside CI.
 - The mismatch run, the load sweep, the sense-plate parasitic sweep, the
   leaking-sensor run and the convergence run were made before the plates were
   driven through the gaps and before the power-down was added, on the commits
-  that their records name, and were not repeated on the present design.
+  that their records name, and were not repeated on the present design. The
+  model's 41-point sweep and noise histogram were made on commit f215e67,
+  before the power-down.
 - The sleep benches include ``khucap_ctrl`` as the transistors of a netlist
   that Yosys synthesises at the tt Liberty view, not as the routed netlist of
   the flow, whose buffers are left out. The kit's cell netlists give no junction

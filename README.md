@@ -90,9 +90,9 @@ The ports of the `khucap` subcircuit are listed below, in netlist order.
 
 Every row of the specification and of the project's own configuration is listed
 below with its limit, its worst figure at each corner and its status. The figures
-come from the CI run on a clean clone of commit f215e67 (`.ci/run`, exit 0 in
-1977 s while the corner crossings ran beside it), in which `signoff run` ended
-SIGNOFF PASS on both configurations. The
+come from the CI run on a clean clone of commit 362fa67 (`.ci/run`, exit 0 in
+2531 s while two wake-up runs outside CI shared the machine for part of it), in
+which `signoff run` ended SIGNOFF PASS on both configurations. The
 tables are written by `scripts/results_table.py` from that run's `report.json` and
 `values.csv`. In every run of `khucap.toml` the OTA and bias are the extracted
 netlists of their drawn layouts (`layout/core.tcl`), and the switch network,
@@ -106,67 +106,75 @@ samples at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| nonlinearity | at most 0.1 | % of 0.8 V | 0.006811 | 0.004974 | 0.01081 | 0.01081 | met | schematic | linearity |
-| settling | at most 2.0 | us | 0.8191 | 0.7709 | 0.5837 | 0.8191 | met | schematic | settling |
-| slew | at least 2.0 | V/us | 4.688 | 3.311 | 4.972 | 3.311 | met | schematic | settling |
-| phase_margin | at least 55 | deg | 69.48 | 69.44 | 71.3 | 69.44 | met | schematic | loop |
-| noise | at most 1.0 | fF rms | 0.7825 | 0.8239 | 0.7362 | 0.8239 | met | schematic | noise |
+| nonlinearity | at most 0.1 | % of 0.8 V | 0.006831 | 0.005029 | 0.01082 | 0.01082 | met | schematic | linearity |
+| settling | at most 2.0 | us | 0.8259 | 0.7808 | 0.5778 | 0.8259 | met | schematic | settling |
+| slew | at least 2.0 | V/us | 4.667 | 3.309 | 4.952 | 3.309 | met | schematic | settling |
+| phase_margin | at least 55 | deg | 69.3 | 69.25 | 71.11 | 69.25 | met | schematic | loop |
+| noise | at most 1.0 | fF rms | 0.7835 | 0.8244 | 0.7392 | 0.8244 | met | schematic | noise |
 | supply_current | at most 20 | uA | 14.29 |  |  | 14.29 | met | schematic | power |
 | selftest | at least 1 | 1 = pass | 1 | 1 | 1 | 1 | met | schematic | selftest |
 | selftest_cycles | at most 64 | clock cycles | 4 | 4 | 4 | 4 | met | schematic | selftest |
 | selftest_mismatch | at least 1 | 1 = pass |  |  |  | 1 (every sample, 10 samples at tt) | met | schematic | selftest |
-| gain_error | -2 to 2 | % | -0.1541 |  |  | -0.1541 | met | schematic | linearity |
+| gain_error | -2 to 2 | % | -0.1543 |  |  | -0.1543 | met | schematic | linearity |
 | conversion_tt | at most 16 | mV | 0.984 |  |  | 0.984 | met | schematic | linearity |
 | conversion | 0.64 to 0.96 | V | 0.7988 | 0.7104 | 0.9048 | 0.9048 | met | schematic | linearity |
 | startup | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | startup |
-| model_agreement | at most 4 | mV | 0.006861 | 0.007458 | 0.004948 | 0.007458 | met | schematic | model |
+| model_agreement | at most 4 | mV | 0.007975 | 0.007853 | 0.009619 | 0.009619 | met | schematic | model |
 | logic_bench | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | logic_reset | at most 0 | count | 0 |  |  | 0 | met | configured | logic |
 | flow_violations | at most 0 | count | 0 |  |  | 0 | met | configured | flow |
-| flow_setup_slow | at least 0 | ns | 4.881 |  |  | 4.881 | met | configured | flow |
-| flow_hold_slow | at least 0 | ns | 0.1359 |  |  | 0.1359 | met | configured | flow |
-| flow_setup_fast | at least 0 | ns | 4.938 |  |  | 4.938 | met | configured | flow |
-| flow_hold_fast | at least 0 | ns | 0.0862 |  |  | 0.0862 | met | configured | flow |
-| gain_error_corners | reported | % | -0.1541 | -11.19 | 13.11 | 13.11 | reported | schematic | linearity |
-| offset | reported | mV | -0.2768 | -66.57 | 79.41 | 79.41 | reported | schematic | offset |
-| offset_mismatch | reported | mV |  |  |  | -24.79 (3sigma, 20 samples at tt) | reported | schematic | offset |
-| logic_area | reported | um2 | 969.7 |  |  | 969.7 | reported | configured | flow |
-| ota_current_stretch | at most 6 | uA | 12.66 |  |  | 12.66 | stretch, missed | configured | ota_dc |
-| noise_stretch | at most 0.7 | fF rms | 0.7825 | 0.8239 | 0.7362 | 0.8239 | stretch, missed | schematic | noise |
-| testmux_read | at most 1.0 | mV | 0.0675 | 0.1658 | 0.0492 | 0.1658 | met | schematic | testmux |
+| flow_setup_slow | at least 0 | ns | 4.104 |  |  | 4.104 | met | configured | flow |
+| flow_hold_slow | at least 0 | ns | 0.2263 |  |  | 0.2263 | met | configured | flow |
+| flow_setup_fast | at least 0 | ns | 4.731 |  |  | 4.731 | met | configured | flow |
+| flow_hold_fast | at least 0 | ns | 0.1545 |  |  | 0.1545 | met | configured | flow |
+| gain_error_corners | reported | % | -0.1543 | -11.2 | 13.11 | 13.11 | reported | schematic | linearity |
+| offset | reported | mV | -0.2757 | -66.57 | 79.41 | 79.41 | reported | schematic | offset |
+| offset_mismatch | reported | mV |  |  |  | 19.08 (3sigma, 20 samples at tt) | reported | schematic | offset |
+| logic_area | reported | um2 | 1102 |  |  | 1102 | reported | configured | flow |
+| ota_current_stretch | at most 6 | uA | 12.65 |  |  | 12.65 | stretch, missed | configured | ota_dc |
+| noise_stretch | at most 0.7 | fF rms | 0.7835 | 0.8244 | 0.7392 | 0.8244 | stretch, missed | schematic | noise |
+| testmux_read | at most 1.0 | mV | 0.0675 | 0.1657 | 0.0492 | 0.1657 | met | schematic | testmux |
 | testmux_off | at most 10 | mV | 9.918e-06 | 6.41e-06 | 0.0004384 | 0.0004384 | met | schematic | testmux |
-| comparator_idle_hi | at most 0.1 | V | 1.101e-06 | 9.498e-07 | 1.255e-06 | 1.255e-06 | met | schematic | power |
-| comparator_idle_lo | at most 0.1 | V | 1.101e-06 | 9.498e-07 | 1.255e-06 | 1.255e-06 | met | schematic | power |
-| ota_x_headroom | at least 0.2 | V | 0.6254 | 0.4069 | 0.8568 | 0.4069 | met | configured | ota_dc |
-| ota_y_headroom | at least 0.15 | V | 0.3137 | 0.2941 | 0.339 | 0.2941 | met | configured | ota_dc |
-| ota_gm | at least 200 | uS | 271.9 | 294 | 231.6 | 231.6 | met | configured | ota_dc |
-| ota_gain | at least 60 | dB | 65.31 | 64.5 | 64.53 | 64.5 | met | configured | ota_dc |
-| mode_change | at most 0.2 | mV | 0.0001 | 0 | 0.0005 | 0.0005 | met | schematic | modechange |
+| comparator_idle_hi | at most 0.1 | V | 1.153e-06 | 9.987e-07 | 1.326e-06 | 1.326e-06 | met | schematic | power |
+| comparator_idle_lo | at most 0.1 | V | 1.153e-06 | 9.987e-07 | 1.326e-06 | 1.326e-06 | met | schematic | power |
+| ota_x_headroom | at least 0.2 | V | 0.6254 | 0.407 | 0.857 | 0.407 | met | configured | ota_dc |
+| ota_y_headroom | at least 0.15 | V | 0.3134 | 0.2938 | 0.3384 | 0.2938 | met | configured | ota_dc |
+| ota_gm | at least 200 | uS | 271.5 | 293.5 | 231.4 | 231.4 | met | configured | ota_dc |
+| ota_gain | at least 60 | dB | 65.31 | 64.49 | 64.53 | 64.49 | met | configured | ota_dc |
+| mode_change | at most 0.2 | mV | 0.0001 | 0.0001 | 0.0005 | 0.0005 | met | schematic | modechange |
 | mode_change_sequence | at least 1 | 1 = as planned | 1 | 1 | 1 | 1 | met | schematic | modechange |
 | recovery | at most 1.0 | mV | 0 | 0 | 0 | 0 | met | schematic | recovery |
 | recovery_open | reported | V | 0.3005 | 0.3005 | 0.3006 | 0.3006 | reported | schematic | recovery |
 | recovery_over | reported | V | 1.499 | 1.366 | 1.657 | 1.657 | reported | schematic | recovery |
-| comparator_offset_hi | reported | mV | 1.5 | 0.5004 | 1.501 | 1.501 | reported | schematic | comparator |
-| comparator_offset_lo | reported | mV | 0.502 | 0.5021 | 1.502 | 1.502 | reported | schematic | comparator |
-| model_gm | at least 200 | uS | 276.9 | 302.1 | 235.3 | 235.3 | met | schematic | model |
-| psr_ripple | at most 0.2 | mV | 0.1134 | 0.09885 | 0.1485 | 0.1485 | met | schematic | psr |
-| psr_gain | at most -50 | dB | -55.75 | -57.33 | -53.45 | -53.45 | stretch, met | schematic | psr |
-| supply_current_iref | at most 20 | uA | 16.93 |  |  | 16.93 | met | schematic | power |
-| settling_iref | at most 2.0 | us | 1.091 | 1.031 | 1.091 | 1.091 | met | schematic | settling |
-| slew_iref | at least 2.0 | V/us | 4.461 | 3.237 | 4.594 | 3.237 | met | schematic | settling |
-| phase_margin_iref | at least 55 | deg | 66.29 | 65.79 | 69.25 | 65.79 | met | schematic | loop |
-| rate_error | at most 0.4 | mV | 0.009 | 0.0028 | 0.01 | 0.01 | met | schematic | rate |
-| rate_error_iref | at most 0.4 | mV | 0.122 | 0.064 | 0.179 | 0.179 | met | schematic | rate |
-| nonlinearity_fast | at most 0.1 | % of 0.8 V | 0.006134 | 0.004384 | 0.01101 | 0.01101 | met | schematic | linearity |
+| comparator_offset_hi | reported | mV | 1.501 | 0.5006 | 1.502 | 1.502 | reported | schematic | comparator |
+| comparator_offset_lo | reported | mV | 0.5041 | 0.504 | 1.505 | 1.505 | reported | schematic | comparator |
+| model_gm | at least 200 | uS | 276.5 | 301.5 | 235.1 | 235.1 | met | schematic | model |
+| psr_ripple | at most 0.2 | mV | 0.1133 | 0.09867 | 0.1473 | 0.1473 | met | schematic | psr |
+| psr_gain | at most -50 | dB | -55.75 | -57.33 | -53.49 | -53.49 | stretch, met | schematic | psr |
+| supply_current_iref | at most 20 | uA | 16.92 |  |  | 16.92 | met | schematic | power |
+| settling_iref | at most 2.0 | us | 1.101 | 1.046 | 1.061 | 1.101 | met | schematic | settling |
+| slew_iref | at least 2.0 | V/us | 4.426 | 3.245 | 4.563 | 3.245 | met | schematic | settling |
+| phase_margin_iref | at least 55 | deg | 66.08 | 65.56 | 69.03 | 65.56 | met | schematic | loop |
+| rate_error | at most 0.4 | mV | 0.008 | 0.0041 | 0.011 | 0.011 | met | schematic | rate |
+| rate_error_iref | at most 0.4 | mV | 0.131 | 0.07 | 0.159 | 0.159 | met | schematic | rate |
+| nonlinearity_fast | at most 0.1 | % of 0.8 V | 0.006162 | 0.00438 | 0.01082 | 0.01082 | met | schematic | linearity |
 | supply_current_fast | reported | uA | 14.44 |  |  | 14.44 | reported | schematic | power |
-| energy | reported | pJ | 514.6 |  |  | 514.6 | reported | schematic | power |
-| energy_fast | reported | pJ | 64.98 |  |  | 64.98 | reported | schematic | power |
-| phase_margin_gap | at least 55 | deg | 66.04 | 65.43 | 69.06 | 65.43 | met | schematic | loop |
+| energy | reported | pJ | 514.3 |  |  | 514.3 | reported | schematic | power |
+| energy_fast | reported | pJ | 64.96 |  |  | 64.96 | reported | schematic | power |
+| phase_margin_gap | at least 55 | deg | 65.84 | 65.19 | 68.85 | 65.19 | met | schematic | loop |
 | plate_overlap | at most 0 | count | 0 | 0 | 0 | 0 | met | schematic | settling |
 | plate_overlap_modes | at most 0 | count | 0 | 0 | 0 | 0 | met | schematic | modechange |
 | sns_excursion_up | at most 180 | mV | 166.4 | 179.1 | 151.8 | 179.1 | met | schematic | settling |
 | sns_excursion_down | at least -178 | mV | -141.4 | -118.9 | -165.2 | -165.2 | met | schematic | settling |
 | sns_excursion_down_cold | at least -178 | mV |  |  | -174.6 | -174.6 | met | schematic | settling |
+| sleep_current | at most 50 | nA | 3.905 |  |  | 3.905 | met | schematic | sleep |
+| sleep_current_corners | reported | nA |  | 3.588 | 12.59 | 12.59 | reported | schematic | sleep |
+| sleep_current_clocked | at most 1 | uA | 0.01406 |  |  | 0.01406 | met | schematic | sleep_clocked |
+| sleep_current_clocked_corners | reported | uA |  | 0.01142 | 0.0576 | 0.0576 | reported | schematic | sleep_clocked |
+| logic_current_clocked | reported | nA | 11.55 | 9.171 | 31.29 | 31.29 | reported | schematic | sleep_clocked |
+| wake_up | at most 0.4 | mV | 0 | 0.0001 | 0 | 0.0001 | met | schematic | wakeup |
+| energy_wake | reported | pJ | 515.7 | 455.4 | 584.7 | 584.7 | reported | schematic | wakeup |
+| plate_overlap_pd | at most 0 | count | 0 | 0 | 0 | 0 | met | schematic | wakeup |
 
 The drawn core is judged on its own in `signoff/core.toml`, with DRC and LVS of
 both cells (both clean in that run) and the loop of the extracted pair with the
@@ -174,9 +182,9 @@ transfer capacitors as bench elements.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Worst | Status | Netlist | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_margin | at least 55 | deg | 69.14 | 68.92 | 71.09 | 68.92 | met | layout | core_loop |
-| ota_area | reported | um2 |  |  |  | 1.09e+04 (drawn cell) | reported | layout | ota |
-| bias_area | reported | um2 |  |  |  | 2385 (drawn cell) | reported | layout | bias |
+| phase_margin | at least 55 | deg | 68.95 | 68.74 | 70.89 | 68.74 | met | layout | core_loop |
+| ota_area | reported | um2 |  |  |  | 1.137e+04 (drawn cell) | reported | layout | ota |
+| bias_area | reported | um2 |  |  |  | 2537 (drawn cell) | reported | layout | bias |
 
 The output offset at ss_cold and ff_hot is the MIM spread against a fixed sensor
 (-11% and +13% gain error), not an amplifier error. The noise row is an estimate
@@ -188,7 +196,9 @@ load sweep, the sense-plate parasitic sweep and the leaking sensor are recorded
 outside CI, in `doc/mismatch.rst`, `doc/crossings.rst`, `doc/linearity_sweep.rst`,
 `doc/noise_histogram.rst`, `doc/load_sweep.rst`, `doc/parasitic_sweep.rst` and
 `doc/leakage.rst`. Every binding row holds at the five crossings, with the
-reference at 0.8 and 1.2 uA too, and with up to 5 pF on the sense plate. The datasheet, `doc/datasheet.rst`, gathers the figures, the
+reference at 0.8 and 1.2 uA too, and with up to 5 pF on the sense plate. The
+sleep benches run `khucap_ctrl` as the transistors of its synthesised netlist
+(`make gates`), so the sleep currents include the logic. The datasheet, `doc/datasheet.rst`, gathers the figures, the
 curves and the tester's procedure.
 
 ## 3 Use
@@ -254,8 +264,9 @@ default).
 
 `.ci/run` installs its system packages, checks the machine's tools, builds the
 Python environment, and calls `make test` with a home folder of its own. On 8 cores
-a clean clone of commit f215e67 took 1977 s, with `make crossings` running on
-two of the cores beside it, and both configurations ended SIGNOFF PASS with
-`signoff/pending` empty. Alone on the machine, the last clean clone before the
-driven plates and the rate rows (commit 11188fc) took 805 s. The budget is
-30 minutes.
+a clean clone of commit 362fa67 took 2531 s, with two single-core wake-up runs
+outside CI beside it for part of the time, and both configurations ended
+SIGNOFF PASS with `signoff/pending` empty. Alone on the machine, the last clean
+clone before the power-down (commit 022fe3d) took 1219 s. The budget is
+30 minutes. The sleep benches take the longest, 4 to 8 minutes a corner,
+because they run the logic as transistors.
